@@ -1,0 +1,204 @@
+Design review
+=============
+
+Before any design work, three reviewers who had no part in the Topkern
+architecture read its requirements and its plan. Each looked for one kind of
+failure (ordinary operation, limits and mode changes, budgets) and worked
+concrete cases on the kernel model and on transistor-level sketches of the row
+with ideal reference sources. The last three findings came up while the fixes
+were tried on a cascoded sketch. The sketches are not project code and are not
+kept, and each finding below was checked against their numbers. The fixes are
+part of the Topkern architecture, and no limit of the specification was eased.
+
+The last column names the test or run that covers each finding and the part of
+the project that builds it. Part 1 is the gabor_engine cell with its layout,
+the engine operating-point testbench (``benches/engine_op.sp``, reported in
+``doc/engine_op.rst``), the engine_area row of sign-off, the CI and the unit
+tests of the process constants, and these items exist. Part 2 (kernel maths,
+calibration, gabor_bias and the kernels bench), part 3 (the laid-out row
+gabor_row16 and the planted faults), part 4 (the sizing study) and the
+crossing runs outside CI are not built yet. When you change a fix, rerun the
+items that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - NMOS diodes and references below saturation, so the ratios drift with
+       corner and temperature.
+     - serious
+     - An NMOS diode at an inversion coefficient of 0.1 has 0.112 V at tt,
+       0.084 V at ss and 85 C and 0.038 V at ff and 85 C. Calibrated at tt,
+       kernel 1 gave 6 dB to 12 dB at ss_hot and 9 dB to 18 dB at ff_cold.
+     - Cascodes hold every mirror device within 10 mV of its partner's V_DS
+       and at 0.15 V or more. Each reference is a replica of its core device
+       at the same current density, V_S and V_DS.
+     - engine_op report (part 1, exists). kernel1_snr at three corners (part 2
+       and part 3), kernel1_snr_median (part 4) and the crossing runs, none
+       built yet.
+   * - 2
+     - Calibration on operating-point ratios, while the kernel is a
+       small-signal quantity.
+     - serious
+     - Uncascoded sinks make the small-signal a0 exceed the static one by
+       about 0.07 to 0.1. Calibrated this way, the row fell to 8.7 dB at tt
+       from 18.2 dB uncalibrated.
+     - Calibrate at tt by fitting a0, a1 and a2 to the measured impulse
+       response, with one set of ratios and one sign per kernel for every
+       corner. The static gain is calibrated apart for the current figure.
+     - Calibration unit tests on a synthetic network and kernel1_snr in the
+       kernels bench (part 2, not built yet).
+   * - 3
+     - VB's reference sat on the level-shift node, while NB's source is on
+       VSS.
+     - serious
+     - Ib became IB_REF exp(0.2 V / U_T), 845 nA to 1.8 uA for an IB_REF of
+       8.2 nA. The pixel drew 8 uA to 13 uA and kernel 1 fell to 5 dB.
+     - VB's replica has its source on VSS, as NB has, and IB_REF stays out of
+       the level-shift node.
+     - Bias check of Ib against IB_REF and pixel_current in the kernels bench
+       (part 2, not built yet).
+   * - 4
+     - The median row did not fit the 2000 um2 engine.
+     - serious
+     - NMOS mismatch is 13.5 %/sqrt(um2) at ff_cold against 11.4 % at tt. A
+       20 dB median at ff_cold needs about 650 um2 of gate (1000 um2 for a
+       0.98 chance that 16 of 30 seeds pass), which packs into 1539 um2 to
+       2420 um2 before global routing.
+     - Size at ff_cold's sigma with the drawn-area model inside the
+       optimisation, and share dummies between device rows. The g1 chain
+       (P1, P1C, N1D, N1L, N1R) gets area and topology first. Systematic
+       error is budgeted at 30 dB or better at every corner.
+     - engine_area and the process-constant unit tests (part 1, exists).
+       Sizing study against the mismatch bench at three corners (part 4, not
+       built yet).
+   * - 5
+     - The level shift followed VT and collapsed at a fast, hot, low-supply
+       crossing.
+     - major
+     - At ff, 85 C and 1.08 V the diode-made shift fell from 0.200 V to
+       0.12 V, V(S8) to 0.085 V to 0.103 V, and kernel 1 to 4.3 dB.
+     - A generator that does not track VT (a reference current into a kit
+       resistor, or a servo) holds V(S) between 0.25 V and 0.39 V at every
+       corner and crossing. A crossing that still fails gets its own row.
+     - Crossing runs outside CI (not built yet).
+   * - 6
+     - The M3 sign switch lacked its complement and leaked when hot.
+     - major
+     - N3X tied straight to neg3 gave +g3 for every kernel (a0 = 3.965,
+       kernel 1 at 4.0 dB). Off at 85 C, a 0.15/10 um NMOS leaks 187 pA at tt
+       and 1.15 nA at ff, 9 % of kernel 1's N3 current and all of kernel 4's
+       0.74 nA.
+     - A series switch in N3S's path, driven from neg3 through a local
+       inverter, leaks at most 0.1 % of the smallest g3 current at every hot
+       corner. Topkern chooses the sign after calibration.
+     - Plus-sign case (kernel 1 with C = 0.5) in the kernels bench (part 2)
+       and the crossing runs, neither built yet.
+   * - 7
+     - The current figure ignored the static gain error of the uniform mode.
+     - major
+     - Kernel 1's uniform mode (a0 + 2 a1 + 2 a2 = 0.667 against
+       a0 = 3.037) turns 1 % of static error in the g1 copies into 5.5 % more
+       IPE. Calibrated, the row drew 472 nA per pixel at tt and 584 nA at
+       ss_hot.
+     - Cascoded sinks make the static and small-signal gains equal. The
+       current model is held at 400 nA or less at ss_hot.
+     - Copy currents against their reference path in the engine_op report
+       (part 1, exists). pixel_current (part 2) and the current model
+       (part 4), neither built yet.
+   * - 8
+     - Sign-off did not fit in CI's hour.
+     - major
+     - The kernels bench solves four kernels, 90 mismatch samples took about
+       35 single-core minutes, and sign-off ran twice.
+     - The median row has its own mismatch bench that solves kernel 1 only.
+       Sign-off runs once, inside the README's test command.
+     - Stage times printed by ``.ci/run`` (part 1, exists).
+   * - 9
+     - The settling estimate was about three times too optimistic.
+     - minor
+     - Pre-layout rows settled to 1 % in 21 us to 36 us, not 10 us. Kernel 1's
+       slow mode runs through S(n), P1 and N1D with a loop gain near 0.89.
+     - The sizing study uses a multi-pole model of the linearised row, held to
+       35 us at ss_hot and compared with the step bench.
+     - settling in the step bench and the multi-pole model against it
+       (part 4, not built yet).
+   * - 10
+     - The Ib figures disagreed with their own rule.
+     - minor
+     - Kernel 1's negative taps sum to 0.702, so the rule asks 8.4 nA, and
+       5 nA drives an output to -3.05 nA. Kernel 4 kept only 1.31 nA on the
+       truncated row, under the 2 nA margin.
+     - The rule is applied to the truncated 16-pixel matrix.
+     - Unit test of the Ib rule with the worst input pattern (part 2, not
+       built yet).
+   * - 11
+     - Two separately converged operating points give no valid impulse
+       difference, and the row has a second DC solution.
+     - major
+     - At tt the first operating point converged only through ngspice's
+       transient fallback. A DC sweep of pixel 8 then landed with every output
+       near 1.76 uA, where a transient settled at 52 nA. Power-up peaked at
+       3.3 uA.
+     - The impulse difference comes from one DC sweep started from the
+       intended state (.nodeset from Topkern's model), and a run fails when
+       any output lies more than 30 % from the model. A power-up transient at
+       every corner shows that the row reaches the intended state.
+     - Kernels bench and the start-up run ``doc/startup.rst`` (part 2) and
+       the step bench (part 4), none built yet.
+   * - 12
+     - Cascoding alone did not hold the ratios over temperature.
+     - serious
+     - Fully cascoded and calibrated at tt to 39.5 dB, the sketch gave 15.3 dB
+       at ss_hot, 21.5 dB at ff_cold and 6.6 dB at ff, 85 C and 1.08 V. Temperature
+       alone does it, since tt at 85 C gave 12.3 dB with a background output
+       of 114.5 nA against 51.2 nA.
+     - Replicas run at the core's current density (finding 1). The sizing
+       study shows 30 dB or better at every corner and crossing on the
+       schematic before layout, finds the temperature mechanism where it
+       falls short, and matches the static operating point to the model.
+     - Copy ratios at three corners in the engine_op report (part 1, exists).
+       The sizing study's corner table (part 4), kernel1_snr and pixel_current
+       (part 2), none built yet.
+   * - 13
+     - A weak-inversion NMOS mirror has no room for a saturated cascode on its
+       diode side.
+     - serious
+     - A low-threshold NMOS diode at tens of nA has 0.1 V to 0.2 V of V_GS,
+       while the mirror device and its cascode need about 0.10 V to 0.12 V
+       each. N1D's diode-side cascode sat near 0.07 V, the N1 copy gain read
+       1.04 at tt and 1.12 at 85 C, and the pixel drew 1059 nA at 85 C.
+     - Only the four core devices stay in weak inversion. The NMOS mirrors run
+       in moderate inversion (W/L of about 0.1 to 0.3, long L), which keeps
+       both cascodes saturated and held 334 nA to 373 nA per pixel in the
+       sketch.
+     - engine_op report (part 1, exists). pixel_current and kernel1_snr in the
+       kernels bench (part 2, not built yet).
+   * - 14
+     - A slow mode at 85 C, and a core ratio that moves with temperature.
+     - major
+     - With moderate-inversion mirrors, tt at 85 C still gave 16.5 dB
+       (a2 +14 %). M2's core-to-replica ratio went from 0.87 at 27 C to 0.98 at
+       85 C while the others held. Currents were still moving 139 us to 599 us
+       after power-up at 85 C.
+     - The sizing study finds the mechanism before it sizes, from the M2 ratio
+       against its replica over temperature and the row's slowest mode at
+       85 C. The step bench runs long enough to show a slow mode, and settling
+       is judged at every corner.
+     - The sizing study's corner table and settling in the step bench
+       (part 4, not built yet).
+
+The two planted faults were worked in the same linear model. With the r1 link
+from pixel 7 to S(8) removed, s_link_open gives 6.2 dB, and with M1 drawn and
+netlisted 25 % wider than the sizing record, m1_missized gives -3.2 dB. Both
+therefore fail the 24 dB kernel1_snr row. The second fault is caught only
+because Topkern computes the reference ratios from the sizing record, so you
+must never derive them from the drawn cell. Both faults belong to part 3 and
+are not built yet.

@@ -1,0 +1,390 @@
+"""Cell layout from a description."""
+
+import math
+from dataclasses import dataclass, field
+
+from topkern.views.route import M2, M3, Router
+
+# Layers of the kit (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 0),
+}
+
+# Drawn sizes in nm, from the kit's layout rules
+PITCH = 500              # routing grid, Metal2 columns and Metal3 rows
+WIRE = 200               # Mn.a
+PAD = 290                # via 190 with the 50 nm endcap on every side
+VIA = 190                # V1.a, Vn.a
+CONT = 160               # Cnt.a
+CONT_SPACE = 180         # Cnt.b
+CONT_ACTIV = 70          # Cnt.c
+CONT_GATE = 110          # Cnt.f
+GATE_ENDCAP = 180        # Gat.c
+STRIP = 210              # source and drain Metal1, a Via1 with 10 nm each side
+BAR = 290                # gate Metal1 bar
+POLY_BAR = 300           # gate poly bar, a contact with 70 nm each side
+TOP_TO_BAR = 305         # active top to gate bar centre
+MIN_METAL_AREA = 144000  # Mn.d in nm2
+SD_MIN = 2 * CONT_GATE + CONT
+
+
+def snap(value, step=5):
+    return int(round(value / step)) * step
+
+
+@dataclass
+class Box:
+    layer: str
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+    net: str = ""
+
+    @property
+    def area(self):
+        return (self.x2 - self.x1) * (self.y2 - self.y1)
+
+
+@dataclass
+class Label:
+    layer: str
+    text: str
+    x: int
+    y: int
+
+
+@dataclass
+class Drawing:
+    name: str
+    boxes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    width: int = 0
+    height: int = 0
+
+    def add(self, layer, x1, y1, x2, y2, net=""):
+        self.boxes.append(Box(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
+
+    def wire(self, layer, x1, y1, x2, y2, net):
+        """Add a wire between two grid points, ends included."""
+        half = WIRE // 2
+        self.add(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half, net)
+
+    @property
+    def area_um2(self):
+        return self.width * self.height / 1e6
+
+
+def finger_pitch(length_nm):
+    """Strip-to-strip pitch, a whole number of routing columns."""
+    return int(math.ceil((length_nm + SD_MIN) / PITCH)) * PITCH
+
+
+def unit_columns(device, fingers):
+    return fingers * finger_pitch(round(device.l * 1000)) // PITCH
+
+
+class Placer:
+    """Draws the rows of a cell and wires them on the routing grid."""
+
+    def __init__(self, cell, margin_columns=2, row_gap=300, rail=600):
+        self.cell = cell
+        self.margin = margin_columns
+        self.row_gap = row_gap
+        self.rail = rail
+        self.drawing = Drawing(cell.name)
+        self.pins = {}
+        self.blocked = set()
+
+    def add_pin(self, net, nodes):
+        if nodes:
+            self.pins.setdefault(net, []).append(sorted(set(nodes)))
+
+    # Device units
+
+    def draw_unit(self, device, fingers, dummy, column, bar_row, rail_net):
+        """Draw one unit with its first strip on a column and its gate bar on a row."""
+        d = self.drawing
+        length = round(device.l * 1000)
+        width = round(device.finger_w * 1000)
+        pitch = finger_pitch(length)
+        x0 = column * PITCH
+        bar_y = bar_row * PITCH
+        top = bar_y - TOP_TO_BAR
+        bottom = top - width
+        strips = [x0 + k * pitch for k in range(fingers + 1)]
+        nets = device.nets
+        if dummy:
+            nets = {key: rail_net for key in nets}
+
+        # Diffusion and gates
+        d.add("Activ", strips[0] - 150, bottom, strips[-1] + 150, top)
+        centres = [x0 + (k * pitch) + pitch // 2 for k in range(fingers)]
+        for centre in centres:
+            d.add("GatPoly", centre - length // 2, bottom - GATE_ENDCAP,
+                  centre + length // 2, bar_y)
+        d.add("GatPoly", min(centres[0] - length // 2, centres[0] - POLY_BAR // 2),
+              bar_y - POLY_BAR // 2,
+              max(centres[-1] + length // 2, centres[-1] + POLY_BAR // 2),
+              bar_y + POLY_BAR // 2)
+        for centre in centres:
+            d.add("Cont", centre - CONT // 2, bar_y - CONT // 2, centre + CONT // 2, bar_y + CONT // 2)
+        d.add("Metal1", strips[0] - 105, bar_y - BAR // 2, strips[-1] + 105, bar_y + BAR // 2, nets["g"])
+        gate_nodes = [(x // PITCH, bar_row) for x in range(strips[0], strips[-1] + 1, PITCH)]
+
+        # Source and drain strips
+        count = max(1, (width - 2 * CONT_ACTIV + CONT_SPACE) // (CONT + CONT_SPACE))
+        span = count * CONT + (count - 1) * CONT_SPACE
+        first = snap(bottom + (width - span) / 2)
+        strip_top = top - 20
+        strip_bottom = min(first - 50, bar_y - PITCH - PAD // 2 - 50)
+        if dummy:
+            strip_top = bar_y
+        strip_nodes = []
+        for k, x in enumerate(strips):
+            net = nets["s"] if k % 2 == 0 else nets["d"]
+            d.add("Metal1", x - STRIP // 2, strip_bottom, x + STRIP // 2, strip_top, net)
+            for m in range(count):
+                y = first + m * (CONT + CONT_SPACE)
+                d.add("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+            nodes = []
+            row = bar_row - 1
+            while row * PITCH - PAD // 2 >= strip_bottom and row * PITCH + PAD // 2 <= top - 20:
+                nodes.append((x // PITCH, row))
+                row -= 1
+            strip_nodes.append((net, nodes))
+
+        if dummy:
+            every = gate_nodes + [node for _, nodes in strip_nodes for node in nodes]
+            self.add_pin(rail_net, every)
+        else:
+            self.add_pin(nets["g"], gate_nodes)
+            for net in (nets["s"], nets["d"]):
+                nodes = [node for strip_net, strip in strip_nodes if strip_net == net for node in strip]
+                # Strips of one terminal join through the router
+                for strip_net, strip in strip_nodes:
+                    if strip_net == net:
+                        self.add_pin(net, strip)
+        return bottom, top, strips[0] - 150, strips[-1] + 150
+
+    # Rows
+
+    def row_width_columns(self, row):
+        total = 0
+        for unit in row.units:
+            total += unit_columns(self.cell.device(unit.device), unit.fingers) + 2
+        return total - 2
+
+    def place(self):
+        cell = self.cell
+        d = self.drawing
+        widest = max(self.row_width_columns(row) for row in cell.rows)
+        columns = widest + 2 * self.margin + 1
+
+        # Bottom rail with substrate ties
+        vss_row = 2
+        y = vss_row * PITCH
+        half = self.rail // 2
+        x_left, x_right = 0, (columns - 1) * PITCH
+        self.draw_rail("vss", vss_row, x_left, x_right, tie="ptap")
+        extent = y + half + 270
+
+        kinds_above = []
+        rows_drawn = []
+        previous_kind = "nmos"
+        pmos_low = pmos_high = None
+        for row in cell.rows:
+            widest_finger = max(round(cell.device(u.device).finger_w * 1000) for u in row.units)
+            gap = self.row_gap
+            if row.kind != previous_kind:
+                gap = 700
+            if not rows_drawn:
+                gap = max(gap, 400)
+            lowest = extent + gap + GATE_ENDCAP + widest_finger + TOP_TO_BAR
+            bar_row = int(math.ceil(lowest / PITCH))
+            start = self.margin + (widest - self.row_width_columns(row)) // 2
+            column = start
+            low = None
+            for unit in row.units:
+                device = cell.device(unit.device)
+                rail = "vss" if device.kind == "nmos" else "vdd"
+                bottom, top, left, right = self.draw_unit(device, unit.fingers, unit.dummy,
+                                                          column, bar_row, rail)
+                low = bottom if low is None else min(low, bottom)
+                column += unit_columns(device, unit.fingers) + 2
+            if row.kind == "pmos":
+                pmos_low = low if pmos_low is None else min(pmos_low, low)
+                pmos_high = bar_row * PITCH
+            extent = bar_row * PITCH + POLY_BAR // 2
+            rows_drawn.append(row)
+            previous_kind = row.kind
+            kinds_above.append(row.kind)
+
+        # Top rail with well ties
+        vdd_row = int(math.ceil((extent + 900 + half) / PITCH))
+        self.draw_rail("vdd", vdd_row, x_left, x_right, tie="ntap")
+        height = (vdd_row + 2) * PITCH
+        if pmos_low is not None:
+            d.add("pSD", x_left, pmos_low - 300, x_right, pmos_high + POLY_BAR // 2 + 300)
+            d.add("NWell", x_left, pmos_low - 560, x_right, vdd_row * PITCH + 490)
+        d.width = x_right - x_left
+        d.height = height
+        self.columns = columns
+        self.rows = vdd_row + 2
+        self.rails = {"vss": vss_row, "vdd": vdd_row}
+        return d
+
+    def draw_rail(self, net, row, x_left, x_right, tie):
+        d = self.drawing
+        y = row * PITCH
+        half = self.rail // 2
+        d.add("Metal1", x_left, y - half, x_right, y + half, net)
+        d.add("Activ", x_left + 350, y - 240, x_right - 350, y + 240)
+        if tie == "ptap":
+            d.add("pSD", x_left + 320, y - 270, x_right - 320, y + 270)
+        x = x_left + 350 + CONT_ACTIV
+        while x + CONT <= x_right - 350 - CONT_ACTIV:
+            d.add("Cont", x, y - CONT // 2, x + CONT, y + CONT // 2)
+            x += 2 * CONT + 40
+        self.add_pin(net, [(column, row) for column in range(1, (x_right // PITCH))])
+        self.drawing.pins[net] = Box("Metal1.pin", x_left, y - half, x_right, y + half, net)
+        self.drawing.labels.append(Label("Metal1.text", net, (x_left + x_right) // 2, y))
+
+    # Wiring
+
+    def wire(self, passes=40):
+        cell = self.cell
+        ports = {port.name for port in cell.ports}
+        nets = {}
+        for net, pins in self.pins.items():
+            if len(pins) > 1 or (net in ports and net not in cell.supplies):
+                nets[net] = pins
+        # Supply rails join their pins along the rail; every rail node is one pin
+        for net in cell.supplies:
+            if net in nets:
+                rail = [pin for pin in nets[net] if all(r == self.rails[net] for _, r in pin)]
+                others = [pin for pin in nets[net] if pin not in rail]
+                nets[net] = [sorted(set().union(*map(set, rail)))] + others
+        router = Router(self.columns, self.rows)
+        needs = {net for net in ports if net not in cell.supplies}
+        routes = router.route(nets, needs_m3=needs, passes=passes)
+        self.routes = routes
+        self.draw_routes(routes)
+        return routes
+
+    def draw_routes(self, routes):
+        d = self.drawing
+        occupied = {}
+        for route in routes.values():
+            for node in route.nodes:
+                occupied[node] = route.net
+
+        for route in routes.values():
+            for layer_index, layer in ((M2, "Metal2"), (M3, "Metal3")):
+                nodes = {n for n in route.nodes if n[0] == layer_index}
+                segments = [e for e in route.edges if e[0][0] == layer_index and e[1][0] == layer_index]
+                for a, b in segments:
+                    x1, y1 = a[1] * PITCH, a[2] * PITCH
+                    x2, y2 = b[1] * PITCH, b[2] * PITCH
+                    d.wire(layer, x1, y1, x2, y2, route.net)
+                for node in nodes:
+                    x, y = node[1] * PITCH, node[2] * PITCH
+                    has_via = node in route.via1 or (
+                        tuple(sorted(((M2, node[1], node[2]), (M3, node[1], node[2])))) in route.edges)
+                    if has_via:
+                        d.add(layer, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2, route.net)
+
+            for node in route.via1:
+                x, y = node[1] * PITCH, node[2] * PITCH
+                d.add("Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2, route.net)
+            for a, b in route.edges:
+                if a[0] != b[0]:
+                    x, y = a[1] * PITCH, a[2] * PITCH
+                    d.add("Via2", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2, route.net)
+
+            self.fix_small_metal(route, occupied)
+
+        # Label the ports on Metal3
+        for port in self.cell.ports:
+            if port.name in self.cell.supplies:
+                continue
+            route = routes[port.name]
+            node = min(n for n in route.nodes if n[0] == M3)
+            x, y = node[1] * PITCH, node[2] * PITCH
+            box = Box("Metal3.pin", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2, port.name)
+            d.pins[port.name] = box
+            d.labels.append(Label("Metal3.text", port.name, x, y))
+
+    def fix_small_metal(self, route, occupied):
+        """Stretch a lone via pad along its layer to reach the minimum metal area."""
+        d = self.drawing
+        for layer_index, layer in ((M2, "Metal2"), (M3, "Metal3")):
+            nodes = {n for n in route.nodes if n[0] == layer_index}
+            for node in nodes:
+                linked = any(node in edge and edge[0][0] == edge[1][0] == layer_index
+                             for edge in route.edges)
+                if linked:
+                    continue
+                step = (0, 1) if layer_index == M2 else (1, 0)
+                for sign in (1, -1):
+                    other = (layer_index, node[1] + sign * step[0], node[2] + sign * step[1])
+                    if other not in occupied and 0 <= other[1] < self.columns and 0 <= other[2] < self.rows:
+                        occupied[other] = route.net
+                        x1, y1 = node[1] * PITCH, node[2] * PITCH
+                        x2, y2 = other[1] * PITCH, other[2] * PITCH
+                        d.wire(layer, x1, y1, x2, y2, route.net)
+                        route.nodes.add(other)
+                        route.edges.add((node, other) if node < other else (other, node))
+                        break
+                else:
+                    raise RuntimeError(f"net {route.net}: no room to widen a lone pad on {layer}")
+
+
+def draw(cell, passes=40):
+    placer = Placer(cell.check())
+    placer.place()
+    placer.wire(passes=passes)
+    drawing = placer.drawing
+    drawing.add("prBoundary", 0, 0, drawing.width, drawing.height)
+    return drawing
+
+
+def write_gds(drawing, path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(drawing.name)
+    for box in drawing.boxes + list(drawing.pins.values()):
+        layer = layout.layer(*LAYERS[box.layer])
+        top.shapes(layer).insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+    for label in drawing.labels:
+        layer = layout.layer(*LAYERS[label.layer])
+        top.shapes(layer).insert(db.Text(label.text, db.Trans(label.x, label.y)))
+
+    # Merge each layer so that the checks see clean polygons
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype in (0,):
+            region = db.Region(top.shapes(index))
+            region.merge()
+            top.shapes(index).clear()
+            top.shapes(index).insert(region)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
