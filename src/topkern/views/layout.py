@@ -40,6 +40,7 @@ BAR = 290                # gate Metal1 bar
 POLY_BAR = 300           # gate poly bar, a contact with 70 nm each side
 TOP_TO_BAR = 305         # active top to gate bar centre
 MIN_METAL_AREA = 144000  # Mn.d in nm2
+MIN_METAL1_AREA = 90000  # M1.d in nm2
 SD_MIN = 2 * CONT_GATE + CONT
 
 
@@ -153,7 +154,7 @@ class Placer:
         span = count * CONT + (count - 1) * CONT_SPACE
         first = snap(bottom + (width - span) / 2)
         strip_top = top - 20
-        strip_bottom = min(first - 50, bar_y - PITCH - PAD // 2 - 50)
+        strip_bottom = min(first - 50, bar_y - PITCH - PAD // 2 - 50, strip_top - snap(MIN_METAL1_AREA / STRIP + 5))
         if dummy:
             strip_top = bar_y
         strip_nodes = []
@@ -341,9 +342,12 @@ class Placer:
                              for edge in route.edges)
                 if linked:
                     continue
-                step = (0, 1) if layer_index == M2 else (1, 0)
-                for sign in (1, -1):
-                    other = (layer_index, node[1] + sign * step[0], node[2] + sign * step[1])
+                # Prefer the layer's own direction, then a short jog across it
+                steps = [(0, 1), (0, -1), (1, 0), (-1, 0)]
+                if layer_index == M3:
+                    steps = steps[2:] + steps[:2]
+                for step in steps:
+                    other = (layer_index, node[1] + step[0], node[2] + step[1])
                     if other not in occupied and 0 <= other[1] < self.columns and 0 <= other[2] < self.rows:
                         occupied[other] = route.net
                         x1, y1 = node[1] * PITCH, node[2] * PITCH

@@ -1,0 +1,145 @@
+"""Pixel perceptual engine, gabor_engine."""
+
+from pathlib import Path
+
+from topkern.cells.base import Cell, Device, Group, Port, Row, Unit
+from topkern.design import load_sizes
+
+NAME = "gabor_engine"
+RECORD = Path("design/engine.toml")
+
+PORTS = [
+    Port("s", "inout", "summing node S(n), photocurrent input"),
+    Port("l1", "out", "sink for S(n-1)"),
+    Port("r1", "out", "sink for S(n+1)"),
+    Port("l2", "out", "source for S(n-2)"),
+    Port("r2", "out", "source for S(n+2)"),
+    Port("out", "out", "copy of IPE(n) for the readout"),
+    Port("vr", "in", "gate line of MR"),
+    Port("v1", "in", "gate line of M1"),
+    Port("v2", "in", "gate line of M2"),
+    Port("v3", "in", "gate line of M3"),
+    Port("vb", "in", "gate line of NB"),
+    Port("vc", "in", "core cascode line"),
+    Port("vcn", "in", "NMOS mirror cascode line"),
+    Port("vcp", "in", "PMOS mirror cascode line"),
+    Port("neg3", "in", "sign select of the M3 term, high for minus"),
+    Port("vdd", "supply", "1.2 V"),
+    Port("vss", "supply", "ground and substrate"),
+]
+
+# Devices: name, kind, drain, gate, source, role
+TOPOLOGY = [
+    # Pseudoconductance core and its cascodes
+    ("MR", "nmos", "xr", "vr", "s", "core"),
+    ("M1", "nmos", "x1", "v1", "s", "core"),
+    ("M2", "nmos", "x2", "v2", "s", "core"),
+    ("M3", "nmos", "x3", "v3", "s", "core"),
+    ("MRK", "nmos", "gr", "vc", "xr", "core_cascode"),
+    ("M1K", "nmos", "g1", "vc", "x1", "core_cascode"),
+    ("M2K", "nmos", "g2", "vc", "x2", "core_cascode"),
+    ("M3K", "nmos", "g3", "vc", "x3", "core_cascode"),
+
+    # MR diode and the output copy
+    ("PR", "pmos", "yr", "gr", "vdd", "pmos_mirror"),
+    ("PRK", "pmos", "gr", "vcp", "yr", "pmos_cascode"),
+    ("PO", "pmos", "yo", "gr", "vdd", "pmos_mirror"),
+    ("POK", "pmos", "out", "vcp", "yo", "pmos_cascode"),
+
+    # M1 path and the neighbour sinks
+    ("P1", "pmos", "y1", "g1", "vdd", "pmos_mirror"),
+    ("P1K", "pmos", "g1", "vcp", "y1", "pmos_cascode"),
+    ("P1C", "pmos", "y1c", "g1", "vdd", "pmos_mirror"),
+    ("P1CK", "pmos", "n1", "vcp", "y1c", "pmos_cascode"),
+    ("N1D", "nmos", "z1", "n1", "vss", "nmos_mirror"),
+    ("N1DK", "nmos", "n1", "vcn", "z1", "nmos_cascode"),
+    ("N1L", "nmos", "z1l", "n1", "vss", "nmos_mirror"),
+    ("N1LK", "nmos", "l1", "vcn", "z1l", "nmos_cascode"),
+    ("N1R", "nmos", "z1r", "n1", "vss", "nmos_mirror"),
+    ("N1RK", "nmos", "r1", "vcn", "z1r", "nmos_cascode"),
+
+    # M2 path and the second-neighbour sources
+    ("P2", "pmos", "y2", "g2", "vdd", "pmos_mirror"),
+    ("P2K", "pmos", "g2", "vcp", "y2", "pmos_cascode"),
+    ("P2L", "pmos", "y2l", "g2", "vdd", "pmos_mirror"),
+    ("P2LK", "pmos", "l2", "vcp", "y2l", "pmos_cascode"),
+    ("P2R", "pmos", "y2r", "g2", "vdd", "pmos_mirror"),
+    ("P2RK", "pmos", "r2", "vcp", "y2r", "pmos_cascode"),
+
+    # M3 path, its double sink and the sign switch
+    ("P3", "pmos", "y3", "g3", "vdd", "pmos_mirror"),
+    ("P3K", "pmos", "g3", "vcp", "y3", "pmos_cascode"),
+    ("P3C", "pmos", "y3c", "g3", "vdd", "pmos_mirror"),
+    ("P3CK", "pmos", "n3", "vcp", "y3c", "pmos_cascode"),
+    ("N3D", "nmos", "z3", "n3", "vss", "nmos_mirror"),
+    ("N3DK", "nmos", "n3", "vcn", "z3", "nmos_cascode"),
+    ("N3SA", "nmos", "z3a", "n3", "vss", "nmos_mirror"),
+    ("N3SAK", "nmos", "w3", "vcn", "z3a", "nmos_cascode"),
+    ("N3SB", "nmos", "z3b", "n3", "vss", "nmos_mirror"),
+    ("N3SBK", "nmos", "w3", "vcn", "z3b", "nmos_cascode"),
+    ("SW", "nmos", "w3", "neg3", "s", "switch"),
+    ("PU", "nmos", "vdd", "neg3b", "w3", "switch"),
+    ("INVN", "nmos", "neg3b", "neg3", "vss", "logic"),
+    ("INVP", "pmos", "neg3b", "neg3", "vdd", "logic"),
+
+    # Bias sink
+    ("NB", "nmos", "zb", "vb", "vss", "nmos_mirror"),
+    ("NBK", "nmos", "s", "vcn", "zb", "nmos_cascode"),
+]
+
+ROLES = {name: role for name, _, _, _, _, role in TOPOLOGY}
+
+GROUPS = [
+    Group("core", ["MR", "M1", "M2", "M3"], "common centroid over two rows"),
+    Group("n1", ["N1L", "N1D", "N1R"], "common centroid over two rows"),
+    Group("n3", ["N3SA", "N3D", "N3SB"], "common centroid over two rows"),
+    Group("nb", ["NB"], "two units side by side"),
+    Group("pr", ["PR", "PO"], "ABBA"),
+    Group("p1", ["P1", "P1C"], "ABBA"),
+    Group("p2", ["P2L", "P2", "P2R"], "common centroid over two rows"),
+    Group("p3", ["P3", "P3C"], "ABBA"),
+]
+
+# Rows from the bottom rail up; None marks a dummy at the row's end
+ROWS = [
+    ("nmos", ["N1L", "N1D", "N1R"]),
+    ("nmos", ["N1R", "N1D", "N1L"]),
+    ("nmos", ["N3SA", "N3D", "N3SB"]),
+    ("nmos", ["N3SB", "N3D", "N3SA"]),
+    ("nmos", ["NB", "NB"]),
+    ("nmos", ["N1DK", "N1LK", "N1RK", "N3DK", "N3SAK", "N3SBK", "NBK", "SW", "PU", "INVN"]),
+    ("nmos", ["MR", "M1", "M2", "M3"]),
+    ("nmos", ["M3", "M2", "M1", "MR"]),
+    ("nmos", ["MRK", "M1K", "M2K", "M3K"]),
+    ("pmos", ["PRK", "POK", "P1K", "P1CK", "P2K", "P2LK", "P2RK", "P3K", "P3CK", "INVP"]),
+    ("pmos", ["PR", "PO", "PO", "PR"]),
+    ("pmos", ["P1", "P1C", "P1C", "P1"]),
+    ("pmos", ["P2L", "P2", "P2R"]),
+    ("pmos", ["P2R", "P2", "P2L"]),
+    ("pmos", ["P3", "P3C", "P3C", "P3"]),
+]
+
+
+def rows_for(cell_devices):
+    """Lay the units out, one finger each, with a dummy at both ends of every row."""
+    rows = []
+    for kind, names in ROWS:
+        units = [Unit(names[0], 1, dummy=True)]
+        units += [Unit(name, 1) for name in names]
+        units.append(Unit(names[-1], 1, dummy=True))
+        rows.append(Row(kind, units))
+    return rows
+
+
+def describe(record=RECORD):
+    """Build the engine's description from its sizing record."""
+    names = [entry[0] for entry in TOPOLOGY]
+    sizes, _ = load_sizes(record, names)
+    devices = []
+    for name, kind, drain, gate, source, _ in TOPOLOGY:
+        w, l, fingers = sizes[name]
+        bulk = "vss" if kind == "nmos" else "vdd"
+        devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
+    cell = Cell(NAME, PORTS, devices, groups=GROUPS)
+    cell.rows = rows_for(devices)
+    return cell.check()

@@ -1,0 +1,68 @@
+"""Topkern command line."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from topkern.cells.base import DescriptionError
+from topkern.design import RecordError
+from topkern.process import KitError
+
+
+def figures(args):
+    from topkern.build import make_views
+
+    cell, _, drawing, _ = make_views("gabor_engine")
+    gate = sum(device.area_um2 for device in cell.devices)
+    print(f"gabor_engine.width_um = {drawing.width / 1000:.3f}")
+    print(f"gabor_engine.height_um = {drawing.height / 1000:.3f}")
+    print(f"gabor_engine.area_um2 = {drawing.area_um2:.1f}")
+    print(f"gabor_engine.gate_area_um2 = {gate:.1f}")
+    print(f"gabor_engine.devices = {len(cell.devices)}")
+
+
+def views(args):
+    from topkern.build import build
+
+    build(args.cells or None, out=Path(args.out), commit=args.commit)
+
+
+def size(args):
+    from topkern import sizing
+
+    if not args.first:
+        raise SystemExit("topkern size: only the first sizing rule exists yet; give --first")
+    path = sizing.write_first()
+    print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="topkern")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("views", help="build netlists, GDS and LEF of the cells")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--out", default="build")
+    command.add_argument("--commit", action="store_true",
+                         help="also write the committed netlists in cells/ and LEFs in lef/")
+    command.set_defaults(run=views)
+
+    command = commands.add_parser("size", help="write the engine's sizing record")
+    command.add_argument("--first", action="store_true", help="apply the first sizing rule")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("figures", help="print the engine's drawn figures")
+    command.set_defaults(run=figures)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (RecordError, DescriptionError, KitError, KeyError) as error:
+        message = error.args[0] if error.args else str(error)
+        print(f"topkern {args.command}: {message}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
