@@ -1,0 +1,33 @@
+# Topkern
+
+PYTHON ?= .venv/bin/python
+TOPKERN = $(PYTHON) -m topkern.cli
+
+.PHONY: all venv views refresh figures test unit signoff
+
+all: views figures
+
+venv: .venv/bin/python
+
+.venv/bin/python:
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+
+views: venv
+	$(TOPKERN) views
+
+refresh: venv
+	$(TOPKERN) views --commit
+
+figures: venv
+	$(TOPKERN) figures
+
+unit: venv
+	$(PYTHON) -m pytest -v tests
+
+signoff: views
+	signoff run signoff/gabor_row.toml
+
+test: unit signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending

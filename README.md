@@ -1,0 +1,30 @@
+# Topkern
+
+Topkern sizes and draws current-mode weak-inversion networks on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Its first product is the Gabor perceptual engine of the paper "A Low-Power Integrated Smart Sensor with on-Chip Real-Time Image Processing Capabilities" (Sections 3 and 5.2), built as a row of 16 pixels for a vision-sensor pixel column.
+
+Each cell is one typed Python description (ports, devices, matched groups, rows of units), and the same object writes the ngspice netlist (`cells/NAME.spice`), the GDS (`build/gds/NAME.gds`) and the LEF (`lef/NAME.lef`). Device sizes come from the sizing records in `design/`, so a new sizing regenerates every view.
+
+## Set-up
+
+You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice, Magic, Netgen, KLayout and Python 3.11. You also need the `signoff` command, which is the project's sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off.
+
+```
+make        # build every view and print the engine's figures
+make test   # unit tests, then signoff run signoff/gabor_row.toml, then the open items
+```
+
+The first `make` creates a virtual environment in `.venv` with numpy, scipy, klayout and matplotlib.
+
+## Cells
+
+| Cell | State |
+|---|---|
+| gabor_engine | drawn from the first sizing rule, clean in DRC and LVS |
+| gabor_bias | not built yet |
+| gabor_row16 | not built yet |
+
+`make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
+
+## Open items
+
+`signoff/pending` lists every binding row that is not met yet and every cell, bench, fault, study and document that is not built. `make test` prints it at the end.
