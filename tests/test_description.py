@@ -1,0 +1,93 @@
+"""Description and sizing record tests."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from topkern.build import build
+from topkern.cells.base import Cell, DescriptionError, Device, Port, Row, Unit
+from topkern.cells.engine import TOPOLOGY, describe
+from topkern.design import RecordError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def nmos(w=1.0, l=1.0, fingers=1):
+    return Device("MX", "nmos", w, l, fingers, "d", "g", "s", "vss")
+
+
+@pytest.mark.parametrize("length", [0.13, 10.0])
+def test_length_at_the_model_bounds_is_taken(length):
+    print(f"L = {length} um at a bound of the model range", flush=True)
+    assert nmos(l=length).l == length
+
+
+@pytest.mark.parametrize("length,bound", [(10.01, "10.0 um"), (0.12, "0.13 um"), (12.0, "10.0 um")])
+def test_length_past_the_model_range_is_refused(length, bound):
+    print(f"L = {length} um must be refused", flush=True)
+    with pytest.raises(DescriptionError, match="model range") as error:
+        nmos(l=length)
+    assert bound in str(error.value)
+
+
+@pytest.mark.parametrize("width,fingers", [(0.15, 1), (10.0, 1), (0.3, 2)])
+def test_finger_width_at_the_bounds_is_taken(width, fingers):
+    print(f"W = {width} um in {fingers} fingers at a bound", flush=True)
+    assert nmos(w=width, fingers=fingers).finger_w == pytest.approx(width / fingers)
+
+
+@pytest.mark.parametrize("width,fingers", [(0.145, 1), (0.29, 2), (10.005, 1), (0.1, 1)])
+def test_finger_width_past_the_model_range_is_refused(width, fingers):
+    print(f"W = {width} um in {fingers} fingers must be refused", flush=True)
+    with pytest.raises(DescriptionError, match="finger width"):
+        nmos(w=width, fingers=fingers)
+
+
+def test_unplaced_finger_is_refused():
+    print("a device with a finger that no row places", flush=True)
+    device = nmos(w=2.0, fingers=2)
+    cell = Cell("c", [Port("d", "inout")], [device], rows=[Row("nmos", [Unit("MX")])])
+    with pytest.raises(DescriptionError, match="2 fingers but 1 are placed"):
+        cell.check()
+
+
+def test_engine_describes_every_device():
+    print("engine description from the committed sizing record", flush=True)
+    cell = describe(ROOT / "design" / "engine.toml")
+    assert {device.name for device in cell.devices} == {entry[0] for entry in TOPOLOGY}
+    assert cell.device("N3SA").g == cell.device("N3SB").g == cell.device("N3D").g == "n3"
+    assert cell.device("N3SA").w == cell.device("N3D").w
+    assert cell.device("N3SA").l == cell.device("N3D").l
+
+
+def test_missing_record_entry_names_the_device():
+    print("a record without M1", flush=True)
+    with pytest.raises(RecordError, match="device M1"):
+        describe(CASES / "engine_missing_m1.toml")
+
+
+def test_missing_record_names_the_file(tmp_path):
+    print("a record that does not exist", flush=True)
+    with pytest.raises(RecordError, match="nothing.toml"):
+        describe(tmp_path / "nothing.toml")
+
+
+def test_garbled_record_leaves_built_views(tmp_path, monkeypatch):
+    print("build with a garbled design/engine.toml", flush=True)
+    (tmp_path / "design").mkdir()
+    shutil.copy(CASES / "garbled_engine.toml", tmp_path / "design" / "engine.toml")
+    built = tmp_path / "build" / "cells" / "gabor_engine.spice"
+    built.parent.mkdir(parents=True)
+    built.write_text("* earlier build\n")
+    gds = tmp_path / "build" / "gds" / "gabor_engine.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_bytes(b"earlier")
+    monkeypatch.chdir(tmp_path)
+
+    with pytest.raises(RecordError, match=r"design/engine.toml is not valid TOML"):
+        build(out=Path("build"), report=lambda line: print(line, flush=True))
+    assert built.read_text() == "* earlier build\n"
+    assert gds.read_bytes() == b"earlier"
+    print("earlier views are untouched", flush=True)
