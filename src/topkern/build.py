@@ -3,6 +3,7 @@
 import os
 from pathlib import Path
 
+from topkern.benches import engine_op_include
 from topkern.cells import engine
 from topkern.views.layout import draw, write_gds
 from topkern.views.lef import abstract
@@ -53,6 +54,11 @@ def build(names=None, out=Path("build"), commit=False, report=print):
         if commit:
             _write(Path("cells") / f"{name}.spice", spice)
             _write(Path("lef") / f"{name}.lef", lef)
+        if name == engine.NAME:
+            include = engine_op_include(cell)
+            _write(out / "design" / "engine_op.inc", include)
+            if commit:
+                _write(Path("design") / "engine_op.inc", include)
         report(f"wrote {name}: {drawing.width / 1000:.2f} um x {drawing.height / 1000:.2f} um, "
                f"{len(cell.devices)} devices")
     return made

@@ -31,14 +31,14 @@ PORTS = [
 # Devices: name, kind, drain, gate, source, role
 TOPOLOGY = [
     # Pseudoconductance core and its cascodes
-    ("MR", "nmos", "xr", "vr", "s", "core"),
-    ("M1", "nmos", "x1", "v1", "s", "core"),
-    ("M2", "nmos", "x2", "v2", "s", "core"),
-    ("M3", "nmos", "x3", "v3", "s", "core"),
-    ("MRK", "nmos", "gr", "vc", "xr", "core_cascode"),
-    ("M1K", "nmos", "g1", "vc", "x1", "core_cascode"),
-    ("M2K", "nmos", "g2", "vc", "x2", "core_cascode"),
-    ("M3K", "nmos", "g3", "vc", "x3", "core_cascode"),
+    ("MR", "nmos", "dr", "vr", "s", "core"),
+    ("M1", "nmos", "d1", "v1", "s", "core"),
+    ("M2", "nmos", "d2", "v2", "s", "core"),
+    ("M3", "nmos", "d3", "v3", "s", "core"),
+    ("MRK", "nmos", "gr", "vc", "dr", "core_cascode"),
+    ("M1K", "nmos", "g1", "vc", "d1", "core_cascode"),
+    ("M2K", "nmos", "g2", "vc", "d2", "core_cascode"),
+    ("M3K", "nmos", "g3", "vc", "d3", "core_cascode"),
 
     # MR diode and the output copy
     ("PR", "pmos", "yr", "gr", "vdd", "pmos_mirror"),
@@ -143,3 +143,19 @@ def describe(record=RECORD):
     cell = Cell(NAME, PORTS, devices, groups=GROUPS)
     cell.rows = rows_for(devices)
     return cell.check()
+
+# Mirror copies against their reference devices, with the nominal current ratio
+MIRRORS = [
+    ("PR", "PO", 1.0),
+    ("P1", "P1C", 1.0),
+    ("P2", "P2L", 1.0),
+    ("P2", "P2R", 1.0),
+    ("P3", "P3C", 1.0),
+    ("N1D", "N1L", 1.0),
+    ("N1D", "N1R", 1.0),
+    ("N3D", "N3SA", 1.0),
+    ("N3D", "N3SB", 1.0),
+]
+
+# Core devices against MR, each programmed by its own reference current
+CORE_PATHS = [("M1", "i1_ref"), ("M2", "i2_ref"), ("M3", "i3_ref")]

@@ -321,6 +321,13 @@ class Placer:
 
             self.fix_small_metal(route, occupied)
 
+        # Name the inner nets on Metal1, so that extraction keeps them apart
+        ports = {port.name for port in self.cell.ports}
+        for route in routes.values():
+            if route.net not in ports and route.via1:
+                node = min(route.via1)
+                d.labels.append(Label("Metal1.text", route.net, node[1] * PITCH, node[2] * PITCH))
+
         # Label the ports on Metal3
         for port in self.cell.ports:
             if port.name in self.cell.supplies:
