@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff
+.PHONY: all venv views refresh figures test unit signoff engine-op
 
 all: views figures
 
@@ -28,6 +28,9 @@ unit: venv
 signoff: views
 	signoff run signoff/gabor_row.toml
 
-test: unit signoff
+test: unit engine-op signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+engine-op: views
+	bash benches/engine_op.sh

@@ -10,7 +10,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice, Magic, Netgen
 
 ```
 make        # build every view and print the engine's figures
-make test   # unit tests, then signoff run signoff/gabor_row.toml, then the open items
+make test   # unit tests, the engine operating point, signoff run signoff/gabor_row.toml, then the open items
 ```
 
 The first `make` creates a virtual environment in `.venv` with numpy, scipy, klayout and matplotlib.
@@ -24,6 +24,10 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 | gabor_row16 | not built yet |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
+
+## Engine operating point
+
+`make engine-op` runs the operating-point testbench of gabor_engine at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, and fails when a run breaks. `doc/engine_op.rst` explains the testbench and lists its results and the bounds it misses.
 
 ## Open items
 
