@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from topkern.cells.base import Cell, Device, Port, Row, Unit
-from topkern.views.layout import LAYERS, draw, write_gds
+from topkern.views.layout import LATCHUP, LAYERS, PITCH, TIE, Placer, draw, write_gds
 from topkern.views.lef import abstract
 from topkern.views.spice import netlist
 
@@ -87,3 +87,38 @@ def test_lef_pins_match_the_ports(small):
     assert "vdd" in re.search(r"PIN vdd.*?END vdd", text, re.S).group(0)
     assert "LAYER Metal1 ;" in re.search(r"PIN vss.*?END vss", text, re.S).group(0)
     print("LEF pins:", pins, flush=True)
+
+
+def test_tall_stack_keeps_every_active_near_a_tie_of_its_well():
+    devices, rows = [], []
+    for kind, supply in (("nmos", "vss"), ("pmos", "vdd")):
+        for index in range(12):
+            name = f"{kind[0].upper()}{index}"
+            devices.append(Device(name, kind, 2.0, 1.0, 1, f"d{index}", "bias", supply, supply))
+            rows.append(Row(kind, [Unit(name, 1, True), Unit(name), Unit(name, 1, True)]))
+    ports = [Port("bias", "in"), Port("vdd", "supply"), Port("vss", "supply")]
+    placer = Placer(Cell("tall_stack", ports, devices, rows).check())
+    drawing = placer.place()
+    placer.wire()
+    print(f"drew {drawing.height / 1000:.1f} um of rows, rails on grid rows {placer.rails}", flush=True)
+    assert len(placer.rails["vss"]) > 1
+    assert len(placer.rails["vdd"]) > 1
+
+    # Check that each tie sits in its own well, clear of the PMOS implant
+    ties = {net: [row * PITCH for row in rail_rows] for net, rail_rows in placer.rails.items()}
+    wells = [box for box in drawing.boxes if box.layer == "NWell"]
+    implants = [box for box in drawing.boxes if box.layer == "pSD"]
+    for y in ties["vdd"]:
+        assert any(well.y1 <= y - TIE and y + TIE <= well.y2 for well in wells)
+        assert not any(implant.y1 < y + TIE and y - TIE < implant.y2 for implant in implants)
+    for y in ties["vss"]:
+        assert not any(well.y1 < y + TIE and y - TIE < well.y2 for well in wells)
+
+    # Check the farthest edge of every device active against the nearest tie
+    centres = set(ties["vss"] + ties["vdd"])
+    actives = [box for box in drawing.boxes if box.layer == "Activ" and (box.y1 + box.y2) // 2 not in centres]
+    for box in actives:
+        net = "vdd" if any(well.y1 <= box.y1 and box.y2 <= well.y2 for well in wells) else "vss"
+        farthest = min(max(box.y2 - (y + TIE), y - TIE - box.y1) for y in ties[net])
+        assert farthest <= LATCHUP, f"{net} active at {box.y1 / 1000} um is {farthest / 1000} um from a tie"
+    print(f"{len(actives)} actives within {LATCHUP / 1000:.0f} um of a tie", flush=True)

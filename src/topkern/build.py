@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from topkern.benches import engine_op_include
-from topkern.cells import engine
+from topkern.cells import bias, engine, row
 from topkern.views.layout import draw, write_gds
 from topkern.views.lef import abstract
 from topkern.views.spice import netlist
@@ -12,6 +12,12 @@ from topkern.views.spice import netlist
 # Cells and the records their views are built from
 CELLS = {
     engine.NAME: (engine.describe, engine.RECORD),
+    bias.NAME: (bias.describe, bias.RECORD),
+}
+
+# Cells with a netlist only, until they are laid out
+NETLISTS = {
+    row.NAME: (lambda: row.netlist(row.describe(), "the row description")),
 }
 
 
@@ -33,10 +39,13 @@ def make_views(name):
 
 def build(names=None, out=Path("build"), commit=False, report=print):
     """Build the views of the named cells (every cell by default)."""
-    names = list(names or CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    names = list(names or list(CELLS) + list(NETLISTS))
+    known = list(CELLS) + list(NETLISTS)
+    unknown = [name for name in names if name not in known]
     if unknown:
-        raise KeyError(f"no cell named {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+        raise KeyError(f"no cell named {', '.join(unknown)}; the cells are {', '.join(known)}")
+    netlists = {name: NETLISTS[name]() for name in names if name in NETLISTS}
+    names = [name for name in names if name in CELLS]
 
     # Describe and draw every cell before anything is written
     made = {}
@@ -61,4 +70,10 @@ def build(names=None, out=Path("build"), commit=False, report=print):
                 _write(Path("design") / "engine_op.inc", include)
         report(f"wrote {name}: {drawing.width / 1000:.2f} um x {drawing.height / 1000:.2f} um, "
                f"{len(cell.devices)} devices")
+
+    for name, spice in netlists.items():
+        _write(out / "cells" / f"{name}.spice", spice)
+        if commit:
+            _write(Path("cells") / f"{name}.spice", spice)
+        report(f"wrote {name}: netlist only")
     return made

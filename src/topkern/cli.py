@@ -1,6 +1,7 @@
 """Topkern command line."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -32,8 +33,34 @@ def size(args):
 
     if not args.first:
         raise SystemExit("topkern size: only the first sizing rule exists yet; give --first")
-    path = sizing.write_first()
-    print(f"wrote {path}")
+    for path in (sizing.write_first(), sizing.write_first_bias()):
+        print(f"wrote {path}")
+
+
+def kernel(args):
+    from topkern import kernel
+
+    kernel.command(args)
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def calibrate(args):
+    from topkern import calibration
+
+    try:
+        calibration.calibrate(attempts=args.attempts)
+    except calibration.CalibrationError as error:
+        raise RecordError(str(error)) from None
+    print(f"wrote {calibration.CALIBRATION}")
 
 
 def main(argv=None):
@@ -50,6 +77,24 @@ def main(argv=None):
     command = commands.add_parser("size", help="write the engine's sizing record")
     command.add_argument("--first", action="store_true", help="apply the first sizing rule")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("kernel", help="derive a kernel's coefficients and reference currents")
+    command.add_argument("--lambda", dest="lam", metavar="LAMBDA", type=finite, help="decay per pixel")
+    command.add_argument("--omega", type=finite, help="spatial frequency in rad per pixel")
+    command.add_argument("--c", type=finite, help="kernel gain C")
+    command.add_argument("--paper", action="store_true",
+                         help="the paper's kernels 1 to 4 and the plus-sign case")
+    floor = command.add_mutually_exclusive_group()
+    floor.add_argument("--floor-na", type=finite, help="output floor for Ib in nA (default 2)")
+    floor.add_argument("--sigma-from-sizing", action="store_true",
+                       help="take the floor from the static sigma of the sizing record at ff_cold")
+    command.add_argument("--record", help="engine sizing record (default design/engine.toml)")
+    command.add_argument("--out", help="TOML file for the reference currents")
+    command.set_defaults(run=kernel)
+
+    command = commands.add_parser("calibrate", help="fit the reference ratios on the schematic row at tt")
+    command.add_argument("--attempts", type=int, default=6)
+    command.set_defaults(run=calibrate)
 
     command = commands.add_parser("figures", help="print the engine's drawn figures")
     command.set_defaults(run=figures)

@@ -229,25 +229,38 @@ def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")
     return figures, low_name
 
 
+MODES = ("engine_op", "kernels")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv != ["engine_op"]:
-        print("usage: python -m topkern.post engine_op", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in MODES:
+        print(f"usage: python -m topkern.post {'|'.join(MODES)}", file=sys.stderr)
         return 2
+    mode = argv[0]
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("topkern.post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures, low_name = engine_op(folder)
+        if mode == "engine_op":
+            figures, low_name = engine_op(folder)
+        else:
+            # Import here, because kernel_bench imports this module and pulls in scipy
+            from topkern import kernel_bench
+            figures = kernel_bench.kernels(folder, floor_text=os.environ.get("SIGNOFF_SNR_FLOOR_DB"))
     except (PostError, OSError) as error:
-        print(f"topkern.post engine_op: {error}", file=sys.stderr)
+        print(f"topkern.post {mode}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"lowest drain-source voltage: {low_name}", file=sys.stderr)
+    if mode == "engine_op":
+        print(f"lowest drain-source voltage: {low_name}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module's main, because kernel_bench raises that module's PostError and
+    # the copy run as __main__ has a class of its own
+    from topkern.post import main as imported_main
+    sys.exit(imported_main())

@@ -42,6 +42,8 @@ TOP_TO_BAR = 305         # active top to gate bar centre
 MIN_METAL_AREA = 144000  # Mn.d in nm2
 MIN_METAL1_AREA = 90000  # M1.d in nm2
 SD_MIN = 2 * CONT_GATE + CONT
+TIE = 240                # half the height of a tie's active
+LATCHUP = 20000          # LU.a, LU.b: farthest active from a tie of its well
 
 
 def snap(value, step=5):
@@ -197,75 +199,123 @@ class Placer:
         d = self.drawing
         widest = max(self.row_width_columns(row) for row in cell.rows)
         columns = widest + 2 * self.margin + 1
+        x_left, x_right = 0, (columns - 1) * PITCH
+        self.rails = {"vss": [], "vdd": []}
 
         # Bottom rail with substrate ties
         vss_row = 2
-        y = vss_row * PITCH
-        half = self.rail // 2
-        x_left, x_right = 0, (columns - 1) * PITCH
-        self.draw_rail("vss", vss_row, x_left, x_right, tie="ptap")
-        extent = y + half + 270
+        extent = self.draw_rail("vss", vss_row, x_left, x_right, tie="ptap", port=True)
 
-        kinds_above = []
-        rows_drawn = []
+        # Track the last tie of each well, and the lowest PMOS active that waits for a tie above it
+        substrate_tie = vss_row * PITCH + TIE
+        well_tie = None
+        waiting = math.inf
+        after_rail = True
         previous_kind = "nmos"
-        pmos_low = pmos_high = None
+        implants = []
+        new_run = True
+
         for row in cell.rows:
-            widest_finger = max(round(cell.device(u.device).finger_w * 1000) for u in row.units)
-            gap = self.row_gap
-            if row.kind != previous_kind:
-                gap = 700
-            if not rows_drawn:
+            gap = self.row_gap if row.kind == previous_kind else 700
+            if after_rail:
                 gap = max(gap, 400)
-            lowest = extent + gap + GATE_ENDCAP + widest_finger + TOP_TO_BAR
-            bar_row = int(math.ceil(lowest / PITCH))
-            start = self.margin + (widest - self.row_width_columns(row)) // 2
-            column = start
-            low = None
-            for unit in row.units:
-                device = cell.device(unit.device)
-                rail = "vss" if device.kind == "nmos" else "vdd"
-                bottom, top, left, right = self.draw_unit(device, unit.fingers, unit.dummy,
-                                                          column, bar_row, rail)
-                low = bottom if low is None else min(low, bottom)
-                column += unit_columns(device, unit.fingers) + 2
+            bar_row, top, bottom = self.row_position(row, extent, gap)
+
+            # Add a substrate tie rail under an NMOS row out of reach of the last one
+            if row.kind == "nmos" and top - substrate_tie > LATCHUP:
+                tie_row = self.rail_after(extent)
+                extent = self.draw_rail("vss", tie_row, x_left, x_right, tie="ptap")
+                substrate_tie = tie_row * PITCH + TIE
+                bar_row, top, bottom = self.row_position(row, extent, max(gap, 400))
+                if top - substrate_tie > LATCHUP:
+                    raise RuntimeError(f"cell {cell.name}: an NMOS row is too tall to reach a substrate tie")
+
+            # Add a well tie rail under a PMOS row when the next rail over it would come too late
             if row.kind == "pmos":
-                pmos_low = low if pmos_low is None else min(pmos_low, low)
-                pmos_high = bar_row * PITCH
+                lowest = waiting
+                if well_tie is None or top - well_tie > LATCHUP:
+                    lowest = min(waiting, bottom)
+                next_tie = self.rail_after(bar_row * PITCH + POLY_BAR // 2) * PITCH - TIE
+                if waiting < math.inf and next_tie - lowest > LATCHUP:
+                    tie_row = self.rail_after(extent)
+                    extent = self.draw_rail("vdd", tie_row, x_left, x_right, tie="ntap")
+                    well_tie = tie_row * PITCH + TIE
+                    lowest = math.inf
+                    new_run = True
+                    bar_row, top, bottom = self.row_position(row, extent, max(gap, 400))
+                    if top - well_tie > LATCHUP:
+                        raise RuntimeError(f"cell {cell.name}: a PMOS row is too tall to reach a well tie")
+                waiting = lowest
+
+            self.draw_row(row, bar_row, widest)
+
+            # Extend the implant of the current run of PMOS rows
+            if row.kind == "pmos":
+                if new_run:
+                    implants.append([bottom, bar_row * PITCH])
+                    new_run = False
+                implants[-1] = [min(implants[-1][0], bottom), bar_row * PITCH]
             extent = bar_row * PITCH + POLY_BAR // 2
-            rows_drawn.append(row)
             previous_kind = row.kind
-            kinds_above.append(row.kind)
+            after_rail = False
 
         # Top rail with well ties
-        vdd_row = int(math.ceil((extent + 900 + half) / PITCH))
-        self.draw_rail("vdd", vdd_row, x_left, x_right, tie="ntap")
+        vdd_row = self.rail_after(extent)
+        if vdd_row * PITCH - TIE - waiting > LATCHUP:
+            raise RuntimeError(f"cell {cell.name}: a PMOS row is out of reach of the top well ties")
+        self.draw_rail("vdd", vdd_row, x_left, x_right, tie="ntap", port=True)
         height = (vdd_row + 2) * PITCH
-        if pmos_low is not None:
-            d.add("pSD", x_left, pmos_low - 300, x_right, pmos_high + POLY_BAR // 2 + 300)
-            d.add("NWell", x_left, pmos_low - 560, x_right, vdd_row * PITCH + 490)
+
+        # Implant each run of PMOS rows apart from the well ties, and cover them all with one well
+        for low, high in implants:
+            d.add("pSD", x_left, low - 300, x_right, high + POLY_BAR // 2 + 300)
+        if implants:
+            d.add("NWell", x_left, implants[0][0] - 560, x_right, vdd_row * PITCH + 490)
         d.width = x_right - x_left
         d.height = height
         self.columns = columns
         self.rows = vdd_row + 2
-        self.rails = {"vss": vss_row, "vdd": vdd_row}
         return d
 
-    def draw_rail(self, net, row, x_left, x_right, tie):
+    def row_position(self, row, extent, gap):
+        """Gate bar row, active top and lowest active bottom of a row placed above extent."""
+        tallest = max(round(self.cell.device(unit.device).finger_w * 1000) for unit in row.units)
+        lowest = extent + gap + GATE_ENDCAP + tallest + TOP_TO_BAR
+        bar_row = int(math.ceil(lowest / PITCH))
+        top = bar_row * PITCH - TOP_TO_BAR
+        return bar_row, top, top - tallest
+
+    def rail_after(self, extent):
+        """Grid row of a rail placed above extent."""
+        return int(math.ceil((extent + 900 + self.rail // 2) / PITCH))
+
+    def draw_row(self, row, bar_row, widest):
+        column = self.margin + (widest - self.row_width_columns(row)) // 2
+        for unit in row.units:
+            device = self.cell.device(unit.device)
+            rail = "vss" if device.kind == "nmos" else "vdd"
+            self.draw_unit(device, unit.fingers, unit.dummy, column, bar_row, rail)
+            column += unit_columns(device, unit.fingers) + 2
+
+    def draw_rail(self, net, row, x_left, x_right, tie, port=False):
+        """Draw a supply rail over a row of ties and return the top of its drawing."""
         d = self.drawing
         y = row * PITCH
         half = self.rail // 2
         d.add("Metal1", x_left, y - half, x_right, y + half, net)
-        d.add("Activ", x_left + 350, y - 240, x_right - 350, y + 240)
+        d.add("Activ", x_left + 350, y - TIE, x_right - 350, y + TIE)
         if tie == "ptap":
-            d.add("pSD", x_left + 320, y - 270, x_right - 320, y + 270)
+            d.add("pSD", x_left + 320, y - TIE - 30, x_right - 320, y + TIE + 30)
         x = x_left + 350 + CONT_ACTIV
         while x + CONT <= x_right - 350 - CONT_ACTIV:
             d.add("Cont", x, y - CONT // 2, x + CONT, y + CONT // 2)
             x += 2 * CONT + 40
         self.add_pin(net, [(column, row) for column in range(1, (x_right // PITCH))])
-        self.drawing.pins[net] = Box("Metal1.pin", x_left, y - half, x_right, y + half, net)
-        self.drawing.labels.append(Label("Metal1.text", net, (x_left + x_right) // 2, y))
+        self.rails[net].append(row)
+        if port:
+            d.pins[net] = Box("Metal1.pin", x_left, y - half, x_right, y + half, net)
+            d.labels.append(Label("Metal1.text", net, (x_left + x_right) // 2, y))
+        return y + half + 270
 
     # Wiring
 
@@ -276,12 +326,16 @@ class Placer:
         for net, pins in self.pins.items():
             if len(pins) > 1 or (net in ports and net not in cell.supplies):
                 nets[net] = pins
-        # Supply rails join their pins along the rail; every rail node is one pin
+        # Supply rails join their pins along the rail; each rail is one pin
         for net in cell.supplies:
             if net in nets:
-                rail = [pin for pin in nets[net] if all(r == self.rails[net] for _, r in pin)]
-                others = [pin for pin in nets[net] if pin not in rail]
-                nets[net] = [sorted(set().union(*map(set, rail)))] + others
+                rails = []
+                for rail_row in self.rails[net]:
+                    on_rail = [pin for pin in nets[net] if all(r == rail_row for _, r in pin)]
+                    rails.append(sorted(set().union(*map(set, on_rail))))
+                others = [pin for pin in nets[net]
+                          if not any(all(r == rail_row for _, r in pin) for rail_row in self.rails[net])]
+                nets[net] = rails + others
         router = Router(self.columns, self.rows)
         needs = {net for net in ports if net not in cell.supplies}
         routes = router.route(nets, needs_m3=needs, passes=passes)

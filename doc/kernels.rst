@@ -1,0 +1,283 @@
+Kernels
+=======
+
+The kernel step turns a Gabor kernel ``h(n) = C exp(-lambda |n|) cos(omega |n| + phi)`` into the network coefficients of equation (2) of the paper (A Low-Power Integrated Smart Sensor with on-Chip Real-Time Image Processing Capabilities, Section 3), checks that the 16-pixel row can hold the kernel, sets the bias current Ib and writes the reference currents that program gabor_bias. The model and its bounds are those of the Topkern architecture (sections Kernel model, Ideal kernel and SNR, Bias current Ib and Start-up).
+
+Running the step
+----------------
+
+You give the kernel on the command line::
+
+    topkern kernel --lambda 0.496 --omega 0.9 --c 1 --out references.toml
+    topkern kernel --paper --out references.toml
+    topkern kernel --lambda 0.449 --omega 1.5 --c 0.8 --sigma-from-sizing
+
+``--paper`` runs the paper's kernels 1 to 4 and the plus-sign case (kernel 1 with C = 0.5). The command prints one column of figures per kernel and a per-pixel table with the ideal kernel, the truncated row's response to the centre pixel, the engine current IPE at the 10 nA background and at 15 nA, the modelled supply current and, where it was computed, the static sigma of each output.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--lambda``, ``--omega``, ``--c``
+     - the kernel, all three required unless ``--paper`` is given
+   * - ``--paper``
+     - kernels 1 to 4 and the plus-sign case
+   * - ``--floor-na``
+     - the output floor that Ib must hold, 2 nA by default (the floor of the architecture's table)
+   * - ``--sigma-from-sizing``
+     - take the floor from the static sigma of the sizing record instead
+   * - ``--record``
+     - the engine's sizing record, ``design/engine.toml`` by default
+   * - ``--out``
+     - the TOML file for the reference currents
+
+A value that is not a finite number (``--lambda abc``, ``--omega nan``) is refused by the option parser with exit code 2. A kernel that the row cannot hold is refused with a message that names the bound, its limit and the value, and the command exits with 1. The output file is written only when every kernel of the run is realisable, and it is replaced in one step, so a refused run leaves an existing file as it was. ``--sigma-from-sizing`` needs ``PDK_ROOT`` to find the kit's mismatch constants.
+
+Coefficients
+------------
+
+With r = exp(-lambda) and the scale K, the coefficients are::
+
+    a2 = K r^2,  a1 = -2 K r cos(omega) (1 + r^2),  a0 = K (1 + 4 r^2 cos^2(omega) + r^4)
+
+so the operator is K times the product of the causal section 1 - 2 r cos(omega) z^-1 + r^2 z^-2 and its mirror image. The unbounded row's impulse response is the autocorrelation of r^k sin((k+1) omega) / sin(omega) divided by K. In closed form it is ``(M/K) r^|n| cos(omega |n| - theta)``, with::
+
+    M exp(-j theta) = -j exp(j omega) / ( sin(omega) (1 - r^2) (1 - r^2 exp(2 j omega)) )
+
+The step sets K = M/C and phi = -theta. The ratios follow as g1 = -a1, g2 = a2 and s3 g3 = a0 - 1 - g1 - g2, where g3 is the magnitude and s3 the sign of the M3 term (neg3 = 1 for the minus sign).
+
+The DC gain is the unbounded row's gain for a uniform input, 1 / (a0 + 2 a1 + 2 a2), which is also the sum of h(n) over every n. This definition reproduces the DC gain column of the architecture's table for all four kernels. The gains of the truncated row differ from it (1.482 at the centre output of kernel 1 against 1.495).
+
+The unit tests solve a 401-pixel row for an impulse at its centre and hold the result within 1e-6 of the closed form for every paper kernel. The largest difference that ``topkern kernel --paper`` prints is below 1e-15.
+
+The paper's kernels
+-------------------
+
+The columns of kernels 1 to 4 below were printed by ``topkern kernel --paper`` on this commit, with the 2 nA floor. Every value of the architecture's table is reproduced to the digits given there, Ib to its one decimal. The plus-sign case gives s3 g3 = +0.0725, which rounds to +0.072. The architecture's +0.073 is the difference of the rounded a0, a1 and a2.
+
+.. list-table:: Kernels at a 2 nA floor
+   :header-rows: 1
+
+   * - Figure
+     - Kernel 1
+     - Kernel 2
+     - Kernel 3
+     - Kernel 4
+     - Plus sign
+   * - lambda, omega, C
+     - 0.496, 0.9, 1.0
+     - 0.449, 1.1, 0.6
+     - 0.496, 1.3, 0.8
+     - 0.449, 1.5, 0.8
+     - 0.496, 0.9, 0.5
+   * - a0, a1, a2
+     - 3.037, -1.843, 0.658
+     - 3.693, -2.005, 1.002
+     - 1.926, -0.692, 0.574
+     - 1.768, -0.191, 0.613
+     - 6.075, -3.685, 1.317
+   * - s3 g3
+     - -0.464
+     - -0.314
+     - -0.340
+     - -0.037
+     - +0.072
+   * - phi (rad)
+     - -0.349
+     - -0.211
+     - -0.127
+     - -0.030
+     - -0.349
+   * - DC gain
+     - 1.495
+     - 0.592
+     - 0.591
+     - 0.383
+     - 0.748
+   * - smallest eigenvalue, limit
+     - 0.465, 0.297
+     - 0.774, 0.332
+     - 0.628, 0.161
+     - 0.592, 0.084
+     - 0.930, 0.507
+   * - truncated-row SNR (dB)
+     - 39.6
+     - 39.2
+     - 43.0
+     - 39.4
+     - 39.6
+   * - Ib (nA)
+     - 8.34
+     - 20.83
+     - 25.32
+     - 42.67
+     - 9.71
+   * - largest supply current (nA)
+     - 360.1
+     - 267.9
+     - 191.1
+     - 136.3
+     - 299.0
+   * - largest core inversion coefficient
+     - 0.0966 (M1)
+     - 0.0696 (M1)
+     - 0.0413 (MR)
+     - 0.0397 (MR)
+     - 0.102 (M1)
+   * - IR_REF (nA)
+     - 27.17
+     - 18.99
+     - 20.77
+     - 19.48
+     - 14.60
+
+The plus-sign case is refused on the first sizing record. Its g1 of 3.685 puts M1 at 81.8 nA, an inversion coefficient of 0.102 at the record's core W/L of 1. The first sizing rule assumed 80 nA as the largest core current (g1 = 2 at 40 nA), so the sizing study must give the core a W/L of at least 1.03 for the plus-sign case. Until then ``topkern kernel --paper`` exits with 1 and writes no file. The command prints no column for a refused kernel, so the plus-sign column was computed with the functions of ``topkern.kernel`` on this commit.
+
+Realisability
+-------------
+
+The bounds are checked in the order below, and the first one that fails is reported. The domain and ratio bounds come first because the later ones need valid coefficients. The eigenvalue bound comes before the current bound, so kernel 1's shape with C = 8 is refused for its smallest eigenvalue (0.058 against 0.125), although it also carries 318 nA of IPE near the row's ends.
+
+.. list-table:: Bounds in the order checked
+   :header-rows: 1
+
+   * - Bound
+     - Limit
+   * - omega
+     - inside the open range from 0 to pi/2
+   * - lambda
+     - above 0
+   * - C
+     - above 0
+   * - g1, g2
+     - 0.02 to 4
+   * - g3
+     - 0.02 to 2
+   * - smallest eigenvalue of the truncated matrix
+     - at least 5% of 2 (g1 + g2 + g3)
+   * - supply current of any pixel at a uniform 15 nA input plus Ib
+     - at most 400 nA
+   * - inversion coefficient of any core device at the largest IPE of that input
+     - at most 0.1
+
+The supply current of pixel n is (2 + 2 g1 + 3 g2 + 2 g3) IPE(n), with IPE from the truncated matrix, and the bound is judged on the largest pixel, not on the row's mean. The mean is lower (298.7 nA against 360.1 nA for kernel 1), and it is what the pixel_current testbench measures. The inversion coefficient of a core device is its current (IPE for MR, g_x IPE for M1 to M3) over 800 nA per square times its W/L from the sizing record. Along kernel 1's shape the current bound binds above C = 1.27 and the eigenvalue bound above C = 2.69. At the record's core W/L of 1 the inversion bound binds below C = 0.625, where g1 grows.
+
+Note that a lambda just above 0 or a C just above 0 passes its own bound and is then refused by the ratio bounds, because K grows without limit.
+
+Bias current Ib
+---------------
+
+Ib holds every output at or above a floor for any input pattern between 0 nA and 15 nA. With H the inverse of the truncated 16-pixel matrix, output i is lowest when 15 nA falls on every pixel j with H(i, j) < 0, so::
+
+    Ib = max over i of (floor - 15 nA x sum of the negative H(i, j)) / sum over j of H(i, j)
+
+The step reports which output binds. The worst pattern of output i (15 nA where H(i, j) < 0, 0 nA elsewhere) is the pattern that the patterns testbench applies. An output whose row of H sums to zero or less would fall as Ib rises, and the step refuses it.
+
+An output clips below 0.5 nA. The floor is 0.5 nA + z sigma, where sigma is the largest static sigma over the 16 outputs and z gives a 1% chance of any false clip over 16 outputs, 4 kernels, 3 corners and 30 mismatch samples (5760 judged outputs). The one-sided normal tail then gives z = isf(0.01 / 5760) = 4.641, which the step computes with scipy. A sigma of 1.5 nA gives a 7.46 nA floor.
+
+Static sigma
+------------
+
+The sigma is a first model of each output's static error at ff_cold, and the sizing study refines it. It uses the kit's Pelgrom constants (A_VT of 3.9 mV um for the NMOS and 2.2 mV um for the PMOS, and their beta constants) on the sizes of the sizing record, with U_T = 21.81 mV at -20 C.
+
+A device's relative current error has the variance (g_m/I_D sigma_VT)^2 + sigma_beta^2. The core devices and every PMOS device are taken in weak inversion, with g_m/I_D = 1 / (n U_T), n = 1.3 for the NMOS and 1.4 for the PMOS. The NMOS mirrors (N1D, N1L, N1R, N3D, N3SA, N3SB and NB) run in moderate inversion, and their g_m/I_D is the weak-inversion value times 2 / (1 + sqrt(1 + 4 IC)), with IC from 800 nA per square (the tt value, used at ff_cold too) and the device's current at the background.
+
+Each error is linearised at the uniform 10 nA background plus Ib. An error e on a coefficient path of pixel n moves the entries dA of the truncated matrix, and the outputs move by -H dA y. An NB error moves pixel n's input by e Ib. The paths are:
+
+.. list-table:: Error paths of pixel n
+   :header-rows: 1
+
+   * - Devices
+     - Moves
+   * - MR
+     - the unit self term and the output copy
+   * - PR, PO
+     - the output copy
+   * - M1
+     - the g1 self term and both g1 copies
+   * - P1, P1C, N1D
+     - both g1 copies
+   * - N1L, N1R
+     - the g1 copy into S(n-1) or S(n+1)
+   * - M2
+     - the g2 self term and both g2 copies
+   * - P2, P2L, P2R
+     - both g2 copies, or the one into S(n-2) or S(n+2)
+   * - M3
+     - the whole s3 g3 term
+   * - P3, P3C, N3D, N3SA, N3SB
+     - the 2 g3 sink, with the minus sign only
+   * - NB
+     - Ib into S(n)
+
+Each replica chain is added as one error common to the row. The chains of IR, I1, I2 and I3 each contain the core device and two PMOS devices of the engine's diode size (the diode and the comparison copy), and the IB chain contains NB. Every device of a chain is a K x K array of the engine's unit with K = 2, so its sigma is divided by K. The errors are independent, and each output's sigma is the root sum of squares over every device of every pixel and every chain. A unit test holds this sum within 6% of the spread of the exactly solved network at a tenth of the kit's mismatch.
+
+With ``--sigma-from-sizing``, Ib and the floor depend on each other, because the background and with it the sigma grow with Ib. The step iterates them to agreement, starting from the Ib of a floor at the 0.5 nA clipping level. It refuses the kernel when each added nA of Ib raises the needed Ib by 1 nA or more, because no Ib then meets the rule, and the message gives that gain with the sigma and floor at the starting Ib.
+
+On the first sizing record, ``topkern kernel --paper --sigma-from-sizing`` on this commit gives:
+
+.. list-table:: Floors from the first sizing record
+   :header-rows: 1
+
+   * - Kernel
+     - Largest sigma (nA)
+     - Floor (nA)
+     - Ib (nA)
+     - Result
+   * - 1
+     - 7.61 at Ib = 7.31 nA
+     - 35.8
+     -
+     - refused, the needed Ib rises 2.0 nA per nA
+   * - 2
+     -
+     -
+     - 126.4
+     - refused, 1057 nA per pixel
+   * - 3
+     - 4.95
+     - 23.5
+     - 66.0
+     - 384 nA per pixel
+   * - 4
+     - 3.96
+     - 18.9
+     - 97.0
+     - 265 nA per pixel
+   * - plus sign
+     - 3.67 at Ib = 7.65 nA
+     - 17.6
+     -
+     - refused, the needed Ib rises 1.9 nA per nA
+
+Kernel 1's largest sigma is 7.61 nA already at the starting Ib, which lies below the table's 8.34 nA. The first mismatch run measured 8 nA to 12 nA at the 10 nA background, about 2.5 times what a per-pixel network model gave (Design review of the first plan, finding 26). This model carries the replicas and the moderate-inversion mirrors and lands near the bottom of that range, but it has not been checked against the mismatch testbench, and the corner and replicas of that run differ from the model's. Until the sizing study checks it, take a floor from it as a first estimate.
+
+Reference currents
+------------------
+
+``--out`` writes one TOML table per kernel, ``[kernel.custom]`` for a kernel given by its values and ``[kernel.k1]`` to ``[kernel.k4]`` and ``[kernel.k1p]`` (the plus-sign case) for ``--paper``. A header names the generator and says that the file must not be edited.
+
+.. list-table:: Keys of each kernel table
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - lambda, omega, c
+     - the kernel
+   * - ir_ref_na
+     - IR_REF, the modelled IPE of the centre pixel (index 8) at a uniform 10 nA input plus Ib, rounded to 0.01 nA
+   * - i1_ref_na, i2_ref_na, i3_ref_na
+     - g1, g2 and g3 times IR_REF, rounded to 0.0001 nA
+   * - ib_ref_na
+     - Ib, rounded up to 0.01 nA so that the floor still holds
+   * - neg3
+     - 1 for the minus sign of the M3 term, 0 for the plus sign
+   * - g1, g2, g3
+     - the ideal ratios
+   * - floor_na
+     - the floor that Ib was set for
+   * - sigma_na, z
+     - the largest output sigma and z, with ``--sigma-from-sizing`` only
+
+The reference currents are computed from the ideal ratios. The calibration step replaces them with its own set.

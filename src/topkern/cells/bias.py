@@ -1,0 +1,195 @@
+"""Bias references, gabor_bias."""
+
+from pathlib import Path
+
+from topkern.cells import engine
+from topkern.cells.base import Cell, Device, Group, Port, Row, Unit
+from topkern.design import load_sizes
+
+NAME = "gabor_bias"
+RECORD = Path("design/bias.toml")
+
+PORTS = [
+    Port("ir", "in", "IR_REF, drawn out of the pin by the reference"),
+    Port("i1", "in", "I1_REF, drawn out of the pin"),
+    Port("i2", "in", "I2_REF, drawn out of the pin"),
+    Port("i3", "in", "I3_REF, drawn out of the pin"),
+    Port("ib", "in", "IB_REF, drawn out of the pin"),
+    Port("vr", "out", "gate line of MR"),
+    Port("v1", "out", "gate line of M1"),
+    Port("v2", "out", "gate line of M2"),
+    Port("v3", "out", "gate line of M3"),
+    Port("vb", "out", "gate line of NB"),
+    Port("vc", "out", "core cascode line"),
+    Port("vcn", "out", "NMOS mirror cascode line"),
+    Port("vcp", "out", "PMOS mirror cascode line"),
+    Port("vs", "out", "copy of V(S) that the core replicas sit on"),
+    Port("vdd", "supply", "1.2 V"),
+    Port("vss", "supply", "ground and substrate"),
+]
+
+# Core lines: device prefix, net tag, gate line, reference pin
+LINES = [("R", "r", "vr", "ir"), ("G1", "1", "v1", "i1"), ("G2", "2", "v2", "i2"), ("G3", "3", "v3", "i3")]
+
+# Engine devices whose units the replicas repeat
+UNITS = {"core": "MR", "core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
+         "nmos_mirror": "NB", "nmos_cascode": "NBK"}
+
+# Bias devices of their own size: name, kind, drain, gate, source
+OWN = [
+    # Servo of each core line
+    *[(f"{p}L", "pmos", f"q{t}", "ib", "vdd") for p, t, _, _ in LINES],
+    *[(f"{p}Q", "pmos", line, pin, f"q{t}") for p, t, line, pin in LINES],
+    *[(f"{p}D", "nmos", line, line, "vs") for p, t, line, _ in LINES],
+
+    # NB line servo
+    ("BQ", "nmos", "u", "cb", "vss"),
+
+    # Cascode line stacks
+    ("CA", "nmos", "na", "na", "vs"),
+    ("NE", "nmos", "nb", "nb", "vss"),
+    ("PG", "pmos", "pg", "pg", "vdd"),
+    ("NS", "nmos", "vcp", "nb", "vss"),
+
+    # V(S) reference, two weak-inversion steps
+    ("X1", "nmos", "pa", "pa", "vss"),
+    ("Y1", "nmos", "vdd", "pa", "pb"),
+    ("SB1", "nmos", "pb", "nb", "vss"),
+    ("SB2", "nmos", "pb", "nb", "vss"),
+    ("X2", "nmos", "pc", "pc", "pb"),
+    ("Y2", "nmos", "vdd", "pc", "pd"),
+    ("SD1", "nmos", "pd", "nb", "vss"),
+    ("SD2", "nmos", "pd", "nb", "vss"),
+
+    # Follower that holds vs at the reference
+    ("MU", "nmos", "gt", "gt", "pd"),
+    ("MT", "nmos", "fv", "gt", "vs"),
+    ("MS", "nmos", "vs", "fv", "vss"),
+]
+
+
+def replica_topology():
+    """Devices that repeat an engine unit: name, kind, drain, gate, source, unit role."""
+    found = []
+    for prefix, tag, line, pin in LINES:
+        # Core replica, two strings of two units
+        found += [
+            (f"{prefix}A1", "nmos", f"d{tag}", line, f"m{tag}a", "core"),
+            (f"{prefix}A2", "nmos", f"m{tag}a", line, "vs", "core"),
+            (f"{prefix}A3", "nmos", f"d{tag}", line, f"m{tag}b", "core"),
+            (f"{prefix}A4", "nmos", f"m{tag}b", line, "vs", "core"),
+            (f"{prefix}K", "nmos", f"g{tag}", "vc", f"d{tag}", "core_cascode"),
+        ]
+
+        # PMOS diode and its comparison copy, each two strings of two units
+        for part, bottom, drain in (("P", f"y{tag}", f"g{tag}"), ("C", f"y{tag}c", pin)):
+            middle = f"{part.lower()}{tag}"
+            found += [
+                (f"{prefix}{part}1", "pmos", f"{middle}a", f"g{tag}", "vdd", "pmos_mirror"),
+                (f"{prefix}{part}2", "pmos", bottom, f"g{tag}", f"{middle}a", "pmos_mirror"),
+                (f"{prefix}{part}3", "pmos", f"{middle}b", f"g{tag}", "vdd", "pmos_mirror"),
+                (f"{prefix}{part}4", "pmos", bottom, f"g{tag}", f"{middle}b", "pmos_mirror"),
+                (f"{prefix}{part}K", "pmos", drain, "vcp", bottom, "pmos_cascode"),
+            ]
+
+    # NB replica with its source on vss
+    found += [
+        ("BA1", "nmos", "db", "vb", "mba", "nmos_mirror"),
+        ("BA2", "nmos", "mba", "vb", "vss", "nmos_mirror"),
+        ("BA3", "nmos", "db", "vb", "mbb", "nmos_mirror"),
+        ("BA4", "nmos", "mbb", "vb", "vss", "nmos_mirror"),
+        ("BK", "nmos", "cb", "vcn", "db", "nmos_cascode"),
+        ("BD", "nmos", "vb", "vb", "vss", "nmos_mirror"),
+    ]
+
+    # IB_REF diode, its copy into the comparison node, and the servo mirror
+    found += [
+        ("BP", "pmos", "ybp", "ib", "vdd", "pmos_mirror"),
+        ("BPK", "pmos", "ib", "vcp", "ybp", "pmos_cascode"),
+        ("BC", "pmos", "ybc", "ib", "vdd", "pmos_mirror"),
+        ("BCK", "pmos", "cb", "vcp", "ybc", "pmos_cascode"),
+        ("BU", "pmos", "u", "u", "vdd", "pmos_mirror"),
+        ("BV", "pmos", "vb", "u", "vdd", "pmos_mirror"),
+    ]
+
+    # Copies of IB_REF that feed the cascode lines and the V(S) reference
+    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv"), 1):
+        found.append((f"S{index}", "pmos", drain, "ib", "vdd", "pmos_mirror"))
+    found += [
+        ("CF", "nmos", "vc", "vc", "na", "core_cascode"),
+        ("NF", "nmos", "vcn", "vcn", "nb", "nmos_cascode"),
+        ("PH", "pmos", "vcp", "vcp", "pg", "pmos_cascode"),
+    ]
+    return found
+
+
+OWN_NAMES = [entry[0] for entry in OWN]
+
+GROUPS = [
+    Group(f"replica_{tag}", [f"{prefix}A{index}" for index in range(1, 5)], "two strings side by side")
+    for prefix, tag, _, _ in LINES
+] + [
+    Group(f"pmos_{tag}", [f"{prefix}{part}{index}" for part in "PC" for index in range(1, 5)],
+          "diode and copy interleaved")
+    for prefix, tag, _, _ in LINES
+] + [Group("nb_replica", ["BA1", "BA2", "BA3", "BA4", "BD"], "one row")]
+
+
+def _rows(devices):
+    """Rows of whole devices with a dummy at both ends, from the bottom rail up."""
+    lines = [prefix for prefix, _, _, _ in LINES]
+
+    # Sinks on vss at the bottom, then the V(S) reference, the core replicas and their cascodes
+    nmos_rows = [
+        ["BA1", "BA2", "BA3", "BA4", "BD"],
+        ["SB1", "SD1", "NS", "NE", "SD2", "SB2"],
+        ["BQ", "X1", "X2", "MS"],
+        ["Y1", "MU", "MT", "Y2"],
+        *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
+        [f"{prefix}D" for prefix in lines] + ["CA"],
+        [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF"],
+    ]
+
+    # PMOS cascodes face the NMOS ones, then the line mirrors, the IB_REF copies and the servos
+    pmos_rows = [
+        [f"{prefix}{part}K" for prefix in lines for part in "PC"] + ["BPK", "BCK", "PH"],
+        *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
+           f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
+        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "BU", "BV"],
+        [name for prefix in lines for name in (f"{prefix}L", f"{prefix}Q")] + ["PG"],
+    ]
+
+    by_name = devices_by_name(devices)
+    rows = []
+    for kind, names_rows in (("nmos", nmos_rows), ("pmos", pmos_rows)):
+        for names in names_rows:
+            units = [Unit(names[0], by_name[names[0]].fingers, dummy=True)]
+            units += [Unit(name, by_name[name].fingers) for name in names]
+            units.append(Unit(names[-1], by_name[names[-1]].fingers, dummy=True))
+            rows.append(Row(kind, units))
+    return rows
+
+
+def devices_by_name(devices):
+    return {device.name: device for device in devices}
+
+
+def describe(record=RECORD, engine_record=engine.RECORD):
+    """Build the bias block's description from its own record and the engine's units."""
+    replicas = replica_topology()
+    unit_sizes, _ = load_sizes(engine_record, [name for name, *_ in engine.TOPOLOGY])
+    own_sizes, _ = load_sizes(record, OWN_NAMES)
+
+    devices = []
+    for name, kind, drain, gate, source, role in replicas:
+        w, l, fingers = unit_sizes[UNITS[role]]
+        bulk = "vss" if kind == "nmos" else "vdd"
+        devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
+    for name, kind, drain, gate, source in OWN:
+        w, l, fingers = own_sizes[name]
+        bulk = "vss" if kind == "nmos" else "vdd"
+        devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
+
+    cell = Cell(NAME, PORTS, devices, groups=GROUPS)
+    cell.rows = _rows(devices)
+    return cell.check()

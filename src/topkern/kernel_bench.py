@@ -1,0 +1,198 @@
+"""Kernels bench post script."""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from topkern import kernel
+from topkern.post import PostError
+
+TAGS = ("k1", "k2", "k3", "k4", "k1p")
+ROW_TAGS = ("k1", "k2", "k3", "k4")
+SUFFIX = {"k1": "1", "k2": "2", "k3": "3", "k4": "4", "k1p": "1p"}
+KEYS = ("lambda", "omega", "c", "ir_ref_na", "i1_ref_na", "i2_ref_na", "i3_ref_na", "ib_ref_na", "neg3")
+CALIBRATION = Path("design/calibration.toml")
+
+# Columns of the sweep file, each vector after its own copy of the sweep value
+VECTORS = 2 + kernel.PIXELS
+COLUMNS = 2 * VECTORS
+POINTS = (1.0, 2.0, 3.0)
+T_TOLERANCE = 1e-6
+STEP_NA = kernel.HIGH_NA - kernel.BACKGROUND_NA
+STATE_FACTOR = 2.0
+
+
+def sweep_file(folder, tag):
+    return Path(folder) / f"kernels_{tag}.txt"
+
+
+def read_sweep(path):
+    """Rows of t, the 16 output currents and the supply current, in V and A."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} was not written by the bench")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != COLUMNS:
+            raise PostError(f"{path}:{number}: {len(fields)} numbers where {COLUMNS} were expected")
+        values = []
+        for field in fields:
+            try:
+                value = float(field)
+            except ValueError:
+                raise PostError(f"{path}:{number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise PostError(f"{path}:{number}: {field!r} is not a finite number")
+            values.append(value)
+
+        # Keep each vector and drop the sweep value written before it
+        rows.append(values[1::2])
+    if not rows:
+        raise PostError(f"{path} holds no rows")
+    return np.array(rows)
+
+
+def point(sweep, t, path):
+    """The row of the sweep at control voltage t."""
+    distance = np.abs(sweep[:, 0] - t)
+    index = int(np.argmin(distance))
+    if distance[index] > T_TOLERANCE:
+        raise PostError(f"{path} has no point at t = {t:g} (nearest is {sweep[index, 0]:.9g})")
+    return sweep[index]
+
+
+def read_calibration(path=CALIBRATION, tags=TAGS):
+    """Each kernel's table from the calibration file, as floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} is missing; run the calibration step")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PostError(f"{path} cannot be read: {error}") from None
+    tables = data.get("kernel")
+    found = {}
+    for tag in tags:
+        table = tables.get(tag) if isinstance(tables, dict) else None
+        if not isinstance(table, dict):
+            raise PostError(f"{path} has no [kernel.{tag}] table")
+        for key in KEYS:
+            if key not in table:
+                raise PostError(f"{path}: [kernel.{tag}] has no {key}")
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PostError(f"{path}: {key} of [kernel.{tag}] is {value!r}, not a number")
+        found[tag] = {key: float(table[key]) for key in KEYS}
+    return found
+
+
+def network(entry, tag="kernel"):
+    """Ideal coefficients of one kernel and the inverse of its truncated matrix."""
+    try:
+        coef = kernel.coefficients(entry["lambda"], entry["omega"], entry["c"])
+        inverse = np.linalg.inv(kernel.truncated_matrix(coef))
+    except (kernel.KernelError, np.linalg.LinAlgError) as error:
+        raise PostError(f"{tag} has no model: {error}") from None
+    return coef, inverse
+
+
+def model_outputs(inverse, ib_na):
+    """Modelled outputs in nA at t = 1, 2 and 3."""
+    background = np.full(kernel.PIXELS, kernel.BACKGROUND_NA + ib_na)
+    impulse = background.copy()
+    impulse[kernel.CENTRE] += STEP_NA
+    uniform = np.full(kernel.PIXELS, kernel.HIGH_NA + ib_na)
+    return {1.0: inverse @ background, 2.0: inverse @ impulse, 3.0: inverse @ uniform}
+
+
+def check_state(tag, measured, models, source):
+    """Fail when an output is not positive or lies more than a factor of two from the model."""
+    for t in POINTS:
+        for output, (value, expected) in enumerate(zip(measured[t], models[t])):
+            where = f"{source}: output {output} of {tag} at t = {t:g}"
+            if expected <= 0.0:
+                raise PostError(f"{where}: the model gives {expected:.4g} nA, so the state cannot be judged")
+            if value <= 0.0:
+                raise PostError(f"{where} is {value:.4g} nA, not positive")
+            ratio = value / expected
+            if not 1.0 / STATE_FACTOR <= ratio <= STATE_FACTOR:
+                raise PostError(f"{where} is {value:.4g} nA against a model of {expected:.4g} nA "
+                                f"({ratio:.3g} times), so the row has left the intended state")
+
+
+def kernel_snr_db(measured, ideal):
+    measured, ideal = np.asarray(measured, dtype=float), np.asarray(ideal, dtype=float)
+    error = float(np.sum((measured - ideal) ** 2))
+    if error == 0.0:
+        raise PostError("the measured kernel equals the ideal exactly, so its SNR has no value")
+    return 10.0 * math.log10(float(np.sum(ideal ** 2)) / error)
+
+
+def tag_figures(tag, sweep, entry, source):
+    """SNR, measured taps, current per pixel and static error of one kernel."""
+    coef, inverse = network(entry, tag)
+    models = model_outputs(inverse, entry["ib_ref_na"])
+    rows = {t: point(sweep, t, source) for t in POINTS}
+    measured = {t: row[1:1 + kernel.PIXELS] * 1e9 for t, row in rows.items()}
+    check_state(tag, measured, models, source)
+
+    taps = (measured[2.0] - measured[1.0]) / STEP_NA
+    try:
+        snr = kernel_snr_db(taps, kernel.ideal_kernel(coef))
+    except PostError as error:
+        raise PostError(f"{source}: {error}") from None
+    return {
+        "snr_db": snr,
+        "taps": taps,
+        "ipix_na": -rows[3.0][-1] * 1e9 / kernel.PIXELS,
+        "static_error_pct": float(np.max(np.abs(measured[1.0] / models[1.0] - 1.0))) * 100.0,
+    }
+
+
+def snr_floor(text):
+    """SIGNOFF_SNR_FLOOR_DB as a number."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise PostError(f"SIGNOFF_SNR_FLOOR_DB is {text!r}, not a number")
+    return value
+
+
+def calibrated_tags(path=CALIBRATION):
+    """Kernels 1 to 4 always; the plus-sign case only where the calibration step could realise it."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError):
+        return TAGS
+    tables = data.get("kernel")
+    if isinstance(tables, dict) and "k1p" not in tables:
+        return ROW_TAGS
+    return TAGS
+
+
+def kernels(folder, calibration=CALIBRATION, floor_text=None):
+    """Figures of the kernels bench, in print order."""
+    tags = calibrated_tags(calibration)
+    entries = read_calibration(calibration, tags)
+    results = {}
+    for tag in tags:
+        path = sweep_file(folder, tag)
+        results[tag] = tag_figures(tag, read_sweep(path), entries[tag], path.name)
+
+    figures = {f"snr{SUFFIX[tag]}_db": results[tag]["snr_db"] for tag in tags}
+    if floor_text is not None:
+        figures["snr1_ok"] = int(figures["snr1_db"] >= snr_floor(floor_text))
+    figures["ipix_max_na"] = max(results[tag]["ipix_na"] for tag in ROW_TAGS)
+    figures.update({f"ipix_{tag}_na": results[tag]["ipix_na"] for tag in tags})
+    figures.update({f"static_error_{tag}_pct": results[tag]["static_error_pct"] for tag in tags})
+    for tag in ROW_TAGS:
+        for pixel, tap in enumerate(results[tag]["taps"]):
+            figures[f"tap{SUFFIX[tag]}_{pixel:02d}"] = float(tap)
+    return figures
