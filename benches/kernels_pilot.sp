@@ -15,7 +15,7 @@ el2 l2 0 s 0 1
 er2 r2 0 s 0 1
 vout out 0 0.4
 
-* Input, Ib and the neighbours' net pull
+* Input and the neighbours' net pull; the engine's own NB sinks Ib
 iin s 0 {iin}
 
 * Bias block and the reference currents drawn out of its pins

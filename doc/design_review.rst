@@ -15,9 +15,10 @@ the project that builds it. Part 1 is the gabor_engine cell with its layout,
 the engine operating-point testbench (``benches/engine_op.sp``, reported in
 ``doc/engine_op.rst``), the engine_area row of sign-off, the CI and the unit
 tests of the process constants, and these items exist. Part 2 (kernel maths,
-calibration, gabor_bias and the kernels bench), part 3 (the laid-out row
-gabor_row16 and the planted faults), part 4 (the sizing study) and the
-crossing runs outside CI are not built yet. When you change a fix, rerun the
+calibration, gabor_bias and the kernels bench) exists too, and is reported in
+``doc/kernels.rst``. Part 3 (the laid-out row gabor_row16 and the planted
+faults), part 4 (the sizing study) and the crossing runs outside CI are not
+built yet. When you change a fix, rerun the
 items that cover it.
 
 .. list-table::
@@ -202,3 +203,59 @@ therefore fail the 24 dB kernel1_snr row. The second fault is caught only
 because Topkern computes the reference ratios from the sizing record, so you
 must never derive them from the drawn cell. Both faults belong to part 3 and
 are not built yet.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification, with no simulation, gave
+four more cases. Each was recomputed on the truncated-row kernel model before
+the plan changed, and each held. The table gives the case as it stands in the
+project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 26 18
+
+   * - #
+     - Case
+     - Why it fails
+     - What the project does
+     - State
+   * - 15
+     - A row that latches in its second DC state passes sign-off.
+     - Every bench starts from the intended state. With V1 settled before V2
+       and V3, kernel 1's uniform mode is 1 + g1 - 2 g1 = -0.84, so the row
+       regenerates during power-up and can stay high.
+     - The hold and soft start in gabor_bias and a startup bench without
+       start values belong to the start-up part. The kernels bench fails a run
+       whose outputs lie more than a factor of two from the model.
+     - not built yet (lock rows ``startup*``)
+   * - 16
+     - The current figure was measured with a calibration of its own.
+     - A static set that differs from the SNR set hides a current of about
+       480 nA per pixel behind a reading of 297 nA.
+     - ``topkern calibrate`` writes one set and one sign per kernel in
+       ``design/calibration.toml``, and the kernels bench measures SNR,
+       current and static error with that set at every corner.
+     - fixed
+   * - 17
+     - Ib leaves no room for mismatch, and nothing applies an input below
+       10 nA.
+     - Kernel 1 with Ib = 8.3 nA keeps only 2 nA at out8 under its worst
+       0 nA/15 nA pattern, and mismatch gives that output a sigma of about
+       1.2 nA.
+     - The kernel step sets Ib from a floor of 0.5 nA plus z sigma
+       (z = 4.64), and the calibration uses the 1.5 nA sigma of the plan's
+       budget (Ib = 12.1 nA for kernel 1). The patterns bench belongs to the
+       start-up part.
+     - Ib rule fixed; patterns bench not built yet (lock rows
+       ``patterns*``)
+   * - 18
+     - The realisability rule accepted kernels that the row cannot hold.
+     - Kernel 1's shape with C = 8 meets every ratio bound but has a smallest
+       eigenvalue of 0.058 while N3S feeds back 2 g3 = 1.87.
+     - The kernel step also refuses a smallest eigenvalue below 5 % of
+       2 (g1 + g2 + g3), a modelled current above 400 nA per pixel and a core
+       inversion coefficient above 0.1, and names the bound. C = 8 is refused
+       by the eigenvalue bound in the unit tests.
+     - fixed

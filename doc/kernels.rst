@@ -113,18 +113,18 @@ The columns of kernels 1 to 4 below were printed by ``topkern kernel --paper`` o
      - 25.32
      - 42.67
      - 9.71
-   * - largest supply current (nA)
-     - 360.1
-     - 267.9
-     - 191.1
-     - 136.3
-     - 299.0
+   * - supply current per pixel, mean and largest (nA)
+     - 298.7, 360.1
+     - 212.0, 267.9
+     - 144.8, 191.1
+     - 101.4, 136.3
+     - 248.0, 299.0
    * - largest core inversion coefficient
-     - 0.0966 (M1)
-     - 0.0696 (M1)
-     - 0.0413 (MR)
-     - 0.0397 (MR)
-     - 0.102 (M1)
+     - 0.0644 (M1)
+     - 0.0464 (M1)
+     - 0.0275 (MR)
+     - 0.0264 (MR)
+     - 0.0682 (M1)
    * - IR_REF (nA)
      - 27.17
      - 18.99
@@ -132,7 +132,7 @@ The columns of kernels 1 to 4 below were printed by ``topkern kernel --paper`` o
      - 19.48
      - 14.60
 
-The plus-sign case is refused on the first sizing record. Its g1 of 3.685 puts M1 at 81.8 nA, an inversion coefficient of 0.102 at the record's core W/L of 1. The first sizing rule assumed 80 nA as the largest core current (g1 = 2 at 40 nA), so the sizing study must give the core a W/L of at least 1.03 for the plus-sign case. Until then ``topkern kernel --paper`` exits with 1 and writes no file. The command prints no column for a refused kernel, so the plus-sign column was computed with the functions of ``topkern.kernel`` on this commit.
+The first sizing rule gives the core devices a W/L of 1.5 (6/4 um), for a largest core current of 120 nA. With the Ib of the calibration's 7.46 nA floor, M1 of the plus-sign case reaches 116 nA at a uniform 15 nA input, and a W/L of 1 would put it at an inversion coefficient of 0.144.
 
 Realisability
 -------------
@@ -156,12 +156,12 @@ The bounds are checked in the order below, and the first one that fails is repor
      - 0.02 to 2
    * - smallest eigenvalue of the truncated matrix
      - at least 5% of 2 (g1 + g2 + g3)
-   * - supply current of any pixel at a uniform 15 nA input plus Ib
+   * - supply current per pixel (the row's current over 16) at a uniform 15 nA input plus Ib
      - at most 400 nA
    * - inversion coefficient of any core device at the largest IPE of that input
      - at most 0.1
 
-The supply current of pixel n is (2 + 2 g1 + 3 g2 + 2 g3) IPE(n), with IPE from the truncated matrix, and the bound is judged on the largest pixel, not on the row's mean. The mean is lower (298.7 nA against 360.1 nA for kernel 1), and it is what the pixel_current testbench measures. The inversion coefficient of a core device is its current (IPE for MR, g_x IPE for M1 to M3) over 800 nA per square times its W/L from the sizing record. Along kernel 1's shape the current bound binds above C = 1.27 and the eigenvalue bound above C = 2.69. At the record's core W/L of 1 the inversion bound binds below C = 0.625, where g1 grows.
+The supply current of pixel n is (2 + 2 g1 + 3 g2 + 2 g3) IPE(n), with IPE from the truncated matrix. The bound is judged on the mean over the 16 pixels, because the pixel_current row of the specification is the row's supply current divided by 16. Judged on the largest pixel instead, kernel 1 with the calibration's Ib of 12.1 nA would be refused (418 nA at pixel 2), although its mean is 347 nA. The message also names the largest pixel. The inversion coefficient of a core device is its current (IPE for MR, g_x IPE for M1 to M3) over 800 nA per square times its W/L from the sizing record. Along kernel 1's shape at a 2 nA floor the current bound binds above C = 1.81 and the eigenvalue bound above C = 2.69.
 
 Note that a lambda just above 0 or a C just above 0 passes its own bound and is then refused by the ratio bounds, because K grows without limit.
 

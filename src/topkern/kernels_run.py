@@ -52,13 +52,14 @@ def parameters(entry):
 
 
 def pilot_load(entry):
-    """Summing-node load of a lone engine at the model's centre IPE: input, Ib and the neighbours' net pull."""
+    """Summing-node load of a lone engine at the model's centre IPE: input and the neighbours' net pull."""
     coef = kernel.coefficients(entry["lambda"], entry["omega"], entry["c"])
     inverse = np.linalg.inv(kernel.truncated_matrix(coef))
     ipe = inverse @ np.full(kernel.PIXELS, kernel.BACKGROUND_NA + entry["ib_ref_na"])
     g1, g2 = entry["i1_ref_na"] / entry["ir_ref_na"], entry["i2_ref_na"] / entry["ir_ref_na"]
     centre = ipe[kernel.CENTRE]
-    return kernel.BACKGROUND_NA + entry["ib_ref_na"] + 2.0 * (g1 - g2) * centre, ipe, centre
+    # Leave Ib out, because the engine's own NB sinks it from the summing node
+    return kernel.BACKGROUND_NA + 2.0 * (g1 - g2) * centre, ipe, centre
 
 
 def start_values(nodes, ipe, centre):

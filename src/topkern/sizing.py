@@ -55,7 +55,7 @@ BIAS_RULE = [
     "  within three times IB_REF;",
     "servo PMOS 0.3/4 um and servo diode 1/4 um, a quarter of a core unit at the core's length;",
     "NB servo input 0.3/10 um, so that its gate, the NB replica's cascode drain, sits near V(S);",
-    "cascode stacks: 0.5/4 um core-like NMOS, 0.3/8 um NMOS mirror-like, 0.5/4 um PMOS;",
+    "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like, 0.5/4 um PMOS;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio);",
     "follower that holds vs: 2/1 um matched pair over a 0.3/10 um sink;",
     "no device narrower than 0.3 um, so that every finger holds a contact.",
@@ -74,7 +74,7 @@ def first_bias_sizes():
     for prefix, _, _, _ in bias.LINES:
         sizes[f"{prefix}D"] = (1.0, 4.0, 1, "servo diode, a quarter of a core unit")
     sizes["BQ"] = (0.3, 10.0, 1, "NB servo input, gate near V(S)")
-    sizes["CA"] = (0.5, 4.0, 1, "core cascode line stack")
+    sizes["CA"] = (0.3, 10.0, 1, "core cascode line stack")
     sizes["NE"] = (0.3, 8.0, 1, "NMOS cascode line stack")
     sizes["PG"] = (0.5, 4.0, 1, "PMOS cascode line stack")
     sizes["NS"] = (0.3, 8.0, 1, "PMOS cascode line sink")

@@ -50,6 +50,9 @@ def describe(pixels=PIXELS, engines=None):
     if pixels != PIXELS:
         raise DescriptionError(f"{NAME} holds {PIXELS} pixels, not {pixels}")
     engines = list(range(pixels)) if engines is None else list(engines)
+    stray = sorted(set(engines) - set(range(pixels)))
+    if stray:
+        raise DescriptionError(f"{NAME}: pixel {', '.join(map(str, stray))} lies outside the row of {pixels}")
     missing = sorted(set(range(pixels)) - set(engines))
     if missing:
         raise DescriptionError(f"{NAME}: pixel {', '.join(map(str, missing))} has no engine")
