@@ -1,4 +1,4 @@
-* Engine operating point, gabor_engine alone at kernel 1's uniform input
+* Engine operating point, gabor_engine with gabor_bias at kernel 1's uniform input
 .include $ROOT/design/engine_op.inc
 
 * Supplies, the engine's own apart from the bench's
@@ -9,11 +9,15 @@ vgnd vss 0 0
 * Device under test
 xdut s l1 r1 l2 r2 out vr v1 v2 v3 vb vc vcn vcp neg3 vdde vss gabor_engine
 
-* Neighbour summing nodes and the readout input
-vl1 l1 0 {vs_ref}
-vr1 r1 0 {vs_ref}
-vl2 l2 0 {vs_ref}
-vr2 r2 0 {vs_ref}
+* Neighbour summing nodes at the bias block's copy of V(S), each through a current probe
+el1 l1x 0 vs 0 1
+vl1 l1 l1x 0
+er1 r1x 0 vs 0 1
+vr1 r1 r1x 0
+el2 l2x 0 vs 0 1
+vl2 l2 l2x 0
+er2 r2x 0 vs 0 1
+vr2 r2 r2x 0
 vout out 0 {vout}
 
 * Photocurrent plus the neighbours' net pull
@@ -22,41 +26,19 @@ iin s 0 {iin}
 * Minus sign on the M3 term
 vneg neg3 0 {vdd}
 
-* Core replicas with their sources on the copy of V(S)
-vsr vsr 0 {vs_ref}
-irr vdd vr {ir_ref}
-xrrk vr vc rr vss sg13_lv_nmos w={w_kc} l={l_kc} ng={ng_kc}
-xrr rr vr vsr vss sg13_lv_nmos w={w_core} l={l_core} ng={ng_core}
-ir1 vdd v1 {i1_ref}
-xr1k v1 vc r1n vss sg13_lv_nmos w={w_kc} l={l_kc} ng={ng_kc}
-xr1 r1n v1 vsr vss sg13_lv_nmos w={w_core} l={l_core} ng={ng_core}
-ir2 vdd v2 {i2_ref}
-xr2k v2 vc r2n vss sg13_lv_nmos w={w_kc} l={l_kc} ng={ng_kc}
-xr2 r2n v2 vsr vss sg13_lv_nmos w={w_core} l={l_core} ng={ng_core}
-ir3 vdd v3 {i3_ref}
-xr3k v3 vc r3n vss sg13_lv_nmos w={w_kc} l={l_kc} ng={ng_kc}
-xr3 r3n v3 vsr vss sg13_lv_nmos w={w_core} l={l_core} ng={ng_core}
-
-* NB replica with its source on vss
-ibr vdd vb {ib_ref}
-xrbk vb vcn rbn vss sg13_lv_nmos w={w_nk} l={l_nk} ng={ng_nk}
-xrb rbn vb vss vss sg13_lv_nmos w={w_nm} l={l_nm} ng={ng_nm}
-
-* Cascode lines, each a diode of its cascode device on a set drain-source voltage
-vcb vcbase 0 {vs_ref + vds_target}
-ivc vdd vc {ir_ref}
-xvc vc vc vcbase vss sg13_lv_nmos w={w_kc} l={l_kc} ng={ng_kc}
-vnb vcnbase 0 {vds_target}
-ivn vdd vcn {ir_ref}
-xvn vcn vcn vcnbase vss sg13_lv_nmos w={w_nk} l={l_nk} ng={ng_nk}
-vpb vcpbase 0 {vdd - vds_target}
-ivp vcp 0 {ir_ref}
-xvp vcp vcp vcpbase vdd sg13_lv_pmos w={w_pk} l={l_pk} ng={ng_pk}
+* Bias block with the reference currents drawn out of its pins
+xbias ir i1 i2 i3 ib vr v1 v2 v3 vb vc vcn vcp vs vdd vss gabor_bias
+iir ir 0 {ir_ref}
+ii1 i1 0 {i1_ref}
+ii2 i2 0 {i2_ref}
+ii3 i3 0 {i3_ref}
+iib ib 0 {ib_ref}
 
 .control
 op
 print all > engine_op_nodes.txt
 let vs_v = v(s)
+let vs_copy_v = v(vs)
 let iout_na = 1e9 * i(vout)
 let il1_na = -1e9 * i(vl1)
 let ir1_na = -1e9 * i(vr1)
@@ -64,6 +46,7 @@ let il2_na = 1e9 * i(vl2)
 let ir2_na = 1e9 * i(vr2)
 let isupply_na = -1e9 * i(vdut)
 echo "vs_v = $&vs_v"
+echo "vs_copy_v = $&vs_copy_v"
 echo "iout_na = $&iout_na"
 echo "il1_na = $&il1_na"
 echo "ir1_na = $&ir1_na"

@@ -1,26 +1,26 @@
 Engine operating point
 ======================
 
-The operating-point testbench ``benches/engine_op.sp`` holds one gabor_engine at the uniform input of kernel 1 and reports how close each device is to the bounds of the Topkern architecture (section Circuit): every mirror device and core device at least 0.15 V from drain to source, and every copy within 10 mV of its reference device's drain-source voltage.
+The operating-point testbench ``benches/engine_op.sp`` holds one gabor_engine at the uniform input of kernel 1, biased by gabor_bias, and reports how close each device is to the bounds of the Topkern architecture (section Circuit): every mirror device and core device at least 0.15 V from drain to source, and every copy within 10 mV of its reference device's drain-source voltage. It also shows how well the servo-driven replicas of gabor_bias set the core ratios.
 
 How the testbench works
 -----------------------
 
-The engine is fed as it would be inside the row with 15 nA on every pixel. Its neighbour outputs l1, r1, l2 and r2 are held at 0.3 V, the readout input at 0.4 V, and the summing node s is loaded with the photocurrent plus the neighbours' net pull, 15 nA + 2 (g1 - g2) IPE. The gate lines come from replicas of MR, M1, M2, M3 and NB, fed with kernel 1's ideal reference currents from the architecture's table (IR_REF = 34.93 nA, the unbounded-row IPE, and g1 = 1.843, g2 = 0.658, g3 = 0.464, IB_REF = 8.3 nA). The core replicas sit on an ideal 0.3 V copy of V(S). Each cascode line is a diode of its cascode device on an ideal 0.2 V drain-source offset. These ideal sources stand in for gabor_bias, which is not built yet.
+The engine is fed as it would be inside the row with 15 nA on every pixel. Its neighbour outputs l1, r1, l2 and r2 follow the bias block's copy of V(S) (the ``vs`` pin) through zero-volt probes, the readout input is held at 0.4 V, and the summing node s is loaded with the photocurrent plus the neighbours' net pull, 15 nA + 2 (g1 - g2) IPE. The engine's own NB sinks Ib. gabor_bias receives kernel 1's ideal reference currents (IR_REF = 34.93 nA, the unbounded-row IPE, g1 = 1.843, g2 = 0.658, g3 = 0.464 and IB_REF = 8.3 nA), each drawn out of its pin by an ideal source of the testbench.
 
-``topkern views`` writes the parameters into ``design/engine_op.inc`` from the sizing record. The post script ``python -m topkern.post engine_op`` reads every node voltage that the testbench wrote, biases a lone copy of each device at its measured terminal voltages in a second ngspice run at the same corner, and so obtains every drain current on the extracted netlist too, where device names are lost. It fails the run when the lone-device currents of POK, N1LK, N1RK, P2LK and P2RK differ by more than 1% from the currents that the testbench measured in its own sources at out, l1, r1, l2 and r2.
+``topkern views`` writes the parameters into ``design/engine_op.inc``. The post script ``python -m topkern.post engine_op`` reads every node voltage that the testbench wrote, biases a lone copy of each engine device at its measured terminal voltages in a second ngspice run at the same corner, and so obtains every drain current, on the extracted netlist too. It fails the run when the lone-device currents of POK, N1LK, N1RK, P2LK and P2RK differ by more than 1% from the currents measured in the probes.
 
 You can repeat each run with::
 
     signoff sim signoff/gabor_row.toml engine_op --corner tt             # extracted
     signoff sim signoff/gabor_row.toml engine_op --corner tt --schematic # schematic
 
-The per-device table is left in ``engine_op_devices.txt`` beside each run.
+or all six with ``make engine-op``. The per-device table is left in ``engine_op_devices.txt`` beside each run.
 
 Results
 -------
 
-The numbers below come from these runs on commit 47749b1 (first sizing rule), at tt, ss_hot and ff_cold, on the extracted netlist and on the schematic. The two netlists agree to the digits shown, because the extraction adds only capacitance.
+The numbers below come from ``make engine-op`` on the commit that drove this testbench from gabor_bias (first sizing rule, core W/L of 1.5), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.03 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The crossings (ss at -20 C and 1.08 V, ff at 85 C and 1.08 V) were not run with this testbench.
 
 .. list-table:: Summary figures
    :header-rows: 1
@@ -31,78 +31,54 @@ The numbers below come from these runs on commit 47749b1 (first sizing rule), at
      - ff_cold
      - Bound
    * - V(S) (V)
-     - 0.301
-     - 0.301
-     - 0.301
-     - 0.25 to 0.39
+     - 0.257
+     - 0.298
+     - 0.218
+     - 0.25 to the headroom top
    * - IPE from MR (nA)
-     - 35.7
-     - 36.0
-     - 35.6
+     - 35.3
+     - 35.4
+     - 35.1
      -
    * - Engine supply current (nA)
-     - 307
-     - 309
-     - 306
+     - 303
+     - 304
+     - 301
      -
    * - Lowest V_DS of a mirror or core device (mV)
-     - 169 (N3D)
-     - 166 (N3D)
-     - 164 (N3D)
+     - 122 (N1D)
+     - 117 (N1D)
+     - 115 (N1D)
      - at least 150
    * - Largest V_DS difference of a copy (mV)
-     - 44.2
-     - 49.4
-     - 48.8
+     - 27.1 (P3C)
+     - 31.7 (P3C)
+     - 22.6 (P3C)
      - at most 10
    * - Largest copy current error (%)
-     - 2.23
-     - 2.45
-     - 2.52
+     - 0.69 (N3SA, N3SB)
+     - 1.15 (N3SA, N3SB)
+     - 0.44 (N3SA, N3SB)
      -
-   * - Largest core ratio error against its reference (%)
-     - 3.48 (M3)
-     - 4.75 (M3)
-     - 2.88 (M3)
-     -
+   * - Core ratio errors M1, M2, M3 against the references (%)
+     - -0.96, +0.63, +1.14
+     - -1.11, +0.74, +1.33
+     - -0.79, +0.53, +0.96
+     - within 0.5
    * - NB against IB_REF (%)
-     - +4.4
-     - +5.2
-     - +4.5
-     -
+     - +3.14
+     - +3.62
+     - +2.61
+     - within 1
 
-.. list-table:: Copies against their reference devices at tt
-   :header-rows: 1
+Checking a ratio by hand
+------------------------
 
-   * - Reference, copy
-     - V_DS difference (mV)
-     - Current error (%)
-   * - PR, PO
-     - 1.34
-     - 0.009
-   * - P1, P1C
-     - 1.55
-     - 0.016
-   * - P2, P2L and P2R
-     - 1.74
-     - 0.009
-   * - P3, P3C
-     - 2.43
-     - 0.011
-   * - N1D, N1L and N1R
-     - 5.60
-     - 0.24
-   * - N3D, N3SA and N3SB
-     - 44.2
-     - 2.23
+At tt the post script finds 35.297 nA in MR and 64.431 nA in M1, a ratio of 1.8254. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8254 / 1.8430 - 1) = -0.96% off, which is the figure in the table. MR itself carries 1.05% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
 
 Missed bounds
 -------------
 
-The 10 mV match is missed by N3SA and N3SB at every corner (44 mV to 49 mV). N3D's diode-side cascode N3DK has only 3.8 mV to 8.1 mV across it, so it is in the linear region and N3D's drain sits close to its gate, while N3SA and N3SB sit about 45 mV higher under saturated cascodes. The N3 copies then carry 2.2% to 2.5% too much current. This is the failure of the review's finding 13: with W/L = 0.1 at L = 8 um, N3D at 17 nA has a gate-source voltage of only about 0.17 V, which leaves no room for a saturated cascode on the diode side. N1DK is in the same state but less deeply (41 mV to 70 mV), so N1L and N1R stay within 7.2 mV of N1D. The diode-side PMOS cascodes P2K and P3K (68 mV to 106 mV) are near the edge as well.
+The core ratios are 0.5% to 1.3% from their references and NB is 2.6% to 3.6% above IB_REF, so the issue's bounds of 0.5% and 1% are missed at every corner. The errors hardly move between corners (the M1 error spans -0.79% to -1.11%), which is why the calibration at tt removes them and kernel 1 keeps 38.3 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. The NB error comes from the NB replica's cascode drain, which the servo holds near 0.21 V while the engine's NBK drain sits at V(S).
 
-Every mirror and core device keeps at least 0.15 V, so that bound is met at all three corners.
-
-The core ratios differ from their reference ratios by up to 4.75% (M3 at ss_hot), because each replica sees a drain-source voltage set by its own cascode diode rather than the engine's. NB runs 4.4% to 5.2% above IB_REF for the same reason. The replicas of gabor_bias must copy the core's drain-source voltages, and kernel 1 cannot tolerate errors of this size without the calibration step.
-
-The first sizing rule is a stand-in. The sizing study must give the NMOS mirrors a gate-source voltage that leaves both cascodes saturated (a smaller W/L, or a diode-side cascode biased apart), and this report is rerun on its sizes.
+The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 3.1 mV and the N3 copy error fell from 2.2% to 0.4% to 1.1%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.

@@ -281,3 +281,200 @@ Reference currents
      - the largest output sigma and z, with ``--sigma-from-sizing`` only
 
 The reference currents are computed from the ideal ratios. The calibration step replaces them with its own set.
+
+Bias block
+----------
+
+gabor_bias sets the eight gate and cascode lines of the row from the five reference currents. Each reference is drawn out of its pin by the reference source (an ideal source of the testbench in this release, the current-steering DACs later).
+
+.. list-table:: Pins of gabor_bias
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - ir, i1, i2, i3, ib
+     - in
+     - IR_REF, I1_REF, I2_REF, I3_REF and IB_REF, drawn out of the pin
+   * - vr, v1, v2, v3, vb
+     - out
+     - gate lines of MR, M1, M2, M3 and NB
+   * - vc, vcn, vcp
+     - out
+     - core, NMOS mirror and PMOS mirror cascode lines
+   * - vs
+     - out
+     - the copy of V(S) that the core replicas sit on
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Each core line repeats the engine's path. A replica of the core device (two strings of two units of MR's size, so the same W/L and current density as one core device and half its sigma) sits on vs under a cascode of MRK's size, and its cascode drains into a PMOS diode built the same way from PR's units, with PRK as its cascode. The replica's cascode drain is therefore a PMOS diode gate, as in the pixel. A copy of the diode (again 2 x 2 units, cascoded) sources the replica's current into the reference pin. When the replica carries more than the reference, the pin rises, and the servo PMOS with its gate on the pin passes less current into a diode of a quarter core unit from the gate line to vs, so the gate line falls. The loop has one high-impedance node, the pin, and it forces the replica's current to equal the reference whatever the servo's own offset. A PMOS of three units' width, biased from IB_REF, limits each servo's current, so that a reference that arrives late cannot pull vs up through the servo diodes.
+
+NB's replica (2 x 2 units of NB's size) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's cascode drain. A small NMOS with its gate on that node turns the difference into a current, a PMOS mirror returns it into a diode of NB's size, and that diode drives vb. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
+
+vs is held by a flipped follower at the output of a reference made of two weak-inversion steps, each the difference of the gate-source voltages of a 0.6/8 um diode and a 10/1 um follower at the same current. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, vcn an NMOS mirror-like device under a cascode of NBK's size on vss, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size.
+
+No MOS capacitor is drawn on any node. A first trial netlist had 10/10 um NMOS capacitors on the servo pins, and their gate leakage at 0.9 V took about 8 nA from the IR pin, so the servo set the replica 22% above IR_REF and the core ratios went 8% to 66% off. Thin-oxide gate leakage must be kept off every node that carries a reference current. The loops have not been checked for stability yet, which the step and startup testbenches will need.
+
+The block has 109 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (127.0 um x 55.5 um).
+
+Row
+---
+
+gabor_row16 places 16 gabor_engine instances and one gabor_bias. Pixel n's l1, r1, l2 and r2 join S(n-1), S(n+1), S(n-2) and S(n+2), and a link that has no neighbour is tied to a rail (a sink to vdd, a source to vss). The row's pins are s0 to s15, out0 to out15, ir, i1, i2, i3, ib, neg3, vdd and vss. The row has a description and a netlist, and its layout comes with the next part.
+
+Calibration
+-----------
+
+``topkern calibrate`` runs the kernels testbench on the schematic row at tt, fits a0, a1 and a2 to each measured impulse response by least squares over pixels 2 to 13, and corrects the programmed ratios: g1 and g2 are scaled by the ratio of the target to the fitted a1 and a2, and s3 g3 moves by the difference of the target and fitted a0 (the sign follows s3 g3). It repeats until every fitted coefficient is within 0.05% of its target, or for six runs, and writes ``design/calibration.toml``. That one set of reference currents and one sign per kernel serves every figure at every corner. The Ib of each kernel comes from the kernel step with a floor of 0.5 nA plus 4.64 times 1.5 nA (7.46 nA), the output sigma of the plan's budget, because the static sigma of the first sizing gives no Ib at all (above).
+
+.. list-table:: Calibrated ratios (topkern calibrate on the commit of this report)
+   :header-rows: 1
+
+   * - Kernel
+     - g1
+     - g2
+     - g3, sign
+     - Ib (nA)
+     - Fit off target (%)
+   * - 1
+     - 1.939 (ideal 1.843)
+     - 0.650 (0.658)
+     - 0.462, minus (0.464)
+     - 12.10
+     - 0.041
+   * - 2
+     - 2.113 (2.005)
+     - 1.006 (1.002)
+     - 0.315, minus (0.314)
+     - 31.01
+     - 0.029
+   * - 3
+     - 0.680 (0.692)
+     - 0.561 (0.574)
+     - 0.322, minus (0.340)
+     - 35.68
+     - 0.009
+   * - 4
+     - 0.173 (0.191)
+     - 0.603 (0.613)
+     - 0.029, minus (0.037)
+     - 60.22
+     - 0.042
+   * - plus sign
+     - 4.107 (3.685)
+     - 1.351 (1.317)
+     - 0.087, plus (0.072)
+     - 19.89
+     - 0.71
+
+The plus-sign case does not reach 0.05% in six runs, because its a0 correction overshoots through the small g3. The other four converge in four to six runs.
+
+Kernels testbench
+-----------------
+
+The kernels testbench measures the row with the calibrated set. Sign-off runs it as the command ``python -m topkern.kernels_run`` at each corner, which runs two decks per kernel in the sign-off folder:
+
+1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values.
+2. ``benches/kernels.sp``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3).
+
+The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one sweep. The post (``topkern.kernel_bench``) fails a kernel whose outputs lie more than a factor of two from the model at any of the three points, because the row would then have left the intended state. The start values matter, because without them the first trials needed minutes per kernel or did not converge at all.
+
+.. list-table:: Figures of the kernels testbench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - snr1_db to snr4_db, snr1p_db
+     - kernel SNR against the ideal kernel over all 16 pixels
+   * - ipix_max_na
+     - the row's supply current over 16 at the uniform 15 nA input, worst of kernels 1 to 4 (the plus-sign case is printed as ipix_k1p_na)
+   * - static_error_TAG_pct
+     - largest distance of an output from the model at the 10 nA background
+   * - tapN_MM
+     - the 16 measured taps of kernels 1 to 4
+
+Results on the schematic row
+----------------------------
+
+Sign-off runs the testbench on the schematic of gabor_row16 until the row is laid out. The figures below come from ``signoff sim signoff/gabor_row.toml kernels --corner C --schematic`` at the three corners, and from ``topkern.kernels_run`` with a header of the same models at the two crossings (passives wcs), all on the commit of this report with the calibration above.
+
+.. list-table:: Kernel SNR (dB), limit 24 dB
+   :header-rows: 1
+
+   * - Kernel
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+   * - 1
+     - 39.0
+     - 38.3
+     - 38.9
+     - 19.1
+     - 12.1
+   * - 2
+     - 38.8
+     - 39.3
+     - 35.5
+     - 18.5
+     - 35.7
+   * - 3
+     - 42.8
+     - 37.8
+     - 35.8
+     - 20.8
+     - 32.6
+   * - 4
+     - 39.6
+     - 36.5
+     - 37.6
+     - 29.6
+     - 9.4
+   * - plus sign
+     - 29.1
+     - 27.5
+     - 30.2
+     - 19.7
+     - 15.8
+
+.. list-table:: Supply current per pixel (nA), limit 450 nA, and static error of kernel 1
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+   * - worst of kernels 1 to 4 (kernel 1)
+     - 432.8
+     - 437.3
+     - 427.7
+     - 390.6
+     - 543.2
+   * - plus-sign case
+     - 470.9
+     - 468.7
+     - 473.3
+     -
+     -
+   * - kernel 1 static error (%)
+     - 19.0
+     - 20.8
+     - 16.9
+     - 5.6
+     - 66.0
+
+The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it.
+
+Missed and open
+---------------
+
+- kernel1_snr and pixel_current are met on the schematic row at the three corners (38.3 dB and 437.3 nA at worst), with 14.3 dB and 12.7 nA of margin. They stay open until the extracted row meets them.
+- Both crossings miss kernel 1's 24 dB (19.1 dB and 12.1 dB), and the fast, hot, low-supply crossing also misses the current (543 nA). At that crossing the bias block's core cascode line leaves the core devices about 0.10 V and NB runs 16% above IB_REF in a one-engine trial, so the row's static state moves 66% and the ill-conditioned kernel 1 follows it. The crossings run outside CI, and these results stand as misses.
+- The static error of kernel 1 is 19% at tt against the 10% that the calibration must leave. The calibration raises g1 by 5.2%, so the incremental gain of the g1 path is about 5% below its static gain, and the static outputs rise with the uniform mode. The cause is not found yet. Two attempts are recorded: NMOS mirrors at W/L = 0.03 (0.3/10 um) to saturate the diode-side cascodes made it worse (22.8% after recalibration, g1 raised to 1.973), and a lower PMOS cascode line (4/1 um PMOS in the vcp stack) left it at 18.9%. Both were trial netlists and were not kept.
+- V(S) is 0.218 V at ff_cold and 0.207 V at ss, -20 C, 1.08 V in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
+- The plus-sign case draws 469 nA to 473 nA per pixel. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.

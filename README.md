@@ -20,14 +20,18 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 | Cell | State |
 |---|---|
 | gabor_engine | drawn from the first sizing rule, clean in DRC and LVS |
-| gabor_bias | not built yet |
-| gabor_row16 | not built yet |
+| gabor_bias | servo-driven replicas of the core paths, drawn, clean in DRC and LVS |
+| gabor_row16 | description and netlist; not laid out yet |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
 
+## Kernels and calibration
+
+`topkern kernel --paper` prints the coefficients, reference ratios, Ib and realisability figures of the paper's kernels, and `topkern kernel --lambda L --omega W --c C` those of any kernel, refusing one that the row cannot hold with the bound it breaks. `topkern calibrate` fits the ratios on the schematic row at tt and writes `design/calibration.toml`, the one set of reference currents that every testbench uses. The kernels testbench runs in sign-off at tt, ss_hot and ff_cold. `doc/kernels.rst` explains the kernel step, gabor_bias, the calibration and the testbench, and gives the figures at every corner and crossing.
+
 ## Engine operating point
 
-`make engine-op` runs the operating-point testbench of gabor_engine at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, and fails when a run breaks. `doc/engine_op.rst` explains the testbench and lists its results and the bounds it misses.
+`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, and fails when a run breaks. `doc/engine_op.rst` explains the testbench and lists its results and the bounds it misses.
 
 ## Open items
 
