@@ -18,8 +18,8 @@ CORE_LINES = ["vr", "v1", "v2", "v3"]
 def repeats():
     """Engine device that each replica unit repeats."""
     found = {}
-    for prefix in ("R", "G1", "G2", "G3"):
-        found.update({f"{prefix}A{index}": "MR" for index in range(1, 5)})
+    for prefix, core in (("R", "MR"), ("G1", "M1"), ("G2", "M2"), ("G3", "M3")):
+        found.update({f"{prefix}A{index}": core for index in range(1, 5)})
         found[f"{prefix}K"] = "MRK"
         for part in "PC":
             found.update({f"{prefix}{part}{index}": "PR" for index in range(1, 5)})

@@ -3,17 +3,23 @@
 from topkern.cells import engine
 from topkern.design import write_sizes
 
-# Largest core current of any supported kernel: M1 of the plus-sign case (g1 = 3.69) reaches
-# 116 nA at a uniform 15 nA input with the Ib of a 7.46 nA clipping floor
-CORE_CURRENT_MAX_NA = 120.0
+# Core widths in proportion to kernel 1's calibrated ratios, so that the four core devices run at one
+# current density; unequal densities give unequal gm/ID in moderate inversion, and the incremental
+# ratios then differ from the static ones that the replicas set
+CORE_SHARE = {"MR": 1.0, "M1": 1.875, "M2": 0.667, "M3": 0.458}
+CORE_MR_WIDTH_UM = 4.8
+CORE_LENGTH_UM = 4.0
+# Split M1 into four fingers, so that no core finger is wider than MR's
+CORE_FINGERS = {"M1": 4}
 # Specific current of sg13_lv_nmos per square at tt, where gm/ID falls to 0.92 of its weak-inversion value
 NMOS_SPECIFIC_NA = 800.0
 CORE_IC_MAX = 0.1
 
 FIRST_RULE = [
     "First sizing rule, until the sizing study replaces it:",
-    "core MR, M1, M2, M3: W/L = I_max / (IC_max I_spec) with I_max = 120 nA, IC_max = 0.1 and",
-    "  I_spec = 800 nA per square, at least 1, at L = 4 um in two fingers for the common centroid;",
+    "core MR, M1, M2, M3: widths 4.8, 9.0, 3.2 and 2.2 um at L = 4 um in two fingers (M1 in four), in proportion to",
+    "  kernel 1's calibrated 1 : g1 : g2 : g3, so that all four run at one current density; M1 of the",
+    "  plus-sign case (about 116 nA) stays at an inversion coefficient of 0.064 with I_spec = 800 nA;",
     "NMOS mirrors: W/L = 0.1 at L = 8 um in two fingers, for moderate inversion with long L;",
     "PMOS mirrors: W = 2 um, L = 4 um in two fingers;",
     "cascodes: W = 2 um, L = 0.5 um in one finger, weak inversion;",
@@ -23,9 +29,7 @@ FIRST_RULE = [
 
 def first_sizes():
     """Apply the first sizing rule to every engine device."""
-    ratio = max(1.0, CORE_CURRENT_MAX_NA / (CORE_IC_MAX * NMOS_SPECIFIC_NA))
     by_role = {
-        "core": (round(4.0 * ratio, 2), 4.0, 2, "weak inversion, IC at most 0.1 at 120 nA"),
         "nmos_mirror": (0.8, 8.0, 2, "moderate inversion, W/L = 0.1"),
         "pmos_mirror": (2.0, 4.0, 2, "first cut"),
         "core_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
@@ -36,7 +40,12 @@ def first_sizes():
     }
     sizes = {}
     for name, kind, _, _, _, role in engine.TOPOLOGY:
-        sizes[name] = by_role[role]
+        if role == "core":
+            width = round(CORE_MR_WIDTH_UM * CORE_SHARE[name], 1)
+            fingers = CORE_FINGERS.get(name, 2)
+            sizes[name] = (width, CORE_LENGTH_UM, fingers, "weak inversion, one current density for kernel 1")
+        else:
+            sizes[name] = by_role[role]
     sizes["PU"] = (0.5, 0.5, 1, "pull-up of the open switch node")
     sizes["INVN"] = (0.5, 0.5, 1, "local inverter")
     return sizes

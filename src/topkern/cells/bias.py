@@ -31,9 +31,10 @@ PORTS = [
 # Core lines: device prefix, net tag, gate line, reference pin
 LINES = [("R", "r", "vr", "ir"), ("G1", "1", "v1", "i1"), ("G2", "2", "v2", "i2"), ("G3", "3", "v3", "i3")]
 
-# Engine devices whose units the replicas repeat
-UNITS = {"core": "MR", "core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
+# Engine devices whose units the replicas repeat; each core line repeats its own core device
+UNITS = {"core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
          "nmos_mirror": "NB", "nmos_cascode": "NBK"}
+CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 
 # Bias devices of their own size: name, kind, drain, gate, source
 OWN = [
@@ -69,15 +70,15 @@ OWN = [
 
 
 def replica_topology():
-    """Devices that repeat an engine unit: name, kind, drain, gate, source, unit role."""
+    """Devices that repeat an engine unit: name, kind, drain, gate, source, and the unit's role or core device."""
     found = []
     for prefix, tag, line, pin in LINES:
         # Core replica, two strings of two units
         found += [
-            (f"{prefix}A1", "nmos", f"d{tag}", line, f"m{tag}a", "core"),
-            (f"{prefix}A2", "nmos", f"m{tag}a", line, "vs", "core"),
-            (f"{prefix}A3", "nmos", f"d{tag}", line, f"m{tag}b", "core"),
-            (f"{prefix}A4", "nmos", f"m{tag}b", line, "vs", "core"),
+            (f"{prefix}A1", "nmos", f"d{tag}", line, f"m{tag}a", CORES[prefix]),
+            (f"{prefix}A2", "nmos", f"m{tag}a", line, "vs", CORES[prefix]),
+            (f"{prefix}A3", "nmos", f"d{tag}", line, f"m{tag}b", CORES[prefix]),
+            (f"{prefix}A4", "nmos", f"m{tag}b", line, "vs", CORES[prefix]),
             (f"{prefix}K", "nmos", f"g{tag}", "vc", f"d{tag}", "core_cascode"),
         ]
 
@@ -182,7 +183,7 @@ def describe(record=RECORD, engine_record=engine.RECORD):
 
     devices = []
     for name, kind, drain, gate, source, role in replicas:
-        w, l, fingers = unit_sizes[UNITS[role]]
+        w, l, fingers = unit_sizes[UNITS.get(role, role)]
         bulk = "vss" if kind == "nmos" else "vdd"
         devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
     for name, kind, drain, gate, source in OWN:

@@ -89,8 +89,9 @@ TOPOLOGY = [
 
 ROLES = {name: role for name, _, _, _, _, role in TOPOLOGY}
 
+# Each core device matches its own replica in gabor_bias, and their widths differ, so the core
+# quad is placed in two mirrored rows but is not a matched group
 GROUPS = [
-    Group("core", ["MR", "M1", "M2", "M3"], "common centroid over two rows"),
     Group("n1", ["N1L", "N1D", "N1R"], "common centroid over two rows"),
     Group("n3", ["N3SA", "N3D", "N3SB"], "common centroid over two rows"),
     Group("nb", ["NB"], "two units side by side"),
@@ -108,8 +109,8 @@ ROWS = [
     ("nmos", ["N3SB", "N3D", "N3SA"]),
     ("nmos", ["NB", "NB"]),
     ("nmos", ["N1DK", "N1LK", "N1RK", "N3DK", "N3SAK", "N3SBK", "NBK", "SW", "PU", "INVN"]),
-    ("nmos", ["MR", "M1", "M2", "M3"]),
-    ("nmos", ["M3", "M2", "M1", "MR"]),
+    ("nmos", ["MR", "M1", "M1", "M2", "M3"]),
+    ("nmos", ["M3", "M2", "M1", "M1", "MR"]),
     ("nmos", ["MRK", "M1K", "M2K", "M3K"]),
     ("pmos", ["PRK", "POK", "P1K", "P1CK", "P2K", "P2LK", "P2RK", "P3K", "P3CK", "INVP"]),
     ("pmos", ["PR", "PO", "PO", "PR"]),
