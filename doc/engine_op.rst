@@ -20,7 +20,7 @@ or all six with ``make engine-op``. The per-device table is left in ``engine_op_
 Results
 -------
 
-The numbers below come from ``make engine-op`` on the commit that drove this testbench from gabor_bias (first sizing rule, core W/L of 1.5), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.03 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The crossings (ss at -20 C and 1.08 V, ff at 85 C and 1.08 V) were not run with this testbench.
+The numbers below come from ``make engine-op`` on the commit that drove this testbench from gabor_bias (first sizing rule, core devices at one current density), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.03 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The crossings (ss at -20 C and 1.08 V, ff at 85 C and 1.08 V) were not run with this testbench.
 
 .. list-table:: Summary figures
    :header-rows: 1
@@ -32,7 +32,7 @@ The numbers below come from ``make engine-op`` on the commit that drove this tes
      - Bound
    * - V(S) (V)
      - 0.257
-     - 0.298
+     - 0.299
      - 0.218
      - 0.25 to the headroom top
    * - IPE from MR (nA)
@@ -41,8 +41,8 @@ The numbers below come from ``make engine-op`` on the commit that drove this tes
      - 35.1
      -
    * - Engine supply current (nA)
+     - 302
      - 303
-     - 304
      - 301
      -
    * - Lowest V_DS of a mirror or core device (mV)
@@ -51,34 +51,34 @@ The numbers below come from ``make engine-op`` on the commit that drove this tes
      - 115 (N1D)
      - at least 150
    * - Largest V_DS difference of a copy (mV)
-     - 27.1 (P3C)
-     - 31.7 (P3C)
-     - 22.6 (P3C)
+     - 27.3 (P3C)
+     - 32.0 (P3C)
+     - 22.7 (P3C)
      - at most 10
    * - Largest copy current error (%)
-     - 0.69 (N3SA, N3SB)
-     - 1.15 (N3SA, N3SB)
-     - 0.44 (N3SA, N3SB)
+     - 0.70 (N3SA, N3SB)
+     - 1.16 (N3SA, N3SB)
+     - 0.45 (N3SA, N3SB)
      -
    * - Core ratio errors M1, M2, M3 against the references (%)
-     - -0.96, +0.63, +1.14
-     - -1.11, +0.74, +1.33
-     - -0.79, +0.53, +0.96
+     - -0.87, +0.48, +0.70
+     - -0.99, +0.58, +0.88
+     - -0.74, +0.40, +0.58
      - within 0.5
    * - NB against IB_REF (%)
      - +3.14
      - +3.62
-     - +2.61
+     - +2.62
      - within 1
 
 Checking a ratio by hand
 ------------------------
 
-At tt the post script finds 35.297 nA in MR and 64.431 nA in M1, a ratio of 1.8254. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8254 / 1.8430 - 1) = -0.96% off, which is the figure in the table. MR itself carries 1.05% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
+At tt the post script finds 35.267 nA in MR and 64.433 nA in M1, a ratio of 1.8270. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8270 / 1.8430 - 1) = -0.87% off, which is the figure in the table. MR itself carries 0.96% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
 
 Missed bounds
 -------------
 
-The core ratios are 0.5% to 1.3% from their references and NB is 2.6% to 3.6% above IB_REF, so the issue's bounds of 0.5% and 1% are missed at every corner. The errors hardly move between corners (the M1 error spans -0.79% to -1.11%), which is why the calibration at tt removes them and kernel 1 keeps 38.3 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. The NB error comes from the NB replica's cascode drain, which the servo holds near 0.21 V while the engine's NBK drain sits at V(S).
+The core ratios are 0.4% to 1.0% from their references and NB is 2.6% to 3.6% above IB_REF, so the bounds of 0.5% for the core and 1% for NB are missed at every corner. The errors hardly move between corners (the M1 error spans -0.74% to -0.99%), which is why the calibration at tt removes them and kernel 1 keeps 38.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. The NB error comes from the NB replica's cascode drain, which the servo holds near 0.21 V while the engine's NBK drain sits at V(S).
 
 The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 3.1 mV and the N3 copy error fell from 2.2% to 0.4% to 1.1%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.

@@ -120,11 +120,11 @@ The columns of kernels 1 to 4 below were printed by ``topkern kernel --paper`` o
      - 101.4, 136.3
      - 248.0, 299.0
    * - largest core inversion coefficient
-     - 0.0644 (M1)
-     - 0.0464 (M1)
-     - 0.0275 (MR)
-     - 0.0264 (MR)
-     - 0.0682 (M1)
+     - 0.0442 (M3)
+     - 0.0435 (M2)
+     - 0.0344 (MR)
+     - 0.0330 (MR)
+     - 0.0457 (M2)
    * - IR_REF (nA)
      - 27.17
      - 18.99
@@ -132,7 +132,7 @@ The columns of kernels 1 to 4 below were printed by ``topkern kernel --paper`` o
      - 19.48
      - 14.60
 
-The first sizing rule gives the core devices a W/L of 1.5 (6/4 um), for a largest core current of 120 nA. With the Ib of the calibration's 7.46 nA floor, M1 of the plus-sign case reaches 116 nA at a uniform 15 nA input, and a W/L of 1 would put it at an inversion coefficient of 0.144.
+The first sizing rule gives the core devices widths in proportion to kernel 1's calibrated ratios (4.8, 9.0, 3.2 and 2.2 um at L = 4 um, a W/L of 1.2 for MR), so that the four run at one current density (see Calibration). With the Ib of the calibration's 7.46 nA floor, M1 of the plus-sign case reaches 116 nA at a uniform 15 nA input, an inversion coefficient of 0.064 at its W/L of 2.25.
 
 Realisability
 -------------
@@ -339,37 +339,44 @@ Calibration
      - Ib (nA)
      - Fit off target (%)
    * - 1
-     - 1.939 (ideal 1.843)
-     - 0.650 (0.658)
-     - 0.462, minus (0.464)
+     - 1.860 (ideal 1.843)
+     - 0.654 (0.658)
+     - 0.474, minus (0.464)
      - 12.10
-     - 0.041
+     - 0.002
    * - 2
-     - 2.113 (2.005)
-     - 1.006 (1.002)
-     - 0.315, minus (0.314)
+     - 2.049 (2.005)
+     - 1.021 (1.002)
+     - 0.318, minus (0.314)
      - 31.01
-     - 0.029
+     - 0.020
    * - 3
-     - 0.680 (0.692)
-     - 0.561 (0.574)
-     - 0.322, minus (0.340)
+     - 0.670 (0.692)
+     - 0.566 (0.574)
+     - 0.325, minus (0.340)
      - 35.68
      - 0.009
    * - 4
-     - 0.173 (0.191)
-     - 0.603 (0.613)
+     - 0.172 (0.191)
+     - 0.608 (0.613)
      - 0.029, minus (0.037)
      - 60.22
-     - 0.042
+     - 0.039
    * - plus sign
-     - 4.107 (3.685)
-     - 1.351 (1.317)
-     - 0.087, plus (0.072)
+     - 3.891 (3.685)
+     - 1.368 (1.317)
+     - 0.063, plus (0.072)
      - 19.89
-     - 0.71
+     - 0.20
 
-The plus-sign case does not reach 0.05% in six runs, because its a0 correction overshoots through the small g3. The other four converge in four to six runs.
+Kernels 2 and 4 stop after six runs at 0.020% and 0.039%, inside the 0.05% target. The plus-sign case does not reach 0.05% in six runs, because its a0 correction overshoots through the small g3.
+
+Static error and the core's current density
+-------------------------------------------
+
+The calibration must leave the static outputs within 10% of the model at tt. On the first core sizing (four equal 6/4 um devices) it did not: it raised g1 by 5.2% (to 1.939), and kernel 1's outputs at the 10 nA background sat 19.0% above the model, with 432.8 nA per pixel. The engine operating-point testbench at tt, rerun by hand with a second operating point 2 nA higher at the input (a trial deck, not kept), showed where the two gains part. Every mirror of the g1 path copied 1.000 within 0.1%, both in its static ratio and in its increment, but the core did not: M1/MR was 1.8254 static and 1.7818 incremental, 2.4% lower. M1 (64 nA) then ran at about twice MR's current density (35 nA) on the same W/L, so at an inversion coefficient of 0.053 against 0.029, and its g_m/I_D was about 2% lower than MR's (the moderate-inversion factor 2 / (1 + sqrt(1 + 4 IC)) gives 0.952 against 0.972). The replicas set the static ratio, while the kernel sees the incremental one.
+
+The mend is to run the four core devices at one current density for kernel 1, with widths in proportion to 1 : g1 : g2 : g3 (4.8, 9.0, 3.2 and 2.2 um), and to give each core line a replica of its own core device. The calibration then raises g1 by only 0.9%, and kernel 1's static error falls to 6.8% at tt with 400.6 nA per pixel. Kernels 2 to 4 run at other ratios on the same devices and keep 3.6% to 7.0% at tt. Two attempts before it did not touch the cause and were not kept: NMOS mirrors at W/L = 0.03 (22.8% after recalibration) and a lower PMOS cascode line (18.9%).
 
 Kernels testbench
 -----------------
@@ -410,35 +417,35 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - 1
-     - 39.0
-     - 38.3
+     - 39.5
      - 38.9
-     - 19.1
-     - 12.1
+     - 39.2
+     - 18.7
+     - 15.5
    * - 2
-     - 38.8
-     - 39.3
-     - 35.5
-     - 18.5
-     - 35.7
+     - 39.4
+     - 40.0
+     - 35.8
+     - 18.3
+     - 35.2
    * - 3
      - 42.8
-     - 37.8
-     - 35.8
+     - 38.5
+     - 36.1
      - 20.8
-     - 32.6
+     - 28.2
    * - 4
      - 39.6
-     - 36.5
-     - 37.6
-     - 29.6
-     - 9.4
+     - 39.8
+     - 37.8
+     - 29.5
+     - 15.7
    * - plus sign
+     - 36.8
+     - 35.9
+     - 37.9
+     - 20.4
      - 29.1
-     - 27.5
-     - 30.2
-     - 19.7
-     - 15.8
 
 .. list-table:: Supply current per pixel (nA), limit 450 nA, and static error of kernel 1
    :header-rows: 1
@@ -450,31 +457,31 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - worst of kernels 1 to 4 (kernel 1)
-     - 432.8
-     - 437.3
-     - 427.7
-     - 390.6
-     - 543.2
+     - 400.6
+     - 406.5
+     - 394.3
+     - 360.0
+     - 527.6
    * - plus-sign case
-     - 470.9
-     - 468.7
-     - 473.3
-     -
-     -
+     - 415.1
+     - 415.0
+     - 415.8
+     - 380.8
+     - 488.3
    * - kernel 1 static error (%)
-     - 19.0
-     - 20.8
-     - 16.9
-     - 5.6
-     - 66.0
+     - 6.8
+     - 8.8
+     - 4.5
+     - 6.6
+     - 58.7
 
 The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it.
 
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the schematic row at the three corners (38.3 dB and 437.3 nA at worst), with 14.3 dB and 12.7 nA of margin. They stay open until the extracted row meets them.
-- Both crossings miss kernel 1's 24 dB (19.1 dB and 12.1 dB), and the fast, hot, low-supply crossing also misses the current (543 nA). At that crossing the bias block's core cascode line leaves the core devices about 0.10 V and NB runs 16% above IB_REF in a one-engine trial, so the row's static state moves 66% and the ill-conditioned kernel 1 follows it. The crossings run outside CI, and these results stand as misses.
-- The static error of kernel 1 is 19% at tt against the 10% that the calibration must leave. The calibration raises g1 by 5.2%, so the incremental gain of the g1 path is about 5% below its static gain, and the static outputs rise with the uniform mode. The cause is not found yet. Two attempts are recorded: NMOS mirrors at W/L = 0.03 (0.3/10 um) to saturate the diode-side cascodes made it worse (22.8% after recalibration, g1 raised to 1.973), and a lower PMOS cascode line (4/1 um PMOS in the vcp stack) left it at 18.9%. Both were trial netlists and were not kept.
-- V(S) is 0.218 V at ff_cold and 0.207 V at ss, -20 C, 1.08 V in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
-- The plus-sign case draws 469 nA to 473 nA per pixel. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
+- kernel1_snr and pixel_current are met on the schematic row at the three corners (38.9 dB and 406.5 nA at worst), with 14.9 dB and 43.5 nA of margin. They stay open until the extracted row meets them.
+- Both crossings miss kernel 1's 24 dB (18.7 dB and 15.5 dB), and the fast, hot, low-supply crossing also misses the current (527.6 nA). At that crossing the bias block's core cascode line leaves the core devices about 0.10 V and NB runs 16% above IB_REF in a one-engine trial, so the row's static state moves 59% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (6.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
+- V(S) is 0.218 V at ff_cold in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
+- The core ratios against their references (0.4% to 1.0%) and NB against IB_REF (2.6% to 3.6%) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
+- The loops of gabor_bias have not been checked for stability.
