@@ -20,7 +20,7 @@ or all six with ``make engine-op``. The per-device table is left in ``engine_op_
 Results
 -------
 
-The numbers below come from ``make engine-op`` on the commit that drove this testbench from gabor_bias (first sizing rule, core devices at one current density), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.03 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The crossings (ss at -20 C and 1.08 V, ff at 85 C and 1.08 V) were not run with this testbench.
+The numbers below come from ``make engine-op`` on the commit that drove this testbench from gabor_bias (first sizing rule, core devices at one current density), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.03 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The two crossings come from the same deck and post script run by hand on the schematic with the crossing's models (passives wcs), outside sign-off.
 
 .. list-table:: Summary figures
    :header-rows: 1
@@ -29,46 +29,64 @@ The numbers below come from ``make engine-op`` on the commit that drove this tes
      - tt
      - ss_hot
      - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
      - Bound
    * - V(S) (V)
      - 0.257
      - 0.299
      - 0.218
+     - 0.210
+     - 0.287
      - 0.25 to the headroom top
    * - IPE from MR (nA)
      - 35.3
      - 35.4
      - 35.1
+     - 35.0
+     - 36.9
      -
    * - Engine supply current (nA)
      - 302
      - 303
      - 301
+     - 300
+     - 317
      -
    * - Lowest V_DS of a mirror or core device (mV)
      - 122 (N1D)
      - 117 (N1D)
      - 115 (N1D)
+     - 193 (N1L)
+     - 36 (N1D)
      - at least 150
    * - Largest V_DS difference of a copy (mV)
      - 27.3 (P3C)
      - 32.0 (P3C)
      - 22.7 (P3C)
+     - 30.6
+     - 33.6
      - at most 10
    * - Largest copy current error (%)
      - 0.70 (N3SA, N3SB)
      - 1.16 (N3SA, N3SB)
      - 0.45 (N3SA, N3SB)
+     - 1.62
+     - 11.8
      -
    * - Core ratio errors M1, M2, M3 against the references (%)
      - -0.87, +0.48, +0.70
      - -0.99, +0.58, +0.88
      - -0.74, +0.40, +0.58
+     - -0.77, +0.35, +0.40
+     - -0.83, +0.41, +0.58
      - within 0.5
    * - NB against IB_REF (%)
      - +3.14
      - +3.62
      - +2.62
+     - +2.67
+     - +15.9
      - within 1
 
 Checking a ratio by hand
@@ -82,3 +100,5 @@ Missed bounds
 The core ratios are 0.4% to 1.0% from their references and NB is 2.6% to 3.6% above IB_REF, so the bounds of 0.5% for the core and 1% for NB are missed at every corner. The errors hardly move between corners (the M1 error spans -0.74% to -0.99%), which is why the calibration at tt removes them and kernel 1 keeps 38.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. The NB error comes from the NB replica's cascode drain, which the servo holds near 0.21 V while the engine's NBK drain sits at V(S).
 
 The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 3.1 mV and the N3 copy error fell from 2.2% to 0.4% to 1.1%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.
+
+At ff, 85 C and 1.08 V the cascode lines leave eleven mirror and core devices under 150 mV (N1D at 36 mV, the core at 84 mV to 130 mV), the N3 copies carry 11.8% too much and NB 15.9%. The diode stacks that make vc and vcn follow the fast, hot devices down, so this crossing needs cascode lines with more drop, and the NMOS mirror diodes a larger gate-source voltage to keep their own cascodes saturated at the slow corners. This is why kernel 1 falls to 15.5 dB at that crossing.

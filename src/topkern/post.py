@@ -249,7 +249,7 @@ def main(argv=None):
             # Import here, because kernel_bench imports this module and pulls in scipy
             from topkern import kernel_bench
             figures = kernel_bench.kernels(folder, floor_text=os.environ.get("SIGNOFF_SNR_FLOOR_DB"))
-    except (PostError, OSError) as error:
+    except (PostError, OSError, ValueError) as error:
         print(f"topkern.post {mode}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
