@@ -97,7 +97,7 @@ At tt the post script finds 35.267 nA in MR and 64.433 nA in M1, a ratio of 1.82
 Missed bounds
 -------------
 
-The core ratios are 0.4% to 1.0% from their references and NB is 2.6% to 3.6% above IB_REF, so the bounds of 0.5% for the core and 1% for NB are missed at every corner. The errors hardly move between corners (the M1 error spans -0.74% to -0.99%), which is why the calibration at tt removes them and kernel 1 keeps 38.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. The cause of the NB error is not found yet. The NB replica's cascode drain sits near 0.21 V while the engine's NBK drain sits at V(S), and IB_REF's PMOS copy drains 0.7 V lower than its diode, but a trial netlist with 4 um cascodes on that copy and its diode (not kept) still gave +3.09% at tt, so the copy is not the cause.
+The core ratios are 0.4% to 1.0% from their references and NB is 2.6% to 3.6% above IB_REF, so the bounds of 0.5% for the core and 1% for NB are missed at every corner. The errors hardly move between corners (the M1 error spans -0.74% to -0.99%), which is why the calibration at tt removes them and kernel 1 keeps 38.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. Most of the NB error comes from the replica's form. A trial netlist with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. Another trial with 4 um cascodes on IB_REF's PMOS diode and its copy, whose drains sit 0.7 V apart, gave +3.09%, so that copy is not the cause. The array keeps its halved sigma for now, and the sizing study must choose the replica's form (K, or one unit of K times the width and length) with this error in view. The same mechanism may explain part of the core lines' 0.4% to 1.0%.
 
 The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 3.1 mV and the N3 copy error fell from 2.2% to 0.4% to 1.1%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.
 
