@@ -226,32 +226,32 @@ On the first sizing record, ``topkern kernel --paper --sigma-from-sizing`` on th
      - Ib (nA)
      - Result
    * - 1
-     - 7.61 at Ib = 7.31 nA
-     - 35.8
-     -
-     - refused, the needed Ib rises 2.0 nA per nA
+     - 7.53 at Ib = 7.31 nA
+     - 35.4
+     - none
+     - refused, the needed Ib rises 1.97 nA per nA
    * - 2
-     -
-     -
-     - 126.4
-     - refused, 1057 nA per pixel
+     - not reached
+     - not reached
+     - 122.3
+     - refused, 812 nA per pixel
    * - 3
-     - 4.95
+     - 4.96
      - 23.5
-     - 66.0
-     - 384 nA per pixel
+     - 66.1
+     - 291 nA per pixel
    * - 4
-     - 3.96
-     - 18.9
-     - 97.0
-     - 265 nA per pixel
+     - 3.98
+     - 19.0
+     - 97.2
+     - 197 nA per pixel
    * - plus sign
-     - 3.67 at Ib = 7.65 nA
-     - 17.6
-     -
-     - refused, the needed Ib rises 1.9 nA per nA
+     - 3.62 at Ib = 7.65 nA
+     - 17.3
+     - none
+     - refused, the needed Ib rises 1.85 nA per nA
 
-Kernel 1's largest sigma is 7.61 nA already at the starting Ib, which lies below the table's 8.34 nA. The first mismatch run measured 8 nA to 12 nA at the 10 nA background, about 2.5 times what a per-pixel network model gave (Design review of the first plan, finding 26). This model carries the replicas and the moderate-inversion mirrors and lands near the bottom of that range, but it has not been checked against the mismatch testbench, and the corner and replicas of that run differ from the model's. Until the sizing study checks it, take a floor from it as a first estimate.
+Kernel 1's largest sigma is 7.53 nA already at the starting Ib, which lies below the table's 8.34 nA. The first mismatch run measured 8 nA to 12 nA at the 10 nA background, about 2.5 times what a per-pixel network model gave (Design review of the first plan, finding 26). This model carries the replicas and the moderate-inversion mirrors and lands near the bottom of that range, but it has not been checked against the mismatch testbench, and the corner and replicas of that run differ from the model's. Until the sizing study checks it, take a floor from it as a first estimate.
 
 Reference currents
 ------------------
@@ -317,7 +317,7 @@ vs is held by a flipped follower at the output of a reference made of two weak-i
 
 No MOS capacitor is drawn on any node. A first trial netlist had 10/10 um NMOS capacitors on the servo pins, and their gate leakage at 0.9 V took about 8 nA from the IR pin, so the servo set the replica 22% above IR_REF and the core ratios went 8% to 66% off. Thin-oxide gate leakage must be kept off every node that carries a reference current. The loops have not been checked for stability yet, which the step and startup testbenches will need.
 
-The block has 109 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (127.0 um x 55.5 um).
+The block has 109 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (127.0 um x 52.0 um).
 
 Row
 ---
