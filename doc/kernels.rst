@@ -315,7 +315,7 @@ NB's replica (2 x 2 units of NB's size) has its sources on vss. IB_REF is taken 
 
 vs is held by a flipped follower at the output of a reference made of two weak-inversion steps, each the difference of the gate-source voltages of a 0.6/8 um diode and a 10/1 um follower at the same current. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, vcn an NMOS mirror-like device under a cascode of NBK's size on vss, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size.
 
-No MOS capacitor is drawn on any node. A first trial netlist had 10/10 um NMOS capacitors on the servo pins, and their gate leakage at 0.9 V took about 8 nA from the IR pin, so the servo set the replica 22% above IR_REF and the core ratios went 8% to 66% off. Thin-oxide gate leakage must be kept off every node that carries a reference current. The loops have not been checked for stability yet, which the step and startup testbenches will need.
+No MOS capacitor is drawn on any node. A first trial netlist had 10/10 um NMOS capacitors on the servo pins, and their gate leakage at 0.9 V took about 8 nA from the IR pin, so the servo set the replica 22% above IR_REF and the core ratios went 8% to 66% off. Thin-oxide gate leakage must be kept off every node that carries a reference current. Without compensation the servo loops are not stable (see Missed and open below).
 
 The block has 109 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (127.0 um x 52.0 um).
 
@@ -480,8 +480,8 @@ The current includes gabor_bias (about 30 nA per pixel) and the references drawn
 Missed and open
 ---------------
 
+- gabor_bias is not stable in time. The lone engine with gabor_bias of the kernels testbench (kernel 1 at tt), run as a transient from its DC state with a 1 nA step at 5 us, breaks into a limit cycle of about 2.7 us period in which the gate lines swing by 0.1 V and the output between 16 nA and 84 nA. The row, run the same way from the start values of the kernels testbench, starts to oscillate within 5 us. Both transients were trial decks run by hand and not kept. Each core line's servo has two high-impedance nodes, the reference pin and the gate line with the 16 gates it drives, and no compensation, so every figure of this report is a DC figure of an equilibrium that the circuit does not hold. A MOS capacitor on the pin cannot serve, because its gate leakage enters the current comparison. The servo must be rebuilt before the step and startup testbenches can pass: for example with the pin held at low impedance by a common-gate stage and the difference current mirrored onto the gate line, which then carries the only slow pole.
 - kernel1_snr and pixel_current are met on the schematic row at the three corners (38.9 dB and 406.5 nA at worst), with 14.9 dB and 43.5 nA of margin. They stay open until the extracted row meets them.
 - Both crossings miss kernel 1's 24 dB (18.7 dB and 15.5 dB), and the fast, hot, low-supply crossing also misses the current (527.6 nA). At that crossing the bias block's core cascode line leaves the core devices about 0.10 V and NB runs 16% above IB_REF in a one-engine trial, so the row's static state moves 59% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (6.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
 - V(S) is 0.218 V at ff_cold in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
 - The core ratios against their references (0.4% to 1.0%) and NB against IB_REF (2.6% to 3.6%) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
-- The loops of gabor_bias have not been checked for stability.
