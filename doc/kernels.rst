@@ -480,7 +480,7 @@ The current includes gabor_bias (about 30 nA per pixel) and the references drawn
 Missed and open
 ---------------
 
-- gabor_bias is not stable in time. The lone engine with gabor_bias of the kernels testbench (kernel 1 at tt), run as a transient from its DC state with a 1 nA step at 5 us, breaks into a limit cycle of about 2.7 us period in which the gate lines swing by 0.1 V and the output between 16 nA and 84 nA. The row, run the same way from the start values of the kernels testbench, starts to oscillate within 5 us. Both transients were trial decks run by hand and not kept. Each core line's servo has two high-impedance nodes, the reference pin and the gate line with the 16 gates it drives, and no compensation, so every figure of this report is a DC figure of an equilibrium that the circuit does not hold. A MOS capacitor on the pin cannot serve, because its gate leakage enters the current comparison. The servo must be rebuilt before the step and startup testbenches can pass: for example with the pin held at low impedance by a common-gate stage and the difference current mirrored onto the gate line, which then carries the only slow pole.
+- gabor_bias is not stable in time. The lone engine with gabor_bias of the kernels testbench (kernel 1 at tt), run as a transient from its DC state with a 1 nA step at 5 us, breaks into a limit cycle of about 2.7 us period in which the gate lines swing by 0.1 V and the output between 16 nA and 84 nA. The row, run the same way from the start values of the kernels testbench, starts to oscillate within 5 us. Both transients were trial decks run by hand and not kept. Each core line's servo has two high-impedance nodes, the reference pin and the gate line with the 16 gates it drives, and no compensation, so every figure of this report is a DC figure of an equilibrium that the circuit does not hold. A MOS capacitor on the pin cannot serve, because its gate leakage enters the current comparison. The servo must be rebuilt before the step and startup testbenches can pass. A trial netlist (not kept) held each core line's pin at low impedance with a PMOS common-gate stage on vcp, mirrored the difference current onto the gate line through an NMOS mirror against a copy of IB_REF, and put a 10/10 um PMOS capacitor on the gate line, where its leakage is served by the loop. The gate lines then held within 1 mV after the 1 nA step at the same DC values as before (vr 0.4196 V against 0.4205 V). NB's loop still oscillated in that trial (vb between 0.135 V and 0.205 V, period about 8 us), because its comparison node sits near V(S), too low for the same common-gate stage, and vb has a slow pole of its own. NB's servo needs the same treatment with its comparison node raised, or an extra mirror.
 - kernel1_snr and pixel_current are met on the schematic row at the three corners (38.9 dB and 406.5 nA at worst), with 14.9 dB and 43.5 nA of margin. They stay open until the extracted row meets them.
 - Both crossings miss kernel 1's 24 dB (18.7 dB and 15.5 dB), and the fast, hot, low-supply crossing also misses the current (527.6 nA). At that crossing the bias block's core cascode line leaves the core devices about 0.10 V and NB runs 16% above IB_REF in a one-engine trial, so the row's static state moves 59% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (6.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
 - V(S) is 0.218 V at ff_cold in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
