@@ -24,8 +24,8 @@ def repeats():
         for part in "PC":
             found.update({f"{prefix}{part}{index}": "PR" for index in range(1, 5)})
             found[f"{prefix}{part}K"] = "PRK"
-    found.update({name: "NB" for name in ("BA1", "BA2", "BA3", "BA4", "BD")})
-    found.update({name: "PR" for name in ("BP", "BC", "BU", "BV", "S1", "S2", "S3", "S4", "S5", "S6")})
+    found.update({name: "NB" for name in ("BA1", "BA2", "BA3", "BA4")})
+    found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6")})
     found.update({"BK": "NBK", "NF": "NBK", "CF": "MRK", "BPK": "PRK", "BCK": "PRK", "PH": "PRK"})
     return found
 
@@ -42,7 +42,9 @@ def on_net(cell, net):
 
 def strings(cell, line, bottom):
     """Walk the replica units under a gate line: their top net and the two strings down to bottom."""
-    units = [device for device in cell.devices if device.g == line and device.d != line]
+    # Leave out the line's capacitor, whose drain and source share a rail
+    units = [device for device in cell.devices
+             if device.g == line and device.d != line and device.kind == "nmos" and device.d != device.s]
     assert len(units) == 4, f"{line} drives {len(units)} replica units, not 4"
     upper = [device for device in units if device.s != bottom]
     lower = [device for device in units if device.s == bottom]

@@ -60,10 +60,12 @@ def write_first(path=engine.RECORD):
 
 BIAS_RULE = [
     "First sizing rule of the bias block's own devices; replica units repeat the engine's record:",
-    "servo limiters: three PMOS mirror units' width (6 um, L = 4 um), so a line's servo current stays",
-    "  within three times IB_REF;",
-    "servo PMOS 0.3/4 um and servo diode 1/4 um, a quarter of a core unit at the core's length;",
-    "NB servo input 0.3/10 um, so that its gate, the NB replica's cascode drain, sits near V(S);",
+    "core line servos: quarter IB_REF copies (0.5/4 um, the line's one cascoded with 2/0.5 um), a 10/0.5 um",
+    "  PMOS common-gate stage on vcp, a 0.4/4 um NMOS mirror and a 10/10 um NMOS capacitor from the gate",
+    "  line to vs, where only about 0.17 V lies across its gate, so its leakage stays at picoamperes;",
+    "NB servo: 0.3/10 um input so that the comparison node sits near V(S), vb driven by a 16/4 um PMOS",
+    "  copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two 10/10 um NMOS",
+    "  capacitors at about 0.2 V on the comparison node, low enough that their gate leakage is negligible;",
     "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like, 0.5/4 um PMOS;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio);",
     "follower that holds vs: 2/1 um matched pair over a 0.3/10 um sink;",
@@ -77,12 +79,18 @@ def first_bias_sizes():
 
     sizes = {}
     for prefix, _, _, _ in bias.LINES:
-        sizes[f"{prefix}L"] = (6.0, 4.0, 2, "servo current limit")
-    for prefix, _, _, _ in bias.LINES:
-        sizes[f"{prefix}Q"] = (0.3, 4.0, 1, "servo PMOS")
-    for prefix, _, _, _ in bias.LINES:
-        sizes[f"{prefix}D"] = (1.0, 4.0, 1, "servo diode, a quarter of a core unit")
+        sizes[f"{prefix}I"] = (0.5, 4.0, 1, "quarter IB_REF copy into the pin")
+        sizes[f"{prefix}G"] = (10.0, 0.5, 2, "common-gate stage on the pin, wide to keep the copy's cascode saturated")
+        sizes[f"{prefix}N"] = (0.4, 4.0, 1, "servo mirror diode")
+        sizes[f"{prefix}M"] = (0.4, 4.0, 1, "servo mirror onto the gate line")
+        sizes[f"{prefix}J"] = (0.5, 4.0, 1, "quarter IB_REF copy into the gate line")
+        sizes[f"{prefix}JK"] = (2.0, 0.5, 1, "cascode of that copy")
+        sizes[f"{prefix}Z"] = (10.0, 10.0, 1, "gate line capacitor to vs")
     sizes["BQ"] = (0.3, 10.0, 1, "NB servo input, gate near V(S)")
+    sizes["BV"] = (16.0, 4.0, 4, "NB servo output, eight times BU")
+    sizes["BD"] = (6.4, 8.0, 4, "vb diode, eight NB units' width")
+    sizes["BY1"] = (10.0, 10.0, 1, "NB comparison node capacitor")
+    sizes["BY2"] = (10.0, 10.0, 1, "NB comparison node capacitor")
     sizes["CA"] = (0.3, 10.0, 1, "core cascode line stack")
     sizes["NE"] = (0.3, 8.0, 1, "NMOS cascode line stack")
     sizes["PG"] = (0.5, 4.0, 1, "PMOS cascode line stack")

@@ -38,13 +38,23 @@ CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 
 # Bias devices of their own size: name, kind, drain, gate, source
 OWN = [
-    # Servo of each core line
-    *[(f"{p}L", "pmos", f"q{t}", "ib", "vdd") for p, t, _, _ in LINES],
-    *[(f"{p}Q", "pmos", line, pin, f"q{t}") for p, t, line, pin in LINES],
-    *[(f"{p}D", "nmos", line, line, "vs") for p, t, line, _ in LINES],
+    # Servo of each core line: a common-gate stage holds the pin, and its current, less a cascoded
+    # copy of IB_REF, is mirrored onto the gate line, whose capacitor carries the loop's only slow pole.
+    # The capacitor sits between the line and vs, because gate leakage into the line moves the balance.
+    *[(f"{p}I", "pmos", pin, "ib", "vdd") for p, t, line, pin in LINES],
+    *[(f"{p}G", "pmos", f"h{t}", "vcp", pin) for p, t, line, pin in LINES],
+    *[(f"{p}N", "nmos", f"h{t}", f"h{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}M", "nmos", line, f"h{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}J", "pmos", f"j{t}", "ib", "vdd") for p, t, line, pin in LINES],
+    *[(f"{p}JK", "pmos", line, "vcp", f"j{t}") for p, t, line, pin in LINES],
+    *[(f"{p}Z", "nmos", "vs", line, "vs") for p, t, line, pin in LINES],
 
-    # NB line servo
+    # NB line servo, with vb driven hard and the comparison node slowed by capacitors
     ("BQ", "nmos", "u", "cb", "vss"),
+    ("BV", "pmos", "vb", "u", "vdd"),
+    ("BD", "nmos", "vb", "vb", "vss"),
+    ("BY1", "nmos", "vss", "cb", "vss"),
+    ("BY2", "nmos", "vss", "cb", "vss"),
 
     # Cascode line stacks
     ("CA", "nmos", "na", "na", "vs"),
@@ -100,7 +110,6 @@ def replica_topology():
         ("BA3", "nmos", "db", "vb", "mbb", "nmos_mirror"),
         ("BA4", "nmos", "mbb", "vb", "vss", "nmos_mirror"),
         ("BK", "nmos", "cb", "vcn", "db", "nmos_cascode"),
-        ("BD", "nmos", "vb", "vb", "vss", "nmos_mirror"),
     ]
 
     # IB_REF diode, its copy into the comparison node, and the servo mirror
@@ -110,7 +119,6 @@ def replica_topology():
         ("BC", "pmos", "ybc", "ib", "vdd", "pmos_mirror"),
         ("BCK", "pmos", "cb", "vcp", "ybc", "pmos_cascode"),
         ("BU", "pmos", "u", "u", "vdd", "pmos_mirror"),
-        ("BV", "pmos", "vb", "u", "vdd", "pmos_mirror"),
     ]
 
     # Copies of IB_REF that feed the cascode lines and the V(S) reference
@@ -133,7 +141,7 @@ GROUPS = [
     Group(f"pmos_{tag}", [f"{prefix}{part}{index}" for part in "PC" for index in range(1, 5)],
           "diode and copy interleaved")
     for prefix, tag, _, _ in LINES
-] + [Group("nb_replica", ["BA1", "BA2", "BA3", "BA4", "BD"], "one row")]
+] + [Group("nb_replica", ["BA1", "BA2", "BA3", "BA4"], "one row")]
 
 
 def _rows(devices):
@@ -142,13 +150,14 @@ def _rows(devices):
 
     # Sinks on vss at the bottom, then the V(S) reference, the core replicas and their cascodes
     nmos_rows = [
-        ["BA1", "BA2", "BA3", "BA4", "BD"],
+        ["BA1", "BA2", "BA3", "BA4", "BQ"],
         ["SB1", "SD1", "NS", "NE", "SD2", "SB2"],
-        ["BQ", "X1", "X2", "MS"],
+        ["BD", "X1", "X2", "MS"],
         ["Y1", "MU", "MT", "Y2"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
-        [f"{prefix}D" for prefix in lines] + ["CA"],
+        [name for prefix in lines for name in (f"{prefix}N", f"{prefix}M")] + ["CA"],
         [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF"],
+        ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
     ]
 
     # PMOS cascodes face the NMOS ones, then the line mirrors, the IB_REF copies and the servos
@@ -157,7 +166,7 @@ def _rows(devices):
         *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
            f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
         ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "BU", "BV"],
-        [name for prefix in lines for name in (f"{prefix}L", f"{prefix}Q")] + ["PG"],
+        [name for prefix in lines for name in (f"{prefix}I", f"{prefix}G", f"{prefix}J", f"{prefix}JK")] + ["PG"],
     ]
 
     by_name = devices_by_name(devices)
