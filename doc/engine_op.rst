@@ -33,26 +33,26 @@ The numbers below come from ``make engine-op`` on the commit that drove this tes
      - ff, 85 C, 1.08 V
      - Bound
    * - V(S) (V)
-     - 0.257
-     - 0.299
-     - 0.218
-     - 0.210
-     - 0.287
+     - 0.256
+     - 0.297
+     - 0.217
+     - 0.209
+     - 0.272
      - 0.25 to the headroom top
    * - IPE from MR (nA)
-     - 35.3
-     - 35.4
      - 35.1
-     - 35.0
-     - 36.9
-     -
+     - 35.2
+     - 34.9
+     - 34.9
+     - 36.1
+     - none
    * - Engine supply current (nA)
-     - 302
-     - 303
      - 301
-     - 300
-     - 317
-     -
+     - 302
+     - 299
+     - 299
+     - 309
+     - none
    * - Lowest V_DS of a mirror or core device (mV)
      - 122 (N1D)
      - 117 (N1D)
@@ -61,44 +61,44 @@ The numbers below come from ``make engine-op`` on the commit that drove this tes
      - 36 (N1D)
      - at least 150
    * - Largest V_DS difference of a copy (mV)
-     - 27.3 (P3C)
-     - 32.0 (P3C)
-     - 22.7 (P3C)
-     - 30.6
-     - 33.6
+     - 28.0 (P3C)
+     - 33.0 (P3C)
+     - 23.4 (P3C)
+     - 31.1
+     - 39.1
      - at most 10
    * - Largest copy current error (%)
-     - 0.70 (N3SA, N3SB)
-     - 1.16 (N3SA, N3SB)
-     - 0.45 (N3SA, N3SB)
-     - 1.62
-     - 11.8
-     -
+     - 0.71 (N3SA, N3SB)
+     - 1.19 (N3SA, N3SB)
+     - 0.46 (N3SA, N3SB)
+     - 1.65
+     - 12.7
+     - none
    * - Core ratio errors M1, M2, M3 against the references (%)
-     - -0.87, +0.48, +0.70
-     - -0.99, +0.58, +0.88
-     - -0.74, +0.40, +0.58
-     - -0.77, +0.35, +0.40
-     - -0.83, +0.41, +0.58
+     - -0.36, -0.11, -0.62
+     - -0.34, -0.18, -0.82
+     - -0.21, -0.23, -0.81
+     - -0.40, -0.09, -0.59
+     - +2.24, -3.16, -7.36
      - within 0.5
    * - NB against IB_REF (%)
-     - +3.14
-     - +3.62
-     - +2.62
-     - +2.67
-     - +15.9
+     - +3.05
+     - +3.35
+     - +2.77
+     - +2.40
+     - +20.0
      - within 1
 
 Checking a ratio by hand
 ------------------------
 
-At tt the post script finds 35.267 nA in MR and 64.433 nA in M1, a ratio of 1.8270. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8270 / 1.8430 - 1) = -0.87% off, which is the figure in the table. MR itself carries 0.96% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
+At tt the post script finds 35.131 nA in MR and 64.511 nA in M1, a ratio of 1.8363. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8363 / 1.8430 - 1) = -0.36% off, which is the figure in the table. MR itself carries 0.57% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
 
 Missed bounds
 -------------
 
-The core ratios are 0.4% to 1.0% from their references and NB is 2.6% to 3.6% above IB_REF, so the bounds of 0.5% for the core and 1% for NB are missed at every corner. The errors hardly move between corners (the M1 error spans -0.74% to -0.99%), which is why the calibration at tt removes them and kernel 1 keeps 38.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. Most of the NB error comes from the replica's form. A trial netlist with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. Another trial with 4 um cascodes on IB_REF's PMOS diode and its copy, whose drains sit 0.7 V apart, gave +3.09%, so that copy is not the cause. The array keeps its halved sigma for now, and the sizing study must choose the replica's form (K, or one unit of K times the width and length) with this error in view. The same mechanism may explain part of the core lines' 0.4% to 1.0%.
+M1 and M2 hold their references within 0.5% at the three corners and the slow, cold crossing, but M3 is 0.59% to 0.82% low and NB 2.4% to 3.4% high, so the bounds of 0.5% for the core and 1% for NB are missed. The errors hardly move between those four conditions (M3 spans -0.59% to -0.82%), which is why the calibration at tt removes them and kernel 1 keeps 38.1 dB or more at the three corners (``doc/kernels.rst``). A trial netlist of the first servo and core sizing with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. Most of the NB error comes from the replica's form. A trial netlist of the first servo with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. Another trial with 4 um cascodes on IB_REF's PMOS diode and its copy, whose drains sit 0.7 V apart, gave +3.09%, so that copy is not the cause. The array keeps its halved sigma for now, and the sizing study must choose the replica's form (K, or one unit of K times the width and length) with this error in view. The same mechanism may explain part of the core lines' 0.4% to 1.0%.
 
-The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 3.1 mV and the N3 copy error fell from 2.2% to 0.4% to 1.1%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.
+The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 3.1 mV and the N3 copy error fell from 2.2% to between 0.46% and 1.19%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 23 mV, but their copy errors stay below 0.09%.
 
-At ff, 85 C and 1.08 V the cascode lines leave eleven mirror and core devices under 150 mV (N1D at 36 mV, the core at 84 mV to 130 mV), the N3 copies carry 11.8% too much and NB 15.9%. The diode stacks that make vc and vcn follow the fast, hot devices down, so this crossing needs cascode lines with more drop, and the NMOS mirror diodes a larger gate-source voltage to keep their own cascodes saturated at the slow corners. This is why kernel 1 falls to 15.5 dB at that crossing.
+At ff, 85 C and 1.08 V the cascode lines leave eleven mirror and core devices under 150 mV (N1D at 36 mV, the core at 84 mV to 135 mV), the N3 copies carry 12.7% too much, NB 20.0% and M3 7.4% too little. The diode stacks that make vc and vcn follow the fast, hot devices down, so this crossing needs cascode lines with more drop, and the NMOS mirror diodes a larger gate-source voltage to keep their own cascodes saturated at the slow corners. This is why kernel 1 falls to 11.5 dB at that crossing.

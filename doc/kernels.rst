@@ -309,15 +309,19 @@ gabor_bias sets the eight gate and cascode lines of the row from the five refere
      - supply
      - 1.2 V and ground
 
-Each core line repeats the engine's path. A replica of the core device (two strings of two units of MR's size, so the same W/L and current density as one core device and half its sigma) sits on vs under a cascode of MRK's size, and its cascode drains into a PMOS diode built the same way from PR's units, with PRK as its cascode. The replica's cascode drain is therefore a PMOS diode gate, as in the pixel. A copy of the diode (again 2 x 2 units, cascoded) sources the replica's current into the reference pin. When the replica carries more than the reference, the pin rises, and the servo PMOS with its gate on the pin passes less current into a diode of a quarter core unit from the gate line to vs, so the gate line falls. The loop has one high-impedance node, the pin, and it forces the replica's current to equal the reference whatever the servo's own offset. A PMOS of three units' width, biased from IB_REF, limits each servo's current, so that a reference that arrives late cannot pull vs up through the servo diodes.
+Each core line repeats the engine's path. A replica of the line's own core device (two strings of two units of MR's, M1's, M2's or M3's size, so the same W/L and current density as that core device and half its sigma) sits on vs under a cascode of MRK's size, and its cascode drains into a PMOS diode built the same way from PR's units, with PRK as its cascode. The replica's cascode drain is therefore a PMOS diode gate, as in the pixel. A copy of the diode (again 2 x 2 units, cascoded) sources the replica's current into the reference pin.
 
-NB's replica (2 x 2 units of NB's size) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's cascode drain. A small NMOS with its gate on that node turns the difference into a current, a PMOS mirror returns it into a diode of NB's size, and that diode drives vb. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
+The servo holds the pin at low impedance with a wide PMOS common-gate stage on vcp. A quarter copy of IB_REF also enters the pin, so the common-gate stage carries that bias plus the replica's excess over the reference. An NMOS mirror returns this current onto the gate line against a second, cascoded quarter copy of IB_REF, so the line falls when the replica carries more than the reference and stops only where the two are equal. The gate line, with its 16 engine gates and a 10/10 um NMOS capacitor to vs, is the loop's only slow node. The remaining offset is the mismatch of the two quarter copies and of the NMOS mirror, a few tenths of a nanoampere.
+
+NB's replica (2 x 2 units of NB's size) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's cascode drain. A small NMOS with its gate on that node turns the difference into a current, and a PMOS mirror with a gain of eight returns it into a diode of eight NB units' width that drives vb, so vb's own pole is fast. Two 10/10 um NMOS capacitors on the comparison node make it the slow node of that loop. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
 
 vs is held by a flipped follower at the output of a reference made of two weak-inversion steps, each the difference of the gate-source voltages of a 0.6/8 um diode and a 10/1 um follower at the same current. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, vcn an NMOS mirror-like device under a cascode of NBK's size on vss, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size.
 
-No MOS capacitor is drawn on any node. A first trial netlist had 10/10 um NMOS capacitors on the servo pins, and their gate leakage at 0.9 V took about 8 nA from the IR pin, so the servo set the replica 22% above IR_REF and the core ratios went 8% to 66% off. Thin-oxide gate leakage must be kept off every node that carries a reference current. Without compensation the servo loops are not stable (see Missed and open below).
+Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. Every capacitor of the block therefore has only about 0.2 V across its gate (the gate line to vs, the NB comparison node to vss), where a 10/10 um device leaks 6 pA to 18 pA at ff_cold.
 
-The block has 109 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (127.0 um x 52.0 um).
+The loops were run as transients, the lone engine with gabor_bias of the kernels testbench (kernel 1, a 1 nA step at its input) at tt, ss_hot, ff_cold and both crossings, and the 16-pixel row (a 5 nA step into pixel 8) at tt. Every run settled without ringing, and no line moved by 1 uV after 30 us. These were trial decks run by hand and not kept, and the step and startup testbenches must repeat them. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in the same run.
+
+The block has 127 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (139.0 um x 72.5 um).
 
 Row
 ---
@@ -339,44 +343,44 @@ Calibration
      - Ib (nA)
      - Fit off target (%)
    * - 1
-     - 1.860 (ideal 1.843)
-     - 0.654 (0.658)
-     - 0.474, minus (0.464)
+     - 1.846 (ideal 1.843)
+     - 0.660 (0.658)
+     - 0.483, minus (0.464)
      - 12.10
-     - 0.002
+     - 0.017
    * - 2
-     - 2.049 (2.005)
-     - 1.021 (1.002)
-     - 0.318, minus (0.314)
+     - 2.000 (2.005)
+     - 1.022 (1.002)
+     - 0.351, minus (0.314)
      - 31.01
-     - 0.020
+     - 0.024
    * - 3
-     - 0.670 (0.692)
-     - 0.566 (0.574)
-     - 0.325, minus (0.340)
+     - 0.681 (0.692)
+     - 0.588 (0.574)
+     - 0.360, minus (0.340)
      - 35.68
-     - 0.009
+     - 0.004
    * - 4
-     - 0.172 (0.191)
-     - 0.608 (0.613)
-     - 0.029, minus (0.037)
+     - 0.220 (0.191)
+     - 0.641 (0.613)
+     - 0.087, minus (0.037)
      - 60.22
-     - 0.039
+     - 0.028
    * - plus sign
-     - 3.891 (3.685)
-     - 1.368 (1.317)
-     - 0.063, plus (0.072)
+     - 3.790 (3.685)
+     - 1.358 (1.317)
+     - 0.088, plus (0.072)
      - 19.89
-     - 0.20
+     - 0.16
 
-Kernels 2 and 4 stop after six runs at 0.020% and 0.039%, inside the 0.05% target. The plus-sign case does not reach 0.05% in six runs, because its a0 correction overshoots through the small g3.
+Every kernel ran the six calibration runs. Kernels 1 to 4 end inside the 0.05% target. The plus-sign case ends at 0.16%, because its a0 correction overshoots through the small g3.
 
 Static error and the core's current density
 -------------------------------------------
 
 The calibration must leave the static outputs within 10% of the model at tt. On the first core sizing (four equal 6/4 um devices) it did not: it raised g1 by 5.2% (to 1.939), and kernel 1's outputs at the 10 nA background sat 19.0% above the model, with 432.8 nA per pixel. The engine operating-point testbench at tt, rerun by hand with a second operating point 2 nA higher at the input (a trial deck, not kept), showed where the two gains part. Every mirror of the g1 path copied 1.000 within 0.1%, both in its static ratio and in its increment, but the core did not: M1/MR was 1.8254 static and 1.7818 incremental, 2.4% lower. M1 (64 nA) then ran at about twice MR's current density (35 nA) on the same W/L, so at an inversion coefficient of 0.053 against 0.029, and its g_m/I_D was about 2% lower than MR's (the moderate-inversion factor 2 / (1 + sqrt(1 + 4 IC)) gives 0.952 against 0.972). The replicas set the static ratio, while the kernel sees the incremental one.
 
-The mend is to run the four core devices at one current density for kernel 1, with widths in proportion to 1 : g1 : g2 : g3 (4.8, 9.0, 3.2 and 2.2 um), and to give each core line a replica of its own core device. The calibration then raises g1 by only 0.9%, and kernel 1's static error falls to 6.8% at tt with 400.6 nA per pixel. Kernels 2 to 4 run at other ratios on the same devices and keep 3.6% to 7.0% at tt. Two attempts before it did not touch the cause and were not kept: NMOS mirrors at W/L = 0.03 (22.8% after recalibration) and a lower PMOS cascode line (18.9%).
+The mend is to run the four core devices at one current density for kernel 1, with widths in proportion to 1 : g1 : g2 : g3 (4.8, 9.0, 3.2 and 2.2 um), and to give each core line a replica of its own core device. With the final servo the calibration raises g1 by only 0.2%, and kernel 1's static error is 6.6% at tt with 404.9 nA per pixel. Kernels 2 to 4 run at other ratios on the same devices and keep 3.4% to 6.9% at tt. Two attempts before it did not touch the cause and were not kept: NMOS mirrors at W/L = 0.03 (22.8% after recalibration) and a lower PMOS cascode line (18.9%).
 
 Kernels testbench
 -----------------
@@ -417,35 +421,35 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - 1
-     - 39.5
-     - 38.9
-     - 39.2
-     - 18.7
-     - 15.5
-   * - 2
      - 39.4
-     - 40.0
-     - 35.8
-     - 18.3
-     - 35.2
-   * - 3
-     - 42.8
-     - 38.5
-     - 36.1
-     - 20.8
-     - 28.2
-   * - 4
+     - 38.1
+     - 38.8
+     - 18.4
+     - 11.5
+   * - 2
      - 39.6
-     - 39.8
-     - 37.8
+     - 39.7
+     - 35.6
+     - 18.7
+     - 24.5
+   * - 3
+     - 42.9
+     - 40.5
+     - 35.3
+     - 21.7
+     - 21.9
+   * - 4
+     - 39.3
+     - 39.3
+     - 36.7
+     - 32.5
      - 29.5
-     - 15.7
    * - plus sign
-     - 36.8
-     - 35.9
-     - 37.9
-     - 20.4
-     - 29.1
+     - 37.8
+     - 39.4
+     - 38.8
+     - 19.4
+     - 27.1
 
 .. list-table:: Supply current per pixel (nA), limit 450 nA, and static error of kernel 1
    :header-rows: 1
@@ -457,31 +461,31 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - worst of kernels 1 to 4 (kernel 1)
-     - 400.6
-     - 406.5
-     - 394.3
-     - 360.0
-     - 527.6
+     - 404.9
+     - 414.2
+     - 397.7
+     - 364.9
+     - 546.0
    * - plus-sign case
-     - 415.1
-     - 415.0
-     - 415.8
-     - 380.8
-     - 488.3
+     - 424.0
+     - 429.7
+     - 423.6
+     - 388.2
+     - 563.9
    * - kernel 1 static error (%)
-     - 6.8
-     - 8.8
-     - 4.5
      - 6.6
-     - 58.7
+     - 9.4
+     - 4.7
+     - 7.7
+     - 68.6
 
 The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it.
 
 Missed and open
 ---------------
 
-- gabor_bias is not stable in time. The lone engine with gabor_bias of the kernels testbench (kernel 1 at tt), run as a transient from its DC state with a 1 nA step at 5 us, breaks into a limit cycle of about 2.7 us period in which the gate lines swing by 0.1 V and the output between 16 nA and 84 nA. The row, run the same way from the start values of the kernels testbench, starts to oscillate within 5 us. Both transients were trial decks run by hand and not kept. Each core line's servo has two high-impedance nodes, the reference pin and the gate line with the 16 gates it drives, and no compensation, so every figure of this report is a DC figure of an equilibrium that the circuit does not hold. A MOS capacitor on the pin cannot serve, because its gate leakage enters the current comparison. The servo must be rebuilt before the step and startup testbenches can pass. A trial netlist (not kept) held each core line's pin at low impedance with a PMOS common-gate stage on vcp, mirrored the difference current onto the gate line through an NMOS mirror against a copy of IB_REF, and put a 10/10 um PMOS capacitor on the gate line, where its leakage is served by the loop. The gate lines then held within 1 mV after the 1 nA step at the same DC values as before (vr 0.4196 V against 0.4205 V). NB's loop still oscillated in that trial (vb between 0.135 V and 0.205 V, period about 8 us), because its comparison node sits near V(S), too low for the same common-gate stage, and vb has a slow pole of its own. NB's servo needs the same treatment with its comparison node raised, or an extra mirror.
-- kernel1_snr and pixel_current are met on the schematic row at the three corners (38.9 dB and 406.5 nA at worst), with 14.9 dB and 43.5 nA of margin. They stay open until the extracted row meets them.
-- Both crossings miss kernel 1's 24 dB (18.7 dB and 15.5 dB), and the fast, hot, low-supply crossing also misses the current (527.6 nA). At that crossing the bias block's core cascode line leaves the core devices about 0.10 V and NB runs 16% above IB_REF in a one-engine trial, so the row's static state moves 59% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (6.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
-- V(S) is 0.218 V at ff_cold in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
-- The core ratios against their references (0.4% to 1.0%) and NB against IB_REF (2.6% to 3.6%) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
+- kernel1_snr and pixel_current are met on the schematic row at the three corners (38.1 dB and 414.2 nA at worst), with 14.1 dB and 35.8 nA of margin. They stay open until the extracted row meets them.
+- Both crossings miss kernel 1's 24 dB (18.4 dB and 11.5 dB), and the fast, hot, low-supply crossing also misses the current (546.0 nA). At that crossing the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (``doc/engine_op.rst``), so the row's static state moves 69% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (7.7%) and its ratios (within 0.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
+- V(S) is 0.217 V at ff_cold and 0.209 V at ss, -20 C, 1.08 V in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
+- M3 against its reference (0.59% to 0.82% low) and NB against IB_REF (2.4% to 3.4% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
+- The plus-sign case draws 424 nA to 430 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
