@@ -315,13 +315,13 @@ The servo holds the pin at low impedance with a wide PMOS common-gate stage on v
 
 NB's replica (2 x 2 units of NB's size) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's cascode drain. A small NMOS with its gate on that node turns the difference into a current, and a PMOS mirror with a gain of eight returns it into a diode of eight NB units' width that drives vb, so vb's own pole is fast. Two 10/10 um NMOS capacitors on the comparison node make it the slow node of that loop. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
 
-vs is held by a flipped follower at the output of a reference made of two weak-inversion steps, each the difference of the gate-source voltages of a 0.6/8 um diode and a 10/1 um follower at the same current. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, vcn an NMOS mirror-like device under a cascode of NBK's size on vss, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size.
+vs is held by a flipped follower at the output of a reference made of three weak-inversion steps, each the difference of the gate-source voltages of a diode and a 10/1 um follower at the same current (0.6/8 um diodes in the first two steps, a 2.6/1 um diode in the third). The third step was added to lift V(S) by about 40 mV into its window at the cold corners, where the first two alone gave 0.21 V. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, vcn an NMOS mirror-like device under a cascode of NBK's size on vss, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size.
 
 Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. Every capacitor of the block therefore has only about 0.2 V across its gate (the gate line to vs, the NB comparison node to vss), where a 10/10 um device leaks 6 pA to 18 pA at ff_cold.
 
 The loops were run as transients, the lone engine with gabor_bias of the kernels testbench (kernel 1, a 1 nA step at its input) at tt, ss_hot, ff_cold and both crossings, and the 16-pixel row (a 5 nA step into pixel 8) at tt. Every run settled without ringing, and no line moved by 1 uV after 30 us. These were trial decks run by hand and not kept, and the step and startup testbenches must repeat them. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in the same run.
 
-The block has 127 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (139.0 um x 72.5 um).
+The block has 132 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (149.0 um x 72.5 um).
 
 Row
 ---
@@ -331,7 +331,7 @@ gabor_row16 places 16 gabor_engine instances and one gabor_bias. Pixel n's l1, r
 Calibration
 -----------
 
-``topkern calibrate`` runs the kernels testbench on the schematic row at tt, fits a0, a1 and a2 to each measured impulse response by least squares over pixels 2 to 13, and corrects the programmed ratios: g1 and g2 are scaled by the ratio of the target to the fitted a1 and a2, and s3 g3 moves by the difference of the target and fitted a0 (the sign follows s3 g3). It repeats until every fitted coefficient is within 0.05% of its target, or for six runs, and writes ``design/calibration.toml``. That one set of reference currents and one sign per kernel serves every figure at every corner. The Ib of each kernel comes from the kernel step with a floor of 0.5 nA plus 4.64 times 1.5 nA (7.46 nA), the output sigma of the plan's budget, because the static sigma of the first sizing gives no Ib at all (above).
+``topkern calibrate`` runs the kernels testbench on the schematic row at tt, fits a0, a1 and a2 to each measured impulse response by least squares over pixels 2 to 13, and corrects the programmed ratios: g1 and g2 are scaled by the ratio of the target to the fitted a1 and a2, and s3 g3 moves by the difference of the target and fitted a0 (the sign follows s3 g3). It repeats until every fitted coefficient is within 0.05% of its target, or for ten runs, and writes ``design/calibration.toml``. The s3 g3 step is damped to 0.6 of the a0 error, because a0 also moves with g1 and g2, and the undamped step oscillated on kernel 4. That one set of reference currents and one sign per kernel serves every figure at every corner. The Ib of each kernel comes from the kernel step with a floor of 0.5 nA plus 4.64 times 1.5 nA (7.46 nA), the output sigma of the plan's budget, because the static sigma of the first sizing gives no Ib at all (above).
 
 .. list-table:: Calibrated ratios (topkern calibrate on the commit of this report)
    :header-rows: 1
@@ -486,6 +486,5 @@ Missed and open
 
 - kernel1_snr and pixel_current are met on the schematic row at the three corners (38.1 dB and 414.2 nA at worst), with 14.1 dB and 35.8 nA of margin. They stay open until the extracted row meets them.
 - Both crossings miss kernel 1's 24 dB (18.4 dB and 11.5 dB), and the fast, hot, low-supply crossing also misses the current (546.0 nA). At that crossing the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (``doc/engine_op.rst``), so the row's static state moves 69% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (7.7%) and its ratios (within 0.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
-- V(S) is 0.217 V at ff_cold and 0.209 V at ss, -20 C, 1.08 V in the engine's operating point, under the 0.25 V bottom of the window, because the reference of two weak-inversion steps falls with temperature and with the fast process.
 - M3 against its reference (0.59% to 0.82% low) and NB against IB_REF (2.4% to 3.4% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 424 nA to 430 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.

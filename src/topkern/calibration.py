@@ -14,7 +14,10 @@ CONFIG = "signoff/gabor_row.toml"
 RUN = Path("build/signoff/gabor_row.sim.kernels/spec/kernels/tt")
 FIT_PIXELS = range(2, 14)
 TOLERANCE = 5e-4
-ATTEMPTS = 6
+ATTEMPTS = 10
+
+# Damp the a0 step, because a0 also moves with g1 and g2, and an undamped step oscillated on kernel 4
+A0_DAMPING = 0.6
 
 # Ib floor: 0.5 nA plus z sigma, with the 1.5 nA output sigma the plan budgets at ff_cold
 SIGMA_BUDGET_NA = 1.5
@@ -34,12 +37,12 @@ def fit(taps):
     return tuple(float(value) for value in solution)
 
 
-def correct(programmed, target, fitted):
+def correct(programmed, target, fitted, damping=1.0):
     """One step towards the target: scale g1 and g2 by their coefficient error, move s3 g3 by a0's."""
     g1, g2, s3g3 = programmed
     a0, a1, a2 = target
     f0, f1, f2 = fitted
-    return g1 * a1 / f1, g2 * a2 / f2, s3g3 + (a0 - f0)
+    return g1 * a1 / f1, g2 * a2 / f2, s3g3 + damping * (a0 - f0)
 
 
 def off_target(target, fitted):
@@ -152,7 +155,7 @@ def calibrate(attempts=ATTEMPTS, report=print):
             if miss > TOLERANCE:
                 done = False
                 if attempt < attempts:
-                    entry["ratios"] = correct(entry["ratios"], entry["target"], fitted)
+                    entry["ratios"] = correct(entry["ratios"], entry["target"], fitted, A0_DAMPING)
         if done:
             break
     write(state, refused)

@@ -93,7 +93,7 @@ def main(argv=None):
     command.set_defaults(run=kernel)
 
     command = commands.add_parser("calibrate", help="fit the reference ratios on the schematic row at tt")
-    command.add_argument("--attempts", type=int, default=6)
+    command.add_argument("--attempts", type=int, default=10)
     command.set_defaults(run=calibrate)
 
     command = commands.add_parser("figures", help="print the engine's drawn figures")

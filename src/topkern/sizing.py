@@ -67,7 +67,8 @@ BIAS_RULE = [
     "  copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two 10/10 um NMOS",
     "  capacitors at about 0.2 V on the comparison node, low enough that their gate leakage is negligible;",
     "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like, 0.5/4 um PMOS;",
-    "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio);",
+    "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio), and a",
+    "  third step of a 2.6/1 um diode against a 10/1 um follower that lifts V(S) by about 40 mV;",
     "follower that holds vs: 2/1 um matched pair over a 0.3/10 um sink;",
     "no device narrower than 0.3 um, so that every finger holds a contact.",
 ]
@@ -99,8 +100,10 @@ def first_bias_sizes():
         sizes[name] = (0.6, 8.0, 1, "V(S) reference diode")
     for name in ("Y1", "Y2"):
         sizes[name] = (10.0, 1.0, 2, "V(S) reference follower")
-    for name in ("SB1", "SB2", "SD1", "SD2"):
+    for name in ("SB1", "SB2", "SD1", "SD2", "SF1", "SF2"):
         sizes[name] = (0.3, 8.0, 1, "V(S) reference sink")
+    sizes["X3"] = (2.6, 1.0, 1, "V(S) reference, third step diode")
+    sizes["Y3"] = (10.0, 1.0, 2, "V(S) reference, third step follower")
     sizes["MU"] = (2.0, 1.0, 1, "vs follower, reference side")
     sizes["MT"] = (2.0, 1.0, 1, "vs follower")
     sizes["MS"] = (0.3, 10.0, 1, "vs sink")

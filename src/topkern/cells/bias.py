@@ -62,7 +62,7 @@ OWN = [
     ("PG", "pmos", "pg", "pg", "vdd"),
     ("NS", "nmos", "vcp", "nb", "vss"),
 
-    # V(S) reference, two weak-inversion steps
+    # V(S) reference, two weak-inversion steps and a small third one
     ("X1", "nmos", "pa", "pa", "vss"),
     ("Y1", "nmos", "vdd", "pa", "pb"),
     ("SB1", "nmos", "pb", "nb", "vss"),
@@ -71,9 +71,13 @@ OWN = [
     ("Y2", "nmos", "vdd", "pc", "pd"),
     ("SD1", "nmos", "pd", "nb", "vss"),
     ("SD2", "nmos", "pd", "nb", "vss"),
+    ("X3", "nmos", "pe", "pe", "pd"),
+    ("Y3", "nmos", "vdd", "pe", "pf"),
+    ("SF1", "nmos", "pf", "nb", "vss"),
+    ("SF2", "nmos", "pf", "nb", "vss"),
 
     # Follower that holds vs at the reference
-    ("MU", "nmos", "gt", "gt", "pd"),
+    ("MU", "nmos", "gt", "gt", "pf"),
     ("MT", "nmos", "fv", "gt", "vs"),
     ("MS", "nmos", "vs", "fv", "vss"),
 ]
@@ -122,7 +126,7 @@ def replica_topology():
     ]
 
     # Copies of IB_REF that feed the cascode lines and the V(S) reference
-    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv"), 1):
+    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv", "pe"), 1):
         found.append((f"S{index}", "pmos", drain, "ib", "vdd", "pmos_mirror"))
     found += [
         ("CF", "nmos", "vc", "vc", "na", "core_cascode"),
@@ -151,9 +155,9 @@ def _rows(devices):
     # Sinks on vss at the bottom, then the V(S) reference, the core replicas and their cascodes
     nmos_rows = [
         ["BA1", "BA2", "BA3", "BA4", "BQ"],
-        ["SB1", "SD1", "NS", "NE", "SD2", "SB2"],
+        ["SB1", "SD1", "SF1", "NS", "NE", "SF2", "SD2", "SB2"],
         ["BD", "X1", "X2", "MS"],
-        ["Y1", "MU", "MT", "Y2"],
+        ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
         [name for prefix in lines for name in (f"{prefix}N", f"{prefix}M")] + ["CA"],
         [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF"],
@@ -165,7 +169,7 @@ def _rows(devices):
         [f"{prefix}{part}K" for prefix in lines for part in "PC"] + ["BPK", "BCK", "PH"],
         *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
            f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
-        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "BU", "BV"],
+        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "BU", "BV"],
         [name for prefix in lines for name in (f"{prefix}I", f"{prefix}G", f"{prefix}J", f"{prefix}JK")] + ["PG"],
     ]
 
