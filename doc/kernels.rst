@@ -319,7 +319,7 @@ vs is held by a flipped follower at the output of a reference made of three weak
 
 Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. Every capacitor of the block therefore has only about 0.2 V across its gate (the gate line to vs, the NB comparison node to vss), where a 10/10 um device leaks 6 pA to 18 pA at ff_cold.
 
-The loops were run as transients, the lone engine with gabor_bias of the kernels testbench (kernel 1, a 1 nA step at its input) at tt, ss_hot, ff_cold and both crossings, and the 16-pixel row (a 5 nA step into pixel 8) at tt. Every run settled without ringing, and no line moved by 1 uV after 30 us. These were trial decks run by hand and not kept, and the step and startup testbenches must repeat them. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in the same run.
+The loops were run as transients, the lone engine with gabor_bias of the kernels testbench (kernel 1, a 1 nA step at its input) at tt, ss_hot, ff_cold and both crossings, and the 16-pixel row (a 5 nA step into pixel 8) at tt and ss_hot. Every run settled with an overshoot of at most 3% of the step and without ringing, and no line moved by more than 2 uV after 30 us. These were trial decks run by hand and not kept, and the step and startup testbenches must repeat them. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in the same run.
 
 The block has 132 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (149.0 um x 72.5 um).
 
@@ -343,44 +343,44 @@ Calibration
      - Ib (nA)
      - Fit off target (%)
    * - 1
-     - 1.846 (ideal 1.843)
-     - 0.660 (0.658)
-     - 0.483, minus (0.464)
+     - 1.840 (ideal 1.843)
+     - 0.661 (0.658)
+     - 0.477, minus (0.464)
      - 12.10
-     - 0.017
+     - 0.033
    * - 2
-     - 2.000 (2.005)
-     - 1.022 (1.002)
-     - 0.351, minus (0.314)
+     - 1.990 (2.005)
+     - 1.023 (1.002)
+     - 0.343, minus (0.314)
      - 31.01
-     - 0.024
+     - 0.021
    * - 3
-     - 0.681 (0.692)
-     - 0.588 (0.574)
-     - 0.360, minus (0.340)
+     - 0.683 (0.692)
+     - 0.591 (0.574)
+     - 0.351, minus (0.340)
      - 35.68
-     - 0.004
+     - 0.029
    * - 4
-     - 0.220 (0.191)
-     - 0.641 (0.613)
-     - 0.087, minus (0.037)
+     - 0.232 (0.191)
+     - 0.647 (0.613)
+     - 0.090, minus (0.037)
      - 60.22
-     - 0.028
+     - 0.060
    * - plus sign
-     - 3.790 (3.685)
-     - 1.358 (1.317)
-     - 0.088, plus (0.072)
+     - 3.767 (3.685)
+     - 1.355 (1.317)
+     - 0.098, plus (0.072)
      - 19.89
-     - 0.16
+     - 0.035
 
-Every kernel ran the six calibration runs. Kernels 1 to 4 end inside the 0.05% target. The plus-sign case ends at 0.16%, because its a0 correction overshoots through the small g3.
+Every kernel ran the ten calibration runs. Kernels 1 to 3 and the plus-sign case end inside the 0.05% target, and kernel 4 ends at 0.060%, still closing in.
 
 Static error and the core's current density
 -------------------------------------------
 
 The calibration must leave the static outputs within 10% of the model at tt. On the first core sizing (four equal 6/4 um devices) it did not: it raised g1 by 5.2% (to 1.939), and kernel 1's outputs at the 10 nA background sat 19.0% above the model, with 432.8 nA per pixel. The engine operating-point testbench at tt, rerun by hand with a second operating point 2 nA higher at the input (a trial deck, not kept), showed where the two gains part. Every mirror of the g1 path copied 1.000 within 0.1%, both in its static ratio and in its increment, but the core did not: M1/MR was 1.8254 static and 1.7818 incremental, 2.4% lower. M1 (64 nA) then ran at about twice MR's current density (35 nA) on the same W/L, so at an inversion coefficient of 0.053 against 0.029, and its g_m/I_D was about 2% lower than MR's (the moderate-inversion factor 2 / (1 + sqrt(1 + 4 IC)) gives 0.952 against 0.972). The replicas set the static ratio, while the kernel sees the incremental one.
 
-The mend is to run the four core devices at one current density for kernel 1, with widths in proportion to 1 : g1 : g2 : g3 (4.8, 9.0, 3.2 and 2.2 um), and to give each core line a replica of its own core device. With the final servo the calibration raises g1 by only 0.2%, and kernel 1's static error is 6.6% at tt with 404.9 nA per pixel. Kernels 2 to 4 run at other ratios on the same devices and keep 3.4% to 6.9% at tt. Two attempts before it did not touch the cause and were not kept: NMOS mirrors at W/L = 0.03 (22.8% after recalibration) and a lower PMOS cascode line (18.9%).
+The mend is to run the four core devices at one current density for kernel 1, with widths in proportion to 1 : g1 : g2 : g3 (4.8, 9.0, 3.2 and 2.2 um), and to give each core line a replica of its own core device. With the final servo the calibration leaves g1 within 0.2% of its ideal value, and kernel 1's static error is 6.4% at tt with 405.2 nA per pixel. Kernels 2 to 4 run at other ratios on the same devices and keep 3.6% to 7.0% at tt. Two attempts before it did not touch the cause and were not kept: NMOS mirrors at W/L = 0.03 (22.8% after recalibration) and a lower PMOS cascode line (18.9%).
 
 Kernels testbench
 -----------------
@@ -421,35 +421,35 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - 1
-     - 39.4
-     - 38.1
-     - 38.8
-     - 18.4
-     - 11.5
+     - 39.2
+     - 31.9
+     - 38.5
+     - 26.3
+     - 11.9
    * - 2
-     - 39.6
-     - 39.7
-     - 35.6
-     - 18.7
-     - 24.5
-   * - 3
-     - 42.9
-     - 40.5
-     - 35.3
-     - 21.7
-     - 21.9
-   * - 4
-     - 39.3
-     - 39.3
-     - 36.7
-     - 32.5
-     - 29.5
-   * - plus sign
-     - 37.8
      - 39.4
+     - 38.5
+     - 37.2
+     - 23.4
+     - 23.9
+   * - 3
+     - 42.6
+     - 42.7
+     - 37.3
+     - 24.5
+     - 20.9
+   * - 4
      - 38.8
-     - 19.4
-     - 27.1
+     - 38.2
+     - 36.8
+     - 30.9
+     - 29.6
+   * - plus sign
+     - 39.2
+     - 39.2
+     - 38.0
+     - 26.1
+     - 23.2
 
 .. list-table:: Supply current per pixel (nA), limit 450 nA, and static error of kernel 1
    :header-rows: 1
@@ -461,30 +461,30 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - worst of kernels 1 to 4 (kernel 1)
-     - 404.9
-     - 414.2
-     - 397.7
-     - 364.9
-     - 546.0
+     - 405.2
+     - 417.1
+     - 398.9
+     - 393.9
+     - 553.7
    * - plus-sign case
-     - 424.0
-     - 429.7
-     - 423.6
-     - 388.2
-     - 563.9
+     - 428.2
+     - 433.9
+     - 428.8
+     - 417.6
+     - 574.8
    * - kernel 1 static error (%)
-     - 6.6
-     - 9.4
-     - 4.7
-     - 7.7
-     - 68.6
+     - 6.4
+     - 9.7
+     - 4.9
+     - 3.3
+     - 71.1
 
 The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it.
 
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the schematic row at the three corners (38.1 dB and 414.2 nA at worst), with 14.1 dB and 35.8 nA of margin. They stay open until the extracted row meets them.
-- Both crossings miss kernel 1's 24 dB (18.4 dB and 11.5 dB), and the fast, hot, low-supply crossing also misses the current (546.0 nA). At that crossing the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (``doc/engine_op.rst``), so the row's static state moves 69% and the ill-conditioned kernel 1 follows it. The slow, cold crossing keeps its static state (7.7%) and its ratios (within 0.6%) but loses the kernel, and its cause is not known yet. The crossings run outside CI, and these results stand as misses.
-- M3 against its reference (0.59% to 0.82% low) and NB against IB_REF (2.4% to 3.4% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
-- The plus-sign case draws 424 nA to 430 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
+- kernel1_snr and pixel_current are met on the schematic row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. They stay open until the extracted row meets them. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there, and the mechanism is not analysed yet.
+- The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.7 nA). There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (``doc/engine_op.rst``), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
+- M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
+- The plus-sign case draws 428 nA to 434 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
