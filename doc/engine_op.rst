@@ -97,6 +97,8 @@ At tt the post script finds 35.145 nA in MR and 64.571 nA in M1, a ratio of 1.83
 Missed bounds
 -------------
 
+V(S) stays between 0.264 V and 0.359 V over the five conditions, above the 0.25 V bottom of its window. The third step of the V(S) reference put it there, and it also lifted V(S) at ss_hot by about 60 mV, where kernel 1 lost 6 dB (``doc/kernels.rst``).
+
 M1 and M2 hold their references within 0.5% at the three corners and the slow, cold crossing, but M3 is 0.78% to 1.05% low and NB 3.0% to 4.7% high, so the bounds of 0.5% for the core and 1% for NB are missed. The core errors hardly move between those four conditions (M3 spans -0.78% to -1.05%), which is why the calibration at tt removes them and kernel 1 keeps 31.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist of the first servo and core sizing with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. Most of the NB error comes from the replica's form. A trial netlist of the first servo with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. Another trial with 4 um cascodes on IB_REF's PMOS diode and its copy, whose drains sit 0.7 V apart, gave +3.09%, so that copy is not the cause. The array keeps its halved sigma for now, and the sizing study must choose the replica's form (K, or one unit of K times the width and length) with this error in view. The same mechanism may explain part of the core lines' 0.4% to 1.0%.
 
 The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 6.2 mV and the N3 copy error fell from 2.2% to between 0.61% and 1.38%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 23 mV, but their copy errors stay below 0.09%.
