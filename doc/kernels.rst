@@ -484,7 +484,7 @@ The current includes gabor_bias (about 30 nA per pixel) and the references drawn
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the schematic row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. They stay open until the extracted row meets them. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from 1.000 to 1.005 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
+- kernel1_snr and pixel_current are met on the schematic row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. They stay open until the extracted row meets them. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
 - The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.7 nA). There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (``doc/engine_op.rst``), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
 - M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 428 nA to 434 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
