@@ -144,3 +144,9 @@ def test_bias_instance_without_a_port_is_refused(monkeypatch):
     monkeypatch.setattr(bias, "PORTS", bias.PORTS + [Port("spare", "out")])
     with pytest.raises(DescriptionError, match="instance B does not connect every port of gabor_bias"):
         row.describe()
+
+
+def test_engine_outside_the_row_is_refused():
+    print("an engine at pixel 16 of a 16-pixel row", flush=True)
+    with pytest.raises(DescriptionError, match="pixel 16 lies outside the row of 16"):
+        row.describe(engines=list(range(17)))
