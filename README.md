@@ -20,7 +20,7 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 | Cell | State |
 |---|---|
 | gabor_engine | drawn from the first sizing rule, clean in DRC and LVS |
-| gabor_bias | servo-driven replicas of the core paths, drawn, clean in DRC and LVS; its servo loops are not stable yet |
+| gabor_bias | servo-driven replicas of the core paths, drawn, clean in DRC and LVS |
 | gabor_row16 | description and netlist; not laid out yet |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
