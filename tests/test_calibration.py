@@ -1,6 +1,7 @@
 """Calibration tests."""
 
 import shutil
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,7 +10,6 @@ import numpy as np
 import pytest
 
 from topkern import calibration, kernel
-from topkern.benches import read_calibration
 from topkern.calibration import TOLERANCE, correct, fit, off_target
 
 ROOT = Path(__file__).parent.parent
@@ -105,7 +105,7 @@ def test_calibrate_writes_the_converged_set(offset, signs, tmp_path, monkeypatch
     assert len(runs) < calibration.ATTEMPTS
 
     # Check the record against the gains the row hides
-    tables = read_calibration(tmp_path / "design" / "calibration.toml")
+    tables = tomllib.loads((tmp_path / "design" / "calibration.toml").read_text())["kernel"]
     assert sorted(tables) == sorted(TAGS)
     for tag, entry in tables.items():
         coef = kernel.coefficients(*kernel.PAPER[tag])

@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from topkern import kernel
-from topkern.benches import SLOPE_VOLTS
-from topkern.kernels_run import main, parameters, parse_nodes, pilot_load, start_values
+from topkern.kernels_run import SLOPE_VOLTS, main, parameters, parse_nodes, pilot_load, start_values
 from topkern.post import PostError
 
 # Kernel 1 as the calibration record holds it

@@ -47,23 +47,3 @@ def engine_op_include(cell, record=engine.RECORD):
         lines.append(f".param w_{key}={device.w:g}u l_{key}={device.l:g}u ng_{key}={device.fingers}")
     return "\n".join(lines) + "\n"
 
-
-# Kernels bench
-CALIBRATION = "design/calibration.toml"
-SLOPE_VOLTS = 1.3 * 0.02585
-
-
-def read_calibration(path=CALIBRATION):
-    import tomllib
-    from pathlib import Path
-
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing; run topkern calibrate")
-    try:
-        tables = tomllib.loads(path.read_text()).get("kernel")
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path} cannot be read: {error}") from None
-    if not isinstance(tables, dict) or not tables:
-        raise ValueError(f"{path} holds no [kernel.TAG] tables")
-    return tables

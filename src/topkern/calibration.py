@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from topkern import kernel
-from topkern.benches import CALIBRATION
-from topkern.kernel_bench import read_sweep, point
+from topkern.kernel_bench import CALIBRATION, point, read_sweep
 
 CONFIG = "signoff/gabor_row.toml"
 RUN = Path("build/signoff/gabor_row.sim.kernels/spec/kernels/tt")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from topkern import kernel
-from topkern.benches import CALIBRATION, SLOPE_VOLTS, read_calibration
+from topkern.kernel_bench import CALIBRATION, calibrated_tags, read_calibration
 from topkern.kernel_bench import kernels as kernel_figures
 from topkern.post import PostError, parse_values
 from topkern.process import load_kit
@@ -18,6 +18,9 @@ DECK = Path("benches/kernels.sp")
 PILOT = Path("benches/kernels_pilot.sp")
 TIMEOUT_S = 900
 SWEEP = "dc vt 1 3 0.5"
+
+# Weak-inversion slope of the core at tt, n U_T, for the summing nodes' start values
+SLOPE_VOLTS = 1.3 * 0.02585
 
 
 def spiceinit(folder):
@@ -133,7 +136,7 @@ def main(argv=None, report=None):
         print("topkern.kernels_run: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        tables = read_calibration()
+        tables = read_calibration(CALIBRATION, calibrated_tags(CALIBRATION))
         spiceinit(folder)
         for tag, entry in tables.items():
             one_kernel(tag, entry, folder, header, netlist, report)
