@@ -13,13 +13,14 @@ part of the Topkern architecture, and no limit of the specification was eased.
 The last column names the test or run that covers each finding and the part of
 the project that builds it. Part 1 is the gabor_engine cell with its layout,
 the engine operating-point testbench (``benches/engine_op.sp``, reported in
-``doc/engine_op.rst``), the engine_area row of sign-off, the CI and the unit
-tests of the process constants, and these items exist. Part 2 (kernel maths,
-calibration, gabor_bias and the kernels bench) exists too, and is reported in
-``doc/kernels.rst``. Part 3 (the laid-out row gabor_row16 and the planted
-faults), part 4 (the sizing study) and the crossing runs outside CI are not
-built yet. When you change a fix, rerun the
-items that cover it.
+the Engine operating point report), the engine_area row of sign-off, the CI
+and the unit tests of the process constants, and these items exist. Part 2
+(kernel maths, calibration, gabor_bias and the kernels bench) exists too, and
+is reported in the Kernels report. Part 3, the laid-out row gabor_row16 with
+the planted faults m1_missized and s_link_open, exists and is reported in the
+Kernels report (Row layout, Results on the extracted row, Planted faults).
+Part 4 (the sizing study) and the crossing runs of the extracted row outside
+CI are not built yet. When you change a fix, rerun the items that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +153,8 @@ items that cover it.
        intended state (.nodeset from Topkern's model), and a run fails when
        any output lies more than 30 % from the model. A power-up transient at
        every corner shows that the row reaches the intended state.
-     - Kernels bench and the start-up run ``doc/startup.rst`` (part 2) and
-       the step bench (part 4), none built yet.
+     - The kernels bench (part 2) exists; the start-up report and the step
+       bench (part 4) are not built yet.
    * - 12
      - Cascoding alone did not hold the ratios over temperature.
      - serious
@@ -227,8 +228,9 @@ project now.
        and V3, kernel 1's uniform mode is 1 + g1 - 2 g1 = -0.84, so the row
        regenerates during power-up and can stay high.
      - The hold and soft start in gabor_bias and a startup bench without
-       start values belong to the start-up part. The kernels bench fails a run
-       whose outputs lie more than a factor of two from the model.
+       start values belong to the start-up part. The kernels bench prints the
+       largest factor between an output and the model, and the project's row
+       kernels_state fails it above two.
      - not built yet (lock rows ``startup*``)
    * - 16
      - The current figure was measured with a calibration of its own.

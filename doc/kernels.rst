@@ -326,7 +326,21 @@ The block has 132 transistors. Its layout is drawn by the same placer as the eng
 Row
 ---
 
-gabor_row16 places 16 gabor_engine instances and one gabor_bias. Pixel n's l1, r1, l2 and r2 join S(n-1), S(n+1), S(n-2) and S(n+2), and a link that has no neighbour is tied to a rail (a sink to vdd, a source to vss). The row's pins are s0 to s15, out0 to out15, ir, i1, i2, i3, ib, neg3, vdd and vss. The row has a description and a netlist, and its layout comes with the next part.
+gabor_row16 places 16 gabor_engine instances and one gabor_bias. Pixel n's l1, r1, l2 and r2 join S(n-1), S(n+1), S(n-2) and S(n+2), and a link that has no neighbour is tied to a rail (a sink to vdd, a source to vss). The row's pins are s0 to s15, out0 to out15, ir, i1, i2, i3, ib, neg3, vdd and vss. ``topkern views`` builds its netlist, layout and LEF from the one description (``topkern.cells.row``), so a change to the description reaches every view.
+
+Row layout
+----------
+
+``topkern.views.row_layout`` draws the row from the description and the drawings of the two cells it places. You get a 929.0 um x 72.5 um block:
+
+- gabor_bias sits at the left, then a 2 um gap, the 16 engines abutted on a 48.5 um pitch, and a second 2 um gap. The engines' Metal1 rails, wells and tie rows run on through the abutments, and both sit on one vss rail at the bottom.
+- The engines and the bias block use Metal1 to Metal3 only, so the row is wired in Metal5 tracks, 1 um apart, over the cells, with a Metal4 drop and a Via3 onto each pin. Every net that reaches more than one instance gets a track: the eight bias lines, neg3, vdd and vss run the whole row, and each S(n) gets a span of its own.
+- Every S(n) span has the same drawn length, the span that an inner pixel needs from r2 of pixel n-2 to l2 of pixel n+2 (192 um). S(0) and S(1) reach over the bias block, and S(14) and S(15), which would pass the row's right end, turn back at a Metal4 jog inside the last engine onto a second track. So every summing node carries the same length of link wire, whatever its place in the row.
+- The tracks are found in order (supplies, bus lines by the number of pins, then S(0) to S(15)) on the lowest Metal5 row where no drop of another net meets the drop's column within the spacing rule, and where no pin lies level with the track (a drop of no length would leave a pad under the minimum metal area).
+- In each gap, the neighbours' rails meet a Metal1 strap, and a stack of vias joins the strap to the vdd and vss tracks. The ends of the links past the row (l1 and l2 of pixels 0 and 1, r1 and r2 of pixels 14 and 15) drop onto those tracks.
+- The pins: s0 to s15 leave on Metal4 at the bottom edge, out0 to out15 and the five reference inputs at the top edge, and vdd, vss and neg3 are their Metal5 tracks. The LEF obstructs Metal1 to Metal3 over the whole box and lists the Metal4 and Metal5 that the row draws.
+
+Sign-off (``signoff run signoff/gabor_row.toml --only drc,lvs,pex,lef`` on the commit of this report) finds the row clean in the kit's DRC deck, matched in LVS with 836 devices and 40 ports, and its LEF true; the extracted row has 5.2 pF of wiring capacitance in all (no resistance; sign-off extracts it where a cell asks for "rc"). One attempt before that left four Metal4 drops of no length, where an l1 pin lay level with its S(n) track (Metal4 minimum area); the level rule above mended it.
 
 Calibration
 -----------
@@ -387,10 +401,13 @@ Kernels testbench
 
 The kernels testbench measures the row with the calibrated set. Sign-off runs it as the command ``python -m topkern.kernels_run`` at each corner, which runs two decks per kernel in the sign-off folder:
 
-1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values.
-2. ``benches/kernels.sp``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3).
+1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values. The extracted row holds only gabor_row16, so the pilot then takes the schematic netlists of gabor_engine and gabor_bias; it only gives start values, and every figure comes from the row itself.
+2. ``benches/kernels.sp``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. On the extracted row a net of engine n is named xen_net (xe3_n1), and a net that extraction left unnamed gets no start value. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3). ngspice tries Newton, gmin stepping and source stepping within its own iteration and step counts, with its transient fallback turned off (``optran 1 1 1 0 1u 0``).
+3. Only where that sweep fails: a settling run of the row at the background for 400 us from the same start values (``tran 0.5u 400u uic``, and ``tran 1u 400u uic`` if the time step of the first collapses), whose end state gives new start values for the same sweep. A row that fails both ways fails the run.
 
-The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one sweep. The post (``topkern.kernel_bench``) fails a kernel whose outputs lie more than a factor of two from the model at any of the three points, because the row would then have left the intended state. The start values matter, because without them the first trials needed minutes per kernel or did not converge at all.
+The third step exists for rows that have left the intended state, such as the planted fault m1_missized (below). There the sweep found no DC state near the model's start values, and ngspice's own transient fallback had run for more than 10 minutes on the plus-sign case before it failed, which is why it is off. The settling runs are fragile on a row that latches: on that fault's plus-sign case at tt the step of 1 us collapsed after 0.4 us and the step of 0.5 us reached 400 us, and at ff_cold the step of 0.5 us collapsed after 1.8 us (trial decks run by hand, not kept; 1 us was not tried at ff_cold).
+
+The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one sweep. The post (``topkern.kernel_bench``) prints state_factor_max, the largest factor between an output and the model at any of the three points of any kernel, and the project's own row kernels_state in ``signoff/gabor_row.toml`` fails it above 2, because the row would then have left the intended state. The figure is printed rather than raised as an error, so that a row with a planted fault still gives its SNR (an earlier form stopped the run instead, and sign-off counts a run that gives no value as a crash, not as a catch). The start values matter, because without them the first trials needed minutes per kernel or did not converge at all.
 
 .. list-table:: Figures of the kernels testbench
    :header-rows: 1
@@ -403,13 +420,15 @@ The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one s
      - the row's supply current over 16 at the uniform 15 nA input, worst of kernels 1 to 4 (the plus-sign case is printed as ipix_k1p_na)
    * - static_error_TAG_pct
      - largest distance of an output from the model at the 10 nA background
+   * - state_factor_max
+     - largest factor between an output and the model at t = 1, 2 and 3, over every kernel
    * - tapN_MM
      - the 16 measured taps of kernels 1 to 4
 
-Results on the schematic row
+Results on the extracted row
 ----------------------------
 
-Sign-off runs the testbench on the schematic of gabor_row16 until the row is laid out. The figures below come from ``signoff sim signoff/gabor_row.toml kernels --corner C --schematic`` at the three corners, and from ``topkern.kernels_run`` with a header of the same models at the two crossings (passives wcs), all on the commit of this report with the calibration above.
+Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacitance, no resistance). The figures at the three corners come from ``signoff sim signoff/gabor_row.toml kernels`` on the extracted row, with the calibration above. The two crossing columns are still those of the schematic row, from ``topkern.kernels_run`` with a header of the same models (passives wcs), run once outside CI before the row was laid out.
 
 .. list-table:: Kernel SNR (dB), limit 24 dB
    :header-rows: 1
@@ -439,7 +458,7 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - 24.5
      - 20.9
    * - 4
-     - 38.8
+     - 38.9
      - 38.2
      - 36.8
      - 30.9
@@ -473,18 +492,78 @@ Sign-off runs the testbench on the schematic of gabor_row16 until the row is lai
      - 417.6
      - 574.8
    * - kernel 1 static error (%)
-     - 6.4
+     - 6.5
      - 9.7
      - 4.9
      - 3.3
      - 71.1
 
-The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it.
+The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it. The largest factor between an output and the model (state_factor_max) is 1.06 to 1.10 at the three corners, so every kernel sits in the intended state.
+
+Extracted against schematic
+---------------------------
+
+The extraction adds 5.2 pF of wiring capacitance and no resistance, so a DC bench sees the same circuit, and the taps agree. ``topkern taps`` compares the taps of two kernels runs and gives each kernel's largest difference; on the extracted row's and the schematic row's runs at tt (``signoff sim signoff/gabor_row.toml kernels --corner tt``, with and without ``--schematic``) it gives:
+
+.. list-table:: Largest tap difference, extracted against schematic, tt
+   :header-rows: 1
+
+   * - Kernel
+     - Pixel
+     - Extracted
+     - Schematic
+     - Difference
+   * - 1
+     - 2
+     - 0.016650
+     - 0.016640
+     - 0.006 dB
+   * - 2
+     - 1
+     - 0.008133
+     - 0.008126
+     - 0.007 dB
+   * - 3
+     - 2
+     - 0.007839
+     - 0.007827
+     - 0.014 dB
+   * - 4
+     - 15
+     - -0.015340
+     - -0.015332
+     - 0.004 dB
+
+No tap differs by more than 0.5 dB, so there is no difference to explain. The SNR figures move by at most 0.03 dB (kernel 4 at tt, 38.845 dB on the schematic, 38.874 dB extracted). Wire resistance would not move them either: the row draws about 7 uA in all, and a 929 um Metal5 supply track of about 0.1 ohm per square drops well under a millivolt. The step and start-up benches, which see the capacitance, come with their own parts.
+
+Planted faults
+--------------
+
+Two faults of the specification are planted by sign-off in a copy of the project, each a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. The build of each copy runs the patched source (``PYTHONPATH=src .venv/bin/python -m topkern.cli views --commit``), so the netlists, the GDS and the LEF all carry the fault, and sign-off extracts the faulted row and runs the kernels testbench on it for the row kernel1_snr.
+
+.. list-table:: Planted faults (``signoff run signoff/gabor_row.toml`` on the commit of this report)
+   :header-rows: 1
+
+   * - Fault
+     - What it plants
+     - Kernel 1 SNR (tt, ss_hot, ff_cold)
+     - Caught by
+   * - m1_missized
+     - gabor_engine draws and netlists M1 25% wider (11.26 um) than ``design/engine.toml`` gives; the bias replica of M1 and the calibrated reference currents stay as they are
+     - 10.2, 13.0, 7.2 dB
+     - kernel1_snr
+   * - s_link_open
+     - the row description leaves the r1 link of pixel 7 to S(8) open, so its netlist and its layout both lose it
+     - 6.4, 6.3, 6.3 dB
+     - kernel1_snr
+
+Both also leave the intended state (state_factor_max 4.6 to 5.4 and 9.3 to 9.5). Under m1_missized the plus-sign case found no DC state near the model at tt and ss_hot and was settled first (Kernels testbench, step 3); its SNR is 8.5, 12.5 and 6.3 dB.
 
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the schematic row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. They stay open until the extracted row meets them. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
-- The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.7 nA). There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (``doc/engine_op.rst``), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
-- M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (``doc/engine_op.rst``). The calibration removes the part that does not move between corners.
+- kernel1_snr and pixel_current are met on the extracted row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
+- The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.7 nA) on the schematic row. There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (Engine operating point, Missed bounds), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
+- M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 428 nA to 434 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
+- The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It serves the planted fault at every corner today, but a row whose two settling runs both collapse gives no value, and sign-off then counts a crash, not a catch.

@@ -7,7 +7,7 @@ import pytest
 
 from topkern import kernel
 from topkern.kernel_bench import (COLUMNS, STEP_NA, TAGS, kernel_snr_db, kernels, model_outputs, network,
-                                  read_calibration, read_sweep, snr_floor)
+                                  read_calibration, read_sweep, read_taps, snr_floor, tap_differences)
 from topkern.post import PostError, main
 
 CALIBRATION = {
@@ -159,28 +159,42 @@ def test_static_error_at_the_background(bench):
 
 
 @pytest.mark.parametrize("t", [1.0, 2.0, 3.0])
-@pytest.mark.parametrize("factor,fails", [(2.01, True), (1.99, False), (0.49, True), (0.51, False)])
-def test_state_factor_of_two(bench, t, factor, fails):
+@pytest.mark.parametrize("factor,worst", [(2.01, 2.01), (1.99, 1.99), (0.49, 1 / 0.49), (0.51, 1 / 0.51)])
+def test_state_factor_of_an_output(bench, t, factor, worst):
     print(f"output 5 of kernel 2 at {factor} times the model at t = {t:g}", flush=True)
     folder, runs = bench
     outputs = runs["k2"]
     outputs[t][5] *= factor
     rewrite(folder, "k2", outputs)
-    if fails:
-        with pytest.raises(PostError, match=rf"kernels_k2.txt: output 5 of k2 at t = {t:g} .*intended state"):
-            kernels(folder, folder / "calibration.toml")
-    else:
-        kernels(folder, folder / "calibration.toml")
+    figures = kernels(folder, folder / "calibration.toml")
+    assert figures["state_factor_max"] == pytest.approx(worst, rel=1e-6)
+    assert (figures["state_factor_max"] > 2.0) == (factor in (2.01, 0.49))
 
 
-def test_output_not_positive_fails(bench):
-    print("output 0 of the plus-sign kernel at zero", flush=True)
+@pytest.mark.parametrize("first,second", [(1.3, 0.6), (0.6, 1.3)])
+def test_state_factor_is_the_worst_of_all_kernels(bench, first, second):
+    print(f"kernel 1 off by {first}, kernel 3 by {second}", flush=True)
+    folder, runs = bench
+    for tag, factor in (("k1", first), ("k3", second)):
+        outputs = runs[tag]
+        outputs[2.0][7] *= factor
+        rewrite(folder, tag, outputs)
+    figures = kernels(folder, folder / "calibration.toml")
+    assert figures["state_factor_max"] == pytest.approx(1 / 0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, -2.0, 0.5e-3])
+def test_output_that_is_off_gives_a_large_factor(bench, value):
+    print(f"output 0 of the plus-sign kernel at {value} nA", flush=True)
     folder, runs = bench
     outputs = runs["k1p"]
-    outputs[3.0][0] = 0.0
+    expected = outputs[3.0][0]
+    outputs[3.0][0] = value
     rewrite(folder, "k1p", outputs)
-    with pytest.raises(PostError, match="output 0 of k1p at t = 3 is 0 nA, not positive"):
-        kernels(folder, folder / "calibration.toml")
+    figures = kernels(folder, folder / "calibration.toml")
+
+    # Count an output at or below 1 pA as 1 pA
+    assert figures["state_factor_max"] == pytest.approx(expected / 1e-3, rel=1e-6)
 
 
 def test_missing_or_empty_file_fails(bench):
@@ -265,7 +279,7 @@ def test_main_prints_figures_and_fails_cleanly(bench, monkeypatch, capsys):
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     assert "snr1_ok = 1" in lines
     assert any(line.startswith("ipix_max_na = 350") for line in lines)
-    assert len(lines) == 5 + 1 + 1 + 5 + 5 + 64
+    assert len(lines) == 5 + 1 + 1 + 5 + 5 + 1 + 64
 
     monkeypatch.setenv("SIGNOFF_SNR_FLOOR_DB", "24 dB")
     assert main(["kernels"]) == 1
@@ -279,3 +293,55 @@ def test_main_prints_figures_and_fails_cleanly(bench, monkeypatch, capsys):
     assert "topkern.post kernels:" in captured.err and "kernels_k2.txt" in captured.err
     assert main(["kernel"]) == 2
     assert "engine_op|kernels" in capsys.readouterr().err
+
+
+def write_taps(path, taps, extra=""):
+    lines = ["kernels: ngspice row_k1.sp", "snr1_db = 39.1"]
+    lines += [f"tap1_{n:02d} = {value}" for n, value in enumerate(taps)]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+TAPS = [0.01 * (n + 1) for n in range(16)]
+
+
+@pytest.mark.parametrize("order", ["extracted first", "schematic first"])
+def test_tap_differences_pick_the_largest(tmp_path, order):
+    print(f"tap differences, {order}", flush=True)
+    moved = list(TAPS)
+    moved[3] *= 2.0          # 6.02 dB, the largest
+    moved[9] *= 1.5          # 3.52 dB
+    a = write_taps(tmp_path / "a.log", moved)
+    b = write_taps(tmp_path / "b.log", TAPS)
+    first, second = (a, b) if order == "extracted first" else (b, a)
+    db, pixel, x, y = tap_differences(first, second)["1"]
+    assert pixel == 3
+    assert abs(db) == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+    assert (db > 0) == (order == "extracted first")
+
+
+def test_tap_that_changes_sign_is_infinite(tmp_path):
+    print("a tap of the other sign", flush=True)
+    flipped = list(TAPS)
+    flipped[12] = -flipped[12]
+    worst = tap_differences(write_taps(tmp_path / "a.log", flipped), write_taps(tmp_path / "b.log", TAPS))
+    assert worst["1"][1] == 12 and math.isinf(worst["1"][0])
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "does not exist"),
+    ("short", "kernel 1 has taps for 15 of 16 pixels"),
+    ("garbled", "cannot read 'tap1_16 = open'"),
+    ("empty", "holds no kernel taps"),
+])
+def test_taps_of_a_bad_log_are_refused(tmp_path, case, message):
+    print(f"taps from a {case} log", flush=True)
+    path = tmp_path / "a.log"
+    if case == "short":
+        write_taps(path, TAPS[:15])
+    elif case == "garbled":
+        write_taps(path, TAPS, "tap1_16 = open\n")
+    elif case == "empty":
+        path.write_text("snr1_db = 39.1\n")
+    with pytest.raises(PostError, match=message):
+        read_taps(path)

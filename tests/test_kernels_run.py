@@ -1,12 +1,15 @@
 """Kernels testbench runner tests."""
 
 import math
+import re
 
 import numpy as np
 import pytest
 
 from topkern import kernel
-from topkern.kernels_run import SLOPE_VOLTS, main, parameters, parse_nodes, pilot_load, start_values
+from topkern import kernels_run
+from topkern.kernels_run import (SLOPE_VOLTS, SimulationError, last_point, main, parameters, parse_nodes, pilot_cells,
+                                 pilot_load, row_nets, start_values)
 from topkern.post import PostError
 
 # Kernel 1 as the calibration record holds it
@@ -118,3 +121,192 @@ def test_main_without_a_calibration_record(tmp_path, monkeypatch, capsys):
     assert main([]) == 1
     assert "calibration.toml is missing" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+FLAT_ROW = """* gabor_row16, extracted
+.subckt gabor_row16 s0 s1 out0 vdd vss
+X0 xe0_dr vr s0 vss sg13_lv_nmos w=4.8u l=4u
+X1 xe3_n1 xe3_n1 vss vss sg13_lv_nmos w=0.8u l=8u
+X2 xb_qr vr vdd vdd sg13_lv_pmos w=2u l=4u
+.ends gabor_row16
+"""
+
+PLACED_ROW = """.subckt gabor_row16 s0 s1 out0 vdd vss
+XE0 s0 vdd s1 vss s2 out0 vr v1 v2 v3 vb vc vcn vcp neg3 vdd vss gabor_engine
+.ends gabor_row16
+"""
+
+
+def test_row_nets_of_an_extracted_and_a_placed_row(tmp_path):
+    print("net names of a flat row, none for a row of subcircuits", flush=True)
+    flat = tmp_path / "flat.spice"
+    flat.write_text(FLAT_ROW)
+    names = row_nets(flat)
+    assert {"xe0_dr", "xe3_n1", "xb_qr", "vr"} <= names
+    placed = tmp_path / "placed.spice"
+    placed.write_text(PLACED_ROW)
+    assert row_nets(placed) is None
+
+
+def test_row_nets_refuses_a_netlist_without_the_row(tmp_path):
+    print("a netlist with no gabor_row16", flush=True)
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt gabor_engine s out vdd vss\n.ends gabor_engine\n")
+    with pytest.raises(PostError, match="holds no gabor_row16 subcircuit"):
+        row_nets(path)
+
+
+def test_start_values_of_an_extracted_row(tmp_path):
+    print("start values with the flat names of extraction", flush=True)
+    path = tmp_path / "flat.spice"
+    path.write_text(FLAT_ROW)
+    _, ipe, centre = pilot_load(KERNEL1)
+    lines = start_values(NODES, ipe, centre, row_nets(path))
+    guesses = dict(word.split("=") for line in lines for word in line.split()[1:])
+
+    # Keep only the nets that extraction named
+    assert guesses["v(xdut.xe0_dr)"] == "0.52000"
+    assert guesses["v(xdut.xe3_n1)"] == "0.61000"
+    assert "v(xdut.xe1_dr)" not in guesses and "v(xdut.xe0_n1)" not in guesses
+    assert guesses["v(xdut.xb_qr)"] == "0.91000"
+    assert guesses["v(xdut.vr)"] == "0.42000"
+    assert "v(xdut.vs)" not in guesses
+    assert not any(re.search(r"x(e\d+|b)\.", name) for name in guesses)
+    assert float(guesses["v(s8)"]) == pytest.approx(0.3, abs=1e-5)
+
+
+def test_pilot_takes_the_schematic_cells_for_an_extracted_row(tmp_path, monkeypatch):
+    print("pilot cells for a flat and for a placed row", flush=True)
+    monkeypatch.chdir(tmp_path)
+    flat = tmp_path / "flat.spice"
+    flat.write_text(FLAT_ROW)
+    with pytest.raises(PostError, match="gabor_engine.spice, which is missing"):
+        pilot_cells(flat)
+    (tmp_path / "cells").mkdir()
+    for name in ("gabor_engine", "gabor_bias"):
+        (tmp_path / "cells" / f"{name}.spice").write_text(f".subckt {name} a\n.ends {name}\n")
+    lines = pilot_cells(flat).splitlines()
+    assert lines == [f".include {tmp_path / 'cells' / name}.spice" for name in ("gabor_engine", "gabor_bias")]
+
+    # Use the netlist itself when it holds both cells
+    both = tmp_path / "both.spice"
+    both.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    assert pilot_cells(both) == f".include {both}"
+
+
+RAW = """Title: settle
+Date: Wed Dec 23 00:00:00  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tt\tvoltage
+\t2\txdut.xe0_n1\tvoltage
+\t3\tvsup#branch\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.000000000000000e+00
+\t6.100000000000000e-01
+\t-1.0e-07
+ 1\t4.000000000000000e-04
+\t1.000000000000000e+00
+\t6.420000000000000e-01
+\t-2.0e-07
+"""
+
+
+def test_last_point_of_a_raw_file(tmp_path):
+    print("node voltages at the end of a settling run", flush=True)
+    path = tmp_path / "settle_k1.raw"
+    path.write_text(RAW)
+    assert last_point(path) == {"t": 1.0, "xdut.xe0_n1": 0.642}
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "was not written by the settling run"),
+    ("no header", "is not an ngspice ASCII raw file"),
+    ("short point", "do not fill whole points of 4 variables"),
+    ("garbled", "cannot read 'open' as the value of xdut.xe0_n1"),
+])
+def test_last_point_refuses_a_bad_raw_file(tmp_path, case, message):
+    print(f"settling raw file: {case}", flush=True)
+    path = tmp_path / "settle_k1.raw"
+    if case == "no header":
+        path.write_text(RAW.replace("Values:\n", ""))
+    elif case == "short point":
+        path.write_text(RAW.rstrip().rsplit("\n", 1)[0] + "\n")
+    elif case == "garbled":
+        path.write_text(RAW.replace("6.420000000000000e-01", "open"))
+    with pytest.raises(PostError, match=message):
+        last_point(path)
+
+
+def test_row_that_fails_from_the_model_is_settled_first(tmp_path, monkeypatch):
+    print("a sweep without convergence, then the settling run and a second sweep", flush=True)
+    calls = []
+
+    def fake_run(deck, folder, report):
+        calls.append(deck.name)
+        if deck.name == "pilot_k1.sp":
+            (folder / "pilot_k1.txt").write_text("s = 3.0e-01\nxe.dr = 5.2e-01\n")
+        elif deck.name == "row_k1.sp":
+            raise SimulationError(f"ngspice failed on {deck}")
+        elif deck.name == "settle_k1_1.sp":
+            assert ".ic v(xdut.xe0.dr)=0.52000" in deck.read_text()
+            assert "tran 0.5u 400u uic" in deck.read_text()
+            raise SimulationError("timestep too small")
+        elif deck.name == "settle_k1_2.sp":
+            assert "tran 1u 400u uic" in deck.read_text()
+            (folder / "settle_k1_2.raw").write_text(RAW)
+        elif deck.name == "row_k1_settled.sp":
+            assert ".nodeset v(t)" not in deck.read_text()
+            assert "v(xdut.xe0_n1)=0.642000" in deck.read_text()
+            (folder / "kernels_k1.txt").write_text("done\n")
+        return ""
+
+    monkeypatch.setattr(kernels_run, "run", fake_run)
+    netlist = tmp_path / "row.spice"
+    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
+    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp", "row_k1_settled.sp"]
+    assert "optran 1 1 1 0 1u 0" in (tmp_path / "row_k1.sp").read_text()
+
+
+def test_row_that_fails_after_settling_fails(tmp_path, monkeypatch):
+    print("a sweep that fails from the settled state too", flush=True)
+
+    def fake_run(deck, folder, report):
+        if deck.name == "pilot_k1.sp":
+            (folder / "pilot_k1.txt").write_text("s = 3.0e-01\nxe.dr = 5.2e-01\n")
+        elif deck.name == "settle_k1_1.sp":
+            (folder / "settle_k1_1.raw").write_text(RAW)
+        else:
+            raise SimulationError(f"ngspice failed on {deck}")
+        return ""
+
+    monkeypatch.setattr(kernels_run, "run", fake_run)
+    netlist = tmp_path / "row.spice"
+    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    with pytest.raises(SimulationError, match="row_k1_settled.sp"):
+        kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
+
+
+def test_row_whose_settling_runs_all_fail_fails(tmp_path, monkeypatch):
+    print("both settling runs stop early", flush=True)
+    calls = []
+
+    def fake_run(deck, folder, report):
+        calls.append(deck.name)
+        if deck.name == "pilot_k1.sp":
+            (folder / "pilot_k1.txt").write_text("s = 3.0e-01\nxe.dr = 5.2e-01\n")
+            return ""
+        raise SimulationError(f"ngspice failed on {deck}")
+
+    monkeypatch.setattr(kernels_run, "run", fake_run)
+    netlist = tmp_path / "row.spice"
+    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    with pytest.raises(SimulationError, match="settle_k1_2.sp"):
+        kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
+    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp"]

@@ -7,6 +7,7 @@ from topkern.benches import engine_op_include
 from topkern.cells import bias, engine, row
 from topkern.views.layout import draw, write_gds
 from topkern.views.lef import abstract
+from topkern.views.row_layout import abstract_row, draw_row, write_row_gds
 from topkern.views.spice import netlist
 
 # Cells and the records their views are built from
@@ -15,9 +16,9 @@ CELLS = {
     bias.NAME: (bias.describe, bias.RECORD),
 }
 
-# Cells with a netlist only, until they are laid out
-NETLISTS = {
-    row.NAME: (lambda: row.netlist(row.describe(), "the row description")),
+# Cells built of placed cells, with the cells they place
+ROWS = {
+    row.NAME: (row.describe, [engine.NAME, bias.NAME]),
 }
 
 
@@ -27,6 +28,19 @@ def _write(path, text):
     temporary = path.with_name(path.name + ".new")
     temporary.write_text(text)
     os.replace(temporary, path)
+
+
+def _write_views(name, spice, lef, write_layout, out, commit):
+    """Write a cell's netlist, LEF and GDS under out, and the netlist and LEF in the project too on commit."""
+    _write(out / "cells" / f"{name}.spice", spice)
+    _write(out / "lef" / f"{name}.lef", lef)
+    gds = out / "gds" / f"{name}.gds"
+    temporary = gds.with_name(gds.stem + ".new.gds")
+    write_layout(temporary)
+    os.replace(temporary, gds)
+    if commit:
+        _write(Path("cells") / f"{name}.spice", spice)
+        _write(Path("lef") / f"{name}.lef", lef)
 
 
 def make_views(name):
@@ -39,30 +53,34 @@ def make_views(name):
 
 def build(names=None, out=Path("build"), commit=False, report=print):
     """Build the views of the named cells (every cell by default)."""
-    names = list(names or list(CELLS) + list(NETLISTS))
-    known = list(CELLS) + list(NETLISTS)
+    known = list(CELLS) + list(ROWS)
+    names = list(names or known)
     unknown = [name for name in names if name not in known]
     if unknown:
         raise KeyError(f"no cell named {', '.join(unknown)}; the cells are {', '.join(known)}")
-    netlists = {name: NETLISTS[name]() for name in names if name in NETLISTS}
-    names = [name for name in names if name in CELLS]
+
+    # Draw the placed cells of every row too
+    drawn = [name for name in CELLS if name in names or any(name in ROWS[r][1] for r in names if r in ROWS)]
 
     # Describe and draw every cell before anything is written
     made = {}
-    for name in names:
+    for name in drawn:
         report(f"drawing {name}")
         made[name] = make_views(name)
+    rows = {}
+    for name in names:
+        if name in ROWS:
+            describe, placed = ROWS[name]
+            report(f"drawing {name} from {', '.join(placed)}")
+            cell = describe()
+            drawing = draw_row(cell, {p: made[p][2] for p in placed})
+            rows[name] = (cell, row.netlist(cell, "the row description"), drawing,
+                          abstract_row(cell, drawing, "the row description"))
 
     for name, (cell, spice, drawing, lef) in made.items():
-        _write(out / "cells" / f"{name}.spice", spice)
-        _write(out / "lef" / f"{name}.lef", lef)
-        gds = out / "gds" / f"{name}.gds"
-        temporary = gds.with_name(gds.stem + ".new.gds")
-        write_gds(drawing, temporary)
-        os.replace(temporary, gds)
-        if commit:
-            _write(Path("cells") / f"{name}.spice", spice)
-            _write(Path("lef") / f"{name}.lef", lef)
+        if name not in names:
+            continue
+        _write_views(name, spice, lef, lambda path: write_gds(drawing, path), out, commit)
         if name == engine.NAME:
             include = engine_op_include(cell)
             _write(out / "design" / "engine_op.inc", include)
@@ -71,9 +89,8 @@ def build(names=None, out=Path("build"), commit=False, report=print):
         report(f"wrote {name}: {drawing.width / 1000:.2f} um x {drawing.height / 1000:.2f} um, "
                f"{len(cell.devices)} devices")
 
-    for name, spice in netlists.items():
-        _write(out / "cells" / f"{name}.spice", spice)
-        if commit:
-            _write(Path("cells") / f"{name}.spice", spice)
-        report(f"wrote {name}: netlist only")
+    for name, (cell, spice, drawing, lef) in rows.items():
+        _write_views(name, spice, lef, lambda path: write_row_gds(drawing, path), out, commit)
+        report(f"wrote {name}: {drawing.width / 1000:.2f} um x {drawing.height / 1000:.2f} um, "
+               f"{len(cell.instances)} instances")
     return made

@@ -22,6 +22,22 @@ def figures(args):
     print(f"gabor_engine.devices = {len(cell.devices)}")
 
 
+def taps(args):
+    from topkern.kernel_bench import tap_differences
+    from topkern.post import PostError
+
+    try:
+        worst = tap_differences(args.first, args.second)
+    except PostError as error:
+        print(f"topkern taps: {error}", file=sys.stderr)
+        return 1
+    print("kernel  pixel  first      second     difference")
+    for suffix, (db, pixel, x, y) in worst.items():
+        shown = "sign" if math.isinf(db) else f"{db:+.3f} dB"
+        print(f"{suffix:6s}  {pixel:5d}  {x:+.6f}  {y:+.6f}  {shown}")
+    return 0
+
+
 def views(args):
     from topkern.build import build
 
@@ -99,14 +115,19 @@ def main(argv=None):
     command = commands.add_parser("figures", help="print the engine's drawn figures")
     command.set_defaults(run=figures)
 
+    command = commands.add_parser("taps", help="compare the kernel taps of two kernels runs")
+    command.add_argument("first", help="log of the first run, such as the extracted row's command.log")
+    command.add_argument("second", help="log of the run it is compared with")
+    command.set_defaults(run=taps)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        result = args.run(args)
     except (RecordError, DescriptionError, KitError, KeyError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"topkern {args.command}: {message}", file=sys.stderr)
         return 1
-    return 0
+    return result or 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Kernels bench post script."""
 
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -21,7 +22,9 @@ COLUMNS = 2 * VECTORS
 POINTS = (1.0, 2.0, 3.0)
 T_TOLERANCE = 1e-6
 STEP_NA = kernel.HIGH_NA - kernel.BACKGROUND_NA
-STATE_FACTOR = 2.0
+
+# An output at or below 1 pA is off
+OFF_NA = 1e-3
 
 
 def sweep_file(folder, tag):
@@ -111,18 +114,19 @@ def model_outputs(inverse, ib_na):
 
 
 def check_state(tag, measured, models, source):
-    """Fail when an output is not positive or lies more than a factor of two from the model."""
+    """Largest factor between an output and the model at the three points; above 2 the row has left its state.
+
+    An output at or below OFF_NA counts as OFF_NA, so that a pixel that is off gives a large factor.
+    """
+    worst = 1.0
     for t in POINTS:
         for output, (value, expected) in enumerate(zip(measured[t], models[t])):
-            where = f"{source}: output {output} of {tag} at t = {t:g}"
             if expected <= 0.0:
-                raise PostError(f"{where}: the model gives {expected:.4g} nA, so the state cannot be judged")
-            if value <= 0.0:
-                raise PostError(f"{where} is {value:.4g} nA, not positive")
-            ratio = value / expected
-            if not 1.0 / STATE_FACTOR <= ratio <= STATE_FACTOR:
-                raise PostError(f"{where} is {value:.4g} nA against a model of {expected:.4g} nA "
-                                f"({ratio:.3g} times), so the row has left the intended state")
+                raise PostError(f"{source}: output {output} of {tag} at t = {t:g}: the model gives "
+                                f"{expected:.4g} nA, so the state cannot be judged")
+            ratio = max(value, OFF_NA) / expected
+            worst = max(worst, ratio, 1.0 / ratio)
+    return worst
 
 
 def kernel_snr_db(measured, ideal):
@@ -139,7 +143,7 @@ def tag_figures(tag, sweep, entry, source):
     models = model_outputs(inverse, entry["ib_ref_na"])
     rows = {t: point(sweep, t, source) for t in POINTS}
     measured = {t: row[1:1 + kernel.PIXELS] * 1e9 for t, row in rows.items()}
-    check_state(tag, measured, models, source)
+    state = check_state(tag, measured, models, source)
 
     taps = (measured[2.0] - measured[1.0]) / STEP_NA
     try:
@@ -151,6 +155,7 @@ def tag_figures(tag, sweep, entry, source):
         "taps": taps,
         "ipix_na": -rows[3.0][-1] * 1e9 / kernel.PIXELS,
         "static_error_pct": float(np.max(np.abs(measured[1.0] / models[1.0] - 1.0))) * 100.0,
+        "state_factor": state,
     }
 
 
@@ -192,7 +197,51 @@ def kernels(folder, calibration=CALIBRATION, floor_text=None):
     figures["ipix_max_na"] = max(results[tag]["ipix_na"] for tag in ROW_TAGS)
     figures.update({f"ipix_{tag}_na": results[tag]["ipix_na"] for tag in tags})
     figures.update({f"static_error_{tag}_pct": results[tag]["static_error_pct"] for tag in tags})
+    figures["state_factor_max"] = max(results[tag]["state_factor"] for tag in tags)
     for tag in ROW_TAGS:
         for pixel, tap in enumerate(results[tag]["taps"]):
             figures[f"tap{SUFFIX[tag]}_{pixel:02d}"] = float(tap)
     return figures
+
+
+def read_taps(path):
+    """Kernel taps printed by a kernels run ('tapK_NN = value'), by kernel and pixel."""
+    from topkern.post import NUMBER
+
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path} does not exist")
+    taps = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("tap"):
+            continue
+        match = re.fullmatch(rf"tap(\w+?)_(\d\d) = ({NUMBER})", line.strip())
+        if not match:
+            raise PostError(f"{path}:{number}: cannot read {line.strip()!r}")
+        taps.setdefault(match.group(1), {})[int(match.group(2))] = float(match.group(3))
+    if not taps:
+        raise PostError(f"{path} holds no kernel taps")
+    for suffix, found in taps.items():
+        if sorted(found) != list(range(kernel.PIXELS)):
+            raise PostError(f"{path}: kernel {suffix} has taps for {len(found)} of {kernel.PIXELS} pixels")
+    return taps
+
+
+def tap_differences(first, second):
+    """Largest tap difference of each kernel between two runs, in dB of the second run's tap.
+
+    Returns kernel suffix to (dB, pixel, first tap, second tap); a tap that changes sign counts as infinite.
+    """
+    a, b = read_taps(first), read_taps(second)
+    if sorted(a) != sorted(b):
+        raise PostError(f"{first} and {second} hold taps of different kernels")
+    worst = {}
+    for suffix in sorted(a):
+        found = []
+        for pixel in range(kernel.PIXELS):
+            x, y = a[suffix][pixel], b[suffix][pixel]
+            db = 20.0 * math.log10(abs(x) / abs(y)) if x * y > 0 else math.inf
+            found.append((abs(db), pixel, db, x, y))
+        _, pixel, db, x, y = max(found)
+        worst[suffix] = (db, pixel, x, y)
+    return worst

@@ -16,8 +16,18 @@ from topkern.process import load_kit
 
 DECK = Path("benches/kernels.sp")
 PILOT = Path("benches/kernels_pilot.sp")
+SCHEMATICS = Path("cells")
 TIMEOUT_S = 900
 SWEEP = "dc vt 1 3 0.5"
+
+# Newton, gmin stepping and source stepping from the start values, each within ngspice's iteration and
+# step counts, and no transient fallback (optran's step 0 turns it off): that fallback ran for many
+# minutes on a row without a DC state near the start values
+NO_OPTRAN = "optran 1 1 1 0 1u 0"
+
+# Settling runs, tried in turn, for a row that fails from the model's start values: 400 us in steps of
+# at most 0.5 us or 1 us from the start values; the time step of either can collapse on a row that latches
+SETTLES = ("tran 0.5u 400u uic", "tran 1u 400u uic")
 
 # Weak-inversion slope of the core at tt, n U_T, for the summing nodes' start values
 SLOPE_VOLTS = 1.3 * 0.02585
@@ -33,6 +43,10 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+class SimulationError(PostError):
+    """ngspice ran and failed, for instance without convergence."""
+
+
 def run(deck, folder, report):
     report(f"kernels: ngspice {deck.name}")
     try:
@@ -45,7 +59,7 @@ def run(deck, folder, report):
     log = deck.with_suffix(".out")
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
-        raise PostError(f"ngspice failed on {deck}; see {log}")
+        raise SimulationError(f"ngspice failed on {deck}; see {log}")
     return done.stdout
 
 
@@ -65,21 +79,59 @@ def pilot_load(entry):
     return kernel.BACKGROUND_NA + 2.0 * (g1 - g2) * centre, ipe, centre
 
 
-def start_values(nodes, ipe, centre):
-    """Start values of the row from the lone engine's operating point."""
+def row_nets(netlist):
+    """Net names of a flat, extracted gabor_row16, or None for a row of placed subcircuits."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+gabor_row16\b(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise PostError(f"{netlist} holds no gabor_row16 subcircuit")
+    body = match.group(1)
+    if re.search(r"^x\S*\s.*\bgabor_engine\s*$", body, re.I | re.M):
+        return None
+    return {word.lower() for word in body.split()}
+
+
+def pilot_cells(netlist):
+    """Include lines of the engine and bias subcircuits for the pilot run."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+gabor_engine\b", text, re.I | re.M) and \
+            re.search(r"^\.subckt\s+gabor_bias\b", text, re.I | re.M):
+        return f".include {netlist}"
+    found = []
+    for name in ("gabor_engine", "gabor_bias"):
+        path = SCHEMATICS / f"{name}.spice"
+        if not path.is_file():
+            raise PostError(f"the pilot run needs {path}, which is missing")
+        found.append(f".include {path.resolve()}")
+    return "\n".join(found)
+
+
+def start_values(nodes, ipe, centre, flat=None):
+    """Start values of the row from the lone engine's operating point.
+
+    flat is the set of net names of an extracted row, where the net n of instance xe0 is xe0_n;
+    a net that extraction did not name gets no start value there.
+    """
     inner = set()
     guesses = []
+
+    def guess(instance, net, value):
+        if flat is None:
+            guesses.append(f"v(xdut.{instance}.{net})={value:.5f}")
+        elif f"{instance}_{net}" in flat:
+            guesses.append(f"v(xdut.{instance}_{net})={value:.5f}")
+
     for name, value in nodes.items():
         match = re.fullmatch(r"xe\.([a-z0-9_]+)", name)
         if match:
             inner.add(match.group(1))
             for n in range(kernel.PIXELS):
-                guesses.append(f"v(xdut.xe{n}.{match.group(1)})={value:.5f}")
+                guess(f"xe{n}", match.group(1), value)
         match = re.fullmatch(r"xb\.([a-z0-9_]+)", name)
         if match:
-            guesses.append(f"v(xdut.xb.{match.group(1)})={value:.5f}")
+            guess("xb", match.group(1), value)
     for net in ("vr", "v1", "v2", "v3", "vb", "vc", "vcn", "vcp", "vs"):
-        if net in nodes:
+        if net in nodes and (flat is None or net in flat):
             guesses.append(f"v(xdut.{net})={nodes[net]:.5f}")
     if "s" not in nodes or not inner:
         raise PostError("the lone engine's operating point lacks the summing node or the engine's nets")
@@ -94,8 +146,10 @@ def one_kernel(tag, entry, folder, header, netlist, report):
     folder = Path(folder)
     load, ipe, centre = pilot_load(entry)
 
-    # Solve one engine with the bias block at the row's background
-    text = PILOT.read_text().replace("{header}", str(header)).replace("{netlist}", str(netlist))
+    # Solve one engine with the bias block at the row's background; an extracted row holds only the
+    # row, so the pilot, which only gives start values, takes the schematic cells
+    cells = pilot_cells(netlist)
+    text = PILOT.read_text().replace("{header}", str(header)).replace(".include {netlist}", cells)
     text = text.replace("{parameters}", parameters(entry) + f".param iin={load:.5f}n\n")
     text = text.replace("{nodes}", f"pilot_{tag}.txt")
     deck = folder / f"pilot_{tag}.sp"
@@ -103,20 +157,93 @@ def one_kernel(tag, entry, folder, header, netlist, report):
     run(deck, folder, report)
     nodes = parse_nodes(folder / f"pilot_{tag}.txt")
 
-    # Sweep the row from that start
-    vectors = "v(t) " + " ".join(f"i(vo{n})" for n in range(kernel.PIXELS)) + " i(vsup)"
-    control = ["\n".join(start_values(nodes, ipe, centre)), ".control", SWEEP,
-               f"wrdata kernels_{tag}.txt {vectors}", ".endc"]
+    # Sweep the row from that start; settle it in time first where Newton finds no state there
+    starts = start_values(nodes, ipe, centre, row_nets(netlist))
+    (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
+    try:
+        sweep(tag, entry, folder, header, netlist, starts, report)
+    except SimulationError as error:
+        report(f"kernels: {tag}: {error}; settling the row for 400 us from the same start")
+        starts = settled(tag, entry, folder, header, netlist, starts, report)
+        (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
+        sweep(tag, entry, folder, header, netlist, starts, report, name=f"row_{tag}_settled")
+
+
+def row_deck(header, netlist, entry, lines):
+    """The row deck with the models, the cells, one kernel's currents and the given lines."""
     text = DECK.read_text()
     if "{kernel}" not in text:
         raise PostError(f"{DECK} has no {{kernel}} line for the runner to fill")
-    text = text.replace("{kernel}", f".include {header}\n.include {netlist}\n" + parameters(entry)
-                        + "\n".join(control))
-    deck = folder / f"row_{tag}.sp"
-    deck.write_text(text)
+    return text.replace("{kernel}", f".include {header}\n.include {netlist}\n" + parameters(entry)
+                        + "\n".join(lines))
+
+
+def sweep(tag, entry, folder, header, netlist, starts, report, name=None):
+    """One DC sweep of the row from start values, written to kernels_TAG.txt."""
+    vectors = "v(t) " + " ".join(f"i(vo{n})" for n in range(kernel.PIXELS)) + " i(vsup)"
+    control = starts + [".control", NO_OPTRAN, SWEEP, f"wrdata kernels_{tag}.txt {vectors}", ".endc"]
+    deck = Path(folder) / f"{name or 'row_' + tag}.sp"
+    deck.write_text(row_deck(header, netlist, entry, control))
     run(deck, folder, report)
-    if not (folder / f"kernels_{tag}.txt").is_file():
+    if not (Path(folder) / f"kernels_{tag}.txt").is_file():
         raise PostError(f"the row sweep of {tag} wrote no kernels_{tag}.txt")
+
+
+def settled(tag, entry, folder, header, netlist, starts, report):
+    """Start values from the end of the first settling run that reaches 400 us."""
+    for attempt, command in enumerate(SETTLES, 1):
+        try:
+            return settle(tag, entry, folder, header, netlist, starts, report, command, attempt)
+        except SimulationError as error:
+            report(f"kernels: {tag}: settling run {attempt} failed: {error}")
+            failure = error
+    raise failure
+
+
+def settle(tag, entry, folder, header, netlist, starts, report, command=SETTLES[0], attempt=1):
+    """Run the row in time from the start values at the background and return its end state as start values."""
+    initial = [line.replace(".nodeset", ".ic", 1) for line in starts]
+    name = f"settle_{tag}_{attempt}"
+    control = initial + [".control", command, "set filetype=ascii", f"write {name}.raw", ".endc"]
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(row_deck(header, netlist, entry, control))
+    run(deck, folder, report)
+    state = last_point(Path(folder) / f"{name}.raw")
+    guesses = [f"v({node})={value:.6f}" for node, value in state.items() if node != "t"]
+    return [".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6)]
+
+
+def last_point(path):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    if not path.is_file():
+        raise PostError(f"{path} was not written by the settling run")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise PostError(f"{path} is not an ngspice ASCII raw file") from None
+    variables = [line.split() for line in lines[start:start + count]]
+    if len(variables) != count or any(len(v) < 3 for v in variables):
+        raise PostError(f"{path}: the list of {count} variables is cut short")
+    words = " ".join(lines[values_at:]).split()
+    points = len(words) // (count + 1)
+    if points < 1 or len(words) != points * (count + 1):
+        raise PostError(f"{path}: the values do not fill whole points of {count} variables")
+    last = words[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    state = {}
+    for (_, name, kind, *_), word in zip(variables, last):
+        if kind != "voltage":
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise PostError(f"{path}: cannot read {word!r} as the value of {name}") from None
+        state[re.sub(r"^v\((.*)\)$", r"\1", name)] = value
+    if not state:
+        raise PostError(f"{path} holds no node voltages")
+    return state
 
 
 def parse_nodes(path):

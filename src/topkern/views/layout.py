@@ -22,6 +22,14 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "prBoundary": (189, 0),
 }
 
@@ -430,26 +438,32 @@ def draw(cell, passes=40):
     return drawing
 
 
+def insert_shapes(layout, cell, drawing):
+    """Put a drawing's boxes, pins and labels into a KLayout cell, each drawn layer merged."""
+    import klayout.db as db
+
+    for box in drawing.boxes + list(drawing.pins.values()):
+        layer = layout.layer(*LAYERS[box.layer])
+        cell.shapes(layer).insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+    for label in drawing.labels:
+        layer = layout.layer(*LAYERS[label.layer])
+        cell.shapes(layer).insert(db.Text(label.text, db.Trans(label.x, label.y)))
+
+    # Merge each drawn layer so that the checks see clean polygons
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 0 and not cell.shapes(index).is_empty():
+            region = db.Region(cell.shapes(index))
+            region.merge()
+            cell.shapes(index).clear()
+            cell.shapes(index).insert(region)
+
+
 def write_gds(drawing, path):
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(drawing.name)
-    for box in drawing.boxes + list(drawing.pins.values()):
-        layer = layout.layer(*LAYERS[box.layer])
-        top.shapes(layer).insert(db.Box(box.x1, box.y1, box.x2, box.y2))
-    for label in drawing.labels:
-        layer = layout.layer(*LAYERS[label.layer])
-        top.shapes(layer).insert(db.Text(label.text, db.Trans(label.x, label.y)))
-
-    # Merge each layer so that the checks see clean polygons
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype in (0,):
-            region = db.Region(top.shapes(index))
-            region.merge()
-            top.shapes(index).clear()
-            top.shapes(index).insert(region)
+    insert_shapes(layout, layout.create_cell(drawing.name), drawing)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

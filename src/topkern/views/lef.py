@@ -23,6 +23,21 @@ def _rects(region):
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+def obstruction(boxes, metal, pins):
+    """LEF lines that obstruct the drawn boxes of one metal outside its pins."""
+    region = db.Region()
+    for box in boxes:
+        if box.layer == metal:
+            region.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
+    region.merge()
+    region -= pins
+    rects = _rects(region)
+    if not rects:
+        return []
+    return [f"    LAYER {metal} ;"] + [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
+                                       for b in rects]
+
+
 def abstract(cell, drawing, source=""):
     """Return the LEF macro of a drawn cell."""
     lines = [f"# {cell.name}"]
@@ -58,18 +73,7 @@ def abstract(cell, drawing, source=""):
     # Cover every other piece of metal
     lines.append("  OBS")
     for metal in METALS:
-        region = db.Region()
-        for box in drawing.boxes:
-            if box.layer == metal:
-                region.insert(db.Box(box.x1, box.y1, box.x2, box.y2))
-        region.merge()
-        region -= pin_regions[metal]
-        rects = _rects(region)
-        if not rects:
-            continue
-        lines.append(f"    LAYER {metal} ;")
-        for box in rects:
-            lines.append(f"      RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;")
+        lines += obstruction(drawing.boxes, metal, pin_regions[metal])
     lines.append("  END")
     lines.append(f"END {cell.name}")
     lines.append("")

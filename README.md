@@ -21,18 +21,22 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 |---|---|
 | gabor_engine | drawn from the first sizing rule, clean in DRC and LVS |
 | gabor_bias | servo-driven replicas of the core paths, drawn, clean in DRC and LVS |
-| gabor_row16 | description and netlist; not laid out yet |
+| gabor_row16 | 16 engines and one gabor_bias laid out as one 929.0 um x 72.5 um block, wired in Metal4 and Metal5, clean in DRC and LVS, extracted |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
 
 ## Kernels and calibration
 
-`topkern kernel --paper` prints the coefficients, reference ratios, Ib and realisability figures of the paper's kernels, and `topkern kernel --lambda L --omega W --c C` those of any kernel, refusing one that the row cannot hold with the bound it breaks. `topkern calibrate` fits the ratios on the schematic row at tt and writes `design/calibration.toml`, the one set of reference currents that every testbench uses. The kernels testbench runs in sign-off at tt, ss_hot and ff_cold. `doc/kernels.rst` explains the kernel step, gabor_bias, the calibration and the testbench, and gives the figures at every corner and crossing.
+`topkern kernel --paper` prints the coefficients, reference ratios, Ib and realisability figures of the paper's kernels, and `topkern kernel --lambda L --omega W --c C` those of any kernel, refusing one that the row cannot hold with the bound it breaks. `topkern calibrate` fits the ratios on the schematic row at tt and writes `design/calibration.toml`, the one set of reference currents that every testbench uses. The kernels testbench runs in sign-off on the extracted row at tt, ss_hot and ff_cold, and `topkern taps FIRST SECOND` compares the taps of two of its runs (the `command.log` of each). The Kernels report (`doc/kernels.rst`) explains the kernel step, gabor_bias, the row's layout, the calibration, the testbench and the planted faults, and gives the figures at every corner and crossing.
 
 ## Engine operating point
 
-`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, and fails when a run breaks. `doc/engine_op.rst` explains the testbench and lists its results and the bounds it misses.
+`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, and fails when a run breaks. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
 
 ## Open items
 
 `signoff/pending` lists every binding row that is not met yet and every cell, bench, fault, study and document that is not built. `make test` prints it at the end.
+
+## Planted faults
+
+Sign-off plants the two faults of the specification, `tests/faults/m1_missized.patch` and `tests/faults/s_link_open.patch`, in a copy of the project, rebuilds the views there from the patched source and runs the kernels testbench on the extracted, faulted row. Each must fail the row kernel1_snr. The project's own row kernels_state in `signoff/gabor_row.toml` fails any run whose outputs lie more than a factor of two from the model.
