@@ -428,7 +428,7 @@ The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one s
 Results on the extracted row
 ----------------------------
 
-Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacitance, no resistance). The figures at the three corners come from ``signoff sim signoff/gabor_row.toml kernels`` on the extracted row, with the calibration above. The two crossing columns are still those of the schematic row, from ``topkern.kernels_run`` with a header of the same models (passives wcs), run once outside CI before the row was laid out.
+Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacitance, no resistance). The figures at the three corners come from ``signoff sim signoff/gabor_row.toml kernels`` on the extracted row, with the calibration above. The two crossing columns come from ``topkern.kernels_run`` on the same extracted netlist with a header of the same models (passives wcs), run once outside CI on the commit of this report; they differ from the schematic row's crossing runs by 0.1 dB at most.
 
 .. list-table:: Kernel SNR (dB), limit 24 dB
    :header-rows: 1
@@ -450,7 +450,7 @@ Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacita
      - 38.5
      - 37.2
      - 23.4
-     - 23.9
+     - 24.0
    * - 3
      - 42.6
      - 42.7
@@ -462,13 +462,13 @@ Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacita
      - 38.2
      - 36.8
      - 30.9
-     - 29.6
+     - 29.7
    * - plus sign
      - 39.2
      - 39.2
      - 38.0
      - 26.1
-     - 23.2
+     - 23.3
 
 .. list-table:: Supply current per pixel (nA), limit 450 nA, and static error of kernel 1
    :header-rows: 1
@@ -484,19 +484,19 @@ Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacita
      - 417.1
      - 398.9
      - 393.9
-     - 553.7
+     - 553.5
    * - plus-sign case
      - 428.2
      - 433.9
      - 428.8
      - 417.6
-     - 574.8
+     - 574.7
    * - kernel 1 static error (%)
      - 6.5
      - 9.7
      - 4.9
      - 3.3
-     - 71.1
+     - 71.0
 
 The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it. The largest factor between an output and the model (state_factor_max) is 1.06 to 1.10 at the three corners, so every kernel sits in the intended state.
 
@@ -563,7 +563,7 @@ Missed and open
 ---------------
 
 - kernel1_snr and pixel_current are met on the extracted row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
-- The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.7 nA) on the schematic row. There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (Engine operating point, Missed bounds), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
+- The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.5 nA) on the extracted row, as on the schematic row. There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (Engine operating point, Missed bounds), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
 - M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 428 nA to 434 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
 - The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It serves the planted fault at every corner today, but a row whose two settling runs both collapse gives no value, and sign-off then counts a crash, not a catch.

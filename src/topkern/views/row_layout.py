@@ -6,7 +6,7 @@ from topkern.views.layout import Box, Drawing, Label, insert_shapes
 
 # Drawn sizes in nm, from the kit's layout rules (Metal4, Metal5, Via3 and Via4 as Metal2 and Via1)
 GRID = 500            # columns of Metal4 and rows of Metal5
-TRACK_PITCH = 1000    # Metal5 tracks one track apart, to keep coupling between links low
+TRACK_PITCH = 1000    # Metal5 tracks 1 um apart, two grid rows, to keep coupling between links low
 WIRE = 200            # M4.a, M5.a
 SPACE = 210           # M4.b, M5.b
 PAD = 290             # Via3 and Via4 of 190 with 50 nm of metal on every side
