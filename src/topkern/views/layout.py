@@ -45,6 +45,7 @@ CONT_GATE = 110          # Cnt.f
 GATE_ENDCAP = 180        # Gat.c
 STRIP = 210              # source and drain Metal1, a Via1 with 10 nm each side
 BAR = 290                # gate Metal1 bar
+GATE_BAR_HALF = 160      # half the least gate bar length, 0.32 um x 0.29 um above M1.d
 POLY_BAR = 300           # gate poly bar, a contact with 70 nm each side
 TOP_TO_BAR = 305         # active top to gate bar centre
 MIN_METAL_AREA = 144000  # Mn.d in nm2
@@ -129,8 +130,13 @@ class Placer:
 
     # Device units
 
-    def draw_unit(self, device, fingers, dummy, column, bar_row, rail_net):
-        """Draw one unit with its first strip on a column and its gate bar on a row."""
+    def draw_unit(self, device, fingers, column, bar_row, nets, shares_left=False, dummy=False):
+        """Draw one unit with its first strip on a column and its gate bar on a row.
+
+        nets gives the net of each strip from the left and the gate's net. A unit that shares its left
+        strip with the unit before draws neither that strip nor its pins. A dummy has every terminal on
+        its rail, its strips joined to its gate bar.
+        """
         d = self.drawing
         length = round(device.l * 1000)
         width = round(device.finger_w * 1000)
@@ -140,9 +146,7 @@ class Placer:
         top = bar_y - TOP_TO_BAR
         bottom = top - width
         strips = [x0 + k * pitch for k in range(fingers + 1)]
-        nets = device.nets
-        if dummy:
-            nets = {key: rail_net for key in nets}
+        strip_nets = nets["strips"]
 
         # Diffusion and gates
         d.add("Activ", strips[0] - 150, bottom, strips[-1] + 150, top)
@@ -156,8 +160,17 @@ class Placer:
               bar_y + POLY_BAR // 2)
         for centre in centres:
             d.add("Cont", centre - CONT // 2, bar_y - CONT // 2, centre + CONT // 2, bar_y + CONT // 2)
-        d.add("Metal1", strips[0] - 105, bar_y - BAR // 2, strips[-1] + 105, bar_y + BAR // 2, nets["g"])
-        gate_nodes = [(x // PITCH, bar_row) for x in range(strips[0], strips[-1] + 1, PITCH)]
+
+        # Keep a real unit's gate bar inside its outer strips, so that abutted units' bars stay apart
+        inner = [x for x in range(strips[0] + PITCH, strips[-1], PITCH)]
+        if dummy:
+            bar_left, bar_right = strips[0] - 105, strips[-1] + 105
+            inner = list(range(strips[0], strips[-1] + 1, PITCH))
+        else:
+            bar_left = min(centres[0] - GATE_BAR_HALF, *(x - BAR // 2 for x in inner))
+            bar_right = max(centres[-1] + GATE_BAR_HALF, *(x + BAR // 2 for x in inner))
+        d.add("Metal1", bar_left, bar_y - BAR // 2, bar_right, bar_y + BAR // 2, nets["g"])
+        self.add_pin(nets["g"], [(x // PITCH, bar_row) for x in inner])
 
         # Source and drain strips
         count = max(1, (width - 2 * CONT_ACTIV + CONT_SPACE) // (CONT + CONT_SPACE))
@@ -165,12 +178,11 @@ class Placer:
         first = snap(bottom + (width - span) / 2)
         strip_top = top - 20
         strip_bottom = min(first - 50, bar_y - PITCH - PAD // 2 - 50, strip_top - snap(MIN_METAL1_AREA / STRIP + 5))
-        if dummy:
-            strip_top = bar_y
-        strip_nodes = []
         for k, x in enumerate(strips):
-            net = nets["s"] if k % 2 == 0 else nets["d"]
-            d.add("Metal1", x - STRIP // 2, strip_bottom, x + STRIP // 2, strip_top, net)
+            if k == 0 and shares_left:
+                continue
+            net = strip_nets[k]
+            d.add("Metal1", x - STRIP // 2, strip_bottom, x + STRIP // 2, bar_y if dummy else strip_top, net)
             for m in range(count):
                 y = first + m * (CONT + CONT_SPACE)
                 d.add("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
@@ -179,28 +191,68 @@ class Placer:
             while row * PITCH - PAD // 2 >= strip_bottom and row * PITCH + PAD // 2 <= top - 20:
                 nodes.append((x // PITCH, row))
                 row -= 1
-            strip_nodes.append((net, nodes))
-
-        if dummy:
-            every = gate_nodes + [node for _, nodes in strip_nodes for node in nodes]
-            self.add_pin(rail_net, every)
-        else:
-            self.add_pin(nets["g"], gate_nodes)
-            for net in (nets["s"], nets["d"]):
-                nodes = [node for strip_net, strip in strip_nodes if strip_net == net for node in strip]
-                # Strips of one terminal join through the router
-                for strip_net, strip in strip_nodes:
-                    if strip_net == net:
-                        self.add_pin(net, strip)
+            self.add_pin(net, nodes)
         return bottom, top, strips[0] - 150, strips[-1] + 150
 
     # Rows
 
+    def row_plan(self, row):
+        """Orientation, strip nets and abutment of each unit of a row, and the row's width in columns.
+
+        A unit abuts the one before, sharing a strip, where the strip's net and the finger width agree;
+        a unit of an odd number of fingers may turn round for that. A dummy has every terminal on its rail,
+        so it shares a strip only with a unit whose edge strip is on the rail.
+        """
+        def edges(device, fingers, flip):
+            names = ["s" if k % 2 == 0 else "d" for k in range(fingers + 1)]
+            if flip:
+                names.reverse()
+            return [device.nets[name] for name in names]
+
+        units = row.units
+        devices = [self.cell.device(unit.device) for unit in units]
+        real = [i for i, unit in enumerate(units) if not unit.dummy]
+
+        # Turn each real unit so that its left strip meets the right strip of the real unit before
+        strip_nets = {}
+        previous = None
+        for position, i in enumerate(real):
+            device, fingers = devices[i], units[i].fingers
+            options = [edges(device, fingers, False)]
+            if fingers % 2:
+                options.append(edges(device, fingers, True))
+            chosen = next((o for o in options if previous is not None and o[0] == previous[0]
+                           and device.finger_w == previous[1]), None)
+            if chosen is None and position + 1 < len(real):
+                after = devices[real[position + 1]]
+                lefts = {after.nets["s"], after.nets["d"]}
+                chosen = next((o for o in options if o[-1] in lefts), None)
+            chosen = chosen or options[0]
+            strip_nets[i] = chosen
+            previous = (chosen[-1], device.finger_w)
+
+        plan = []
+        for i, unit in enumerate(units):
+            device = devices[i]
+            if unit.dummy:
+                rail = "vss" if device.kind == "nmos" else "vdd"
+                nets = {"strips": [rail] * (unit.fingers + 1), "g": rail}
+                plan.append({"unit": unit, "device": device, "nets": nets, "dummy": True})
+            else:
+                plan.append({"unit": unit, "device": device,
+                             "nets": {"strips": strip_nets[i], "g": device.nets["g"]}, "dummy": False})
+        columns = 0
+        for k, entry in enumerate(plan):
+            entry["shares"] = k > 0 and plan[k - 1]["nets"]["strips"][-1] == entry["nets"]["strips"][0] \
+                and plan[k - 1]["device"].finger_w == entry["device"].finger_w
+            if k > 0 and not entry["shares"]:
+                columns += 2
+            entry["column"] = columns
+            columns += unit_columns(entry["device"], entry["unit"].fingers)
+        return plan, columns
+
     def row_width_columns(self, row):
-        total = 0
-        for unit in row.units:
-            total += unit_columns(self.cell.device(unit.device), unit.fingers) + 2
-        return total - 2
+        return self.row_plan(row)[1]
 
     def place(self):
         cell = self.cell
@@ -298,12 +350,11 @@ class Placer:
         return int(math.ceil((extent + 900 + self.rail // 2) / PITCH))
 
     def draw_row(self, row, bar_row, widest):
-        column = self.margin + (widest - self.row_width_columns(row)) // 2
-        for unit in row.units:
-            device = self.cell.device(unit.device)
-            rail = "vss" if device.kind == "nmos" else "vdd"
-            self.draw_unit(device, unit.fingers, unit.dummy, column, bar_row, rail)
-            column += unit_columns(device, unit.fingers) + 2
+        plan, columns = self.row_plan(row)
+        column = self.margin + (widest - columns) // 2
+        for entry in plan:
+            self.draw_unit(entry["device"], entry["unit"].fingers, column + entry["column"], bar_row,
+                           entry["nets"], shares_left=entry["shares"], dummy=entry["dummy"])
 
     def draw_rail(self, net, row, x_left, x_right, tie, port=False):
         """Draw a supply rail over a row of ties and return the top of its drawing."""
@@ -390,14 +441,18 @@ class Placer:
                 node = min(route.via1)
                 d.labels.append(Label("Metal1.text", route.net, node[1] * PITCH, node[2] * PITCH))
 
-        # Label the ports on Metal3
+        # Label the ports on Metal3, each in a column of its own where the route allows, so that a cell
+        # that places this one can drop a Metal4 wire onto every pin without crossing another
+        columns = set()
         for port in self.cell.ports:
             if port.name in self.cell.supplies:
                 continue
             route = routes[port.name]
-            node = min(n for n in route.nodes if n[0] == M3)
+            nodes = sorted(n for n in route.nodes if n[0] == M3)
+            node = next((n for n in nodes if n[1] not in columns), nodes[0])
+            columns.add(node[1])
             x, y = node[1] * PITCH, node[2] * PITCH
-            box = Box("Metal3.pin", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2, port.name)
+            box = Box("Metal3.pin", x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2, port.name)
             d.pins[port.name] = box
             d.labels.append(Label("Metal3.text", port.name, x, y))
 
