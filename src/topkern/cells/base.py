@@ -106,6 +106,7 @@ class Cell:
     rows: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     supplies: tuple = ("vdd", "vss")
+    arrays: list = field(default_factory=list)
 
     def __post_init__(self):
         names = [device.name for device in self.devices]

@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-from topkern.cells.base import Cell, Device, Group, Port, Row, Unit
+from topkern.cells.arrays import matched_array, single_array
+from topkern.cells.base import Cell, Device, Group, Port
 from topkern.design import load_sizes
 
 NAME = "gabor_engine"
@@ -101,35 +102,33 @@ GROUPS = [
     Group("p3", ["P3", "P3C"], "ABBA"),
 ]
 
-# Rows from the bottom rail up; None marks a dummy at the row's end
-ROWS = [
-    ("nmos", ["N1L", "N1D", "N1R"]),
-    ("nmos", ["N1R", "N1D", "N1L"]),
-    ("nmos", ["N3SA", "N3D", "N3SB"]),
-    ("nmos", ["N3SB", "N3D", "N3SA"]),
-    ("nmos", ["NB", "NB"]),
-    ("nmos", ["N1DK", "N1LK", "N1RK", "N3DK", "N3SAK", "N3SBK", "NBK", "SW", "PU", "INVN"]),
-    ("nmos", ["MR", "M1", "M1", "M2", "M3"]),
-    ("nmos", ["M3", "M2", "M1", "M1", "MR"]),
-    ("nmos", ["MRK", "M1K", "M2K", "M3K"]),
-    ("pmos", ["PRK", "POK", "P1K", "P1CK", "P2K", "P2LK", "P2RK", "P3K", "P3CK", "INVP"]),
-    ("pmos", ["PR", "PO", "PO", "PR"]),
-    ("pmos", ["P1", "P1C", "P1C", "P1"]),
-    ("pmos", ["P2L", "P2", "P2R"]),
-    ("pmos", ["P2R", "P2", "P2L"]),
-    ("pmos", ["P3", "P3C", "P3C", "P3"]),
+# Arrays from the bottom rail up: name, kind, devices, and two rows for a common centroid over two
+# rows, one row for a symmetric one, or none for whole devices side by side (cascodes and logic)
+ARRAYS = [
+    ("n1", "nmos", ["N1L", "N1D", "N1R"], 2),
+    ("n3", "nmos", ["N3SA", "N3D", "N3SB"], 2),
+    ("nb", "nmos", ["NB"], 1),
+    ("nmos cascodes", "nmos", ["N1DK", "N1LK", "N1RK", "N3DK", "N3SAK", "N3SBK", "NBK", "SW", "PU", "INVN"], 0),
+    ("core", "nmos", ["MR", "M1", "M2", "M3"], 2),
+    ("core cascodes", "nmos", ["MRK", "M1K", "M2K", "M3K"], 0),
+    ("pmos cascodes", "pmos", ["PRK", "POK", "P1K", "P1CK", "P2K", "P2LK", "P2RK", "P3K", "P3CK", "INVP"], 0),
+    ("pr", "pmos", ["PR", "PO"], 1),
+    ("p1", "pmos", ["P1", "P1C"], 1),
+    ("p2", "pmos", ["P2L", "P2", "P2R"], 2),
+    ("p3", "pmos", ["P3", "P3C"], 1),
 ]
 
 
-def rows_for(cell_devices):
-    """Lay the units out, one finger each, with a dummy at both ends of every row."""
-    rows = []
-    for kind, names in ROWS:
-        units = [Unit(names[0], 1, dummy=True)]
-        units += [Unit(name, 1) for name in names]
-        units.append(Unit(names[-1], 1, dummy=True))
-        rows.append(Row(kind, units))
-    return rows
+def arrays_for(cell):
+    """The engine's arrays for the sizes of its devices."""
+    found = []
+    for name, kind, names, rows in ARRAYS:
+        devices = [cell.device(device) for device in names]
+        if rows:
+            found.append(matched_array(name, kind, devices, rows))
+        else:
+            found.append(single_array(name, kind, devices))
+    return found
 
 
 def describe(record=RECORD):
@@ -142,7 +141,7 @@ def describe(record=RECORD):
         bulk = "vss" if kind == "nmos" else "vdd"
         devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
     cell = Cell(NAME, PORTS, devices, groups=GROUPS)
-    cell.rows = rows_for(devices)
+    cell.arrays = arrays_for(cell)
     return cell.check()
 
 # Mirror copies against their reference devices, with the nominal current ratio

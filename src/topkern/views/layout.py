@@ -484,7 +484,36 @@ class Placer:
                     raise RuntimeError(f"net {route.net}: no room to widen a lone pad on {layer}")
 
 
+WIDTH_STEPS = 9          # widths tried for the packing of a cell's arrays, from the widest array up
+
+
+def choose_rows(cell, steps=WIDTH_STEPS):
+    """Pack the cell's arrays into rows at the width, of those tried, that gives the smallest placed box."""
+    from topkern.cells.arrays import pack, with_dummies
+    from topkern.cells.base import Row
+
+    probe = Placer(cell)
+
+    def columns_of(units):
+        return probe.row_plan(Row("nmos", units))[1]
+
+    least = max(columns_of(with_dummies(units)) for array in cell.arrays for units in array.rows)
+    best = None
+    for step in range(steps):
+        width = int(least * (1 + 0.25 * step))
+        cell.rows = pack(cell.arrays, width, columns_of)
+        placer = Placer(cell.check())
+        placer.place()
+        area = placer.drawing.width * placer.drawing.height
+        if best is None or area < best[0]:
+            best = (area, width)
+    cell.rows = pack(cell.arrays, best[1], columns_of)
+    return cell.check()
+
+
 def draw(cell, passes=40):
+    if cell.arrays:
+        choose_rows(cell)
     placer = Placer(cell.check())
     placer.place()
     placer.wire(passes=passes)

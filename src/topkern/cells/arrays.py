@@ -1,0 +1,100 @@
+"""Matched arrays and their packing into rows."""
+
+from dataclasses import dataclass
+
+from topkern.cells.base import DescriptionError, Row, Unit
+
+
+@dataclass
+class Array:
+    """One matched group (or a set of cascodes) drawn as rows of units with a dummy at each row end."""
+
+    name: str
+    kind: str
+    rows: list
+
+
+def unit_size(counts, rows):
+    """Fingers per unit: two where every device's fingers split evenly into two-finger units per row."""
+    return 2 if all(count % (2 * rows) == 0 for count in counts.values()) else 1
+
+
+def centroid_row(counts):
+    """A symmetric order of units, counts[name] of each: half of each on the left, mirrored on the right.
+
+    A device with an odd count puts its odd unit in the middle, so only one device may have one.
+    """
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise DescriptionError(f"array of {', '.join(counts)}: more than one device ({', '.join(odd)}) has an "
+                               "odd number of units in a row, so the row has no common centroid")
+    left = interleave({name: count // 2 for name, count in counts.items()})
+    return left + odd + left[::-1]
+
+
+def interleave(counts):
+    """Units of each device in turn, counts[name] of each."""
+    left = dict(counts)
+    order = []
+    while any(left.values()):
+        for name in counts:
+            if left[name]:
+                order.append(name)
+                left[name] -= 1
+    return order
+
+
+def matched_array(name, kind, devices, rows):
+    """Rows of a matched group with a common centroid.
+
+    Two rows hold each device's fingers half and half, the second row the first reversed, so every
+    device's centroid falls on the array's centre; one row is symmetric about its middle. Two-finger
+    units, which share their drain, are used where the finger counts allow.
+    """
+    fingers = {device.name: device.fingers for device in devices}
+    if rows == 2 and any(count % 2 for count in fingers.values()):
+        rows = 1
+    for size in (2, 1):
+        if any(count % (size * rows) for count in fingers.values()):
+            continue
+        per_row = {device: count // (size * rows) for device, count in fingers.items()}
+        if rows == 2:
+            first = interleave(per_row)
+        elif sum(count % 2 for count in per_row.values()) > 1:
+            continue
+        else:
+            first = centroid_row(per_row)
+        orders = [first, first[::-1]][:rows]
+        return Array(name, kind, [[Unit(device, size) for device in order] for order in orders])
+    raise DescriptionError(f"array {name}: the finger counts {fingers} give no common-centroid order")
+
+
+def single_array(name, kind, devices):
+    """One row of whole devices, each its own unit, such as the cascodes."""
+    return Array(name, kind, [[Unit(device.name, device.fingers) for device in devices]])
+
+
+def with_dummies(units):
+    """A row of units with a one-finger dummy of the end device at each end."""
+    return [Unit(units[0].device, 1, dummy=True)] + list(units) + [Unit(units[-1].device, 1, dummy=True)]
+
+
+def pack(arrays, width, columns_of):
+    """Rows of the cell: each array's rows go beside those of the array before where they fit the width.
+
+    columns_of(units) gives the drawn width of a row of units in routing columns; width is the target in
+    columns. Arrays keep their order from the bottom rail up, and NMOS and PMOS never share a row.
+    """
+    rows = []
+    kinds = []
+    for array in arrays:
+        segments = [with_dummies(units) for units in array.rows]
+        count = len(segments)
+        if len(rows) >= count and all(kind == array.kind for kind in kinds[-count:]) and all(
+                columns_of(rows[-count + i] + segments[i]) <= width for i in range(count)):
+            for i in range(count):
+                rows[-count + i] = rows[-count + i] + segments[i]
+        else:
+            rows += segments
+            kinds += [array.kind] * count
+    return [Row(kind, units) for kind, units in zip(kinds, rows)]
