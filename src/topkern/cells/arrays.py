@@ -80,20 +80,27 @@ def with_dummies(units):
 
 
 def pack(arrays, width, columns_of):
-    """Rows of the cell: each array's rows go beside those of the array before where they fit the width.
+    """Rows of the cell: each array's rows go beside those of earlier arrays where they fit the width.
 
     columns_of(units) gives the drawn width of a row of units in routing columns; width is the target in
-    columns. Arrays keep their order from the bottom rail up, and NMOS and PMOS never share a row.
+    columns. An array of several rows takes the lowest run of as many consecutive rows of its kind that
+    are equally wide and all have room, so that its rows stay aligned in the left-aligned rows of the
+    placer, or new rows on top; NMOS and PMOS never share a row.
     """
     rows = []
     kinds = []
     for array in arrays:
         segments = [with_dummies(units) for units in array.rows]
         count = len(segments)
-        if len(rows) >= count and all(kind == array.kind for kind in kinds[-count:]) and all(
-                columns_of(rows[-count + i] + segments[i]) <= width for i in range(count)):
-            for i in range(count):
-                rows[-count + i] = rows[-count + i] + segments[i]
+        for start in range(len(rows) - count + 1):
+            run = range(start, start + count)
+            # Keep the rows of one array aligned: they go beside rows that are equally wide
+            if all(kinds[i] == array.kind for i in run) and all(
+                    columns_of(rows[i] + segments[i - start]) <= width for i in run) and len(
+                    {columns_of(rows[i]) for i in run}) == 1:
+                for i in run:
+                    rows[i] = rows[i] + segments[i - start]
+                break
         else:
             rows += segments
             kinds += [array.kind] * count

@@ -89,6 +89,7 @@ class Drawing:
     pins: dict = field(default_factory=dict)
     width: int = 0
     height: int = 0
+    fingers: dict = field(default_factory=dict)
 
     def add(self, layer, x1, y1, x2, y2, net=""):
         self.boxes.append(Box(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
@@ -160,6 +161,8 @@ class Placer:
               bar_y + POLY_BAR // 2)
         for centre in centres:
             d.add("Cont", centre - CONT // 2, bar_y - CONT // 2, centre + CONT // 2, bar_y + CONT // 2)
+        if not dummy:
+            d.fingers.setdefault(device.name, []).extend((centre, (top + bottom) // 2) for centre in centres)
 
         # Keep a real unit's gate bar inside its outer strips, so that abutted units' bars stay apart
         inner = [x for x in range(strips[0] + PITCH, strips[-1], PITCH)]
@@ -350,8 +353,9 @@ class Placer:
         return int(math.ceil((extent + 900 + self.rail // 2) / PITCH))
 
     def draw_row(self, row, bar_row, widest):
-        plan, columns = self.row_plan(row)
-        column = self.margin + (widest - columns) // 2
+        # Align rows on the left, so that the rows of one array stay above each other
+        plan, _ = self.row_plan(row)
+        column = self.margin
         for entry in plan:
             self.draw_unit(entry["device"], entry["unit"].fingers, column + entry["column"], bar_row,
                            entry["nets"], shares_left=entry["shares"], dummy=entry["dummy"])
