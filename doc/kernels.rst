@@ -321,7 +321,7 @@ Thin-oxide gate leakage must be kept off every node where currents are compared.
 
 The loops were run as transients, the lone engine with gabor_bias of the kernels testbench (kernel 1, a 1 nA step at its input) at tt, ss_hot, ff_cold and both crossings, and the 16-pixel row (a 5 nA step into pixel 8) at tt and ss_hot. Every run settled with an overshoot of at most 3% of the step and without ringing, and no line moved by more than 2 uV after 30 us. These were trial decks run by hand and not kept, and the step and startup testbenches must repeat them. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in the same run.
 
-The block has 132 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (149.0 um x 72.5 um).
+The block has 132 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (138.0 um x 72.5 um, since units that share a source or drain net are drawn abutted; see the Layout report).
 
 Row
 ---
@@ -331,16 +331,16 @@ gabor_row16 places 16 gabor_engine instances and one gabor_bias. Pixel n's l1, r
 Row layout
 ----------
 
-``topkern.views.row_layout`` draws the row from the description and the drawings of the two cells it places. You get a 929.0 um x 72.5 um block:
+``topkern.views.row_layout`` draws the row from the description and the drawings of the two cells it places. You get a 902.0 um x 72.5 um block:
 
-- gabor_bias sits at the left, then a 2 um gap, the 16 engines abutted on a 48.5 um pitch, and a second 2 um gap. The engines' Metal1 rails, wells and tie rows run on through the abutments, and both sit on one vss rail at the bottom.
+- gabor_bias (138.0 um wide) sits at the left, then a 2 um gap, the 16 engines abutted on a 47.5 um pitch, and a second 2 um gap. The engines' Metal1 rails, wells and tie rows run on through the abutments, and both sit on one vss rail at the bottom.
 - The engines and the bias block use Metal1 to Metal3 only, so the row is wired in Metal5 tracks, 1 um apart, over the cells, with a Metal4 drop and a Via3 onto each pin. Every net that reaches more than one instance gets a track: the eight bias lines, neg3, vdd and vss run the whole row, and each S(n) gets a span of its own.
-- Every S(n) span has the same drawn length, the span that an inner pixel needs from r2 of pixel n-2 to l2 of pixel n+2 (192 um). S(0) and S(1) reach over the bias block, and S(14) and S(15), which would pass the row's right end, turn back at a Metal4 jog inside the last engine onto a second track. So every summing node carries the same length of link wire, whatever its place in the row.
-- The tracks are found in order (supplies, bus lines by the number of pins, then S(0) to S(15)) on the lowest Metal5 row where no drop of another net meets the drop's column within the spacing rule, and where no pin lies level with the track (a drop of no length would leave a pad under the minimum metal area).
+- Every S(n) span has the same drawn length, the span that an inner pixel needs from r2 of pixel n-2 to l2 of pixel n+2 (188 um). S(0) and S(1) reach over the bias block, and S(14) and S(15), which would pass the row's right end, turn back at a Metal4 jog inside the last engine onto a second track. So every summing node carries the same length of link wire, whatever its place in the row.
+- Each port pin of the engine and of gabor_bias lies in a Metal3 column of its own (the cells' router picks it so), so no two drops share a column. The tracks are found in order (supplies, bus lines by the number of pins, then S(0) to S(15)) on the lowest Metal5 row where no drop of another net meets the drop's column within the spacing rule, and where no pin lies level with the track (a drop of no length would leave a pad under the minimum metal area).
 - In each gap, the neighbours' rails meet a Metal1 strap, and a stack of vias joins the strap to the vdd and vss tracks. The ends of the links past the row (l1 and l2 of pixels 0 and 1, r1 and r2 of pixels 14 and 15) drop onto those tracks.
 - The pins: s0 to s15 leave on Metal4 at the bottom edge, out0 to out15 and the five reference inputs at the top edge, and vdd, vss and neg3 are their Metal5 tracks. The LEF obstructs Metal1 to Metal3 over the whole box and lists the Metal4 and Metal5 that the row draws.
 
-Sign-off (``signoff run signoff/gabor_row.toml --only drc,lvs,pex,lef`` on the commit of this report) finds the row clean in the kit's DRC deck, matched in LVS with 836 devices and 40 ports, and its LEF true; the extracted row has 5.2 pF of wiring capacitance in all (no resistance; sign-off extracts it where a cell asks for "rc"). One attempt before that left four Metal4 drops of no length, where an l1 pin lay level with its S(n) track (Metal4 minimum area); the level rule above mended it.
+Sign-off (``signoff run signoff/gabor_row.toml --only drc,lvs,pex,lef`` on the commit of this report) finds the row clean in the kit's DRC deck, matched in LVS with 836 devices and 40 ports, and its LEF true; the extracted row has about 5 pF of wiring capacitance in all (no resistance; sign-off extracts it where a cell asks for "rc"). One attempt before that left four Metal4 drops of no length, where an l1 pin lay level with its S(n) track (Metal4 minimum area); the level rule above mended it.
 
 Calibration
 -----------
@@ -503,7 +503,7 @@ The current includes gabor_bias (about 30 nA per pixel) and the references drawn
 Extracted against schematic
 ---------------------------
 
-The extraction adds 5.2 pF of wiring capacitance and no resistance, so a DC bench sees the same circuit, and the taps agree. ``topkern taps`` compares the taps of two kernels runs and gives each kernel's largest difference; on the extracted row's and the schematic row's runs at tt (``signoff sim signoff/gabor_row.toml kernels --corner tt``, with and without ``--schematic``) it gives:
+The extraction adds about 5 pF of wiring capacitance and no resistance, so a DC bench sees the same circuit, and the taps agree. ``topkern taps`` compares the taps of two kernels runs and gives each kernel's largest difference; on the extracted row's and the schematic row's runs at tt (``signoff sim signoff/gabor_row.toml kernels --corner tt``, with and without ``--schematic``) it gives:
 
 .. list-table:: Largest tap difference, extracted against schematic, tt
    :header-rows: 1
@@ -515,26 +515,26 @@ The extraction adds 5.2 pF of wiring capacitance and no resistance, so a DC benc
      - Difference
    * - 1
      - 2
-     - 0.016650
+     - 0.016668
      - 0.016640
-     - 0.006 dB
+     - 0.015 dB
    * - 2
-     - 1
-     - 0.008133
-     - 0.008126
-     - 0.007 dB
+     - 0
+     - -0.005780
+     - -0.005781
+     - -0.002 dB
    * - 3
      - 2
-     - 0.007839
+     - 0.007843
      - 0.007827
-     - 0.014 dB
+     - 0.018 dB
    * - 4
-     - 15
-     - -0.015340
-     - -0.015332
-     - 0.004 dB
+     - 1
+     - -0.013949
+     - -0.013939
+     - 0.006 dB
 
-No tap differs by more than 0.5 dB, so there is no difference to explain. The SNR figures move by at most 0.03 dB (kernel 4 at tt, 38.845 dB on the schematic, 38.874 dB extracted). Wire resistance would not move them either: the row draws about 7 uA in all, and a 929 um Metal5 supply track of about 0.1 ohm per square drops well under a millivolt. The step and start-up benches, which see the capacitance, come with their own parts.
+No tap differs by more than 0.5 dB, so there is no difference to explain. The SNR figures move by at most 0.04 dB (kernel 4 at tt, 38.845 dB on the schematic, 38.879 dB extracted). Wire resistance would not move them either: the row draws about 7 uA in all, and a 902 um Metal5 supply track of about 0.1 ohm per square drops well under a millivolt. The step and start-up benches, which see the capacitance, come with their own parts.
 
 Planted faults
 --------------

@@ -14,6 +14,7 @@ from topkern.views.spice import netlist
 CELLS = {
     engine.NAME: (engine.describe, engine.RECORD),
     bias.NAME: (bias.describe, bias.RECORD),
+    engine.DENSE_NAME: (engine.describe_dense, engine.DENSE_RECORD),
 }
 
 # Cells built of placed cells, with the cells they place

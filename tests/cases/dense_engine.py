@@ -10,26 +10,33 @@ from topkern.sizing import first_sizes
 HERE = Path(__file__).parent
 
 # Gate area by group in the proportions of the plan's first allocation (sqrt of error x area):
-# core 26%, PMOS mirrors 36%, NMOS mirrors 38%; finger counts stay those of the first rule
-DENSE = {
-    "core": {"MR": (6.4, 8.0), "M1": (12.0, 8.0), "M2": (4.2, 8.0), "M3": (3.0, 8.0)},
-    "pmos_mirror": (4.0, 8.0),
-    "nmos_mirror": (4.4, 10.0),
-}
+# core 26%, PMOS mirrors 36%, NMOS mirrors 38%, at the lengths and finger counts that gave the
+# smallest box of those tried (a search by hand over L, fingers and the core's finger split)
+CORE_SHARE = {"MR": 1.0, "M1": 1.875, "M2": 0.667, "M3": 0.458}
+CORE = {"area": 205.0, "l": 2.0, "fingers": {"MR": 4, "M1": 8, "M2": 4, "M3": 2}}
+PMOS_MIRROR = {"area": 32.0, "l": 3.0, "fingers": 4}
+NMOS_MIRROR = {"area": 44.0, "l": 4.0, "fingers": 4}
+
+
+def finger_grid(width, fingers):
+    """A width whose finger width lies on the 5 nm grid."""
+    return round(width / fingers / 0.005) * 0.005 * fingers
 
 
 def dense_sizes():
     """The first rule's record with the core and the mirrors scaled up to about 800 um2 of gate."""
     sizes = dict(first_sizes())
+    total = sum(CORE_SHARE.values())
     for name, kind, _, _, _, role in engine.TOPOLOGY:
-        _, _, fingers, _ = sizes[name]
         if role == "core":
-            w, l = DENSE["core"][name]
+            fingers = CORE["fingers"][name]
+            width = CORE["area"] * CORE_SHARE[name] / total / CORE["l"]
+            sizes[name] = (finger_grid(width, fingers), CORE["l"], fingers, "dense layout test case")
         elif role in ("pmos_mirror", "nmos_mirror"):
-            w, l = DENSE[role]
-        else:
-            continue
-        sizes[name] = (w, l, fingers, "dense layout test case")
+            rule = PMOS_MIRROR if role == "pmos_mirror" else NMOS_MIRROR
+            width = rule["area"] / rule["l"]
+            sizes[name] = (finger_grid(width, rule["fingers"]), rule["l"], rule["fingers"],
+                           "dense layout test case")
     return sizes
 
 

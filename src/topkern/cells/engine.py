@@ -9,6 +9,10 @@ from topkern.design import load_sizes
 NAME = "gabor_engine"
 RECORD = Path("design/engine.toml")
 
+# The engine drawn from the dense test sizing, a second cell for the layout generator's checks
+DENSE_NAME = "gabor_engine_dense"
+DENSE_RECORD = Path("tests/cases/dense_engine.toml")
+
 PORTS = [
     Port("s", "inout", "summing node S(n), photocurrent input"),
     Port("l1", "out", "sink for S(n-1)"),
@@ -143,6 +147,13 @@ def describe(record=RECORD):
     cell = Cell(NAME, PORTS, devices, groups=GROUPS)
     cell.arrays = arrays_for(cell)
     return cell.check()
+
+def describe_dense(record=DENSE_RECORD):
+    """The engine from the dense test sizing, under its own cell name."""
+    cell = describe(record)
+    cell.name = DENSE_NAME
+    return cell
+
 
 # Mirror copies against their reference devices, with the nominal current ratio
 MIRRORS = [

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from topkern.views.route import M2, M3, Router
+from topkern.views.route import M2, M3, RouteError, Router
 
 # Layers of the kit (layer, datatype)
 LAYERS = {
@@ -53,6 +53,13 @@ MIN_METAL1_AREA = 90000  # M1.d in nm2
 SD_MIN = 2 * CONT_GATE + CONT
 TIE = 240                # half the height of a tie's active
 LATCHUP = 20000          # LU.a, LU.b: farthest active from a tie of its well
+
+
+WIDENINGS = 3           # times the placer widens a cell that the router cannot finish
+
+
+class RoomError(RuntimeError):
+    """A routed net with no room left for its metal."""
 
 
 def snap(value, step=5):
@@ -162,7 +169,7 @@ class Placer:
         for centre in centres:
             d.add("Cont", centre - CONT // 2, bar_y - CONT // 2, centre + CONT // 2, bar_y + CONT // 2)
         if not dummy:
-            d.fingers.setdefault(device.name, []).extend((centre, (top + bottom) // 2) for centre in centres)
+            d.fingers.setdefault(device.name, []).extend((centre, bar_y) for centre in centres)
 
         # Keep a real unit's gate bar inside its outer strips, so that abutted units' bars stay apart
         inner = [x for x in range(strips[0] + PITCH, strips[-1], PITCH)]
@@ -259,7 +266,8 @@ class Placer:
 
     def place(self):
         cell = self.cell
-        d = self.drawing
+        self.drawing = d = Drawing(cell.name)
+        self.pins = {}
         widest = max(self.row_width_columns(row) for row in cell.rows)
         columns = widest + 2 * self.margin + 1
         x_left, x_right = 0, (columns - 1) * PITCH
@@ -382,7 +390,18 @@ class Placer:
 
     # Wiring
 
-    def wire(self, passes=40):
+    def wire(self, passes=40, widenings=WIDENINGS):
+        """Route the placed cell; where the grid has no room, place it again two columns wider a side."""
+        for attempt in range(widenings + 1):
+            try:
+                return self.route_nets(passes)
+            except (RouteError, RoomError):
+                if attempt == widenings:
+                    raise
+                self.margin += 2
+                self.place()
+
+    def route_nets(self, passes):
         cell = self.cell
         ports = {port.name for port in cell.ports}
         nets = {}
@@ -485,7 +504,7 @@ class Placer:
                         route.edges.add((node, other) if node < other else (other, node))
                         break
                 else:
-                    raise RuntimeError(f"net {route.net}: no room to widen a lone pad on {layer}")
+                    raise RoomError(f"net {route.net}: no room to widen a lone pad on {layer}")
 
 
 WIDTH_STEPS = 9          # widths tried for the packing of a cell's arrays, from the widest array up
