@@ -243,6 +243,13 @@ def test_last_point_refuses_a_bad_raw_file(tmp_path, case, message):
         last_point(path)
 
 
+def placed_netlist(folder):
+    """A netlist of the row of subcircuits with the engine and bias cells it places."""
+    netlist = folder / "row.spice"
+    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    return netlist
+
+
 def test_row_that_fails_from_the_model_is_settled_first(tmp_path, monkeypatch):
     print("a sweep without convergence, then the settling run and a second sweep", flush=True)
     calls = []
@@ -267,8 +274,7 @@ def test_row_that_fails_from_the_model_is_settled_first(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(kernels_run, "run", fake_run)
-    netlist = tmp_path / "row.spice"
-    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    netlist = placed_netlist(tmp_path)
     kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
     assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp", "row_k1_settled.sp"]
     assert "optran 1 1 1 0 1u 0" in (tmp_path / "row_k1.sp").read_text()
@@ -287,8 +293,7 @@ def test_row_that_fails_after_settling_fails(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(kernels_run, "run", fake_run)
-    netlist = tmp_path / "row.spice"
-    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    netlist = placed_netlist(tmp_path)
     with pytest.raises(SimulationError, match="row_k1_settled.sp"):
         kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
 
@@ -305,8 +310,7 @@ def test_row_whose_settling_runs_all_fail_fails(tmp_path, monkeypatch):
         raise SimulationError(f"ngspice failed on {deck}")
 
     monkeypatch.setattr(kernels_run, "run", fake_run)
-    netlist = tmp_path / "row.spice"
-    netlist.write_text(".subckt gabor_engine a\n.ends\n.subckt gabor_bias a\n.ends\n" + PLACED_ROW)
+    netlist = placed_netlist(tmp_path)
     with pytest.raises(SimulationError, match="settle_k1_2.sp"):
         kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
     assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp"]
