@@ -12,7 +12,7 @@ Each matched group of gabor_engine is one array (``topkern.cells.arrays``, liste
 - **One row, symmetric.** PR/PO, P1/P1C, P3/P3C and NB are drawn as ABBA: half of each device's units on the left, mirrored on the right, and at most one device with an odd unit in the middle.
 - **Two-finger units.** Where every device's fingers split into two-finger units in each row, a unit is two fingers that share their drain, so neighbouring units share their source. Otherwise a unit is one finger.
 - **Cascodes and logic.** Each set of cascodes (core, NMOS mirror, PMOS mirror) is one row of whole devices, beside the arrays they serve.
-- **Dummies.** Every array row has a one-finger dummy of the end device at each end, with gate, source and drain on its rail.
+- **Dummies.** Every array row has a one-finger dummy of the end device at each end, with gate, source and drain on its rail. Where the packing puts two arrays side by side in a row and the fingers that meet have one length and width, one dummy between them serves both arrays (``join`` in ``topkern.cells.arrays``).
 
 The placer (``topkern.views.layout``) draws each row from the left. A unit abuts the unit before it, sharing one source or drain strip, where that strip's net and the finger width agree. A one-finger unit may turn round for that. A dummy shares a strip only with a unit whose edge strip is on the rail, so that the dummy stays shorted and LVS drops it. Elsewhere the placer leaves the 1 um gap of separate diffusions. A real unit's gate bar is kept inside its outer strips, so the bars of abutted units stay 0.25 um apart.
 
@@ -114,6 +114,8 @@ Missed
   2. Shared diffusion in the same fixed rows: 3676 um2 at L = 8 um and 10 um (22%), and 3087 um2 (27%) at best in a search by hand over lengths of 1 um to 10 um.
   3. Arrays packed into rows of a chosen width, with a search by hand over the lengths (1 um to 8 um), the mirrors' finger counts (2, 4, 6) and six splits of the core's fingers: 2553 um2 (32%) when the rows of an array were allowed to sit at different offsets, 2676 um2 (31%) with them aligned, which the common centroid needs.
 
-  What remains is spent on dummies (244 um2 of dummy gate in the dense case, 30% of the real gate, because every array row of long devices carries two), on 1 um to 1.5 um of every row's height outside its fingers (gate bar, end caps and spacing), on the tie rails, and on rows that the packing leaves short. The next steps are dummies shared between arrays that meet in a row, rows mirrored so that two rows share their gate-bar side, and a packing that fills short rows from the cascode sets. The sizing study cannot rely on 1900 um2 holding 800 um2 of gate until then.
-- **Rule values are still constants.** The placer and the row router take their widths and spacings from constants in ``topkern.views.layout`` and ``topkern.views.row_layout``, each named after its rule, not from the kit's tech JSON through ``topkern.process``.
-- The common-centroid check covers the x and y centroids of the core quad, N1 and P2 in the drawn engine of the first sizing (``tests/test_arrays.py``); the dense case and the other groups are not checked.
+  4. Dummies shared between alike arrays that meet in a row (this commit). It changes neither the dense case nor the first sizing, because at the width that gives their smallest box each row holds one array. A one-off probe (a script that was not kept) then packed other splits of the same gate area with the current generator: mirrors of two and four fingers at L = 1.5 um to 4 um, core fingers of one width (5 um, 6 um or 8 um) so that the core units abut, and every mirror group in one row or two. The smallest box it found was 91.5 um x 26.0 um = 2379 um2 (34%), still above 1900 um2.
+
+  What remains is spent on dummies (244 um2 of dummy gate in the dense case, 30% of the real gate, because every array row of long devices carries two), on 1 um to 1.5 um of every row's height outside its fingers (gate bar, end caps and spacing), on the tie rails, and on rows that the packing leaves short. The row overhead is what the fingers of the dense case cannot carry: a 2.75 um NMOS mirror finger sits in a 4.0 um row pitch (69%), and the rails, ties and the NMOS-to-PMOS gap take about 5 um of the box's height. The steps not yet tried are rows of one array mirrored so that they share one gate bar, mirror and cascode in one diffusion without a contact between them, and a packing that fills short rows from the cascode sets. The sizing study cannot rely on 1900 um2 holding 800 um2 of gate until then, so it takes the drawn-area model as its bound.
+- **Some sizes are drawing choices.** Every rule value that the placer and the row router use (widths, spacings, enclosures, endcaps, minimum areas and the latch-up distance) comes from the kit's tech JSON through ``topkern.process``, and the sizes built from them (via pads, routing pitch, strips, gate bars) are computed from those values. A few margins are drawing choices above their rules and are named as such in ``topkern.views.layout``: the tie's active height, how far the tie stops short of the cell's side, the NWell's reach below the lowest PMOS active, the 0.3 um and 0.7 um row gaps and the rail height.
+- The common-centroid check (``tests/test_arrays.py``) covers the x and y centroids of the core quad, N1 and P2 in the drawn engine of the first sizing, and of every group (core, N1, N3, P2, PR/PO, P1/P1C, P3/P3C) in the drawn dense case; the other groups of the first sizing are not checked.

@@ -92,6 +92,17 @@ def test_pack_keeps_the_rows_of_an_array_aligned():
     assert len(packed) == 4
 
 
+def test_pack_shares_a_dummy_between_alike_arrays():
+    print("two one-row arrays in one row, alike and unlike, in both orders", flush=True)
+    from topkern.cells.arrays import Array
+
+    arrays = [Array("a", "nmos", [[Unit("A", 2)]]), Array("b", "nmos", [[Unit("B", 2)]])]
+    for alike, dummies in ((lambda x, y: True, 3), (lambda x, y: False, 4)):
+        for order in (arrays, arrays[::-1]):
+            (row,) = pack(order, 20, lambda units: sum(u.fingers for u in units), alike)
+            assert [u.dummy for u in row.units] == [True, False] + [True] * (dummies - 2) + [False, True]
+
+
 def row_cell(devices, units):
     cell = Cell("probe", [Port("d", "inout")], devices)
     cell.rows = [Row("nmos", units)]
@@ -121,11 +132,16 @@ def test_dummy_shares_only_a_rail_strip():
         assert plan[0]["nets"]["strips"] == ["vss", "vss"]
 
 
-@pytest.mark.parametrize("group", ["core", "n1", "p2"])
-def test_drawn_centroids_of_a_group(drawn, group):
-    print(f"finger centroids of {group} in the drawn engine", flush=True)
-    cell, drawing = drawn["first"]
-    names = {"core": ["MR", "M1", "M2", "M3"], "n1": ["N1L", "N1D", "N1R"], "p2": ["P2L", "P2", "P2R"]}[group]
+GROUPS = {"core": ["MR", "M1", "M2", "M3"], "n1": ["N1L", "N1D", "N1R"], "n3": ["N3SA", "N3D", "N3SB"],
+          "p2": ["P2L", "P2", "P2R"], "pr": ["PR", "PO"], "p1": ["P1", "P1C"], "p3": ["P3", "P3C"]}
+
+
+@pytest.mark.parametrize("label,group", [("first", "core"), ("first", "n1"), ("first", "p2")]
+                         + [("dense", group) for group in GROUPS])
+def test_drawn_centroids_of_a_group(drawn, label, group):
+    print(f"finger centroids of {group} in the drawn engine of the {label} sizing", flush=True)
+    cell, drawing = drawn[label]
+    names = GROUPS[group]
     fingers = {name: drawing.fingers[name] for name in names}
     everything = [point for points in fingers.values() for point in points]
     centre = (sum(x for x, _ in everything) / len(everything), sum(y for _, y in everything) / len(everything))
@@ -193,3 +209,24 @@ def test_dense_case_fits_its_box(drawn):
     check_engine_area(DENSE)
     gate = sum(device.area_um2 for device in cell.devices)
     assert gate / drawing.area_um2 >= 0.40
+
+
+def test_layout_rules_come_from_the_kit():
+    print("the placer's widths and spacings against the kit's tech JSON", flush=True)
+    from topkern.process import load_kit
+    from topkern.views import layout
+
+    rules = load_kit().rules
+    assert layout.WIRE == round(rules["Mn_a"] * 1000)
+    assert layout.CONT_GATE == round(rules["Cnt_f"] * 1000)
+    assert layout.MIN_METAL1_AREA == round(rules["M1_d"] * 1e6)
+    assert layout.PITCH >= layout.PAD + round(rules["Mn_b"] * 1000)
+
+
+def test_a_missing_layout_rule_is_named():
+    print("a rule that the tech JSON does not hold", flush=True)
+    from topkern.views.layout import kit_rule_nm
+
+    assert kit_rule_nm({"Mn_a": 0.2}, "Mn_a") == 200
+    with pytest.raises(KeyError, match="no layout rule Xx_q"):
+        kit_rule_nm({"Mn_a": 0.2}, "Xx_q")

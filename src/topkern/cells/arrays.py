@@ -79,13 +79,21 @@ def with_dummies(units):
     return [Unit(units[0].device, 1, dummy=True)] + list(units) + [Unit(units[-1].device, 1, dummy=True)]
 
 
-def pack(arrays, width, columns_of):
+def join(row, segment, alike):
+    """A row with a segment added on its right; where the dummies that meet are alike, one serves both."""
+    if row and segment and row[-1].dummy and segment[0].dummy and alike(row[-1].device, segment[0].device):
+        return row + segment[1:]
+    return row + segment
+
+
+def pack(arrays, width, columns_of, alike=lambda first, second: False):
     """Rows of the cell: each array's rows go beside those of earlier arrays where they fit the width.
 
     columns_of(units) gives the drawn width of a row of units in routing columns; width is the target in
     columns. An array of several rows takes the lowest run of as many consecutive rows of its kind that
     are equally wide and all have room, so that its rows stay aligned in the left-aligned rows of the
-    placer, or new rows on top; NMOS and PMOS never share a row.
+    placer, or new rows on top; NMOS and PMOS never share a row. alike(first, second) tells whether two
+    devices' fingers have one length and width, so that one dummy between their arrays serves both.
     """
     rows = []
     kinds = []
@@ -96,10 +104,10 @@ def pack(arrays, width, columns_of):
             run = range(start, start + count)
             # Keep the rows of one array aligned: they go beside rows that are equally wide
             if all(kinds[i] == array.kind for i in run) and all(
-                    columns_of(rows[i] + segments[i - start]) <= width for i in run) and len(
+                    columns_of(join(rows[i], segments[i - start], alike)) <= width for i in run) and len(
                     {columns_of(rows[i]) for i in run}) == 1:
                 for i in run:
-                    rows[i] = rows[i] + segments[i - start]
+                    rows[i] = join(rows[i], segments[i - start], alike)
                 break
         else:
             rows += segments

@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
+from topkern.process import load_kit
 from topkern.views.route import M2, M3, RouteError, Router
 
 # Layers of the kit (layer, datatype)
@@ -33,26 +34,52 @@ LAYERS = {
     "prBoundary": (189, 0),
 }
 
-# Drawn sizes in nm, from the kit's layout rules
-PITCH = 500              # routing grid, Metal2 columns and Metal3 rows
-WIRE = 200               # Mn.a
-PAD = 290                # via 190 with the 50 nm endcap on every side
-VIA = 190                # V1.a, Vn.a
-CONT = 160               # Cnt.a
-CONT_SPACE = 180         # Cnt.b
-CONT_ACTIV = 70          # Cnt.c
-CONT_GATE = 110          # Cnt.f
-GATE_ENDCAP = 180        # Gat.c
-STRIP = 210              # source and drain Metal1, a Via1 with 10 nm each side
-BAR = 290                # gate Metal1 bar
-GATE_BAR_HALF = 160      # half the least gate bar length, 0.32 um x 0.29 um above M1.d
-POLY_BAR = 300           # gate poly bar, a contact with 70 nm each side
-TOP_TO_BAR = 305         # active top to gate bar centre
-MIN_METAL_AREA = 144000  # Mn.d in nm2
-MIN_METAL1_AREA = 90000  # M1.d in nm2
+def kit_rule_nm(rules, name, power=1):
+    """A rule of the kit's tech JSON, in nm (power 1) or nm2 (power 2)."""
+    if name not in rules:
+        raise KeyError(f"the kit's tech JSON has no layout rule {name}")
+    return int(round(rules[name] * 1000 ** power))
+
+
+def ceil_to(value, step):
+    return int(math.ceil(value / step)) * step
+
+
+# Rule values from the kit's tech JSON (topkern.process), in nm
+RULES = load_kit().rules
+WIRE = kit_rule_nm(RULES, "Mn_a")                 # Metal2 and Metal3 width
+WIRE_SPACE = kit_rule_nm(RULES, "Mn_b")
+VIA = kit_rule_nm(RULES, "V1_a")                  # Via1 and Via2 size (Vn.a is equal)
+VIA_ENDCAP = kit_rule_nm(RULES, "V1_c1")          # metal endcap over a via (Vn.c1 is equal)
+VIA_ENCLOSURE = kit_rule_nm(RULES, "V1_c")
+CONT = kit_rule_nm(RULES, "Cnt_a")
+CONT_SPACE = kit_rule_nm(RULES, "Cnt_b")
+CONT_ACTIV = kit_rule_nm(RULES, "Cnt_c")
+CONT_POLY = kit_rule_nm(RULES, "Cnt_d")           # gate poly enclosure of a contact
+CONT_GATE = kit_rule_nm(RULES, "Cnt_f")
+GATE_ENDCAP = kit_rule_nm(RULES, "Gat_c")
+METAL1_SPACE = kit_rule_nm(RULES, "M1_b")
+MIN_METAL_AREA = kit_rule_nm(RULES, "Mn_d", 2)    # nm2
+MIN_METAL1_AREA = kit_rule_nm(RULES, "M1_d", 2)   # nm2
+LATCHUP = kit_rule_nm(RULES, "LU_a")              # farthest active from a tie of its well (LU.b is equal)
+
+# Drawn sizes in nm, each built from the rules above
+PAD = VIA + 2 * VIA_ENDCAP                        # via pad with its endcap on every side
+PITCH = ceil_to(PAD + WIRE_SPACE, 50)             # routing grid, Metal2 columns and Metal3 rows
+STRIP = VIA + 2 * VIA_ENCLOSURE                   # source and drain Metal1 over a Via1
+BAR = PAD                                         # gate Metal1 bar, a via pad high
+GATE_BAR_HALF = ceil_to(MIN_METAL1_AREA / BAR, 10) // 2   # half the least gate bar length
+POLY_BAR = CONT + 2 * CONT_POLY                   # gate poly bar around its contacts
+TOP_TO_BAR = BAR // 2 + METAL1_SPACE - 20         # active top to gate bar centre; strips end 20 below the top
 SD_MIN = 2 * CONT_GATE + CONT
-TIE = 240                # half the height of a tie's active
-LATCHUP = 20000          # LU.a, LU.b: farthest active from a tie of its well
+SD_EDGE = CONT // 2 + CONT_ACTIV                  # active edge beyond a strip's centre
+PSD_OVER_TIE = kit_rule_nm(RULES, "pSD_c1")       # pSD enclosure of a substrate tie's active
+WELL_OVER_TIE = kit_rule_nm(RULES, "NW_e")        # NWell enclosure of a well tie's active
+
+# Drawing choices in nm, each above the rule it serves
+TIE = 240                                         # half the height of a tie's active
+TIE_END = 350                                     # tie active short of the cell's side
+WELL_BELOW = 560                                  # NWell below the lowest PMOS active, NW.c 310 and pSD
 
 
 WIDENINGS = 3           # times the placer widens a cell that the router cannot finish
@@ -157,7 +184,7 @@ class Placer:
         strip_nets = nets["strips"]
 
         # Diffusion and gates
-        d.add("Activ", strips[0] - 150, bottom, strips[-1] + 150, top)
+        d.add("Activ", strips[0] - SD_EDGE, bottom, strips[-1] + SD_EDGE, top)
         centres = [x0 + (k * pitch) + pitch // 2 for k in range(fingers)]
         for centre in centres:
             d.add("GatPoly", centre - length // 2, bottom - GATE_ENDCAP,
@@ -174,7 +201,7 @@ class Placer:
         # Keep a real unit's gate bar inside its outer strips, so that abutted units' bars stay apart
         inner = [x for x in range(strips[0] + PITCH, strips[-1], PITCH)]
         if dummy:
-            bar_left, bar_right = strips[0] - 105, strips[-1] + 105
+            bar_left, bar_right = strips[0] - STRIP // 2, strips[-1] + STRIP // 2
             inner = list(range(strips[0], strips[-1] + 1, PITCH))
         else:
             bar_left = min(centres[0] - GATE_BAR_HALF, *(x - BAR // 2 for x in inner))
@@ -202,7 +229,7 @@ class Placer:
                 nodes.append((x // PITCH, row))
                 row -= 1
             self.add_pin(net, nodes)
-        return bottom, top, strips[0] - 150, strips[-1] + 150
+        return bottom, top, strips[0] - SD_EDGE, strips[-1] + SD_EDGE
 
     # Rows
 
@@ -341,7 +368,7 @@ class Placer:
         for low, high in implants:
             d.add("pSD", x_left, low - 300, x_right, high + POLY_BAR // 2 + 300)
         if implants:
-            d.add("NWell", x_left, implants[0][0] - 560, x_right, vdd_row * PITCH + 490)
+            d.add("NWell", x_left, implants[0][0] - WELL_BELOW, x_right, vdd_row * PITCH + TIE + WELL_OVER_TIE + 10)
         d.width = x_right - x_left
         d.height = height
         self.columns = columns
@@ -374,11 +401,12 @@ class Placer:
         y = row * PITCH
         half = self.rail // 2
         d.add("Metal1", x_left, y - half, x_right, y + half, net)
-        d.add("Activ", x_left + 350, y - TIE, x_right - 350, y + TIE)
+        d.add("Activ", x_left + TIE_END, y - TIE, x_right - TIE_END, y + TIE)
         if tie == "ptap":
-            d.add("pSD", x_left + 320, y - TIE - 30, x_right - 320, y + TIE + 30)
-        x = x_left + 350 + CONT_ACTIV
-        while x + CONT <= x_right - 350 - CONT_ACTIV:
+            d.add("pSD", x_left + TIE_END - PSD_OVER_TIE, y - TIE - PSD_OVER_TIE,
+                  x_right - TIE_END + PSD_OVER_TIE, y + TIE + PSD_OVER_TIE)
+        x = x_left + TIE_END + CONT_ACTIV
+        while x + CONT <= x_right - TIE_END - CONT_ACTIV:
             d.add("Cont", x, y - CONT // 2, x + CONT, y + CONT // 2)
             x += 2 * CONT + 40
         self.add_pin(net, [(column, row) for column in range(1, (x_right // PITCH))])
@@ -520,17 +548,21 @@ def choose_rows(cell, steps=WIDTH_STEPS):
     def columns_of(units):
         return probe.row_plan(Row("nmos", units))[1]
 
+    def alike(first, second):
+        a, b = cell.device(first), cell.device(second)
+        return (a.kind, a.l, a.finger_w) == (b.kind, b.l, b.finger_w)
+
     least = max(columns_of(with_dummies(units)) for array in cell.arrays for units in array.rows)
     best = None
     for step in range(steps):
         width = int(least * (1 + 0.25 * step))
-        cell.rows = pack(cell.arrays, width, columns_of)
+        cell.rows = pack(cell.arrays, width, columns_of, alike)
         placer = Placer(cell.check())
         placer.place()
         area = placer.drawing.width * placer.drawing.height
         if best is None or area < best[0]:
             best = (area, width)
-    cell.rows = pack(cell.arrays, best[1], columns_of)
+    cell.rows = pack(cell.arrays, best[1], columns_of, alike)
     return cell.check()
 
 

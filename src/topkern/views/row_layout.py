@@ -2,15 +2,17 @@
 
 from dataclasses import dataclass, field
 
-from topkern.views.layout import Box, Drawing, Label, insert_shapes
+from topkern.views.layout import RULES, Box, Drawing, Label, insert_shapes, kit_rule_nm
 
-# Drawn sizes in nm, from the kit's layout rules (Metal4, Metal5, Via3 and Via4 as Metal2 and Via1)
-GRID = 500            # columns of Metal4 and rows of Metal5
+# Rule values from the kit's tech JSON in nm: Metal4 and Metal5 follow the Mn rules, Via3 and Via4 the Vn rules
+WIRE = kit_rule_nm(RULES, "Mn_a")
+SPACE = kit_rule_nm(RULES, "Mn_b")
+VIA = kit_rule_nm(RULES, "Vn_a")
+PAD = VIA + 2 * kit_rule_nm(RULES, "Vn_c1")   # via with its metal endcap on every side
+
+# Drawing choices in nm
+GRID = 500            # columns of Metal4 and rows of Metal5, the cells' routing pitch
 TRACK_PITCH = 1000    # Metal5 tracks 1 um apart, two grid rows, to keep coupling between links low
-WIRE = 200            # M4.a, M5.a
-SPACE = 210           # M4.b, M5.b
-PAD = 290             # Via3 and Via4 of 190 with 50 nm of metal on every side
-VIA = 190             # V3.a, V4.a
 STACK = 400           # Metal2 to Metal4 pad of a supply stack, above the minimum area of 0.144 um2
 GAP = 2000            # room for the supply stacks between the bias block and the first engine, and after the last
 EDGE = 500            # Metal5 tracks stop this far from the row's sides
