@@ -46,11 +46,18 @@ def views(args):
 
 def size(args):
     from topkern import sizing
+    from topkern.process import load_kit
 
-    if not args.first:
-        raise SystemExit("topkern size: only the first sizing rule exists yet; give --first")
-    for path in (sizing.write_first(), sizing.write_first_bias()):
-        print(f"wrote {path}")
+    if args.first:
+        for path in (sizing.write_first(), sizing.write_first_bias()):
+            print(f"wrote {path}")
+        return 0
+    try:
+        study = sizing.optimise(load_kit())
+    except sizing.SizingError as error:
+        raise RecordError(str(error)) from None
+    print(f"sizing: chose {study.style}, expected kernel-1 SNR {study.snr_db:.2f} dB at ff_cold")
+    print(f"wrote {sizing.write_study(study)}")
 
 
 def kernel(args):
@@ -90,8 +97,8 @@ def main(argv=None):
                          help="also write the committed netlists in cells/ and LEFs in lef/")
     command.set_defaults(run=views)
 
-    command = commands.add_parser("size", help="write the engine's sizing record")
-    command.add_argument("--first", action="store_true", help="apply the first sizing rule")
+    command = commands.add_parser("size", help="run the sizing study and write the engine's sizing record")
+    command.add_argument("--first", action="store_true", help="apply the first sizing rule instead")
     command.set_defaults(run=size)
 
     command = commands.add_parser("kernel", help="derive a kernel's coefficients and reference currents")

@@ -44,6 +44,10 @@ def load_sizes(path, names):
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise RecordError(f"sizing record {path}: device {name} has fingers = {fingers!r}, "
                               "which is not a whole number of at least 1")
+        series = entry.get("series", 1)
+        if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+            raise RecordError(f"sizing record {path}: device {name} has series = {series!r}, "
+                              "which is not a whole number of at least 1")
         sizes[name] = (float(w), float(l), fingers)
     extra = sorted(set(devices) - set(names))
     if extra:
@@ -51,19 +55,29 @@ def load_sizes(path, names):
     return sizes, record
 
 
+def series_of(record, name):
+    """Units in series of a device of a loaded sizing record, 1 where the record gives none."""
+    return record["device"][name].get("series", 1)
+
+
 def write_sizes(path, sizes, header, notes=None):
-    """Write a sizing record; sizes maps a device to (w, l, fingers, why)."""
+    """Write a sizing record; sizes maps a device to (w, l, fingers, why) or (w, l, fingers, why, series).
+
+    w, l and fingers are those of one unit; a device of several units in series repeats that unit.
+    """
     lines = [f"# {line}" if line else "#" for line in header]
     lines.append("")
     for key, value in (notes or {}).items():
         lines.append(f"{key} = {_toml(value)}")
     if notes:
         lines.append("")
-    for name, (w, l, fingers, why) in sizes.items():
+    for name, (w, l, fingers, why, *more) in sizes.items():
         lines.append(f"[device.{name}]")
         lines.append(f"w = {w:g}")
         lines.append(f"l = {l:g}")
         lines.append(f"fingers = {fingers}")
+        if more and more[0] > 1:
+            lines.append(f"series = {more[0]}")
         if why:
             lines.append(f"why = {_toml(why)}")
         lines.append("")

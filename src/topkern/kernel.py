@@ -12,7 +12,7 @@ from scipy.stats import norm
 
 from topkern import sizing
 from topkern.cells import engine
-from topkern.design import load_sizes
+from topkern.design import load_sizes, series_of
 from topkern.process import load_kit, sigma_beta_pct, sigma_vt_mv
 
 PIXELS = 16
@@ -218,9 +218,10 @@ def core_inversion(coef, ipe_na, sizes):
 
 
 def engine_sizes(record=engine.RECORD):
+    """W, L and fingers of each engine device as the models see it: a series device as one of its total L."""
     names = [entry[0] for entry in engine.TOPOLOGY]
-    sizes, _ = load_sizes(record, names)
-    return sizes
+    sizes, loaded = load_sizes(record, names)
+    return {name: (w, l * series_of(loaded, name), fingers) for name, (w, l, fingers) in sizes.items()}
 
 
 def device_sigma(kit, kind, w, l, current_na=None):

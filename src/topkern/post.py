@@ -141,12 +141,12 @@ def engine_figures(cell, volts, currents, references):
     """Figures and per-device rows of the engine's operating point."""
     rows = []
     for device in cell.devices:
-        rows.append((device.name, engine.ROLES[device.name],
+        rows.append((device.name, engine.role(device.name),
                      drain_source(device, volts[device.name]) * 1000,
                      abs(currents[device.name]) * 1e9))
 
     # Headroom of the matched devices
-    bound = [(name, vds) for name, role, vds, _ in rows if engine.ROLES[name] in BOUND_ROLES]
+    bound = [(name, vds) for name, role, vds, _ in rows if engine.role(name) in BOUND_ROLES]
     low_name, low = min(bound, key=lambda item: (item[1], item[0]))
     figures = {
         "vds_min_mv": low,
@@ -220,7 +220,7 @@ def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")
 
     # Keep the per-device table beside the run
     table = ["device role vds_mv id_na"]
-    table += [f"{name} {engine.ROLES[name]} {vds:.1f} {current:.3f}" for name, _, vds, current in rows]
+    table += [f"{name} {engine.role(name)} {vds:.1f} {current:.3f}" for name, _, vds, current in rows]
     table += ["", "reference copy vds_difference_mv current_error_pct"]
     table += [f"{a} {b} {d:.2f} {e:.3f}" for a, b, d, e in pairs]
     table += ["", "core ratio_error_pct"]

@@ -3,8 +3,8 @@
 from pathlib import Path
 
 from topkern.cells.arrays import matched_array, single_array
-from topkern.cells.base import Cell, Device, Group, Port
-from topkern.design import load_sizes
+from topkern.cells.base import Cell, Device, Group, Port, Unit
+from topkern.design import load_sizes, series_of
 
 NAME = "gabor_engine"
 RECORD = Path("design/engine.toml")
@@ -94,6 +94,21 @@ TOPOLOGY = [
 
 ROLES = {name: role for name, _, _, _, _, role in TOPOLOGY}
 
+
+def series_names(name, series):
+    """Devices of one record entry from its source up: the lower units, then the device's own name."""
+    return [f"{name}S{index}" for index in range(1, series)] + [name]
+
+
+def role(name):
+    """Role of a device of the cell; a lower unit of a series device has the role series_unit."""
+    if name in ROLES:
+        return ROLES[name]
+    base = name.rstrip("0123456789")
+    if base.endswith("S") and base[:-1] in ROLES:
+        return "series_unit"
+    raise KeyError(name)
+
 # Each core device matches its own replica in gabor_bias, and their widths differ, so the core
 # quad is placed in two mirrored rows but is not a matched group
 GROUPS = [
@@ -123,29 +138,61 @@ ARRAYS = [
 ]
 
 
-def arrays_for(cell):
-    """The engine's arrays for the sizes of its devices."""
+def stacked(units, series):
+    """Units of the series devices in place of each of their units.
+
+    A one-finger unit becomes its stack from the source up. A two-finger unit becomes the stack up and
+    back down, so that it starts and ends on the source, as a two-finger unit of one device does.
+    """
+    found = []
+    for unit in units:
+        count = series.get(unit.device, 1)
+        if count == 1:
+            found.append(unit)
+            continue
+        names = series_names(unit.device, count)
+        for _ in range(unit.fingers // 2):
+            found += [Unit(name, 1) for name in names + names[::-1]]
+        if unit.fingers % 2:
+            found += [Unit(name, 1) for name in names]
+    return found
+
+
+def arrays_for(cell, series=None):
+    """The engine's arrays for the sizes of its devices; series gives the units in series of a device."""
+    series = series or {}
     found = []
     for name, kind, names, rows in ARRAYS:
         devices = [cell.device(device) for device in names]
         if rows:
-            found.append(matched_array(name, kind, devices, rows))
+            array = matched_array(name, kind, devices, rows)
         else:
-            found.append(single_array(name, kind, devices))
+            array = single_array(name, kind, devices)
+        array.rows = [stacked(units, series) for units in array.rows]
+        found.append(array)
     return found
 
 
 def describe(record=RECORD):
     """Build the engine's description from its sizing record."""
     names = [entry[0] for entry in TOPOLOGY]
-    sizes, _ = load_sizes(record, names)
+    sizes, loaded = load_sizes(record, names)
     devices = []
+    series = {}
     for name, kind, drain, gate, source, _ in TOPOLOGY:
         w, l, fingers = sizes[name]
         bulk = "vss" if kind == "nmos" else "vdd"
-        devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
+        count = series_of(loaded, name)
+
+        # Chain the units of a series device through inner nets from its source up
+        units = series_names(name, count)
+        nets = [source] + [f"{name.lower()}_x{index}" for index in range(1, count)] + [drain]
+        for index, unit in enumerate(units):
+            devices.append(Device(unit, kind, w, l, fingers, nets[index + 1], gate, nets[index], bulk))
+        if count > 1:
+            series[name] = count
     cell = Cell(NAME, PORTS, devices, groups=GROUPS)
-    cell.arrays = arrays_for(cell)
+    cell.arrays = arrays_for(cell, series)
     return cell.check()
 
 def describe_dense(record=DENSE_RECORD):

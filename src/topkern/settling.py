@@ -1,0 +1,171 @@
+"""Settling model of the row."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from topkern import kernel
+
+# Gate capacitance per gate area at tt, from ngspice operating points of 10/10 um devices near 28 nA
+# (weak inversion) and of a 2.24/11.2 um NMOS diode at 55 nA (moderate inversion), in fF/um2
+GATE_FF_UM2 = {"nmos": 1.7, "pmos": 3.3, "nmos_mirror": 3.5}
+
+# Wiring on each node in fF: the summing node carries its links to four neighbours
+WIRE_FF = {"s": 50.0, "gate": 5.0}
+
+NODES = ("s", "gr", "g1", "g2", "g3", "n1", "n3")
+BAND = 0.01
+POINTS = 4000
+
+
+class SettlingError(ValueError):
+    """A response that cannot be judged."""
+
+
+@dataclass
+class RowModel:
+    """C dx/dt = -G x + B u of the row's node voltages, and the output currents y = D x."""
+
+    capacitance: np.ndarray
+    conductance: np.ndarray
+    inputs: np.ndarray
+    outputs: np.ndarray
+
+    def poles(self):
+        """Time constants of the modes in s, slowest first."""
+        rates = np.linalg.eigvals(np.linalg.solve(np.diag(self.capacitance), self.conductance))
+        return np.sort(1.0 / rates.real)[::-1]
+
+
+def thermal_voltage(temp_c):
+    return 1.380649e-23 * (273.15 + temp_c) / 1.602176634e-19
+
+
+def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_na=0.0):
+    """Linearised row at the uniform background: every node a capacitance, every device a transconductance.
+
+    sizes gives W and L of each device as the models see it (a series device as one of its total L).
+    """
+    pixels = kernel.PIXELS
+    ut = thermal_voltage(temp_c)
+    inverse = np.linalg.inv(kernel.truncated_matrix(coef))
+    ipe = inverse @ np.full(pixels, background_na + ib_na) * 1e-9
+    g1, g2, g3 = coef.g1, coef.g2, coef.g3
+    minus = coef.s3 < 0
+
+    def area(*names):
+        return sum(sizes[name][0] * sizes[name][1] for name in names)
+
+    def mirror_gm(current, name):
+        w, l, _ = sizes[name]
+        ic = current * 1e9 / (kernel.SPECIFIC_NA * w / l)
+        return current / (kernel.SLOPE["nmos"] * ut) * 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
+
+    def pmos_gm(current):
+        return current / (kernel.SLOPE["pmos"] * ut)
+
+    cap = {
+        "s": GATE_FF_UM2["nmos"] * area("MR", "M1", "M2", "M3") + WIRE_FF["s"],
+        "gr": GATE_FF_UM2["pmos"] * area("PR", "PO") + WIRE_FF["gate"],
+        "g1": GATE_FF_UM2["pmos"] * area("P1", "P1C") + WIRE_FF["gate"],
+        "g2": GATE_FF_UM2["pmos"] * area("P2", "P2L", "P2R") + WIRE_FF["gate"],
+        "g3": GATE_FF_UM2["pmos"] * area("P3", "P3C") + WIRE_FF["gate"],
+        "n1": GATE_FF_UM2["nmos_mirror"] * area("N1D", "N1L", "N1R") + WIRE_FF["gate"],
+        "n3": GATE_FF_UM2["nmos_mirror"] * area("N3D", "N3SA", "N3SB") + WIRE_FF["gate"],
+    }
+    size = len(NODES) * pixels
+    capacitance = np.zeros(size)
+    conductance = np.zeros((size, size))
+    inputs = np.zeros((size, pixels))
+    outputs = np.zeros((pixels, size))
+
+    def index(node, pixel):
+        return NODES.index(node) * pixels + pixel
+
+    for n in range(pixels):
+        u = ipe[n]
+        for node in NODES:
+            capacitance[index(node, n)] = cap[node] * 1e-15
+        s = index("s", n)
+
+        # Summing node: the core's source transconductance, and the photocurrent sunk from it
+        conductance[s, s] += (1.0 + g1 + g2 + g3) * u / ut
+        inputs[s, n] = -1.0
+
+        # PMOS diodes of the core paths
+        for node, ratio in (("gr", 1.0), ("g1", g1), ("g2", g2), ("g3", g3)):
+            conductance[index(node, n), index(node, n)] += pmos_gm(ratio * u)
+            conductance[index(node, n), s] -= ratio * u / ut
+
+        # N1D diode fed by P1C; N1L and N1R sink from the neighbours' summing nodes
+        n1 = index("n1", n)
+        conductance[n1, n1] += mirror_gm(g1 * u, "N1D")
+        conductance[n1, index("g1", n)] += pmos_gm(g1 * u)
+        for neighbour in (n - 1, n + 1):
+            if 0 <= neighbour < pixels:
+                conductance[index("s", neighbour), n1] += mirror_gm(g1 * u, "N1L")
+
+        # P2L and P2R source into the second neighbours' summing nodes
+        for neighbour in (n - 2, n + 2):
+            if 0 <= neighbour < pixels:
+                conductance[index("s", neighbour), index("g2", n)] += pmos_gm(g2 * u)
+
+        # N3D diode fed by P3C; with the minus sign N3SA and N3SB sink from the own summing node
+        n3 = index("n3", n)
+        conductance[n3, n3] += mirror_gm(g3 * u, "N3D")
+        conductance[n3, index("g3", n)] += pmos_gm(g3 * u)
+        if minus:
+            conductance[s, n3] += 2.0 * mirror_gm(g3 * u, "N3SA")
+
+        # Output copy PO of PR's current
+        outputs[n, index("gr", n)] = -pmos_gm(u)
+    return RowModel(capacitance, conductance, inputs, outputs)
+
+
+def step_response(model, step, times):
+    """Output changes after an input step at t = 0 from the settled row, one row a time point."""
+    rates = np.linalg.solve(np.diag(model.capacitance), model.conductance)
+    values, vectors = np.linalg.eig(-rates)
+    final = np.linalg.solve(model.conductance, model.inputs @ step)
+    weights = np.linalg.solve(vectors, -final)
+    states = (vectors @ (weights[:, None] * np.exp(np.outer(values, times)))).real + final[:, None]
+    return (model.outputs @ states).T
+
+
+def settling_time(times, outputs, final, band=BAND):
+    """Last time at which any output lies outside band times the largest final change from its final value.
+
+    outputs holds one row a time point and one column an output, final the final change of each output.
+    A response still outside the band at its last point has not settled and is refused.
+    """
+    times = np.asarray(times, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    final = np.asarray(final, dtype=float)
+    if outputs.ndim != 2 or outputs.shape[0] != len(times) or outputs.shape[1] != len(final) or len(times) < 2:
+        raise SettlingError(f"a response of {outputs.shape} points does not match {len(times)} times and "
+                            f"{len(final)} outputs")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(final))):
+        raise SettlingError("the response holds a value that is not a number")
+    scale = np.max(np.abs(final))
+    if scale == 0.0:
+        raise SettlingError("no output changes, so the settling band is empty")
+    outside = np.any(np.abs(outputs - final) > band * scale, axis=1)
+    if outside[-1]:
+        raise SettlingError(f"an output is still outside the {100 * band:g}% band at the last point, "
+                            f"{times[-1] * 1e6:.1f} us")
+    if not outside.any():
+        return float(times[0])
+    return float(times[np.nonzero(outside)[0][-1] + 1])
+
+
+def model_settling_us(coef, sizes, temp_c=85.0, ib_na=0.0, pixel=kernel.CENTRE, step_na=5.0, span_us=None):
+    """1% settling time in us of the linearised row after a step into one pixel."""
+    model = row_model(coef, sizes, temp_c, ib_na=ib_na)
+    span = span_us or 50.0 * model.poles()[0] * 1e6
+    times = np.linspace(0.0, span * 1e-6, POINTS)
+    step = np.zeros(kernel.PIXELS)
+    step[pixel] = step_na * 1e-9
+    response = step_response(model, step, times)
+    final = model.outputs @ np.linalg.solve(model.conductance, model.inputs @ step)
+    return settling_time(times, response, final) * 1e6

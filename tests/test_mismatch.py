@@ -1,0 +1,161 @@
+"""Mismatch model and sizing study."""
+
+import math
+
+import numpy as np
+import pytest
+
+from topkern import kernel, mismatch, sizing
+from topkern.design import RecordError, load_sizes
+from topkern.process import load_kit
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory):
+    """Model sizes of the first sizing rule."""
+    path = sizing.write_first(tmp_path_factory.mktemp("first") / "engine.toml")
+    return kernel.engine_sizes(path)
+
+
+@pytest.fixture(scope="module")
+def net():
+    return mismatch.network(kernel.coefficients(*kernel.PAPER["k1"]))
+
+
+@pytest.mark.parametrize("name,pixel", [("N1L", 7), ("P1", 8), ("M3", 3), ("PO", 8), ("P2R", 10)])
+def test_tap_change_against_a_finite_difference(net, name, pixel):
+    print(f"sensitivity of the taps to {name} of pixel {pixel}, linear model against the network", flush=True)
+    step = 1e-5
+    errors = {name: np.where(np.arange(kernel.PIXELS) == pixel, step, 0.0)}
+    difference = (mismatch.sample_kernel(net, errors, {}) - net.kernel) / step
+    linear = mismatch.tap_change(net, name, pixel)
+    largest = int(np.argmax(np.abs(linear)))
+    assert linear[largest] == pytest.approx(difference[largest], rel=0.02)
+    assert np.max(np.abs(linear - difference)) <= 0.02 * np.max(np.abs(linear))
+
+
+def test_common_chain_error_against_a_finite_difference(net):
+    print("a common error of the M1 replica chain, linear model against the network", flush=True)
+    step = 1e-5
+    difference = (mismatch.sample_kernel(net, {}, {"I1": step}) - net.kernel) / step
+    linear = mismatch.chain_change(net, "M1")
+    assert np.max(np.abs(linear - difference)) <= 0.02 * np.max(np.abs(linear))
+
+
+def test_sample_without_errors_is_the_nominal_kernel(net):
+    print("a sample with no errors gives the nominal taps", flush=True)
+    assert np.allclose(mismatch.sample_kernel(net, {}, {}), net.kernel)
+
+
+def test_relative_sigma_against_a_hand_calculation(kit):
+    print("sigma of a 10/10 um NMOS at ff_cold in weak inversion, by hand", flush=True)
+    # 3.9 mV um over 10 um, times 1 / (1.3 x 21.81 mV), and 0.5 %um over 10 um
+    by_hand = math.hypot(0.39 / (1.3 * 21.8146), 0.0005)
+    assert mismatch.relative_sigma(kit, "nmos", 10.0, 10.0, temp_c=-20.0) == pytest.approx(by_hand, rel=1e-3)
+
+
+def test_sigma_is_worst_cold(kit):
+    print("the same device at the three corners' temperatures", flush=True)
+    values = {corner: mismatch.relative_sigma(kit, "nmos", 4.0, 4.0, temp_c=temp)
+              for corner, temp in mismatch.CORNER_TEMP_C.items()}
+    assert values["ff_cold"] > values["tt"] > values["ss_hot"]
+
+
+def test_m1_chain_carries_most_of_the_noise(net, kit, first):
+    print("share of the expected error of the first sizing by group", flush=True)
+    budget = mismatch.budget(net, first, kit)
+    shares = budget.shares()
+    chain = sum(shares[name] for name in ("P1", "P1C", "N1D", "N1L", "N1R"))
+    assert chain > 0.5
+    assert shares["N1D"] > shares["N1L"] > shares["M3"]
+
+
+def test_expected_snr_against_the_monte_carlo_mean(net, kit, first):
+    print("expected SNR against the mean error energy of 400 seeded samples of the linear model", flush=True)
+    sizes = first
+    budget = mismatch.budget(net, sizes, kit)
+    snr = mismatch.monte_carlo(net, sizes, kit, samples=400, seed=3, linear=True)
+    mean_energy = np.mean(budget.signal / 10 ** (snr / 10))
+    assert 10 * math.log10(budget.signal / mean_energy) == pytest.approx(budget.snr_db, abs=0.5)
+
+
+def test_monte_carlo_repeats_with_its_seed(net, kit, first):
+    print("two runs of the same seed, and one of another", flush=True)
+    sizes = first
+    first = mismatch.monte_carlo(net, sizes, kit, samples=5, seed=7)
+    assert np.array_equal(first, mismatch.monte_carlo(net, sizes, kit, samples=5, seed=7))
+    assert not np.array_equal(first, mismatch.monte_carlo(net, sizes, kit, samples=5, seed=8))
+
+
+@pytest.mark.parametrize("weights", [{"a": 4.0, "b": 1.0}, {"b": 1.0, "a": 4.0}])
+def test_allocation_follows_the_square_root_of_the_weight(weights):
+    print(f"two groups weighted {weights}", flush=True)
+    areas = sizing.allocate(weights, 30.0)
+    assert areas["a"] == pytest.approx(20.0) and areas["b"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("weights", [{"a": 4.0, "b": 1.0}, {"b": 1.0, "a": 4.0}])
+def test_allocation_fills_a_cap_first(weights):
+    print(f"two groups weighted {weights}, the heavier capped", flush=True)
+    areas = sizing.allocate(weights, 30.0, caps={"a": 12.0})
+    assert areas == pytest.approx({"a": 12.0, "b": 18.0})
+
+
+def test_pass_chance_of_the_median_row():
+    print("16 of 30 at a share of one half, and the bounds", flush=True)
+    assert mismatch.pass_chance([25.0] * 10) == pytest.approx(1.0)
+    assert mismatch.pass_chance([15.0] * 10) == pytest.approx(0.0)
+    assert 0.3 < mismatch.pass_chance([19.0, 21.0]) < 0.5
+
+
+def test_optimiser_refuses_a_limit_below_any_sizing(kit):
+    print("the optimiser with an engine box limit of 500 um2", flush=True)
+    with pytest.raises(sizing.SizingError, match="no sizing of the engine fits 500 um2"):
+        sizing.optimise(kit, limit_um2=500.0, tried=[sizing.Style()], steps=4, report=lambda text: None)
+
+
+def test_optimiser_keeps_its_box_within_the_limit(kit):
+    print("one style of the optimiser at 1900 um2, then just below the box it chose", flush=True)
+    style = [sizing.Style(2.0, 0.2, 2.0, 4.0)]
+    study = sizing.optimise(kit, tried=style, steps=8, report=lambda text: None)
+    area = study.box_um[0] * study.box_um[1]
+    assert area <= 1900.0 and study.settle_us <= sizing.SETTLE_MAX_US
+    entries = sizing.effective(study.entries)
+    assert entries["N1D"][0] / entries["N1D"][1] == pytest.approx(0.2, rel=0.05)
+
+    # Refuse the same sizing when the limit sits just under its box
+    tighter = sizing.optimise(kit, limit_um2=area - 1.0, tried=style, steps=8, report=lambda text: None)
+    assert tighter.box_um[0] * tighter.box_um[1] <= area - 1.0
+    assert tighter.total_um2 < study.total_um2
+
+
+def test_series_device_gets_units_beyond_the_longest_unit():
+    print("an NMOS mirror group at W/L 0.1 and 90 um2 a device", flush=True)
+    sizes = sizing.group_sizes("n1", 270.0, sizing.Style(3.0, 0.1, 4.0, 4.0))
+    w, l, fingers, series = sizes["N1D"]
+    assert series == 3 and l <= 10.0
+    assert w * l * series == pytest.approx(90.0, rel=0.02)
+
+
+@pytest.mark.parametrize("text,message", [
+    ("[device.MR]\nw = 1\nl = 1\nfingers = 1\nseries = 0\n", "series = 0"),
+    ("[device.MR]\nw = 1\nl = 1\nfingers = 1\nseries = 1.5\n", "series = 1.5"),
+    ("[device.MR\nw = 1\n", "not valid TOML"),
+])
+def test_garbled_series_record_is_refused(tmp_path, text, message):
+    print(f"a record with {message}", flush=True)
+    path = tmp_path / "engine.toml"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        load_sizes(path, ["MR"])
+
+
+def test_missing_record_is_refused(tmp_path):
+    print("a sizing record that does not exist", flush=True)
+    with pytest.raises(RecordError, match="does not exist"):
+        load_sizes(tmp_path / "nothing.toml", ["MR"])
