@@ -1,0 +1,259 @@
+"""Corner study helpers."""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from topkern import kernel
+from topkern.cells import bias, engine
+from topkern.kernel_bench import read_calibration
+from topkern.kernels_run import spiceinit
+from topkern.post import read_header, read_references, read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+POWERUP = ROOT / "benches" / "powerup.sp"
+CELLS = ("gabor_engine", "gabor_bias", "gabor_row16")
+SAMPLES_US = (100.0, 300.0, 600.0)
+TIMEOUT_S = 3600
+
+# Core paths: engine device, replica prefix in gabor_bias, drain net of the replica, gate line, reference
+PATHS = [("MR", "R", "dr", "vr", "ir_ref"), ("M1", "G1", "d1", "v1", "i1_ref"),
+         ("M2", "G2", "d2", "v2", "i2_ref"), ("M3", "G3", "d3", "v3", "i3_ref"),
+         ("NB", "B", "db", "vb", "ib_ref")]
+BIAS_PORTS = {port.name for port in bias.describe().ports}
+ENGINE_PORTS = {port.name for port in engine.describe().ports}
+
+
+def report(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def ngspice(deck, timeout=TIMEOUT_S):
+    """Run one deck in its own folder on one thread; the log sits beside it."""
+    spiceinit(deck.parent)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"corner_study: ngspice did not finish {deck} within {timeout} s") from None
+    log = deck.with_suffix(".out")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-8:])
+        raise SystemExit(f"corner_study: ngspice failed on {deck}; last lines of {log}:\n{tail}")
+    return done.stdout
+
+
+# Core ratios
+
+
+def lone_currents(folder, rows):
+    """Drain currents in A of lone devices at given terminal voltages, at the run's corner."""
+    lines = ["* lone devices at measured terminal voltages"] + read_header(folder / "run.sp")
+    for label, device, volts in rows:
+        for terminal in "dgsb":
+            lines.append(f"v{terminal}_{label} {terminal}_{label} 0 {volts[terminal]:.10g}")
+        lines.append(f"x_{label} d_{label} g_{label} s_{label} b_{label} {device.model} "
+                     f"w={device.w:g}u l={device.l:g}u ng={device.fingers}")
+    lines += [".control", "op"]
+    for label, _, _ in rows:
+        lines += [f"let id_{label} = -i(vd_{label})", f'echo "id_{label} = $&id_{label}"',
+                  f"let ig_{label} = -i(vg_{label})", f'echo "ig_{label} = $&ig_{label}"']
+    lines += [".endc", ".end", ""]
+    deck = folder / "core_ratio.sp"
+    deck.write_text("\n".join(lines))
+    found = {}
+    for line in ngspice(deck, timeout=300).splitlines():
+        match = re.fullmatch(r"(i[dg]_\S+) = (\S+)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def ratios(folder):
+    """Split each core device's error against its reference into the servo, the replica's form and V(S)."""
+    folder = Path(folder)
+    nodes = read_values(folder / "engine_op_nodes.txt")
+    references = read_references(ROOT / "design" / "engine_op.inc")
+
+    def in_bias(net):
+        if net == "vss":
+            return 0.0
+        return nodes[net if net in BIAS_PORTS else f"xbias.{net}"]
+
+    def in_engine(net):
+        if net == "vss":
+            return 0.0
+        if net == "vdd":
+            return nodes["vdde"]
+        return nodes[net if net in ENGINE_PORTS else f"xdut.{net}"]
+
+    engine_devices = {device.name: device for device in engine.describe().devices}
+    bias_devices = {device.name: device for device in bias.describe().devices}
+
+    # Every engine and bias device at its own voltages, and each core unit at its replica's
+    rows = [(f"e_{name.lower()}", device, {t: in_engine(n) for t, n in device.nets.items()})
+            for name, device in engine_devices.items()]
+    rows += [(f"b_{name.lower()}", device, {t: in_bias(n) for t, n in device.nets.items()})
+             for name, device in bias_devices.items()]
+    for core, prefix, drain, line, _ in PATHS:
+        source = "vss" if core == "NB" else "vs"
+        rows.append((f"u_{core.lower()}", engine_devices[core],
+                     {"d": in_bias(drain), "g": nodes[line], "s": in_bias(source), "b": 0.0}))
+    current = lone_currents(folder, rows)
+
+    lines = []
+    for core, prefix, drain, line, key in PATHS:
+        p = prefix.lower()
+        stack = current[f"id_b_{p}a1"] + current[f"id_b_{p}a3"]
+        own = current[f"id_e_{core.lower()}"]
+        unit = current[f"id_u_{core.lower()}"]
+        source = 0.0 if core == "NB" else nodes["vs"]
+        row = {
+            "device": core,
+            "core_vs_ref_pct": 100 * (own / references[key] - 1),
+            "replica_vs_ref_pct": 100 * (stack / references[key] - 1),
+            "unit_vs_replica_pct": 100 * (unit / stack - 1),
+            "core_vs_unit_pct": 100 * (own / unit - 1),
+            "vds_core_mv": 1e3 * (in_engine(engine_devices[core].d) - in_engine(engine_devices[core].s)),
+            "vds_replica_mv": 1e3 * (in_bias(drain) - source),
+            "gate_pa": 1e12 * (current[f"ig_e_{core.lower()}"]),
+        }
+        if core != "NB":
+            # Servo: the common-gate stage passes the pin's excess into the diode N, mirrored by M
+            row["servo_i_na"] = -1e9 * current[f"id_b_{p}i"]
+            row["servo_j_na"] = -1e9 * current[f"id_b_{p}j"]
+            row["servo_n_na"] = 1e9 * current[f"id_b_{p}n"]
+            row["servo_m_na"] = 1e9 * current[f"id_b_{p}m"]
+            row["servo_mirror_gain"] = current[f"id_b_{p}m"] / current[f"id_b_{p}n"]
+            row["servo_diode_mv"] = 1e3 * in_bias(f"h{prefix[-1].lower()}")
+        lines.append(row)
+
+    # Core ratios against MR, as the engine_op figures give them
+    by_device = {row["device"]: row for row in lines}
+    base = 1 + by_device["MR"]["core_vs_ref_pct"] / 100
+    for row in lines:
+        if row["device"] in ("M1", "M2", "M3"):
+            row["ratio_error_pct"] = 100 * ((1 + row["core_vs_ref_pct"] / 100) / base - 1)
+    return lines
+
+
+def print_ratios(folders):
+    for folder in folders:
+        report(f"corner_study: core ratios in {folder}")
+        print(f"# {Path(folder).name}")
+        for row in ratios(folder):
+            print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                           for key, value in row.items()))
+
+
+# Power-up
+
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file of one real plot."""
+    data = Path(path).read_bytes()
+    marker = data.index(b"Binary:\n") + len(b"Binary:\n")
+    header = data[:marker].decode()
+    count = int(re.search(r"No. Variables:\s*(\d+)", header).group(1))
+    points = int(re.search(r"No. Points:\s*(\d+)", header).group(1))
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", header.split("Variables:", 2)[-1], re.M)[:count]
+    values = np.frombuffer(data[marker:marker + 8 * count * points], dtype="<f8").reshape(points, count)
+    return names, values
+
+
+def background_outputs(kernels_folder):
+    """Outputs in nA at the kernels sweep's start (10 nA into every pixel), kernel 1."""
+    table = np.loadtxt(Path(kernels_folder) / "kernels_k1.txt")
+    first = table[np.argmin(abs(table[:, 0] - 1.0))]
+    return [1e9 * first[2 * (n + 1) + 1] for n in range(kernel.PIXELS)]
+
+
+def powerup(kernels_folder, folder, stop_us, steps, ramp_us):
+    kernels_folder, folder = Path(kernels_folder), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = read_calibration(ROOT / "design" / "calibration.toml", ["k1"])["k1"]
+    header = kernels_folder / "header.spice"
+    if not header.is_file():
+        raise SystemExit(f"corner_study: {header} is missing; run the kernels testbench at this corner first")
+    step_us = stop_us / steps
+
+    # Deck: the corner's models, the schematic cells, kernel 1 and a run of at least `steps` steps
+    setup = [f".include {header.resolve()}"]
+    setup += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS]
+    setup.append(f".param ir_ref={entry['ir_ref_na']}n i1_ref={entry['i1_ref_na']}n "
+                 f"i2_ref={entry['i2_ref_na']}n i3_ref={entry['i3_ref_na']}n ib_ref={entry['ib_ref_na']}n "
+                 f"neg3_on={entry['neg3']} ramp={ramp_us}u")
+    setup += [".control", f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u uic", "write powerup.raw", ".endc"]
+    deck = folder / "powerup.sp"
+    deck.write_text(POWERUP.read_text().replace("{setup}", "\n".join(setup)))
+    report(f"corner_study: power-up in {folder}, {stop_us:g} us, step at most {step_us:g} us")
+    started = time.monotonic()
+    ngspice(deck)
+    report(f"corner_study: power-up done in {time.monotonic() - started:.0f} s")
+
+    names, values = read_raw(folder / "powerup.raw")
+    times = values[:, 0] * 1e6
+    if times[-1] < stop_us * (1 - 1e-6):
+        raise SystemExit(f"corner_study: the run stopped at {times[-1]:.1f} us, short of {stop_us:g} us")
+    column = {name.lower(): index for index, name in enumerate(names)}
+
+    # Outputs at the sample times against the DC state
+    dc = background_outputs(kernels_folder)
+    print("output  " + "  ".join(f"{moment:>7g}us" for moment in SAMPLES_US) + "       dc   late_pct  settled_us")
+    late, settled = [], []
+    for n in range(kernel.PIXELS):
+        trace = values[:, column[f"i(vo{n})"]] * 1e9
+        sample = [float(np.interp(moment, times, trace)) for moment in SAMPLES_US]
+        change = 100 * (sample[-1] - sample[1]) / sample[-1]
+        outside = np.nonzero(abs(trace - sample[-1]) > 0.01 * abs(sample[-1]))[0]
+        moment = times[outside[-1]] if len(outside) else 0.0
+        late.append(abs(change))
+        settled.append(moment)
+        print(f"out{n:<4d} " + "  ".join(f"{value:9.3f}" for value in sample)
+              + f"  {dc[n]:7.3f}  {change:+9.4f}  {moment:10.1f}")
+    print(f"late_change_max_pct = {max(late):.4g}")
+    print(f"settled_1pct_us = {max(settled):.4g}")
+    print(f"time_points = {len(times)}")
+
+    # Nodes that still move late, and those that moved most after the first sample
+    for start in SAMPLES_US[:2]:
+        moving = []
+        for name, index in column.items():
+            if not name.startswith("v("):
+                continue
+            first = float(np.interp(start, times, values[:, index]))
+            last = float(np.interp(SAMPLES_US[-1], times, values[:, index]))
+            moving.append((abs(last - first), name, first, last))
+        moving.sort(reverse=True)
+        print(f"largest node moves, {start:g} us to {SAMPLES_US[-1]:g} us (mV):")
+        for change, name, first, last in moving[:8]:
+            print(f"  {name:24s} {1e3 * first:9.3f} {1e3 * last:9.3f}  {1e3 * change:8.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+    ratio = commands.add_parser("ratios")
+    ratio.add_argument("folders", nargs="+")
+    power = commands.add_parser("powerup")
+    power.add_argument("kernels_folder")
+    power.add_argument("folder")
+    power.add_argument("--stop-us", type=float, default=800.0)
+    power.add_argument("--steps", type=int, default=4000)
+    power.add_argument("--ramp-us", type=float, default=10.0)
+    arguments = parser.parse_args()
+    if arguments.command == "ratios":
+        print_ratios(arguments.folders)
+    else:
+        powerup(arguments.kernels_folder, arguments.folder, arguments.stop_us, arguments.steps,
+                arguments.ramp_us)
+
+
+if __name__ == "__main__":
+    main()
