@@ -225,7 +225,7 @@ def powerup(kernels_folder, folder, stop_us, steps, ramp_us):
     for start in SAMPLES_US[:2]:
         moving = []
         for name, index in column.items():
-            if not name.startswith("v("):
+            if not name.startswith("v(") or "#" in name:
                 continue
             first = float(np.interp(start, times, values[:, index]))
             last = float(np.interp(SAMPLES_US[-1], times, values[:, index]))

@@ -15,8 +15,12 @@ mkdir -p "$out"
 simulate() {
     local name=$1
     shift
+    local bench=$1
     echo "corner_table: $name: signoff sim $config $*" >&2
-    if ! signoff sim "$config" "$@" --schematic --out "$out/$name" > "$out/$name.log" 2>&1 \
+
+    # A missed row exits non-zero and still counts as a run; a run without figures does not
+    signoff sim "$config" "$@" --schematic --out "$out/$name" > "$out/$name.log" 2>&1
+    if ! grep -q "^$bench [^:]*: " "$out/$name.log" \
         || grep -q "exited with\|SIGNOFF ERROR\|ngspice: Error" "$out/$name.log"; then
         echo "corner_table: $name failed; last lines of $out/$name.log:" >&2
         tail -8 "$out/$name.log" | sed 's/^/  /' >&2
