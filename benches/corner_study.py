@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from topkern import kernel
+from topkern import calibration, kernel
 from topkern.cells import bias, engine
-from topkern.kernel_bench import read_calibration
+from topkern.kernel_bench import point, read_calibration, read_sweep
 from topkern.kernels_run import spiceinit
 from topkern.post import read_header, read_references, read_values
 
@@ -152,6 +152,24 @@ def print_ratios(folders):
                            for key, value in row.items()))
 
 
+# Kernel 1's fitted coefficients
+
+
+def fit(folders):
+    """Kernel 1's a0, a1 and a2 fitted to each run's taps, against the kernel's own coefficients."""
+    entry = read_calibration(ROOT / "design" / "calibration.toml", ["k1"])["k1"]
+    target = kernel.coefficients(entry["lambda"], entry["omega"], entry["c"])
+    for folder in folders:
+        path = Path(folder) / "kernels_k1.txt"
+        sweep = read_sweep(path)
+        low, high = point(sweep, 1.0, path), point(sweep, 2.0, path)
+        taps = (high[1:1 + kernel.PIXELS] - low[1:1 + kernel.PIXELS]) * 1e9 / (kernel.HIGH_NA - kernel.BACKGROUND_NA)
+        fitted = calibration.fit(taps)
+        errors = [100 * (value / wanted - 1) for value, wanted in zip(fitted, (target.a0, target.a1, target.a2))]
+        print(f"{Path(folder).name}: a0 {errors[0]:+.2f}% a1 {errors[1]:+.2f}% a2 {errors[2]:+.2f}% "
+              f"out8 at the background {1e9 * low[1 + kernel.CENTRE]:.2f} nA")
+
+
 # Power-up
 
 
@@ -241,6 +259,8 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     ratio = commands.add_parser("ratios")
     ratio.add_argument("folders", nargs="+")
+    fitting = commands.add_parser("fit")
+    fitting.add_argument("folders", nargs="+")
     power = commands.add_parser("powerup")
     power.add_argument("kernels_folder")
     power.add_argument("folder")
@@ -250,6 +270,8 @@ def main():
     arguments = parser.parse_args()
     if arguments.command == "ratios":
         print_ratios(arguments.folders)
+    elif arguments.command == "fit":
+        fit(arguments.folders)
     else:
         powerup(arguments.kernels_folder, arguments.folder, arguments.stop_us, arguments.steps,
                 arguments.ramp_us)

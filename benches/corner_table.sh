@@ -53,6 +53,9 @@ for name in k_tt k_ss_hot k_ff_cold k_ss_cold_low k_ff_hot_low k_tt_hot; do
     [ -n "$line" ] || { echo "$name: no figures"; status=1; continue; }
     figures=$(echo "$line" | grep -o "\(snr[1-4]_db\|snr1p_db\|ipix_max_na\|static_error_k1_pct\|state_factor_max\)=[^,]*" | tr '\n' ' ')
     echo "$name ${line%%:*} $figures"
+    for folder in "$out/$name"/spec/kernels/*/; do
+        $python benches/corner_study.py fit "${folder%/}" || status=1
+    done
 done
 
 # Power-up from zero at 85 C, 800 us with at least 4000 steps
