@@ -1,0 +1,348 @@
+Sizing study
+============
+
+Systematic error and temperature
+--------------------------------
+
+The kernel SNR bound of the sizing study is 30 dB or better for kernel 1 from the calibrated schematic at tt, ss_hot, ff_cold and the two crossings (Topkern architecture, section Sizing study). This section gives that table for the landed design with its first sizing, before any resizing, and answers the two open questions of finding 14 of the design review: whether a core ratio moves against its replica with temperature, and whether the row has a slow mode at 85 C. Every figure below comes from one run of ``benches/corner_table.sh`` on commit 581c058, whose circuit, sizing and calibration are those of the branch point e4bc4a5, unless the text names a trial.
+
+Running the table
+~~~~~~~~~~~~~~~~~
+
+You run the whole table with::
+
+    bash benches/corner_table.sh
+
+It takes about five minutes on one core and leaves every run in ``build/corner_table``. Every ngspice run uses one thread. The script runs, one after another:
+
+.. list-table:: Runs of the corner table
+   :header-rows: 1
+
+   * - Part
+     - Command
+   * - core ratios
+     - ``signoff sim signoff/gabor_row.toml engine_op --schematic`` with ``--corner tt --at temp=-20,27,85``, ``--corner ss_hot --at temp=-20,27,85``, ``--corner ff_cold --at temp=-20,27,85`` and ``--corner ff_cold --at temp=85 --at vdd=1.08``, then ``benches/corner_study.py ratios`` on each run
+   * - kernels
+     - ``signoff sim signoff/gabor_row.toml kernels --schematic`` with ``--corner tt``, ``--corner ss_hot``, ``--corner ff_cold``, ``--corner ss_hot --at temp=-20``, ``--corner ff_cold --at temp=85 --at vdd=1.08`` and ``--corner tt --at temp=85``, then ``benches/corner_study.py fit`` on each run
+   * - power-up
+     - ``benches/corner_study.py powerup`` at tt and 85 C and at ss_hot, with the models of the matching kernels run
+
+``--at`` keeps the rest of the named corner, so the slow, cold crossing runs with ss models, 1.08 V and wcs passives, and the fast, hot crossing with ff models, 1.08 V and bcs passives. The schematics of gabor_engine and gabor_bias hold no kit resistor or capacitor, so the passive corner does not move these DC figures. signoff sim exits non-zero when a row is missed, and the script counts such a run as a result, not as a failure. It fails only a run that printed no figures or reported an ngspice error.
+
+Core ratios against their replicas
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The engine operating-point testbench biases one engine with gabor_bias at kernel 1's uniform input with the ideal references (IR_REF = 34.93 nA), so each replica runs at its core device's current density. MR is given against IR_REF and NB against IB_REF. M1, M2 and M3 are the testbench's core ratio errors, their current against MR's divided by I_xREF / IR_REF.
+
+.. list-table:: Core device against its reference (%), schematic
+   :header-rows: 1
+
+   * - Condition
+     - MR
+     - M1
+     - M2
+     - M3
+     - NB
+   * - tt, -20 C, 1.2 V
+     - +0.53
+     - -0.27
+     - -0.22
+     - -0.86
+     - +4.01
+   * - tt, 27 C, 1.2 V
+     - +0.61
+     - -0.31
+     - -0.19
+     - -0.81
+     - +3.25
+   * - tt, 85 C, 1.2 V
+     - +1.24
+     - +0.40
+     - -0.81
+     - -2.14
+     - +5.07
+   * - ss, -20 C, 1.08 V
+     - +0.53
+     - -0.35
+     - -0.17
+     - -0.78
+     - +4.66
+   * - ss, 27 C, 1.08 V
+     - +0.75
+     - -0.40
+     - -0.13
+     - -0.71
+     - +4.36
+   * - ss, 85 C, 1.08 V (ss_hot)
+     - +0.82
+     - -0.31
+     - -0.25
+     - -0.99
+     - +3.55
+   * - ff, -20 C, 1.32 V (ff_cold)
+     - +0.13
+     - -0.13
+     - -0.33
+     - -1.05
+     - +2.97
+   * - ff, 27 C, 1.32 V
+     - +0.35
+     - +0.01
+     - -0.45
+     - -1.32
+     - +3.60
+   * - ff, 85 C, 1.32 V
+     - +3.03
+     - +2.38
+     - -3.28
+     - -7.55
+     - +21.35
+   * - ff, 85 C, 1.08 V
+     - +3.43
+     - +2.26
+     - -3.19
+     - -7.42
+     - +20.19
+
+Between 27 C and 85 C three core ratios move by more than 0.5% at tt (M1 by +0.71, M2 by -0.62 and M3 by -1.32 percentage points) and all three do so with the ff models (+2.37, -2.83 and -6.23). With the ss models at 1.08 V none does (M3 moves by -0.27).
+
+Mechanism
+~~~~~~~~~
+
+The core devices do not leave their region. At tt and 85 C the core V_DS is 133 mV to 181 mV and each replica string sits within 2 mV of its core device. The gate currents of MR to M3 are 0.08 pA to 0.28 pA, under 1e-5 of their drain currents, so gate current plays no part. The move comes from the servo of each core line in gabor_bias.
+
+Each line's servo holds the reference pin with a common-gate stage and adds a copy of IB_REF into the pin. The stage's current goes into an NMOS diode and is mirrored onto the gate line, against a pull-up copy of IB_REF. The devices are named here for the MR line (RG, RI, RN, RM, RJ), and the lines of M1 to M3 repeat them (G1G to G3J). The loop settles where RM carries RJ's current, so RG carries RJ's current divided by the gain of the RN to RM mirror, and the replica's copy into the pin falls short of the reference by I(RI) - I(RJ) / gain. The diode RN (0.4/4 um) has only its own gate-source voltage across it, while RM's drain sits on the gate line near 0.45 V. With V_DS = V_GS at a few U_T the diode is not saturated, and the mirror gain rises as that voltage falls with temperature. The shortfall is the same current on every line, so it is a larger part of a small reference, and the ratios g_x = I_x / I_R move by that current times (1 / I_R - 1 / I_x).
+
+At tt the shortfall accounts for +0.59, -0.67 and -1.50 points of the 27 C to 85 C move of M1, M2 and M3. The rest (+0.14, +0.06 and +0.19) comes from the replica's form: a core unit at its replica string's own terminal voltages carries 4.4% to 9.8% more than the string of two units in series, and that excess falls by 2.1 to 2.2 points on every line between 27 C and 85 C, so it nearly cancels in the ratios. With the ff models at 85 C the RN diode is at 6 mV, because the low-threshold 0.4/4 um device conducts 2.26 nA at V_GS = 0 there (0.06 nA at tt and 27 C, 0.60 nA at tt and 85 C, from a lone-device deck run by hand, not kept), nearly all of RJ's 2.53 nA. The servo then holds its lines only with the help of that leakage, and the shortfall reaches 2.17 nA.
+
+NB is not a ratio of the core, but it moves by +1.8 points between 27 C and 85 C at tt and by +17.8 with the ff models. Its replica's cascode drain sits lower than the engine's, so the replica string has 108 mV across it at tt and 85 C against the engine's 141 mV, and 56 mV against 102 mV with the ff models at 85 C.
+
+Two trials of the servo mirror were run on hand-edited copies of the gabor_bias netlist, outside the worktree, and were not kept:
+
+.. list-table:: Trials of the servo mirror (core ratio errors, %, M1, M2, M3)
+   :header-rows: 1
+
+   * - Netlist
+     - tt, 27 C
+     - tt, 85 C
+     - ss, 27 C
+     - ss, 85 C
+     - ff, 27 C
+     - ff, 85 C, 1.32 V
+   * - landed (0.4/4 um RN and RM)
+     - -0.31, -0.19, -0.81
+     - +0.40, -0.81, -2.14
+     - -0.40, -0.13, -0.71
+     - -0.31, -0.25, -0.99
+     - +0.01, -0.45, -1.32
+     - +2.38, -3.28, -7.55
+   * - RN and RM at 0.15/10 um
+     - -0.71, +0.28, +0.24
+     - -0.32, +0.03, -0.27
+     - not run
+     - not run
+     - not run
+     - not run
+   * - cascoded mirror, 0.4/4 um
+     - -0.88, +0.47, +0.67
+     - -0.54, +0.28, +0.29
+     - -0.90, +0.46, +0.61
+     - -0.93, +0.48, +0.64
+     - -0.74, +0.42, +0.61
+     - +0.17, -0.74, -1.91
+
+The cascoded mirror stacks a second diode RNK on RN, takes RG's drain to its top and puts a cascode RMK, gated from that top, between RM and the gate line, so RM's drain follows RN's (and likewise on every line). Its servo diode still sits at 62 mV at tt and 85 C, but the mirror gain no longer follows it. It holds every core ratio within 0.5% between 27 C and 85 C at tt and ss, and cuts the ff move of M3 from -6.23 to -2.51 points. The static offset left at 27 C (M1 -0.88%, M3 +0.67%) is removed by the calibration at tt. After a new calibration at tt on the trial netlist, kernel 1 gave 38.98 dB at tt, 32.33 dB at ss_hot, 38.45 dB at ff_cold, 26.64 dB at ss, -20 C and 1.08 V, 14.22 dB at ff, 85 C and 1.08 V and 16.60 dB at tt and 85 C. The servo is therefore not what limits kernel 1 at 85 C (below).
+
+Kernel 1 at the corners
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The kernels testbench runs the schematic row with the calibrated reference currents of tt, one set per kernel at every condition.
+
+.. list-table:: Kernels testbench on the schematic, bound 30 dB for kernel 1
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+     - tt, 85 C
+   * - snr1_db
+     - 39.17
+     - 31.90
+     - 38.48
+     - 26.28
+     - 11.92
+     - 16.49
+   * - snr2_db
+     - 39.38
+     - 38.46
+     - 37.15
+     - 23.43
+     - 23.93
+     - 31.71
+   * - snr3_db
+     - 42.60
+     - 42.71
+     - 37.26
+     - 24.46
+     - 20.91
+     - 31.10
+   * - snr4_db
+     - 38.85
+     - 38.18
+     - 36.76
+     - 30.89
+     - 29.61
+     - 36.18
+   * - snr1p_db
+     - 39.20
+     - 39.16
+     - 38.03
+     - 26.08
+     - 23.19
+     - 19.04
+   * - ipix_max_na
+     - 405.2
+     - 417.1
+     - 398.9
+     - 393.9
+     - 553.7
+     - 472.2
+   * - static_error_k1_pct
+     - 6.4
+     - 9.7
+     - 4.9
+     - 3.3
+     - 71.1
+     - 29.5
+   * - state_factor_max
+     - 1.07
+     - 1.10
+     - 1.06
+     - 1.03
+     - 1.74
+     - 1.30
+   * - kernel 1 fit, a0, a1, a2 against target (%)
+     - +0.03, +0.00, -0.00
+     - +0.16, +0.62, +0.00
+     - +0.13, +0.11, -0.17
+     - +0.51, -0.36, +0.06
+     - +3.09, -3.43, -3.87
+     - +0.66, +3.05, -0.68
+
+Kernel 1 meets 30 dB at tt, ss_hot and ff_cold and misses it at both crossings and at tt and 85 C. Every run converged from its start values without the settling fallback and stayed in the intended state (state_factor_max at most 1.74). A positive a1 error means a1 is larger in magnitude than its target.
+
+At tt and 85 C kernel 1 falls to 16.49 dB with a1 3.05% too large, while ss_hot keeps 31.90 dB. That is the 16.5 dB that finding 14 of the design review saw in the review's sketch. The cause is the NMOS mirrors of the engine, not the core. In the engine operating-point run at tt and 85 C, N1D has 70 mV across it, under 3 U_T, and N1L and N1R carry 3.69% more than N1D (0.32% at 27 C). N3D's diode-side cascode N3DK has 29 mV across it, and N3SA and N3SB carry 4.10% too much (0.88% at 27 C). The diode-side cascode of each mirror needs the larger gate-source voltage of finding 19 of the design review, which the first sizing does not give. A trial that only raised the vcn line (the XNF diode of gabor_bias at 0.5/4 um in place of 2/0.5 um, not kept) brought N1L's error at tt and 85 C to 1.55% but left N3SA at 3.93%.
+
+Late drift at 85 C
+~~~~~~~~~~~~~~~~~~
+
+``corner_study.py powerup`` runs the schematic row from zero with kernel 1's calibrated currents and 10 nA into every pixel. Every node starts at 0 V (``uic``), with no ``.nodeset`` and no ``.ic``. The supply, the five reference currents, the inputs, neg3 and the readout inputs (0.4 V) rise together in 10 us. The run lasts 800 us with the step held to at most 0.2 us, at least 4000 steps (4014 time points at both corners). The DC column is the kernels sweep's first point (10 nA into every pixel) at the same corner.
+
+.. list-table:: Power-up of the schematic row, kernel 1 (nA)
+   :header-rows: 1
+
+   * - Output
+     - tt, 85 C: 100 us
+     - 300 us
+     - 600 us
+     - DC
+     - ss_hot: 100 us
+     - 300 us
+     - 600 us
+     - DC
+   * - out0
+     - 18.549
+     - 24.521
+     - 24.521
+     - 24.520
+     - 15.683
+     - 22.016
+     - 22.016
+     - 22.017
+   * - out1
+     - 19.988
+     - 44.056
+     - 44.056
+     - 44.054
+     - 15.865
+     - 38.834
+     - 38.834
+     - 38.835
+   * - out2
+     - 2.101
+     - 50.332
+     - 50.332
+     - 50.330
+     - 0.052
+     - 43.447
+     - 43.447
+     - 43.448
+   * - out3
+     - 0.070
+     - 47.907
+     - 47.907
+     - 47.906
+     - 0.050
+     - 40.714
+     - 40.714
+     - 40.715
+   * - out4
+     - 0.886
+     - 43.618
+     - 43.618
+     - 43.616
+     - 0.056
+     - 36.949
+     - 36.949
+     - 36.950
+   * - out5
+     - 19.969
+     - 41.159
+     - 41.159
+     - 41.157
+     - 15.833
+     - 35.159
+     - 35.159
+     - 35.160
+   * - out6
+     - 19.643
+     - 40.779
+     - 40.779
+     - 40.777
+     - 15.824
+     - 35.207
+     - 35.207
+     - 35.208
+   * - out7
+     - 0.071
+     - 41.147
+     - 41.147
+     - 41.146
+     - 0.051
+     - 35.739
+     - 35.739
+     - 35.740
+   * - out8
+     - 0.071
+     - 41.147
+     - 41.147
+     - 41.146
+     - 0.051
+     - 35.739
+     - 35.739
+     - 35.740
+
+Outputs 9 to 15 mirror outputs 6 to 0 to every digit. No output moves between 300 us and 600 us by more than 0.0001% (tt and 85 C, 4.1e-5%, ss_hot, 6.2e-5%), and no node by more than 0.3 uV. Every output sits within 0.002 nA of its DC value at 600 us. The row therefore has no slow mode at 85 C in this design.
+
+The row does take long to reach its state. The last output enters 1% of its final value at 218.6 us at tt and 85 C and at 228.6 us at ss_hot, and at 100 us several outputs are still off (out3, out7, out8 and out12 at about 0.07 nA at tt and 85 C). The start is slew-limited. Each servo pulls its gate line up with its pull-up copy of IB_REF (about 2.2 nA) into the line's capacitor, and v1, which carries the widest core device (M1, 9/4 um in each of 16 engines), rises at about 1.8 mV/us between 100 us and 200 us and reaches its final 0.45 V last. Until a line is up, its replica cannot supply the reference, so the testbench's ideal current sources pull the ir and i1 pins to about -1.4 V to -2.1 V. A real reference DAC would stop at its own compliance, so this part of the transient will change when the DACs replace the ideal sources. The power-up here has every reference arriving with the supply. The orders of arrival that the startup testbench must check are not run here.
+
+Open points for the sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Every engine NMOS mirror diode needs a gate-source voltage that leaves its diode-side cascode saturated at tt and 85 C and with the ff models at 85 C. N1D at 70 mV and N3DK at 29 mV (tt, 85 C) are what costs kernel 1 its SNR at 85 C.
+- Each servo's RN to RM mirror must hold its gain with temperature. The cascoded trial above holds the core ratios within 0.5% from 27 C to 85 C at tt and ss. With the ff models at 85 C the servo's NMOS still conducts nearly RJ's current at V_GS = 0, so that case also needs a larger servo current or a device that turns off.
+- The NB replica's string must see the engine's V_DS.
+- The 219 us to 229 us start is set by the servos' pull-up current and the gate-line capacitance, and it must be weighed against the startup testbench's limits once that testbench exists.
