@@ -163,10 +163,12 @@ def test_area_model_against_the_drawn_box(drawn, label):
 
 
 def test_area_model_of_a_third_sizing(tmp_path):
-    print("predicted box of the first sizing with every core width doubled", flush=True)
+    print("predicted box of the engine's record with every core width doubled", flush=True)
+    import re
+
     text = RECORD.read_text()
-    for name, width in (("MR", "4.8"), ("M1", "9"), ("M2", "3.2"), ("M3", "2.2")):
-        text = text.replace(f"[device.{name}]\nw = {width}\n", f"[device.{name}]\nw = {2 * float(width):g}\n")
+    for name in ("MR", "M1", "M2", "M3"):
+        text = re.sub(rf"(\[device\.{name}\]\nw = )([0-9.]+)", lambda m: f"{m.group(1)}{2 * float(m.group(2)):g}", text)
     record = tmp_path / "engine.toml"
     record.write_text(text)
     assert text != RECORD.read_text()

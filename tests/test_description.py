@@ -7,6 +7,7 @@ import pytest
 
 from topkern.build import build
 from topkern.cells.base import Cell, DescriptionError, Device, Port, Row, Unit
+from topkern.cells import engine
 from topkern.cells.engine import TOPOLOGY, describe
 from topkern.design import RecordError
 
@@ -56,7 +57,8 @@ def test_unplaced_finger_is_refused():
 def test_engine_describes_every_device():
     print("engine description from the committed sizing record", flush=True)
     cell = describe(ROOT / "design" / "engine.toml")
-    assert {device.name for device in cell.devices} == {entry[0] for entry in TOPOLOGY}
+    assert {engine.series_names(name, 1)[-1] for name in (d.name for d in cell.devices)
+            if engine.role(name) != "series_unit"} == {entry[0] for entry in TOPOLOGY}
     assert cell.device("N3SA").g == cell.device("N3SB").g == cell.device("N3D").g == "n3"
     assert cell.device("N3SA").w == cell.device("N3D").w
     assert cell.device("N3SA").l == cell.device("N3D").l
@@ -91,3 +93,17 @@ def test_garbled_record_leaves_built_views(tmp_path, monkeypatch):
     assert built.read_text() == "* earlier build\n"
     assert gds.read_bytes() == b"earlier"
     print("earlier views are untouched", flush=True)
+
+
+def test_series_device_is_a_chain_of_units(tmp_path):
+    print("N1D as three units in series", flush=True)
+    from topkern.sizing import write_first
+
+    record = write_first(tmp_path / "engine.toml")
+    record.write_text(record.read_text().replace("[device.N1D]\n", "[device.N1D]\nseries = 3\n", 1))
+    cell = describe(record)
+    units = [cell.device(name) for name in ("N1DS1", "N1DS2", "N1D")]
+    assert [unit.s for unit in units] == ["vss", "n1d_x1", "n1d_x2"]
+    assert [unit.d for unit in units] == ["n1d_x1", "n1d_x2", "z1"]
+    assert {unit.g for unit in units} == {"n1"}
+    assert engine.role("N1DS2") == "series_unit" and engine.role("N1D") == "nmos_mirror"

@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 from topkern.cells.base import DescriptionError
@@ -60,6 +61,15 @@ def size(args):
     print(f"wrote {sizing.write_study(study)}")
 
 
+def study(args):
+    from topkern import kernel, mismatch, sizing
+    from topkern.process import load_kit
+
+    with tempfile.TemporaryDirectory() as folder:
+        first = kernel.engine_sizes(sizing.write_first(Path(folder) / "engine.toml"))
+    mismatch.study_tables(kernel.engine_sizes(args.record), load_kit(), first=first, samples=args.samples)
+
+
 def kernel(args):
     from topkern import kernel
 
@@ -100,6 +110,11 @@ def main(argv=None):
     command = commands.add_parser("size", help="run the sizing study and write the engine's sizing record")
     command.add_argument("--first", action="store_true", help="apply the first sizing rule instead")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("study", help="print the mismatch model's tables for the sizing record")
+    command.add_argument("--record", default="design/engine.toml")
+    command.add_argument("--samples", type=int, default=30)
+    command.set_defaults(run=study)
 
     command = commands.add_parser("kernel", help="derive a kernel's coefficients and reference currents")
     command.add_argument("--lambda", dest="lam", metavar="LAMBDA", type=finite, help="decay per pixel")

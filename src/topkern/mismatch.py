@@ -203,3 +203,22 @@ def pass_chance(snr_samples, floor_db=SNR_FLOOR_DB, needed=16, of=SAMPLES):
 
     share = float(np.mean(np.asarray(snr_samples) >= floor_db))
     return float(binom.sf(needed - 1, of, share))
+
+
+def study_tables(sizes, kit, first=None, samples=SAMPLES, seed=SEED, report=print):
+    """Print the model's tables of the sizing study for the given sizes (and the first rule's, if given)."""
+    net = network(kernel.coefficients(*kernel.PAPER["k1"]))
+    records = {"chosen": sizes} if first is None else {"first rule": first, "chosen": sizes}
+    for label, record in records.items():
+        gate = sum(record[name][0] * record[name][1] for name in net.devices)
+        report(f"== {label}: {gate:.1f} um2 of gate in the devices that move the kernel")
+        for corner, temp in CORNER_TEMP_C.items():
+            expected = budget(net, record, kit, temp)
+            sampled = monte_carlo(net, record, kit, samples, seed, temp)
+            share = float(np.mean(sampled >= SNR_FLOOR_DB))
+            report(f"{label} {corner}: expected {expected.snr_db:.2f} dB, {samples} samples seed {seed}: median "
+                   f"{np.median(sampled):.2f} dB, 10th to 90th percentile {np.percentile(sampled, 10):.2f} to "
+                   f"{np.percentile(sampled, 90):.2f} dB, share at {SNR_FLOOR_DB:g} dB or more {share:.2f}")
+        shares = budget(net, record, kit, CORNER_TEMP_C["ff_cold"]).shares()
+        report(f"{label} ff_cold noise shares (%): " + " ".join(
+            f"{name}={100 * value:.1f}" for name, value in sorted(shares.items(), key=lambda item: -item[1])))

@@ -34,7 +34,7 @@ class RowModel:
 
     def poles(self):
         """Time constants of the modes in s, slowest first."""
-        rates = np.linalg.eigvals(np.linalg.solve(np.diag(self.capacitance), self.conductance))
+        rates = np.linalg.eigvals(self.conductance / self.capacitance[:, None])
         return np.sort(1.0 / rates.real)[::-1]
 
 
@@ -125,7 +125,7 @@ def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_n
 
 def step_response(model, step, times):
     """Output changes after an input step at t = 0 from the settled row, one row a time point."""
-    rates = np.linalg.solve(np.diag(model.capacitance), model.conductance)
+    rates = model.conductance / model.capacitance[:, None]
     values, vectors = np.linalg.eig(-rates)
     final = np.linalg.solve(model.conductance, model.inputs @ step)
     weights = np.linalg.solve(vectors, -final)

@@ -140,9 +140,11 @@ STUDY_GROUPS = {
 }
 PMOS_LENGTHS_UM = (1.0, 2.0, 4.0)
 CORE_LENGTHS_UM = (2.0, 4.0)
-MIRROR_WLS = (0.1, 0.2, 0.3)   # NMOS mirror W/L tried, moderate inversion with long L
+MIRROR_WLS = (0.1,)   # NMOS mirror W/L: above 0.1 the diode-side cascodes lose their headroom hot (Sizing study, Systematic error)
 UNIT_LENGTH_MAX_UM = 10.0  # longest unit of the model; longer devices are units in series
-AREA_STEPS = 24            # bisection steps on the gate area
+AREA_STEPS = 32            # gate areas scanned, geometrically from SCAN_LOW_UM2 to the box limit
+SCAN_LOW_UM2 = 40.0
+REFINE_STEPS = 8
 SETTLE_MAX_US = 35.0       # kernel 1's settling in the row model at ss_hot
 SETTLE_TEMP_C = 85.0
 FINGER_TARGETS_UM = (1.5, 2.0, 3.0, 4.0)
@@ -199,8 +201,8 @@ class Style:
 def core_minimum_wl():
     """Least W/L of each core device that keeps it at the inversion bound for every paper kernel.
 
-    The current is the largest IPE at a uniform 15 nA input with the Ib of the table's floor, times the
-    device's ratio, with 10% added for the calibration's change of the ratios.
+    The current is the largest IPE at a uniform 15 nA input with the Ib of the calibration's floor, times
+    the device's ratio, with 10% added for the calibration's change of the ratios.
     """
     from topkern import kernel
 
@@ -208,7 +210,7 @@ def core_minimum_wl():
     for tag, (lam, omega, c) in kernel.PAPER.items():
         coef = kernel.coefficients(lam, omega, c)
         inverse = np.linalg.inv(kernel.truncated_matrix(coef))
-        ib, _ = kernel.bias_current(inverse, kernel.TABLE_FLOOR_NA)
+        ib, _ = kernel.bias_current(inverse, calibration_floor_na())
         peak = float(np.max(inverse @ np.full(kernel.PIXELS, kernel.HIGH_NA + ib)))
         for name, ratio in zip(kernel.CORE, (1.0, coef.g1, coef.g2, coef.g3)):
             needed = 1.1 * ratio * peak / (kernel.CORE_IC_MAX * kernel.SPECIFIC_NA)
@@ -297,16 +299,37 @@ def _box(entries, folder):
         return None
 
 
+def calibration_floor_na():
+    from topkern import calibration, kernel
+
+    return kernel.floor_na(calibration.SIGMA_BUDGET_NA)
+
+
 def settle_us(sizes):
-    """Kernel 1's 1% settling in the row model at ss_hot, with the Ib of the table's floor; inf where the
-    kernel step refuses the sizes."""
+    """Kernel 1's 1% settling in the row model at ss_hot, with the Ib of the calibration's floor; inf where
+    the kernel step refuses any paper kernel on the sizes."""
     from topkern import kernel, settling
 
     try:
-        result = kernel.design(*kernel.PAPER["k1"], sizes=sizes)
+        results = {tag: kernel.design(*shape, floor=calibration_floor_na(), sizes=sizes, name=tag)
+                   for tag, shape in kernel.PAPER.items()}
     except kernel.KernelError:
         return math.inf
+    result = results["k1"]
     return settling.model_settling_us(result.coef, sizes, SETTLE_TEMP_C, ib_na=result.ib_na)
+
+
+def style_trial(style, weights, total, folder, limit_um2):
+    """Record entries, box and settling of one gate area of a style, or None where a bound is broken."""
+    groups = {group: group_sizes(group, area, style) for group, area in allocate(weights, total).items()}
+    entries = study_record(groups)
+    box = _box(entries, folder)
+    if box is None or box[0] * box[1] > limit_um2:
+        return None
+    settle = settle_us(effective(entries))
+    if settle > SETTLE_MAX_US:
+        return None
+    return entries, box, settle
 
 
 def styles():
@@ -317,8 +340,9 @@ def styles():
 def optimise(kit, limit_um2=None, temp_c=-20.0, tried=None, steps=AREA_STEPS, report=print):
     """Allocate the engine's gate area for the least expected kernel-1 error at temp_c within the box limit.
 
-    Each style (finger width target, NMOS mirror W/L) gets the largest gate area whose drawn-area model
-    fits the limit, found by bisection; the style with the best expected SNR wins.
+    Each style (finger width target, lengths, NMOS mirror W/L) is scanned over the gate area of the study
+    groups; of the sizings whose drawn-area model fits the limit and whose row model settles in time, the
+    one with the best expected SNR wins.
     """
     from topkern import kernel, mismatch
     from topkern.views.area import ENGINE_AREA_MAX_UM2
@@ -334,22 +358,27 @@ def optimise(kit, limit_um2=None, temp_c=-20.0, tried=None, steps=AREA_STEPS, re
             # Weigh the groups at this style's W/L, then bisect on their gate area
             probe = study_record({group: group_sizes(group, area, style) for group, area in first_areas.items()})
             weights = group_weights(net, effective(probe), kit, temp_c)
-            low, high, found = 0.0, 4.0 * limit_um2, None
-            for _ in range(steps):
-                total = 0.5 * (low + high)
-                groups = {group: group_sizes(group, area, style) for group, area in allocate(weights, total).items()}
-                entries = study_record(groups)
-                box = _box(entries, folder)
-                settle = settle_us(effective(entries))
-                if box is not None and box[0] * box[1] <= limit_um2 and settle <= SETTLE_MAX_US:
-                    low, found = total, (entries, box, settle)
-                else:
-                    high = total
+            # Scan the gate area geometrically, because the drawn box does not grow monotonically with it,
+            # then again in finer steps above the best area found
+            ratio = (limit_um2 / SCAN_LOW_UM2) ** (1.0 / (steps - 1))
+            found = None
+            totals = [SCAN_LOW_UM2 * ratio ** step for step in range(steps)]
+            for rounds in range(2):
+                for total in totals:
+                    trial = style_trial(style, weights, total, folder, limit_um2)
+                    if trial is None:
+                        continue
+                    entries, box, settle = trial
+                    snr = mismatch.budget(net, effective(entries), kit, temp_c).snr_db
+                    if found is None or snr > found[3]:
+                        found = (entries, box, settle, snr, total)
+                if found is None:
+                    break
+                totals = [found[4] * ratio ** (step / REFINE_STEPS) for step in range(1, REFINE_STEPS)]
             if found is None:
                 report(f"sizing: {style}: nothing fits {limit_um2:g} um2")
                 continue
-            entries, box, settle = found
-            snr = mismatch.budget(net, effective(entries), kit, temp_c).snr_db
+            entries, box, settle, snr, low = found
             report(f"sizing: {style}: {low:.0f} um2 of group gate in a {box[0]:.1f} um x {box[1]:.1f} um box, "
                    f"settling {settle:.1f} us, expected kernel-1 SNR {snr:.2f} dB")
             if best is None or snr > best.snr_db:
