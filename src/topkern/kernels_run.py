@@ -142,7 +142,7 @@ def start_values(nodes, ipe, centre, flat=None):
     return [".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6)]
 
 
-def one_kernel(tag, entry, folder, header, netlist, report):
+def one_kernel(tag, entry, folder, header, netlist, report, deck=DECK):
     folder = Path(folder)
     load, ipe, centre = pilot_load(entry)
 
@@ -152,62 +152,77 @@ def one_kernel(tag, entry, folder, header, netlist, report):
     text = PILOT.read_text().replace("{header}", str(header)).replace(".include {netlist}", cells)
     text = text.replace("{parameters}", parameters(entry) + f".param iin={load:.5f}n\n")
     text = text.replace("{nodes}", f"pilot_{tag}.txt")
-    deck = folder / f"pilot_{tag}.sp"
-    deck.write_text(text)
-    run(deck, folder, report)
+    pilot = folder / f"pilot_{tag}.sp"
+    pilot.write_text(text)
+    run(pilot, folder, report)
     nodes = parse_nodes(folder / f"pilot_{tag}.txt")
 
     # Sweep the row from that start; settle it in time first where Newton finds no state there
     starts = start_values(nodes, ipe, centre, row_nets(netlist))
     (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
     try:
-        sweep(tag, entry, folder, header, netlist, starts, report)
+        sweep(tag, entry, folder, header, netlist, starts, report, deck=deck)
     except SimulationError as error:
         report(f"kernels: {tag}: {error}; settling the row for 400 us from the same start")
-        starts = settled(tag, entry, folder, header, netlist, starts, report)
+        starts = settled(tag, entry, folder, header, netlist, starts, report, deck)
         (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
-        sweep(tag, entry, folder, header, netlist, starts, report, name=f"row_{tag}_settled")
+        sweep(tag, entry, folder, header, netlist, starts, report, name=f"row_{tag}_settled", deck=deck)
 
 
-def row_deck(header, netlist, entry, lines):
+def row_deck(header, netlist, entry, lines, deck=DECK):
     """The row deck with the models, the cells, one kernel's currents and the given lines."""
-    text = DECK.read_text()
+    deck = Path(deck)
+    if not deck.is_file():
+        raise PostError(f"{deck} is missing")
+    text = own_includes(deck.read_text(), deck)
     if "{kernel}" not in text:
-        raise PostError(f"{DECK} has no {{kernel}} line for the runner to fill")
+        raise PostError(f"{deck} has no {{kernel}} line for the runner to fill")
     return text.replace("{kernel}", f".include {header}\n.include {netlist}\n" + parameters(entry)
                         + "\n".join(lines))
 
 
-def sweep(tag, entry, folder, header, netlist, starts, report, name=None):
+def own_includes(text, deck):
+    """The deck with its includes of files beside it made absolute, since it runs in another folder."""
+
+    def absolute(match):
+        path = deck.parent / match.group(2)
+        if not path.is_file():
+            raise PostError(f"{deck} includes {match.group(2)}, which is missing")
+        return match.group(1) + str(path.resolve())
+
+    return re.sub(r"(?im)^(\.include\s+)([^\s{/][^\s{]*)\s*$", absolute, text)
+
+
+def sweep(tag, entry, folder, header, netlist, starts, report, name=None, deck=DECK):
     """One DC sweep of the row from start values, written to kernels_TAG.txt."""
     vectors = "v(t) " + " ".join(f"i(vo{n})" for n in range(kernel.PIXELS)) + " i(vsup)"
     control = starts + [".control", NO_OPTRAN, SWEEP, f"wrdata kernels_{tag}.txt {vectors}", ".endc"]
-    deck = Path(folder) / f"{name or 'row_' + tag}.sp"
-    deck.write_text(row_deck(header, netlist, entry, control))
-    run(deck, folder, report)
+    path = Path(folder) / f"{name or 'row_' + tag}.sp"
+    path.write_text(row_deck(header, netlist, entry, control, deck))
+    run(path, folder, report)
     if not (Path(folder) / f"kernels_{tag}.txt").is_file():
         raise PostError(f"the row sweep of {tag} wrote no kernels_{tag}.txt")
 
 
-def settled(tag, entry, folder, header, netlist, starts, report):
+def settled(tag, entry, folder, header, netlist, starts, report, deck=DECK):
     """Start values from the end of the first settling run that reaches 400 us."""
     for attempt, command in enumerate(SETTLES, 1):
         try:
-            return settle(tag, entry, folder, header, netlist, starts, report, command, attempt)
+            return settle(tag, entry, folder, header, netlist, starts, report, command, attempt, deck)
         except SimulationError as error:
             report(f"kernels: {tag}: settling run {attempt} failed: {error}")
             failure = error
     raise failure
 
 
-def settle(tag, entry, folder, header, netlist, starts, report, command=SETTLES[0], attempt=1):
+def settle(tag, entry, folder, header, netlist, starts, report, command=SETTLES[0], attempt=1, deck=DECK):
     """Run the row in time from the start values at the background and return its end state as start values."""
     initial = [line.replace(".nodeset", ".ic", 1) for line in starts]
     name = f"settle_{tag}_{attempt}"
     control = initial + [".control", command, "set filetype=ascii", f"write {name}.raw", ".endc"]
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(row_deck(header, netlist, entry, control))
-    run(deck, folder, report)
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(row_deck(header, netlist, entry, control, deck))
+    run(path, folder, report)
     state = last_point(Path(folder) / f"{name}.raw")
     guesses = [f"v({node})={value:.6f}" for node, value in state.items() if node != "t"]
     return [".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6)]
