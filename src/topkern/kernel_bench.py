@@ -26,6 +26,9 @@ STEP_NA = kernel.HIGH_NA - kernel.BACKGROUND_NA
 # An output at or below 1 pA is off
 OFF_NA = 1e-3
 
+# A mismatch sample has left the intended state beyond this factor; the nominal row is held to 2
+SAMPLE_STATE_FACTOR = 5.0
+
 
 def sweep_file(folder, tag):
     return Path(folder) / f"kernels_{tag}.txt"
@@ -161,6 +164,8 @@ def tag_figures(tag, sweep, entry, source):
 
 def snr_floor(text):
     """SIGNOFF_SNR_FLOOR_DB as a number."""
+    if text is None:
+        raise PostError("SIGNOFF_SNR_FLOOR_DB is not set; the row's at = { snr_floor_db = ... } sets it")
     try:
         value = float(text)
     except ValueError:
@@ -202,6 +207,23 @@ def kernels(folder, calibration=CALIBRATION, floor_text=None):
         for pixel, tap in enumerate(results[tag]["taps"]):
             figures[f"tap{SUFFIX[tag]}_{pixel:02d}"] = float(tap)
     return figures
+
+
+def mismatch_sample(folder, entry, floor_text, tag="k1"):
+    """Figures of one mismatch sample of one kernel; the sample passes only inside the floor and the state factor."""
+    floor = snr_floor(floor_text)
+    path = sweep_file(folder, tag)
+    found = tag_figures(tag, read_sweep(path), entry, path.name)
+    suffix = SUFFIX[tag]
+    in_state = found["state_factor"] <= SAMPLE_STATE_FACTOR
+    return {
+        f"snr{suffix}_db": found["snr_db"],
+        f"snr{suffix}_ok": int(found["snr_db"] >= floor and in_state),
+        "state_ok": int(in_state),
+        "state_factor": found["state_factor"],
+        "ipix_na": found["ipix_na"],
+        "static_error_pct": found["static_error_pct"],
+    }
 
 
 def read_taps(path):
