@@ -3,9 +3,6 @@
 * header that sign-off writes for the sample carry its mismatch and its seed
 {kernel}
 
-* Solve with KLU, which runs the extracted row's sweep about a fifth faster than Sparse 1.3
-.options klu
-
 * Supplies, sources, the row and its readout
 .include kernels_row.inc
 

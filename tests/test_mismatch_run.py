@@ -143,7 +143,6 @@ def test_main_prints_the_figures_of_one_sample(signoff_run, entry, capsys):
 
     def row(deck, folder):
         text = deck.read_text()
-        assert ".options klu" in text
         assert f".include {ROOT / 'benches' / 'kernels_row.inc'}" in text
         assert ".include kernels_row.inc" not in text
         assert "dc vt 1 3 0.5" in text
