@@ -8,8 +8,8 @@ import pytest
 
 from topkern import kernel
 from topkern import kernels_run
-from topkern.kernels_run import (SLOPE_VOLTS, SimulationError, last_point, main, parameters, parse_nodes, pilot_cells,
-                                 pilot_load, row_nets, start_values)
+from topkern.kernels_run import (SLOPE_VOLTS, SimulationError, last_point, main, nominal_header, parameters, parse_nodes,
+                                 pilot_cells, pilot_load, row_nets, start_values)
 from topkern.post import PostError
 
 # Kernel 1 as the calibration record holds it
@@ -243,6 +243,12 @@ def test_last_point_refuses_a_bad_raw_file(tmp_path, case, message):
         last_point(path)
 
 
+def header_file(folder):
+    header = folder / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1\n")
+    return header
+
+
 def placed_netlist(folder):
     """A netlist of the row of subcircuits with the engine and bias cells it places."""
     netlist = folder / "row.spice"
@@ -275,7 +281,7 @@ def test_row_that_fails_from_the_model_is_settled_first(tmp_path, monkeypatch):
 
     monkeypatch.setattr(kernels_run, "run", fake_run)
     netlist = placed_netlist(tmp_path)
-    kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
+    kernels_run.one_kernel("k1", KERNEL1, tmp_path, header_file(tmp_path), netlist, print)
     assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp", "row_k1_settled.sp"]
     assert "optran 1 1 1 0 1u 0" in (tmp_path / "row_k1.sp").read_text()
 
@@ -295,7 +301,7 @@ def test_row_that_fails_after_settling_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kernels_run, "run", fake_run)
     netlist = placed_netlist(tmp_path)
     with pytest.raises(SimulationError, match="row_k1_settled.sp"):
-        kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
+        kernels_run.one_kernel("k1", KERNEL1, tmp_path, header_file(tmp_path), netlist, print)
 
 
 def test_row_whose_settling_runs_all_fail_fails(tmp_path, monkeypatch):
@@ -312,5 +318,21 @@ def test_row_whose_settling_runs_all_fail_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kernels_run, "run", fake_run)
     netlist = placed_netlist(tmp_path)
     with pytest.raises(SimulationError, match="settle_k1_2.sp"):
-        kernels_run.one_kernel("k1", KERNEL1, tmp_path, tmp_path / "header.spice", netlist, print)
+        kernels_run.one_kernel("k1", KERNEL1, tmp_path, header_file(tmp_path), netlist, print)
     assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp"]
+
+
+def test_pilot_takes_the_nominal_models_of_a_mismatch_sample(tmp_path):
+    print("pilot header of a mismatch sample", flush=True)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 3\n"
+                      ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+                      ".lib /kit/cornerRES.lib res_typ_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_tt\n"
+                      ".option seed=3\n.param mm_tag=a_mismatch\n")
+    lines = nominal_header(header, tmp_path).read_text().splitlines()
+    assert lines[1:4] == [".lib /kit/cornerMOSlv.lib mos_tt", ".lib /kit/cornerRES.lib res_typ",
+                          ".lib /kit/cornerDIO.lib dio_tt"]
+    assert lines[5] == ".param mm_tag=a_mismatch"
+    with pytest.raises(PostError, match="gone.spice is missing"):
+        nominal_header(tmp_path / "gone.spice", tmp_path)

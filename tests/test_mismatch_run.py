@@ -127,6 +127,7 @@ def signoff_run(tmp_path, monkeypatch):
         def fake_run(deck, folder, report):
             calls.append(deck.name)
             if deck.name == "pilot_k1.sp":
+                assert f".include {folder / 'pilot_header.spice'}" in deck.read_text()
                 (folder / "pilot_k1.txt").write_text("s = 3.0e-01\nxe.dr = 5.2e-01\n")
             else:
                 row(deck, folder)

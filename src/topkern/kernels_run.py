@@ -149,7 +149,8 @@ def one_kernel(tag, entry, folder, header, netlist, report, deck=DECK):
     # Solve one engine with the bias block at the row's background; an extracted row holds only the
     # row, so the pilot, which only gives start values, takes the schematic cells
     cells = pilot_cells(netlist)
-    text = PILOT.read_text().replace("{header}", str(header)).replace(".include {netlist}", cells)
+    text = PILOT.read_text().replace("{header}", str(nominal_header(header, folder)))
+    text = text.replace(".include {netlist}", cells)
     text = text.replace("{parameters}", parameters(entry) + f".param iin={load:.5f}n\n")
     text = text.replace("{nodes}", f"pilot_{tag}.txt")
     pilot = folder / f"pilot_{tag}.sp"
@@ -167,6 +168,20 @@ def one_kernel(tag, entry, folder, header, netlist, report, deck=DECK):
         starts = settled(tag, entry, folder, header, netlist, starts, report, deck)
         (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
         sweep(tag, entry, folder, header, netlist, starts, report, name=f"row_{tag}_settled", deck=deck)
+
+
+def nominal_header(header, folder):
+    """The header with the kit's nominal model sections in place of its mismatch sections, for the pilot.
+
+    A pilot with mismatch copies one engine's draw into all 16 pixels and one bias draw that the row
+    does not have; from those start values Newton failed on about half of the tt samples.
+    """
+    header = Path(header)
+    if not header.is_file():
+        raise PostError(f"the header {header} is missing")
+    path = Path(folder) / "pilot_header.spice"
+    path.write_text(re.sub(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch[ \t]*$", r"\1", header.read_text()))
+    return path
 
 
 def row_deck(header, netlist, entry, lines, deck=DECK):
