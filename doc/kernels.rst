@@ -401,8 +401,8 @@ Kernels testbench
 
 The kernels testbench measures the row with the calibrated set. Sign-off runs it as the command ``python -m topkern.kernels_run`` at each corner, which runs two decks per kernel in the sign-off folder:
 
-1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values. The extracted row holds only gabor_row16, so the pilot then takes the schematic netlists of gabor_engine and gabor_bias; it only gives start values, and every figure comes from the row itself.
-2. ``benches/kernels.sp``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. On the extracted row a net of engine n is named xen_net (xe3_n1), and a net that extraction left unnamed gets no start value. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3). ngspice tries Newton, gmin stepping and source stepping within its own iteration and step counts, with its transient fallback turned off (``optran 1 1 1 0 1u 0``).
+1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values. The extracted row holds only gabor_row16, so the pilot then takes the schematic netlists of gabor_engine and gabor_bias; it only gives start values, and every figure comes from the row itself. The pilot always runs on the nominal models of the corner (see Mismatch testbench).
+2. ``benches/kernels.sp`` with the row of ``benches/kernels_row.inc``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. On the extracted row a net of engine n is named xen_net (xe3_n1), and a net that extraction left unnamed gets no start value. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3). ngspice tries Newton, gmin stepping and source stepping within its own iteration and step counts, with its transient fallback turned off (``optran 1 1 1 0 1u 0``).
 3. Only where that sweep fails: a settling run of the row at the background for 400 us from the same start values (``tran 0.5u 400u uic``, and ``tran 1u 400u uic`` if the time step of the first collapses), whose end state gives new start values for the same sweep. A row that fails both ways fails the run.
 
 The third step exists for rows that have left the intended state, such as the planted fault m1_missized (below). There the sweep found no DC state near the model's start values, and ngspice's own transient fallback had run for more than 10 minutes on the plus-sign case before it failed, which is why it is off. The settling runs are fragile on a row that latches: on that fault's plus-sign case at tt the step of 1 us collapsed after 0.4 us and the step of 0.5 us reached 400 us, and at ff_cold the step of 0.5 us collapsed after 1.8 us (trial decks run by hand, not kept; 1 us was not tried at ff_cold).
@@ -535,6 +535,63 @@ The extraction adds about 5 pF of wiring capacitance and no resistance, so a DC 
      - 0.006 dB
 
 No tap differs by more than 0.5 dB, so there is no difference to explain. The SNR figures move by at most 0.04 dB (kernel 4 at tt, 38.845 dB on the schematic, 38.879 dB extracted). Wire resistance would not move them either: the row draws about 7 uA in all, and a 902 um Metal5 supply track of about 0.1 ohm per square drops well under a millivolt. The step and start-up benches, which see the capacitance, come with their own parts.
+
+Mismatch testbench
+------------------
+
+The mismatch testbench measures kernel 1 on the extracted row in one mismatch sample, for the specification's median row kernel1_snr_median. Sign-off draws 30 samples at each of tt, ss_hot and ff_cold and runs the command ``python -m topkern.mismatch_run`` once for each sample and corner. For a sample it writes a header whose model sections are the kit's mismatch sections (``mos_tt_mismatch``, ``res_typ_mismatch`` and so on) and whose ``.option seed`` is the sample's number, 1 to 30 in a normal run. It sets SIGNOFF_SEED to the same number and SIGNOFF_SNR_FLOOR_DB to the row's snr_floor_db (20 dB). Every transistor of the row then draws its own threshold and mobility offset from the kit's Pelgrom constants, and the same seed gives the same draw again. Seed 1 at tt gave 17.776 dB in two runs, and 17.778 dB once the pilot took the nominal models (below), a difference within the solver's tolerance.
+
+The runner does for kernel 1 what the kernels runner does for each kernel (Kernels testbench, steps 1 to 3). The deck ``benches/mismatch.sp`` includes the same row as the kernels testbench, and the one sweep covers the background, the impulse into pixel 8 and the uniform 15 nA input, so every sample also reports its supply current. The third point is kept because it is cheap. Reading the extracted row and finding its first state take nearly all of a run of about 13 s, and a sweep that stopped at t = 2 was less than 0.1 s faster in a trial by hand.
+
+.. list-table:: Figures of the mismatch testbench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - snr1_db
+     - kernel 1 SNR against the ideal kernel
+   * - snr1_ok
+     - 1 when snr1_db is at least SIGNOFF_SNR_FLOOR_DB and state_ok is 1, else 0
+   * - state_ok
+     - 1 when every output lies within a factor of five of the model at t = 1, 2 and 3
+   * - state_factor
+     - largest factor between an output and the model at the three points
+   * - ipix_na
+     - the row's supply current over 16 at the uniform 15 nA input
+   * - static_error_pct
+     - largest distance of an output from the model at the 10 nA background
+
+The sign-off row takes the mean of snr1_ok over the 30 samples, and 0.53 (16 of 30) means that the median SNR is at least 20 dB. A sample more than a factor of five from the model has left the intended state and counts as failed whatever its SNR. The bound is wider than the factor of two of the nominal row (kernels_state), because mismatch alone moves the static outputs by up to about 60% at tt. The runner exits with 2 when SIGNOFF_SNR_FLOOR_DB is missing or not a number, before any simulation, and with 1 when a simulation fails or the sweep file is missing or cannot be read. Sign-off counts such a run as a crash, so one sample without a DC state leaves the whole row unmeasured.
+
+The pilot takes the nominal models of the sample's corner. It holds one engine and one bias block, and with the sample's own models it copied that engine's draw into all 16 pixels and used a bias draw that the row does not have. From those start values Newton failed on at least 15 of the 30 tt samples, and each of them then took 60 s to 170 s of gmin stepping or settling, and sample 27 failed every way. With the nominal pilot, 21 of 30 samples solve directly in about 13 s.
+
+You run the 30 samples of one corner with::
+
+    signoff sim signoff/gabor_row.toml mismatch --corner tt --samples 30 -j 3
+
+.. list-table:: Kernel 1 over 30 mismatch samples on the extracted row (``signoff sim`` as above, on the commit of this section)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - samples with figures
+     - 29 (sample 9 found no DC state)
+   * - at or above 20 dB
+     - 9 of 29 (0.31)
+   * - median SNR
+     - 17.95 dB
+   * - SNR range
+     - 12.01 dB to 27.99 dB
+   * - supply current per pixel
+     - 335.5 nA to 545.0 nA
+   * - state_factor
+     - 1.22 to 2.18
+   * - time per sample, mean (median)
+     - 40 s (14 s)
+
+The row misses 0.53 at tt. The sizing study, which is not written yet, must give the engine the gate area that the Design review estimates for it (finding 4).
+
+Sample 9 at tt found no DC state from the pilot's start values, in gmin stepping, in source stepping or in either settling run (the time step collapsed at the M3 sink node w3 of pixel 4), nor from no start values at all (a trial run by hand, not kept). Whether that sample has a DC state near the intended one is not known yet.
 
 Planted faults
 --------------
