@@ -569,27 +569,45 @@ You run the 30 samples of one corner with::
 
     signoff sim signoff/gabor_row.toml mismatch --corner tt --samples 30 -j 3
 
-.. list-table:: Kernel 1 over 30 mismatch samples on the extracted row (``signoff sim`` as above, on the commit of this section)
+.. list-table:: Kernel 1 over 30 mismatch samples on the extracted row (``signoff run signoff/gabor_row.toml`` on the commit of this section; tt also by ``signoff sim`` as above, with the same values)
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
    * - samples with figures
      - 29 (sample 9 found no DC state)
+     - 30
+     - 30
    * - at or above 20 dB
      - 9 of 29 (0.31)
+     - 10 of 30 (0.33)
+     - 7 of 30 (0.23)
    * - median SNR
      - 17.95 dB
+     - 18.85 dB
+     - 15.99 dB
    * - SNR range
      - 12.01 dB to 27.99 dB
+     - 10.76 dB to 29.66 dB
+     - 11.20 dB to 28.75 dB
    * - supply current per pixel
      - 335.5 nA to 545.0 nA
+     - 349.8 nA to 538.1 nA
+     - 323.3 nA to 580.2 nA
    * - state_factor
      - 1.22 to 2.18
+     - 1.16 to 1.92
+     - 1.22 to 2.53
    * - time per sample, mean (median)
-     - 40 s (14 s)
+     - 40 s (16 s)
+     - 33 s (15 s)
+     - 29 s (17 s)
 
-The row misses 0.53 at tt. The sizing study, which is not written yet, must give the engine the gate area that the Design review estimates for it (finding 4).
+The 90 samples took 51 single-core minutes in that run, about 26 minutes of CI's two cores. Samples that solve directly take about 15 s each, and those that need gmin stepping take 60 s to 150 s.
+
+The row misses 0.53 at every corner. The sizing study, which is not written yet, must give the engine the gate area that the Design review estimates for it (finding 4).
 
 Sample 9 at tt found no DC state from the pilot's start values, in gmin stepping, in source stepping or in either settling run (the time step collapsed at the M3 sink node w3 of pixel 4), nor from no start values at all (a trial run by hand, not kept). Whether that sample has a DC state near the intended one is not known yet.
 
