@@ -1,6 +1,140 @@
 Sizing study
 ============
 
+The sizing study sizes every transistor of gabor_engine for the best expected kernel-1 SNR under Pelgrom mismatch within the engine's area, and writes the result to ``design/engine.toml``, from which the views, the calibration and the testbenches are regenerated. You run it with::
+
+    topkern size          # the optimiser; writes design/engine.toml
+    topkern views --commit
+    topkern calibrate     # the reference currents at tt on the schematic, about 10 minutes
+    topkern study         # the model's tables of this report
+
+``topkern size --first`` writes the first sizing rule instead. Every figure of the model below comes from ``topkern study`` on the commit of this report (30 samples, seed 1), unless the text names another run.
+
+The mismatch model
+------------------
+
+The model (``topkern.mismatch``) is the linearised 16-pixel network of kernel 1. Each device of a pixel carries a relative current error with a sigma from the kit's Pelgrom constants (3.9 mV um and 0.5 %um for sg13_lv_nmos, 2.2 mV um and 0.33 %um for sg13_lv_pmos), taken through gm/ID of weak inversion, 1/(n U_T) with n = 1.3 for NMOS and 1.4 for PMOS at the corner's temperature, and the moderate-inversion factor 2/(1 + sqrt(1 + 4 IC)) for the NMOS mirrors. An error moves the entries of the network matrix along the device's path (M1 moves its own term and both neighbour sinks, N1D both sinks, N1L one sink, PR and PO the pixel's output copy, and so on), and the change of the 16 taps follows from the inverse matrix. The expected error energy is the sum over every device of every pixel of its squared tap change times its sigma squared. Each replica chain of gabor_bias (core unit and PMOS diode, a 2 x 2 array) is one error common to the row. The Monte Carlo of the model draws every error and solves the network equations, so it keeps the second-order terms. Its median and the linear model's agree to 0.1 dB on the first sizing (2000 samples at tt), and its tails are longer.
+
+The sensitivity of a tap to a device, by the linear model and by a finite difference of the network equations, agrees within 2% for N1L, P1, M3, PO and P2R and for the M1 replica chain (``tests/test_mismatch.py``). The device sigmas were compared once with ngspice on lone mirror pairs (150 seeds of the kit's mismatch section at tt, a deck run by hand and not kept): 4.48% against the model's 4.42% for a 0.8/8 um NMOS pair at 55 nA, 2.68% against 3.04% for a 2/4 um PMOS pair at 55 nA, and 4.66% against 3.75% for a 4.8/4 um NMOS pair at 30 nA.
+
+The optimiser
+-------------
+
+The optimiser (``topkern.sizing``) allocates gate area to the matched groups in proportion to sqrt(Q_g), where Q_g is the group's summed squared sensitivity times its sigma squared times its area at ff_cold. That gives the least expected error for a given total area. The groups are the core (MR, M1, M2 and M3, widths in proportion to 1 : g1 : g2 : g3 so that the four run at one current density), PR/PO, P1/P1C, P2/P2L/P2R, P3/P3C, N1D/N1L/N1R and N3D/N3SA/N3SB. The cascodes, the sign switch, the inverter and NB keep the first rule, because they move the kernel by less than 0.1% of the error or not at all.
+
+For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirrors hold their W/L, and a mirror longer than 10 um is drawn as units in series (``series`` in the record).
+
+.. list-table:: Bounds of the optimiser
+   :header-rows: 1
+
+   * - Bound
+     - How it is applied
+   * - mismatch
+     - sigma at ff_cold, the worst corner for weak-inversion matching
+   * - engine box at most 1900 um2
+     - the drawn-area model (Layout report) of every candidate
+   * - core inversion coefficient at most 0.1
+     - a least W/L of each core device from the largest IPE of every paper kernel with the calibration's Ib floor, plus 10% for the calibration's change of the ratios, and the kernel step run on every candidate
+   * - NMOS mirrors in moderate inversion with both cascodes saturated
+     - W/L of 0.1, the first rule's; 0.2 and 0.3 were tried (below)
+   * - model range
+     - L from 0.13 um to 10 um a unit and a finger width of 0.15 um to 10 um, refused by the cell description
+   * - matched groups
+     - one L and finger width a group, common-centroid arrays (Layout report)
+   * - settling
+     - the row model (``topkern.settling``) at 85 C, kernel 1, at most 35 us
+   * - current
+     - the kernel step's current model, at most 400 nA a pixel on the row, on every candidate
+   * - systematic error
+     - 30 dB or better from the calibrated schematic at tt, ss_hot, ff_cold and the crossings; this needs a simulation, so it is checked on the chosen sizing with ``benches/corner_table.sh`` (below), not inside the optimiser
+
+The settling model is the small-signal row at the background: a capacitance on every node (the summing node, the four PMOS diode gates and the two NMOS diode gates of each pixel) from gate area, at 1.7 fF/um2 for NMOS and 3.3 fF/um2 for PMOS in weak inversion and 3.5 fF/um2 for the moderate-inversion mirrors (ngspice operating points of lone devices at tt, run by hand and not kept), plus 50 fF of wiring on the summing node and 5 fF on the others, and a transconductance for every device. Its DC response equals the inverse matrix's column to four digits. The step testbench, which will measure the settling of the extracted row, does not exist yet, so the model has not been compared with a simulation.
+
+The chosen sizing
+-----------------
+
+.. list-table:: Groups of the chosen sizing (``design/engine.toml``)
+   :header-rows: 1
+
+   * - Group
+     - W / L / fingers of each device
+     - Gate area a device (um2)
+   * - core
+     - MR 2.68/4/2, M1 6.36/4/4, M2 2.27/4/2, M3 1.24/4/2
+     - 10.7, 25.4, 9.1, 5.0
+   * - PR, PO
+     - 1.08/4/2
+     - 4.3
+   * - P1, P1C
+     - 3.65/4/2
+     - 14.6
+   * - P2, P2L, P2R
+     - 0.92/4/2
+     - 3.7
+   * - P3, P3C
+     - 1.23/4/2
+     - 4.9
+   * - N1D, N1L, N1R
+     - two units of 1.32/6.6/2 in series
+     - 17.4
+   * - N3D, N3SA, N3SB
+     - 0.78/7.84/2
+     - 6.1
+
+The style chosen was fingers near 1.5 um, PMOS and core L = 4 um, NMOS mirrors at W/L 0.1. The engine holds 207.4 um2 of gate (179.5 um2 in the devices that move the kernel) in a box of 61.0 um x 31.0 um = 1891 um2, against 215 um2 in 1662.5 um2 for the first rule. The model's kernel-1 settling at 85 C is 10.3 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient is 0.091 (M3 for kernel 1) and the current model gives 132 nA to 350 nA a pixel.
+
+.. list-table:: The model's kernel-1 SNR (``topkern study``)
+   :header-rows: 1
+
+   * - Sizing
+     - Corner
+     - Expected (dB)
+     - Median of 30 samples (dB)
+     - Share at 20 dB or more
+   * - first rule
+     - tt / ss_hot / ff_cold
+     - 12.70 / 14.23 / 11.23
+     - 12.40 / 14.23 / 10.56
+     - 0.03 / 0.10 / 0.03
+   * - chosen
+     - tt / ss_hot / ff_cold
+     - 14.26 / 15.78 / 12.79
+     - 14.71 / 16.43 / 13.10
+     - 0.17 / 0.23 / 0.03
+
+The allocation moved the error away from the M1 chain. In the first rule N1D, N1L and N1R carried 53% of the expected error at ff_cold and P1 and P1C 20%. In the chosen sizing they carry 28% and 16%, and the largest single shares are N1D (14.8%), the M2 replica chain (9.1%), P1 and P1C (7.8% each) and M2 (7.4%). The replica chains together carry 16%, because they keep the 2 x 2 arrays of the core units.
+
+.. list-table:: Expected kernel-1 SNR at ff_cold against the groups' gate area, in the chosen style (``topkern study``)
+   :header-rows: 1
+
+   * - Gate of the groups (um2)
+     - Expected SNR (dB)
+     - Drawn box (um2)
+   * - 100
+     - 11.0
+     - 1666
+   * - 200
+     - 13.4
+     - 2174
+   * - 400
+     - 16.2
+     - 2844
+   * - 800
+     - 19.2
+     - 3808
+   * - 1600
+     - 22.2
+     - 7264
+
+SNR grows by about 3 dB for each doubling of area, as the review's estimate expects. On the model, a median of 20 dB at ff_cold needs about 800 um2 to 1000 um2 of gate in the groups, and the generator draws that in about twice the 1900 um2 the study allows. The engine's area, not the allocation, limits the result.
+
+Styles tried
+~~~~~~~~~~~~
+
+- NMOS mirrors at W/L 0.2 and 0.3 gave up to 13.5 dB expected at ff_cold (``topkern size`` on the commit before this report's, with W/L 0.1, 0.2 and 0.3 allowed). The W/L 0.2 sizing was laid out, calibrated and run through ``benches/corner_table.sh``: kernel 1 kept 39.3 dB, 31.0 dB and 37.3 dB at tt, ss_hot and ff_cold, but fell to 15.5 dB at tt and 85 C and to 1.4 dB at ff, 85 C and 1.08 V, where the row left its intended state (state factor 3.8). Its mirror diodes' smaller gate-source voltage leaves their cascodes less room hot (the section on systematic error below). The study therefore keeps W/L 0.1.
+- Longer fingers or more of them did not pay: with fingers near 2 um to 4 um the same gate area draws a wider box, because the NMOS mirror rows at L = 6 um to 10 um set the width.
+- Series units let the NMOS mirrors grow at W/L 0.1 beyond 10 um2 a device. The N1 group went from 6.4 um2 to 17.4 um2 a device.
+
 Systematic error and temperature
 --------------------------------
 

@@ -67,7 +67,9 @@ def study(args):
 
     with tempfile.TemporaryDirectory() as folder:
         first = kernel.engine_sizes(sizing.write_first(Path(folder) / "engine.toml"))
-    mismatch.study_tables(kernel.engine_sizes(args.record), load_kit(), first=first, samples=args.samples)
+    kit = load_kit()
+    mismatch.study_tables(kernel.engine_sizes(args.record), kit, first=first, samples=args.samples)
+    sizing.area_table(kit, sizing.Style(args.finger, args.mirror_wl, args.pmos_l, args.core_l))
 
 
 def kernel(args):
@@ -114,6 +116,10 @@ def main(argv=None):
     command = commands.add_parser("study", help="print the mismatch model's tables for the sizing record")
     command.add_argument("--record", default="design/engine.toml")
     command.add_argument("--samples", type=int, default=30)
+    command.add_argument("--finger", type=finite, default=1.5, help="finger width target of the area table, um")
+    command.add_argument("--mirror-wl", type=finite, default=0.1)
+    command.add_argument("--pmos-l", type=finite, default=4.0)
+    command.add_argument("--core-l", type=finite, default=4.0)
     command.set_defaults(run=study)
 
     command = commands.add_parser("kernel", help="derive a kernel's coefficients and reference currents")

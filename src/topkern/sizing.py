@@ -404,3 +404,24 @@ def write_study(study, path=engine.RECORD):
               "Cascodes, switch, inverter and NB keep the first rule."]
     write_sizes(path, study.entries, header, {"rule": "sizing study"})
     return path
+
+
+def area_table(kit, style, totals=(100.0, 200.0, 400.0, 800.0, 1600.0), temp_c=-20.0, report=print):
+    """Print the expected kernel-1 SNR against the study groups' gate area for one style, with the drawn box."""
+    from topkern import kernel, mismatch
+
+    net = mismatch.network(kernel.coefficients(*kernel.PAPER["k1"]))
+    first = effective(study_record({}))
+    first_areas = {group: sum(first[name][0] * first[name][1] for name in shares)
+                   for group, (_, shares) in STUDY_GROUPS.items()}
+    probe = study_record({group: group_sizes(group, area, style) for group, area in first_areas.items()})
+    weights = group_weights(net, effective(probe), kit, temp_c)
+    report(f"== expected kernel-1 SNR at {temp_c:g} C against the groups' gate area, {style}")
+    with tempfile.TemporaryDirectory() as folder:
+        for total in totals:
+            groups = {group: group_sizes(group, area, style) for group, area in allocate(weights, total).items()}
+            entries = study_record(groups)
+            box = _box(entries, folder)
+            snr = mismatch.budget(net, effective(entries), kit, temp_c).snr_db
+            drawn = f"{box[0]:.1f} um x {box[1]:.1f} um = {box[0] * box[1]:.0f} um2" if box else "not drawable"
+            report(f"group gate {total:.0f} um2: expected {snr:.2f} dB, box {drawn}")
