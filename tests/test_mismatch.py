@@ -7,7 +7,7 @@ import pytest
 
 from topkern import kernel, mismatch, sizing
 from topkern.design import RecordError, load_sizes
-from topkern.process import load_kit
+from topkern.process import load_kit, sigma_beta_pct
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +57,45 @@ def test_relative_sigma_against_a_hand_calculation(kit):
     # 3.9 mV um over 10 um, times 1 / (1.3 x 21.81 mV), and 0.5 %um over 10 um
     by_hand = math.hypot(0.39 / (1.3 * 21.8146), 0.0005)
     assert mismatch.relative_sigma(kit, "nmos", 10.0, 10.0, temp_c=-20.0) == pytest.approx(by_hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind,w,l,current", [("nmos", 0.8, 8.0, 60.0), ("pmos", 2.0, 4.0, 33.0)])
+def test_incremental_sigma_is_the_slope_of_the_static_error(kit, kind, w, l, current):
+    print(f"{kind} {w}/{l} um at {current} nA: small-signal sigma against d(I sigma)/dI of the static one", flush=True)
+    beta = sigma_beta_pct(kit, f"sg13_lv_{kind}", w, l) / 100.0
+
+    # Take the threshold part alone, since the beta part scales the current at every level
+    def static(amps):
+        return math.sqrt(mismatch.relative_sigma(kit, kind, w, l, amps, 27.0) ** 2 - beta ** 2)
+
+    step = 1e-3 * current
+    slope = ((current + step) * static(current + step) - (current - step) * static(current - step)) / (2 * step)
+    incremental = mismatch.relative_sigma(kit, kind, w, l, current, 27.0, incremental=True)
+    assert math.sqrt(incremental ** 2 - beta ** 2) == pytest.approx(slope, rel=1e-4)
+    assert incremental < 0.85 * mismatch.relative_sigma(kit, kind, w, l, current, 27.0)
+
+
+def test_kernel1_network_carries_ib():
+    print("kernel 1's background IPE at the centre with the calibration's Ib, against its IR_REF", flush=True)
+    from topkern.kernel_bench import read_calibration
+
+    entry = read_calibration(tags=("k1",))["k1"]
+    net = mismatch.kernel1_network()
+    assert net.ib_na == entry["ib_ref_na"]
+    assert net.ipe_na[kernel.CENTRE] == pytest.approx(entry["ir_ref_na"], rel=1e-3)
+    assert mismatch.device_currents(net)["N1L"] == pytest.approx(net.coef.g1 * entry["ir_ref_na"], rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "[kernel.k1]\nlambda = 0.496\n"])
+def test_kernel1_network_refuses_a_bad_calibration(tmp_path, text):
+    print("kernel 1's row from a missing calibration and from one without Ib", flush=True)
+    from topkern.post import PostError
+
+    path = tmp_path / "calibration.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(PostError):
+        mismatch.kernel1_network(path)
 
 
 def test_sigma_is_worst_cold(kit):

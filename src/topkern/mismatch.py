@@ -18,6 +18,17 @@ OUTPUT_COPIES = ("PR", "PO")
 # Replica chains of gabor_bias: reference, core device, PMOS diode
 CHAINS = (("IR", "MR", "PR"), ("I1", "M1", "P1"), ("I2", "M2", "P2"), ("I3", "M3", "P3"))
 
+# Specific current of sg13_lv_pmos per square at tt, from the gm/ID of a 2/4 um diode on the kit's nominal
+# models at 15 nA to 60 nA (238 to 267 nA, benches/mirror_pairs.py --slope); the same run gives 783 to 823 nA
+# for the NMOS value
+PMOS_SPECIFIC_NA = 250.0
+SPECIFIC_NA = {"nmos": kernel.SPECIFIC_NA, "pmos": PMOS_SPECIFIC_NA}
+
+# Background current of each pixel device as a share of its own pixel's IPE
+CURRENT_SHARE = {"MR": "1", "PR": "1", "PO": "1", "M1": "g1", "P1": "g1", "P1C": "g1", "N1D": "g1",
+                 "N1L": "g1", "N1R": "g1", "M2": "g2", "P2": "g2", "P2L": "g2", "P2R": "g2", "M3": "g3",
+                 "P3": "g3", "P3C": "g3", "N3D": "g3", "N3SA": "g3", "N3SB": "g3"}
+
 SNR_FLOOR_DB = 20.0
 SAMPLES = 30
 SEED = 1
@@ -27,13 +38,18 @@ def thermal_voltage_mv(temp_c):
     return 1e3 * 1.380649e-23 * (273.15 + temp_c) / 1.602176634e-19
 
 
-def relative_sigma(kit, kind, w, l, current_na=None, temp_c=-20.0):
+def relative_sigma(kit, kind, w, l, current_na=None, temp_c=-20.0, incremental=False):
     """Relative current sigma of one device; with a current its gm/ID follows the moderate-inversion
-    interpolation 2 / (1 + sqrt(1 + 4 IC)) / (n U_T)."""
+    interpolation 2 / (1 + sqrt(1 + 4 IC)) / (n U_T).
+
+    incremental gives instead the sigma of the device's small-signal gain, d(gm)/dI times sigma_VT,
+    where d(gm)/dI = 1 / sqrt(1 + 4 IC) / (n U_T); a kernel tap is a small-signal gain of the row.
+    """
     gm_per_current = 1.0 / (kernel.SLOPE[kind] * thermal_voltage_mv(temp_c))
     if current_na is not None:
-        ic = current_na / (kernel.SPECIFIC_NA * w / l)
-        gm_per_current *= 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
+        ic = current_na / (SPECIFIC_NA[kind] * w / l)
+        root = math.sqrt(1.0 + 4.0 * ic)
+        gm_per_current *= 1.0 / root if incremental else 2.0 / (1.0 + root)
     model = f"sg13_lv_{kind}"
     vt = sigma_vt_mv(kit, model, w, l) * gm_per_current
     beta = sigma_beta_pct(kit, model, w, l) / 100.0
@@ -51,18 +67,28 @@ class Network:
     ideal: np.ndarray
     ipe_na: np.ndarray
     paths: dict
+    ib_na: float = 0.0
 
     @property
     def devices(self):
         return list(self.paths) + list(OUTPUT_COPIES)
 
 
-def network(coef):
+def network(coef, ib_na=0.0):
+    """The row at the background, where each summing node takes 10 nA of photocurrent and Ib."""
     matrix = kernel.truncated_matrix(coef)
     inverse = np.linalg.inv(matrix)
-    ipe = inverse @ np.full(kernel.PIXELS, kernel.BACKGROUND_NA)
+    ipe = inverse @ np.full(kernel.PIXELS, kernel.BACKGROUND_NA + ib_na)
     return Network(coef, matrix, inverse, inverse[:, kernel.CENTRE].copy(), kernel.ideal_kernel(coef), ipe,
-                   kernel._paths(coef))
+                   kernel._paths(coef), ib_na)
+
+
+def kernel1_network(calibration=None):
+    """Kernel 1's row with the Ib of the calibration that the testbenches run."""
+    from topkern.kernel_bench import CALIBRATION, read_calibration
+
+    entry = read_calibration(calibration or CALIBRATION, ("k1",))["k1"]
+    return network(kernel.coefficients(entry["lambda"], entry["omega"], entry["c"]), entry["ib_ref_na"])
 
 
 def tap_change(net, name, pixel):
@@ -90,25 +116,29 @@ def chain_change(net, core):
 
 
 def device_currents(net):
-    """Background current of the moderate-inversion NMOS mirrors at the centre pixel, in nA."""
+    """Background current of every pixel device at the centre pixel, in nA."""
     centre = net.ipe_na[kernel.CENTRE]
-    coef = net.coef
-    return {"N1D": coef.g1 * centre, "N1L": coef.g1 * centre, "N1R": coef.g1 * centre,
-            "N3D": coef.g3 * centre, "N3SA": coef.g3 * centre, "N3SB": coef.g3 * centre}
+    ratio = {"1": 1.0, "g1": net.coef.g1, "g2": net.coef.g2, "g3": net.coef.g3}
+    return {name: ratio[share] * centre for name, share in CURRENT_SHARE.items()}
 
 
 def sigmas(net, sizes, kit, temp_c, replica_k=kernel.REPLICA_K):
-    """Relative sigma of every pixel device and every replica chain at a temperature."""
+    """Relative sigma of every pixel device and every replica chain at a temperature.
+
+    A pixel device moves the taps through its small-signal gain, so it takes the incremental sigma.
+    A replica chain sets the static bias of the weak-inversion core, so it takes the static sigma.
+    """
     kinds = {name: kind for name, kind, *_ in engine.TOPOLOGY}
     currents = device_currents(net)
     found = {}
     for name in net.devices:
         w, l, _ = sizes[name]
-        found[name] = relative_sigma(kit, kinds[name], w, l, currents.get(name), temp_c)
+        found[name] = relative_sigma(kit, kinds[name], w, l, currents[name], temp_c, incremental=True)
     chains = {}
     for reference, core, diode in CHAINS:
-        core_sigma = relative_sigma(kit, "nmos", *sizes[core][:2], temp_c=temp_c)
-        diode_sigma = relative_sigma(kit, "pmos", *sizes[diode][:2], temp_c=temp_c)
+        current = currents[core]
+        core_sigma = relative_sigma(kit, "nmos", *sizes[core][:2], current, temp_c)
+        diode_sigma = relative_sigma(kit, "pmos", *sizes[diode][:2], current, temp_c)
         chains[reference] = math.hypot(core_sigma, math.sqrt(2.0) * diode_sigma) / replica_k
     return found, chains
 
@@ -207,7 +237,7 @@ def pass_chance(snr_samples, floor_db=SNR_FLOOR_DB, needed=16, of=SAMPLES):
 
 def study_tables(sizes, kit, first=None, samples=SAMPLES, seed=SEED, report=print):
     """Print the model's tables of the sizing study for the given sizes (and the first rule's, if given)."""
-    net = network(kernel.coefficients(*kernel.PAPER["k1"]))
+    net = kernel1_network()
     records = {"chosen": sizes} if first is None else {"first rule": first, "chosen": sizes}
     for label, record in records.items():
         gate = sum(record[name][0] * record[name][1] for name in net.devices)

@@ -348,7 +348,7 @@ def optimise(kit, limit_um2=None, temp_c=-20.0, tried=None, steps=AREA_STEPS, re
     from topkern.views.area import ENGINE_AREA_MAX_UM2
 
     limit_um2 = limit_um2 or ENGINE_AREA_MAX_UM2
-    net = mismatch.network(kernel.coefficients(*kernel.PAPER["k1"]))
+    net = mismatch.kernel1_network()
     first = effective(study_record({}))
     first_areas = {group: sum(first[name][0] * first[name][1] for name in shares)
                    for group, (_, shares) in STUDY_GROUPS.items()}
