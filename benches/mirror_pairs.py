@@ -116,14 +116,15 @@ def main(argv=None):
     static = low / args.current - 1.0
     incremental = (high - low) / (args.current * args.step) - 1.0
 
-    # Compare with the model's pair sigma, sqrt(2) times one device's
+    # Compare with the model's pair sigmas, sqrt(2) times one device's
     kit = load_kit()
-    current = args.current if args.kind == "nmos" else None
-    model = math.sqrt(2.0) * mismatch.relative_sigma(kit, args.kind, args.width, args.length, current, args.temp)
-    print(f"static copy ratio sigma {100 * np.std(static, ddof=1):.3f}% (mean {100 * np.mean(static):+.3f}%)")
+    model = {kind: math.sqrt(2.0) * mismatch.relative_sigma(kit, args.kind, args.width, args.length, args.current,
+                                                            args.temp, incremental=kind == "incremental")
+             for kind in ("static", "incremental")}
+    print(f"static copy ratio sigma {100 * np.std(static, ddof=1):.3f}% (mean {100 * np.mean(static):+.3f}%), "
+          f"model {100 * model['static']:.3f}%")
     print(f"incremental copy gain sigma {100 * np.std(incremental, ddof=1):.3f}% "
-          f"(mean {100 * np.mean(incremental):+.3f}%)")
-    print(f"model pair sigma {100 * model:.3f}%")
+          f"(mean {100 * np.mean(incremental):+.3f}%), model {100 * model['incremental']:.3f}%")
     return 0
 
 

@@ -95,12 +95,14 @@ def header(seed, temp=27.0, vdd=1.2):
     return "\n".join(lines) + "\n"
 
 
-def one_run(out, cells, entry, group, seed):
+def one_run(out, cells, entry, group, seed, simulate=True):
     """Taps of kernel 1 for one group and one seed; reuses a finished run."""
     folder = Path(out).resolve() / group / f"seed{seed}"
     result = folder / "taps.json"
     if result.is_file():
         return json.loads(result.read_text())
+    if not simulate:
+        raise PostError("not run")
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = netlist(cells, group)
     (folder / "cells.spice").write_text(text)
@@ -114,7 +116,7 @@ def one_run(out, cells, entry, group, seed):
     return taps
 
 
-def run_all(out, cells, entry, groups, seeds, jobs):
+def run_all(out, cells, entry, groups, seeds, jobs, simulate=True):
     """Taps of every group and seed, jobs at once, each ngspice on one thread."""
     work = [(group, seed) for group in groups for seed in seeds]
     taps = {group: {} for group in groups}
@@ -123,7 +125,7 @@ def run_all(out, cells, entry, groups, seeds, jobs):
     def task(item):
         group, seed = item
         try:
-            return group, seed, one_run(out, cells, entry, group, seed), None
+            return group, seed, one_run(out, cells, entry, group, seed, simulate), None
         except (PostError, OSError) as error:
             return group, seed, None, str(error)
 
@@ -189,6 +191,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/mismatch_groups")
     parser.add_argument("--seeds", type=int, default=24, help="seeds 1 to N")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--no-run", action="store_true", help="summarise the finished runs only")
     parser.add_argument("--record", default="design/engine.toml",
                         help="sizing record for the model's figures, or first for the first sizing rule")
     parser.add_argument("groups", nargs="*", default=list(GROUPS))
@@ -215,7 +218,7 @@ def main(argv=None):
     seeds = {group: ([1] if group == "none" else range(1, args.seeds + 1)) for group in groups}
     taps = {}
     for group in groups:
-        taps.update(run_all(args.out, args.cells, entry, [group], seeds[group], args.jobs))
+        taps.update(run_all(args.out, args.cells, entry, [group], seeds[group], args.jobs, not args.no_run))
     rows = summary(taps, entry)
     model = model_energy(args.record, args.calibration)
     for group, row in rows.items():

@@ -346,3 +346,288 @@ Open points for the sizing
 - Each servo's RN to RM mirror must hold its gain with temperature. The cascoded trial above holds the core ratios within 0.5% from 27 C to 85 C at tt and ss. With the ff models at 85 C the servo's NMOS still conducts nearly RJ's current at V_GS = 0, so that case also needs a larger servo current or a device that turns off.
 - The NB replica's string must see the engine's V_DS.
 - The 219 us to 229 us start is set by the servos' pull-up current and the gate-line capacitance, and it must be weighed against the startup testbench's limits once that testbench exists.
+
+The model against ngspice
+-------------------------
+
+For the first sizing rule the mismatch model of the row (``topkern study``) gave a kernel-1 median SNR of 12.4 dB at tt, 14.2 dB at ss_hot and 10.6 dB at ff_cold (30 samples, seed 1). The mismatch testbench on the extracted row of that sizing measured medians of 17.95, 18.85 and 15.99 dB (Kernels report, section Mismatch testbench), so the model was about 5.5 dB pessimistic against a study bound of 2 dB at tt. This section splits the error energy of the schematic row by device group, finds where the model went wrong and gives what is left after the model was mended.
+
+Every figure here is for the first sizing, with the cells and the calibration of commit f235371 (the branch point before the sizing study) and the model's sizes from ``topkern.sizing.write_first``.
+
+Running the decomposition
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/mismatch_groups.py`` runs kernel 1 on the schematic row exactly as the mismatch testbench does (nominal pilot, ``benches/mismatch.sp``, the kit's tt mismatch sections and ``.option seed=N``), but with ``mm_ok=0`` on every device outside one group, so only that group draws its mismatch. A run with no group gives the nominal taps. The error energy of a sample is the sum over the 16 pixels of (tap - nominal tap)^2, over the sum of the ideal taps squared, so the nominal row's own error (0.00012, 39.17 dB) is left out. You run it with::
+
+    git show f235371:cells/gabor_engine.spice > /tmp/first/cells/gabor_engine.spice   # and gabor_bias, gabor_row16
+    git show f235371:design/calibration.toml > /tmp/first/calibration.toml
+    .venv/bin/python benches/mismatch_groups.py --cells /tmp/first/cells \
+        --calibration /tmp/first/calibration.toml --out build/mismatch_groups_first \
+        --record first --seeds 30
+
+Each ngspice run uses one thread and three run at once. A run takes about 7 s, or a few minutes where the row needs gmin stepping or settling. The script reuses finished runs, and ``--no-run`` summarises them without simulating. The group names and their devices are:
+
+.. list-table:: Device groups
+   :header-rows: 1
+
+   * - Group
+     - Devices with mismatch (every pixel)
+     - Model terms
+   * - core
+     - MR, M1, M2, M3
+     - MR, M1, M2, M3
+   * - out
+     - PR, PO
+     - PR, PO
+   * - p1
+     - P1, P1C
+     - P1, P1C
+   * - n1 (n1d, n1lr)
+     - N1D, N1L, N1R (N1D alone; N1L and N1R)
+     - N1D, N1L, N1R
+   * - p2
+     - P2, P2L, P2R
+     - P2, P2L, P2R
+   * - p3
+     - P3, P3C
+     - P3, P3C
+   * - n3
+     - N3D, N3SA, N3SB
+     - N3D, N3SA, N3SB
+   * - cascodes
+     - every engine device whose name ends in K
+     - none
+   * - rest
+     - NB, SW, PU, INVN, INVP
+     - none
+   * - bias
+     - every device of gabor_bias
+     - replica chains IR, I1, I2, I3
+
+Decomposition at tt
+~~~~~~~~~~~~~~~~~~~
+
+Seeds 1 to 30 were run for every group, and seeds 31 to 60 also for the whole row and for n1. Two runs found no DC state in either settling run (all, seed 24, and bias, seed 29) and are left out. The share is each group's energy over the sum of the groups (n1 counted once, n1d and n1lr beside it), in the model and in ngspice alike. The model columns are the budget at 27 C before and after the mend described below.
+
+.. list-table:: Mean error energy over sum ideal^2, kernel 1, tt, schematic row, first sizing
+   :header-rows: 1
+
+   * - Group
+     - Samples
+     - Measured (standard error)
+     - Measured share (%)
+     - Model before
+     - Model after
+     - Model share after (%)
+   * - core
+     - 30
+     - 0.00264 (0.00039)
+     - 10.7
+     - 0.00375
+     - 0.00331
+     - 12.8
+   * - out
+     - 30
+     - 0.00055 (0.00007)
+     - 2.2
+     - 0.00092
+     - 0.00045
+     - 1.7
+   * - p1
+     - 30
+     - 0.00510 (0.00105)
+     - 20.6
+     - 0.01062
+     - 0.00364
+     - 14.0
+   * - n1
+     - 30
+     - 0.00794 (0.00114)
+     - 32.1
+     - 0.02842
+     - 0.01145
+     - 44.1
+   * - n1, seeds 1 to 60
+     - 60
+     - 0.00965 (0.00146)
+     - 
+     - 0.02842
+     - 0.01145
+     - 
+   * - n1d
+     - 30
+     - 0.00513 (0.00117)
+     - 20.8
+     - 0.01502
+     - 0.00605
+     - 23.3
+   * - n1lr
+     - 30
+     - 0.00599 (0.00090)
+     - 24.3
+     - 0.01340
+     - 0.00540
+     - 20.8
+   * - p2
+     - 30
+     - 0.00060 (0.00009)
+     - 2.4
+     - 0.00101
+     - 0.00060
+     - 2.3
+   * - p3
+     - 30
+     - 0.00127 (0.00024)
+     - 5.1
+     - 0.00120
+     - 0.00081
+     - 3.1
+   * - n3
+     - 30
+     - 0.00177 (0.00033)
+     - 7.2
+     - 0.00353
+     - 0.00233
+     - 9.0
+   * - cascodes
+     - 30
+     - 0.00015 (0.00003)
+     - 0.6
+     - 0
+     - 0
+     - 0
+   * - rest
+     - 30
+     - 0.00000
+     - 0.0
+     - 0
+     - 0
+     - 0
+   * - bias
+     - 29
+     - 0.00468 (0.00097)
+     - 18.9
+     - 0.00410
+     - 0.00323
+     - 12.5
+   * - sum of the groups
+     - 
+     - 0.0247
+     - 100
+     - 0.0536
+     - 0.0259
+     - 100
+   * - whole row
+     - 29
+     - 0.0349 (0.0056)
+     - 
+     - 0.0537
+     - 0.0259
+     - 
+   * - whole row, seeds 1 to 60
+     - 59
+     - 0.0449 (0.0087)
+     - 
+     - 0.0537
+     - 0.0259
+     - 
+
+Before the mend, the model put 0.0536 of error energy into the groups that ngspice measured at 0.0247, a factor of 2.2. The NMOS mirrors N1D, N1L and N1R carried most of it (3.6 times their measured energy), then the P1 pair (2.1 times), and the output copy (1.7 times). The core, the P2 and P3 mirrors and the replica chains were within their standard errors or below them.
+
+Mechanism
+~~~~~~~~~
+
+The paths of ``kernel._paths`` are right. Every group whose devices run at one known current lands on the model once that device's sigma is taken right (p1, n1lr, out and p2 within one standard error after the mend). Three errors lay in the sigmas:
+
+1. **Operating current.** ``mismatch.network`` took the background IPE from the 10 nA photocurrent alone. The row's summing node also sinks Ib (12.1 nA for kernel 1), so the centre IPE is 32.74 nA, which is the calibration's IR_REF, and not 14.8 nA. The model's moderate-inversion factor of the NMOS mirrors therefore came from 2.2 times too little current (N1 at 27 nA in place of 60 nA).
+2. **Static against incremental.** A tap is the change of an output for a 5 nA step, so it is set by each mirror's small-signal copy gain. A threshold offset moves the copy current by g_m sigma_VT, and its small-signal gain by d(g_m)/dI sigma_VT. With the interpolation of the model, d(g_m)/dI is 1 / sqrt(1 + 4 IC) / (n U_T), against 2 / (1 + sqrt(1 + 4 IC)) / (n U_T) for g_m/I_D. The model took the static figure.
+3. **PMOS in weak inversion.** The model took every PMOS in weak inversion. A 2/4 um PMOS at 60 nA has an inversion coefficient of about 0.5.
+
+``benches/mirror_pairs.py`` draws 400 diode and copy pairs in one deck (the copy's drain held at the diode's voltage, as behind a cascode, tt mismatch sections, seed 1, 27 C) and takes the copy current at the given input and 5% above it. The table gives its results and the mended model's pair sigmas for the devices and currents of kernel 1.
+
+.. list-table:: Copy error of 400 mirror pairs (%), ``benches/mirror_pairs.py KIND W L CURRENT --pairs 400``
+   :header-rows: 1
+
+   * - Pair
+     - Static, ngspice
+     - Static, model
+     - Incremental, ngspice
+     - Incremental, model
+   * - NMOS 0.8/8 um at 60.4 nA (N1)
+     - 4.64
+     - 4.32
+     - 3.45
+     - 3.25
+   * - NMOS 0.8/8 um at 15.9 nA (N3)
+     - 6.01
+     - 5.55
+     - 5.17
+     - 4.85
+   * - PMOS 2/4 um at 60.4 nA (P1)
+     - 2.61
+     - 2.25
+     - 2.02
+     - 1.78
+   * - PMOS 2/4 um at 32.7 nA (PR, PO)
+     - 2.93
+     - 2.51
+     - 2.44
+     - 2.13
+   * - PMOS 2/4 um at 21.6 nA (P2)
+     - 3.11
+     - 2.65
+     - 2.70
+     - 2.34
+   * - NMOS 4.8/4 um at 32.7 nA (MR)
+     - 3.92
+     - 3.63
+     - 3.79
+     - 3.52
+
+The incremental error of the N1 pair is 26% below its static error, and that of the P1 pair 23% below it. The old model gave the N1 pair 5.12% (static, at 27 nA) and the P1 pair 3.04% (weak inversion), so its N1 variance was 2.2 times and its P1 variance 2.3 times the incremental variance measured here.
+
+The specific current of the PMOS, 250 nA per square, comes from the gm/ID of a 2/4 um diode on the kit's nominal tt models (``benches/mirror_pairs.py pmos 2 4 1 --slope``): 238 to 267 nA per square at 15 nA to 60 nA. The same run on a 0.8/8 um NMOS gives 783 to 823 nA per square, which confirms the 800 nA of the NMOS.
+
+The mended model
+~~~~~~~~~~~~~~~~
+
+``mismatch.kernel1_network`` now builds kernel 1's row with the Ib of ``design/calibration.toml``, every pixel device takes its own background current (IPE for MR, PR and PO, g_x IPE for the devices of path x), and each pixel device takes the incremental sigma of ``mismatch.relative_sigma(..., incremental=True)``, NMOS and PMOS alike. The replica chains set the static bias of the weak-inversion core, so they keep the static sigma, now also at their current. ``tests/test_mismatch.py`` holds the incremental sigma to the slope of the static error current by a finite difference, and the network's centre IPE to IR_REF. The sizing optimiser uses the same network. Its record ``design/engine.toml`` was not regenerated here.
+
+.. list-table:: Kernel 1 median SNR of the first sizing (dB)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - model before (``topkern study``, 30 samples, seed 1)
+     - 12.40
+     - 14.20
+     - 10.60
+   * - model after (``topkern study``, 30 samples, seed 1)
+     - 16.45
+     - 18.04
+     - 14.84
+   * - model after, 600 samples, seed 1
+     - 17.80
+     - not run
+     - not run
+   * - schematic row, ``benches/mismatch_groups.py`` (whole row, seeds 1 to 60 less seed 24)
+     - 15.69
+     - not run
+     - not run
+   * - extracted row, mismatch testbench (Kernels report)
+     - 17.95
+     - 18.85
+     - 15.99
+
+The gap to the extracted row at tt falls from 5.55 dB to 1.50 dB (0.81 dB at ss_hot, 1.15 dB at ff_cold), inside the 2 dB of the study. Note that a median of 30 samples is itself uncertain by about 1 dB, as the 600-sample figure shows.
+
+What is left
+~~~~~~~~~~~~
+
+- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 16% (PMOS) above the mended model, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``kernel.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
+- **Whole row above the sum of its groups.** The groups add up to 0.0247, and the whole row measured 0.0349 (29 samples) and 0.0449 (59 samples), with a long tail (9.3 dB at worst). The model's own network solve carries some of this (0.0327 against 0.0257 for the linear model, 600 samples), because the second-order terms of the near-resonant matrix add energy. The rest is not explained here.
+- **Groups the model leaves out.** The cascodes gave 0.00015 and NB with the sign switch nothing measurable. The bias block gave 0.00468 against 0.00323 for the four replica chains, which is 1.4 standard errors apart. Its servos, cascode lines and the V(S) reference were not split further.
+- **Schematic against extracted row.** The schematic row gave a median of 15.69 dB and the extracted row 17.95 dB at tt. No decomposition was run on the extracted row, and the seeds of the two netlists do not draw the same offsets, so this difference is not explained here.
+- The decomposition was run at tt only and for the first sizing only. ss_hot, ff_cold and the optimiser's sizing were not run on ngspice here.
