@@ -350,7 +350,7 @@ Open points for the sizing
 The model against ngspice
 -------------------------
 
-For the first sizing rule the mismatch model of the row (``topkern study``) gave a kernel-1 median SNR of 12.4 dB at tt, 14.2 dB at ss_hot and 10.6 dB at ff_cold (30 samples, seed 1). The mismatch testbench on the extracted row of that sizing measured medians of 17.95, 18.85 and 15.99 dB (Kernels report, section Mismatch testbench), so the model was about 5.5 dB pessimistic against a study bound of 2 dB at tt. This section splits the error energy of the schematic row by device group, finds where the model went wrong and gives what is left after the model was mended.
+For the first sizing rule the mismatch model of the row (``topkern study``) gave a kernel-1 median SNR of 12.4 dB at tt, 14.2 dB at ss_hot and 10.6 dB at ff_cold (30 samples, seed 1). The mismatch testbench on the extracted row of that sizing measured medians of 17.95, 18.85 and 15.99 dB (Kernels, section Mismatch testbench), so the model was about 5.5 dB pessimistic against a study bound of 2 dB at tt. This section splits the error energy of the schematic row by device group, finds where the model went wrong and gives what is left after the model was mended.
 
 Every figure here is for the first sizing, with the cells and the calibration of commit f235371 (the branch point before the sizing study) and the model's sizes from ``topkern.sizing.write_first``.
 
@@ -359,7 +359,10 @@ Running the decomposition
 
 ``benches/mismatch_groups.py`` runs kernel 1 on the schematic row exactly as the mismatch testbench does (nominal pilot, ``benches/mismatch.sp``, the kit's tt mismatch sections and ``.option seed=N``), but with ``mm_ok=0`` on every device outside one group, so only that group draws its mismatch. A run with no group gives the nominal taps. The error energy of a sample is the sum over the 16 pixels of (tap - nominal tap)^2, over the sum of the ideal taps squared, so the nominal row's own error (0.00012, 39.17 dB) is left out. You run it with::
 
-    git show f235371:cells/gabor_engine.spice > /tmp/first/cells/gabor_engine.spice   # and gabor_bias, gabor_row16
+    mkdir -p /tmp/first/cells
+    for cell in gabor_engine gabor_bias gabor_row16; do
+        git show f235371:cells/$cell.spice > /tmp/first/cells/$cell.spice
+    done
     git show f235371:design/calibration.toml > /tmp/first/calibration.toml
     .venv/bin/python benches/mismatch_groups.py --cells /tmp/first/cells \
         --calibration /tmp/first/calibration.toml --out build/mismatch_groups_first \
@@ -532,12 +535,12 @@ Seeds 1 to 30 were run for every group, and seeds 31 to 60 also for the whole ro
      - 0.0259
      - 
 
-Before the mend, the model put 0.0536 of error energy into the groups that ngspice measured at 0.0247, a factor of 2.2. The NMOS mirrors N1D, N1L and N1R carried most of it (3.6 times their measured energy), then the P1 pair (2.1 times), and the output copy (1.7 times). The core, the P2 and P3 mirrors and the replica chains were within their standard errors or below them.
+Before the mend, the model put 0.0536 of error energy into the groups that ngspice measured at 0.0247, a factor of 2.2. The NMOS mirrors N1D, N1L and N1R carried most of it (3.6 times their measured energy), then the P1 pair (2.1 times), and the output copy (1.7 times). The core (1.4 times) and the P2 mirrors (1.7 times) were also high, while the P3 mirrors and the replica chains were within one standard error.
 
 Mechanism
 ~~~~~~~~~
 
-The paths of ``kernel._paths`` are right. Every group whose devices run at one known current lands on the model once that device's sigma is taken right (p1, n1lr, out and p2 within one standard error after the mend). Three errors lay in the sigmas:
+The decomposition shows no wrong path in ``kernel._paths``. Once each device's sigma is taken at its own current and as a small-signal error, n1lr and p2 lie within one standard error of the model, and p1 and out 1.4 standard errors above it, which the slope factor below accounts for in part. Three errors lay in the sigmas:
 
 1. **Operating current.** ``mismatch.network`` took the background IPE from the 10 nA photocurrent alone. The row's summing node also sinks Ib (12.1 nA for kernel 1), so the centre IPE is 32.74 nA, which is the calibration's IR_REF, and not 14.8 nA. The model's moderate-inversion factor of the NMOS mirrors therefore came from 2.2 times too little current (N1 at 27 nA in place of 60 nA).
 2. **Static against incremental.** A tap is the change of an output for a 5 nA step, so it is set by each mirror's small-signal copy gain. A threshold offset moves the copy current by g_m sigma_VT, and its small-signal gain by d(g_m)/dI sigma_VT. With the interpolation of the model, d(g_m)/dI is 1 / sqrt(1 + 4 IC) / (n U_T), against 2 / (1 + sqrt(1 + 4 IC)) / (n U_T) for g_m/I_D. The model took the static figure.
@@ -616,7 +619,7 @@ The mended model
      - 15.69
      - not run
      - not run
-   * - extracted row, mismatch testbench (Kernels report)
+   * - extracted row, mismatch testbench (Kernels, section Mismatch testbench)
      - 17.95
      - 18.85
      - 15.99
@@ -626,8 +629,8 @@ The gap to the extracted row at tt falls from 5.55 dB to 1.50 dB (0.81 dB at ss_
 What is left
 ~~~~~~~~~~~~
 
-- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 16% (PMOS) above the mended model, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``kernel.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
-- **Whole row above the sum of its groups.** The groups add up to 0.0247, and the whole row measured 0.0349 (29 samples) and 0.0449 (59 samples), with a long tail (9.3 dB at worst). The model's own network solve carries some of this (0.0327 against 0.0257 for the linear model, 600 samples), because the second-order terms of the near-resonant matrix add energy. The rest is not explained here.
+- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 18% (PMOS) above the mended model, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``kernel.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
+- **Whole row above the sum of its groups.** The groups add up to 0.0247, and the whole row measured 0.0349 (29 samples) and 0.0449 (59 samples), with a long tail (9.30 dB at worst in seeds 1 to 30 and 3.45 dB in seeds 31 to 60). The model's own network solve carries some of this (0.0327 against 0.0257 for the linear model, 600 samples), because the second-order terms of the near-resonant matrix add energy. The rest is not explained here.
 - **Groups the model leaves out.** The cascodes gave 0.00015 and NB with the sign switch nothing measurable. The bias block gave 0.00468 against 0.00323 for the four replica chains, which is 1.4 standard errors apart. Its servos, cascode lines and the V(S) reference were not split further.
 - **Schematic against extracted row.** The schematic row gave a median of 15.69 dB and the extracted row 17.95 dB at tt. No decomposition was run on the extracted row, and the seeds of the two netlists do not draw the same offsets, so this difference is not explained here.
 - The decomposition was run at tt only and for the first sizing only. ss_hot, ff_cold and the optimiser's sizing were not run on ngspice here.
