@@ -5,8 +5,9 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 vneg neg3 0 {neg3_on * vdd}
 
-* Sweep control: 1 is the 10 nA background, 2 the impulse into pixel 8, 3 the uniform 15 nA input
-vt t 0 1
+* Sweep control: 1 is the 10 nA background, 2 the impulse into pixel 8, 3 the uniform 15 nA input;
+* the step testbench steps it in time through its flat PWL
+vt t 0 dc 1 pwl(0 1 1 1)
 
 * Device under test
 xdut s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15

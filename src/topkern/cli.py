@@ -8,7 +8,9 @@ from pathlib import Path
 
 from topkern.cells.base import DescriptionError
 from topkern.design import RecordError
+from topkern.post import PostError
 from topkern.process import KitError
+from topkern.settling import SettlingError
 
 
 def figures(args):
@@ -72,6 +74,22 @@ def study(args):
     sizing.area_table(kit, sizing.Style(args.finger, args.mirror_wl, args.pmos_l, args.core_l))
 
 
+def settle(args):
+    from topkern import kernel, settling
+    from topkern.kernel_bench import CALIBRATION, read_calibration
+
+    sizes = kernel.engine_sizes(args.record)
+    wiring = settling.wiring_from_netlist(args.netlist) if args.netlist else None
+    source = f"wiring of {args.netlist}" if args.netlist else "the wiring estimate"
+    print(f"settling of the row model at {args.temp:g} C with {source}")
+    for tag, entry in read_calibration(CALIBRATION, ("k1", "k2", "k3", "k4")).items():
+        coef = kernel.coefficients(entry["lambda"], entry["omega"], entry["c"])
+        for name, pixel in (("impulse", kernel.CENTRE), ("uniform", None)):
+            value = settling.model_settling_us(coef, sizes, args.temp, ib_na=entry["ib_ref_na"], pixel=pixel,
+                                               wiring=wiring)
+            print(f"settle_{tag}_{name}_us = {value:.2f}")
+
+
 def kernel(args):
     from topkern import kernel
 
@@ -122,6 +140,12 @@ def main(argv=None):
     command.add_argument("--core-l", type=finite, default=4.0)
     command.set_defaults(run=study)
 
+    command = commands.add_parser("settle", help="print the row model's settling times")
+    command.add_argument("--record", default="design/engine.toml")
+    command.add_argument("--netlist", help="extracted row whose wiring capacitance the model takes")
+    command.add_argument("--temp", type=finite, default=27.0, help="temperature in C")
+    command.set_defaults(run=settle)
+
     command = commands.add_parser("kernel", help="derive a kernel's coefficients and reference currents")
     command.add_argument("--lambda", dest="lam", metavar="LAMBDA", type=finite, help="decay per pixel")
     command.add_argument("--omega", type=finite, help="spatial frequency in rad per pixel")
@@ -151,7 +175,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = args.run(args)
-    except (RecordError, DescriptionError, KitError, KeyError) as error:
+    except (RecordError, DescriptionError, KitError, KeyError, SettlingError, PostError) as error:
         message = error.args[0] if error.args else str(error)
         print(f"topkern {args.command}: {message}", file=sys.stderr)
         return 1

@@ -36,10 +36,15 @@ def sweep_file(folder, tag):
 
 def read_sweep(path):
     """Rows of t, the 16 output currents and the supply current, in V and A."""
+    return read_columns(path)[1]
+
+
+def read_columns(path):
+    """The sweep or time values of a wrdata file of t, the 16 outputs and the supply, and its rows."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path} was not written by the bench")
-    rows = []
+    rows, scale = [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -58,9 +63,10 @@ def read_sweep(path):
 
         # Keep each vector and drop the sweep value written before it
         rows.append(values[1::2])
+        scale.append(values[0])
     if not rows:
         raise PostError(f"{path} holds no rows")
-    return np.array(rows)
+    return np.array(scale), np.array(rows)
 
 
 def point(sweep, t, path):

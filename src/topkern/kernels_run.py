@@ -144,6 +144,22 @@ def start_values(nodes, ipe, centre, flat=None):
 
 def one_kernel(tag, entry, folder, header, netlist, report, deck=DECK):
     folder = Path(folder)
+    starts = start_for(tag, entry, folder, header, netlist, report)
+
+    # Sweep the row from that start; settle it in time first where Newton finds no state there
+    (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
+    try:
+        sweep(tag, entry, folder, header, netlist, starts, report, deck=deck)
+    except SimulationError as error:
+        report(f"kernels: {tag}: {error}; settling the row for 400 us from the same start")
+        starts = settled(tag, entry, folder, header, netlist, starts, report, deck)
+        (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
+        sweep(tag, entry, folder, header, netlist, starts, report, name=f"row_{tag}_settled", deck=deck)
+
+
+def start_for(tag, entry, folder, header, netlist, report):
+    """Start values of the row from a lone engine's operating point (the pilot run)."""
+    folder = Path(folder)
     load, ipe, centre = pilot_load(entry)
 
     # Solve one engine with the bias block at the row's background; an extracted row holds only the
@@ -157,17 +173,7 @@ def one_kernel(tag, entry, folder, header, netlist, report, deck=DECK):
     pilot.write_text(text)
     run(pilot, folder, report)
     nodes = parse_nodes(folder / f"pilot_{tag}.txt")
-
-    # Sweep the row from that start; settle it in time first where Newton finds no state there
-    starts = start_values(nodes, ipe, centre, row_nets(netlist))
-    (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
-    try:
-        sweep(tag, entry, folder, header, netlist, starts, report, deck=deck)
-    except SimulationError as error:
-        report(f"kernels: {tag}: {error}; settling the row for 400 us from the same start")
-        starts = settled(tag, entry, folder, header, netlist, starts, report, deck)
-        (folder / f"kernels_{tag}.txt").unlink(missing_ok=True)
-        sweep(tag, entry, folder, header, netlist, starts, report, name=f"row_{tag}_settled", deck=deck)
+    return start_values(nodes, ipe, centre, row_nets(netlist))
 
 
 def nominal_header(header, folder):

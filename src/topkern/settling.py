@@ -1,6 +1,7 @@
 """Settling model of the row."""
 
 import math
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
@@ -42,10 +43,47 @@ def thermal_voltage(temp_c):
     return 1.380649e-23 * (273.15 + temp_c) / 1.602176634e-19
 
 
-def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_na=0.0):
+def wiring_from_netlist(path):
+    """Capacitance in fF on every node of the model in an extracted row, by (node, pixel).
+
+    Every capacitor of the netlist counts in full on each net it touches, coupling ones included.
+    """
+    import re
+
+    path = Path(path)
+    if not path.is_file():
+        raise SettlingError(f"{path} does not exist")
+    totals = {}
+    for line in path.read_text().splitlines():
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise SettlingError(f"{path}: cannot read the capacitor line {line!r}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise SettlingError(f"{path}: cannot read the value of {line!r}") from None
+        for net in fields[1:3]:
+            totals[net.lower()] = totals.get(net.lower(), 0.0) + value * 1e15
+    wiring = {}
+    for pixel in range(kernel.PIXELS):
+        for node in NODES:
+            net = f"s{pixel}" if node == "s" else f"xe{pixel}_{node}"
+            if net not in totals:
+                raise SettlingError(f"{path} has no capacitance on net {net}")
+            wiring[(node, pixel)] = totals[net]
+    if not re.search(r"^c", path.read_text(), re.I | re.M):
+        raise SettlingError(f"{path} holds no capacitors")
+    return wiring
+
+
+def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_na=0.0, wiring=None):
     """Linearised row at the uniform background: every node a capacitance, every device a transconductance.
 
     sizes gives W and L of each device as the models see it (a series device as one of its total L).
+    wiring gives the wiring capacitance in fF by (node, pixel), as wiring_from_netlist reads it; without
+    it every node gets the estimate of WIRE_FF.
     """
     pixels = kernel.PIXELS
     ut = thermal_voltage(temp_c)
@@ -65,15 +103,20 @@ def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_n
     def pmos_gm(current):
         return current / (kernel.SLOPE["pmos"] * ut)
 
-    cap = {
-        "s": GATE_FF_UM2["nmos"] * area("MR", "M1", "M2", "M3") + WIRE_FF["s"],
-        "gr": GATE_FF_UM2["pmos"] * area("PR", "PO") + WIRE_FF["gate"],
-        "g1": GATE_FF_UM2["pmos"] * area("P1", "P1C") + WIRE_FF["gate"],
-        "g2": GATE_FF_UM2["pmos"] * area("P2", "P2L", "P2R") + WIRE_FF["gate"],
-        "g3": GATE_FF_UM2["pmos"] * area("P3", "P3C") + WIRE_FF["gate"],
-        "n1": GATE_FF_UM2["nmos_mirror"] * area("N1D", "N1L", "N1R") + WIRE_FF["gate"],
-        "n3": GATE_FF_UM2["nmos_mirror"] * area("N3D", "N3SA", "N3SB") + WIRE_FF["gate"],
+    gates = {
+        "s": GATE_FF_UM2["nmos"] * area("MR", "M1", "M2", "M3"),
+        "gr": GATE_FF_UM2["pmos"] * area("PR", "PO"),
+        "g1": GATE_FF_UM2["pmos"] * area("P1", "P1C"),
+        "g2": GATE_FF_UM2["pmos"] * area("P2", "P2L", "P2R"),
+        "g3": GATE_FF_UM2["pmos"] * area("P3", "P3C"),
+        "n1": GATE_FF_UM2["nmos_mirror"] * area("N1D", "N1L", "N1R"),
+        "n3": GATE_FF_UM2["nmos_mirror"] * area("N3D", "N3SA", "N3SB"),
     }
+
+    def wire(node, pixel):
+        if wiring is not None:
+            return wiring[(node, pixel)]
+        return WIRE_FF["s"] if node == "s" else WIRE_FF["gate"]
     size = len(NODES) * pixels
     capacitance = np.zeros(size)
     conductance = np.zeros((size, size))
@@ -86,7 +129,7 @@ def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_n
     for n in range(pixels):
         u = ipe[n]
         for node in NODES:
-            capacitance[index(node, n)] = cap[node] * 1e-15
+            capacitance[index(node, n)] = (gates[node] + wire(node, n)) * 1e-15
         s = index("s", n)
 
         # Summing node: the core's source transconductance, and the photocurrent sunk from it
@@ -159,13 +202,18 @@ def settling_time(times, outputs, final, band=BAND):
     return float(times[np.nonzero(outside)[0][-1] + 1])
 
 
-def model_settling_us(coef, sizes, temp_c=85.0, ib_na=0.0, pixel=kernel.CENTRE, step_na=5.0, span_us=None):
-    """1% settling time in us of the linearised row after a step into one pixel."""
-    model = row_model(coef, sizes, temp_c, ib_na=ib_na)
+def model_settling_us(coef, sizes, temp_c=85.0, ib_na=0.0, pixel=kernel.CENTRE, step_na=5.0, span_us=None,
+                      wiring=None):
+    """1% settling time in us of the linearised row after a step into one pixel, or into every pixel
+    when pixel is None."""
+    model = row_model(coef, sizes, temp_c, ib_na=ib_na, wiring=wiring)
     span = span_us or 50.0 * model.poles()[0] * 1e6
     times = np.linspace(0.0, span * 1e-6, POINTS)
     step = np.zeros(kernel.PIXELS)
-    step[pixel] = step_na * 1e-9
+    if pixel is None:
+        step[:] = step_na * 1e-9
+    else:
+        step[pixel] = step_na * 1e-9
     response = step_response(model, step, times)
     final = model.outputs @ np.linalg.solve(model.conductance, model.inputs @ step)
     return settling_time(times, response, final) * 1e6

@@ -32,7 +32,7 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 
 ## Kernels and calibration
 
-`topkern kernel --paper` prints the coefficients, reference ratios, Ib and realisability figures of the paper's kernels, and `topkern kernel --lambda L --omega W --c C` those of any kernel, refusing one that the row cannot hold with the bound it breaks. `topkern calibrate` fits the ratios on the schematic row at tt and writes `design/calibration.toml`, the one set of reference currents that every testbench uses. The kernels testbench runs in sign-off on the extracted row at tt, ss_hot and ff_cold, and `topkern taps FIRST SECOND` compares the taps of two of its runs (the `command.log` of each). The mismatch testbench runs kernel 1 on the extracted row once for each of the median row's 30 mismatch samples at each corner. The Kernels report (`doc/kernels.rst`) explains the kernel step, gabor_bias, the row's layout, the calibration, the kernels and mismatch testbenches and the planted faults, and gives the figures at every corner and crossing.
+`topkern kernel --paper` prints the coefficients, reference ratios, Ib and realisability figures of the paper's kernels, and `topkern kernel --lambda L --omega W --c C` those of any kernel, refusing one that the row cannot hold with the bound it breaks. `topkern calibrate` fits the ratios on the schematic row at tt and writes `design/calibration.toml`, the one set of reference currents that every testbench uses. The kernels testbench runs in sign-off on the extracted row at tt, ss_hot and ff_cold, and `topkern taps FIRST SECOND` compares the taps of two of its runs (the `command.log` of each). The mismatch testbench runs kernel 1 on the extracted row once for each of the median row's 30 mismatch samples at each corner. The step testbench steps the extracted row's inputs in time for kernels 1 to 4 at each corner, and the Settling report (`doc/settling.rst`) gives its figures with the row model's (`topkern settle`). The Kernels report (`doc/kernels.rst`) explains the kernel step, gabor_bias, the row's layout, the calibration, the kernels and mismatch testbenches and the planted faults, and gives the figures at every corner and crossing.
 
 ## Engine operating point
 
