@@ -135,6 +135,33 @@ Styles tried
 - Longer fingers or more of them did not pay: with fingers near 2 um to 4 um the same gate area draws a wider box, because the NMOS mirror rows at L = 6 um to 10 um set the width.
 - Series units let the NMOS mirrors grow at W/L 0.1 beyond 10 um2 a device. The N1 group went from 6.4 um2 to 17.4 um2 a device.
 
+The median row on the extracted row
+-----------------------------------
+
+Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on the extracted row with its 30 fixed seeds at each corner, and the median row kernel1_snr_median needs 16 of 30 samples at 20 dB or more. Each sizing below was laid out, calibrated at tt and run through ``signoff run signoff/gabor_row.toml`` on the commit named. The model's medians are from ``topkern study`` with the model as it stood at the end of this study (the mended model of the section The model against ngspice).
+
+.. list-table:: Kernel-1 median SNR and share at 20 dB or more, extracted row against the model
+   :header-rows: 1
+
+   * - Sizing (commit of the run)
+     - Testbench median, tt / ss_hot / ff_cold (dB)
+     - Share at 20 dB or more
+     - Model median, tt / ss_hot / ff_cold (dB)
+   * - first rule (58fb76d)
+     - 17.95 / 18.85 / 15.99
+     - 0.31 (9 of 29) / 0.33 / 0.23
+     - 16.45 / 18.04 / 14.84
+   * - optimiser with the first model (6a5b538)
+     - 15.23 / 16.32 / 14.45
+     - 0.23 / 0.30 / 0.13
+     - 17.28 at tt
+   * - optimiser with the mended model (3a06b0a)
+     - 16.00 / 17.28 / 14.50
+     - 0.07 / 0.17 / 0.00
+     - 17.83 / 19.30 / 16.40
+
+The model ranks the optimiser's sizings above the first rule by about 1.4 dB, and the testbench ranks them below it by 1.5 dB to 2.7 dB. The model is within 2 dB of the testbench for each sizing at tt (1.5 dB pessimistic for the first rule, 1.8 dB optimistic for the last), so the study's 2 dB bound is met for each, but the difference between sizings is of the same size as the model's error and of the same size as the spread of a 30-sample median (about 1 dB), and the ranking is wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What the optimiser moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turns the ranking round, and none of the sizings meets the median row.
+
 Systematic error and temperature
 --------------------------------
 
