@@ -125,13 +125,13 @@ def ratios(folder):
             "gate_pa": 1e12 * (current[f"ig_e_{core.lower()}"]),
         }
         if core != "NB":
-            # Servo: the common-gate stage passes the pin's excess into the diode N, mirrored by M
+            # Servo: the common-gate stage passes the pin's excess into the cascoded diode N, mirrored by M
             row["servo_i_na"] = -1e9 * current[f"id_b_{p}i"]
             row["servo_j_na"] = -1e9 * current[f"id_b_{p}j"]
             row["servo_n_na"] = 1e9 * current[f"id_b_{p}n"]
             row["servo_m_na"] = 1e9 * current[f"id_b_{p}m"]
             row["servo_mirror_gain"] = current[f"id_b_{p}m"] / current[f"id_b_{p}n"]
-            row["servo_diode_mv"] = 1e3 * in_bias(f"h{prefix[-1].lower()}")
+            row["servo_diode_mv"] = 1e3 * in_bias(f"k{prefix[-1].lower()}")
         lines.append(row)
 
     # Core ratios against MR, as the engine_op figures give them

@@ -28,9 +28,12 @@ FIRST_RULE = [
     "core MR, M1, M2, M3: widths 4.8, 9.0, 3.2 and 2.2 um at L = 4 um in two fingers (M1 in four), in proportion to",
     "  kernel 1's calibrated 1 : g1 : g2 : g3, so that all four run at one current density; M1 of the",
     "  plus-sign case (about 116 nA) stays at an inversion coefficient of 0.064 with I_spec = 800 nA;",
-    "NMOS mirrors: W/L = 0.1 at L = 8 um in two fingers, for moderate inversion with long L;",
+    "NMOS mirrors N1 and N3: W/L = 0.06 at L = 10 um in two fingers, so that each diode's V_GS leaves its",
+    "  diode-side cascode saturated when hot; NB stays at W/L = 0.1, L = 8 um in two fingers;",
     "PMOS mirrors: W = 2 um, L = 4 um in two fingers;",
-    "cascodes: W = 2 um, L = 0.5 um in one finger, weak inversion;",
+    "cascodes: W = 2 um, L = 0.5 um in one finger, weak inversion; the N1 and N3 cascodes at L = 2 um, so",
+    "  that drain-induced barrier lowering does not split the diode and copy sides, and the N1 cascodes",
+    "  four times wider (8 um in four fingers), so that every NMOS mirror cascode runs at N3's density;",
     "sign switch, pull-up and inverter: W = 1 um (pull-up and inverter NMOS 0.5 um), L = 0.5 um.",
 ]
 
@@ -54,6 +57,14 @@ def first_sizes():
             sizes[name] = (width, CORE_LENGTH_UM, fingers, "weak inversion, one current density for kernel 1")
         else:
             sizes[name] = by_role[role]
+
+    # Longer NMOS mirrors and cascodes for the hot corners, NB as it was
+    for name in ("N1D", "N1L", "N1R", "N3D", "N3SA", "N3SB"):
+        sizes[name] = (0.6, 10.0, 2, "moderate inversion, W/L = 0.06, V_GS for the diode-side cascode")
+    for name in ("N1DK", "N1LK", "N1RK"):
+        sizes[name] = (8.0, 2.0, 4, "cascode at N3's density, long against DIBL")
+    for name in ("N3DK", "N3SAK", "N3SBK"):
+        sizes[name] = (2.0, 2.0, 1, "cascode, long against DIBL")
     sizes["PU"] = (0.5, 0.5, 1, "pull-up of the open switch node")
     sizes["INVN"] = (0.5, 0.5, 1, "local inverter")
     return sizes
@@ -68,13 +79,16 @@ def write_first(path=engine.RECORD):
 
 BIAS_RULE = [
     "First sizing rule of the bias block's own devices; replica units repeat the engine's record:",
-    "core line servos: quarter IB_REF copies (0.5/4 um, the line's one cascoded with 2/0.5 um), a 10/0.5 um",
-    "  PMOS common-gate stage on vcp, a 0.4/4 um NMOS mirror and a 10/10 um NMOS capacitor from the gate",
+    "core line servos: half IB_REF copies (1/4 um, the line's one cascoded with 2/0.5 um), a 10/0.5 um",
+    "  PMOS common-gate stage on vcp, a cascoded 0.3/5 um NMOS mirror (diode stacked on diode, so that the",
+    "  mirror's drain follows its diode's at every temperature; W/L 0.06 keeps the diode above its",
+    "  zero-V_GS current with the ff models at 85 C) and a 10/10 um NMOS capacitor from the gate",
     "  line to vs, where only about 0.17 V lies across its gate, so its leakage stays at picoamperes;",
     "NB servo: 0.3/10 um input so that the comparison node sits near V(S), vb driven by a 16/4 um PMOS",
     "  copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two 10/10 um NMOS",
     "  capacitors at about 0.2 V on the comparison node, low enough that their gate leakage is negligible;",
-    "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like, 0.5/4 um PMOS;",
+    "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like under a 2/2 um",
+    "  diode of N3's cascode unit for vcn, 0.5/4 um PMOS;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio), and a",
     "  third step of a 2.6/1 um diode against a 10/1 um follower that lifts V(S) by about 40 mV;",
     "follower that holds vs: 2/1 um matched pair over a 0.3/10 um sink;",
@@ -88,11 +102,13 @@ def first_bias_sizes():
 
     sizes = {}
     for prefix, _, _, _ in bias.LINES:
-        sizes[f"{prefix}I"] = (0.5, 4.0, 1, "quarter IB_REF copy into the pin")
+        sizes[f"{prefix}I"] = (1.0, 4.0, 1, "half IB_REF copy into the pin")
         sizes[f"{prefix}G"] = (10.0, 0.5, 2, "common-gate stage on the pin, wide to keep the copy's cascode saturated")
-        sizes[f"{prefix}N"] = (0.4, 4.0, 1, "servo mirror diode")
-        sizes[f"{prefix}M"] = (0.4, 4.0, 1, "servo mirror onto the gate line")
-        sizes[f"{prefix}J"] = (0.5, 4.0, 1, "quarter IB_REF copy into the gate line")
+        sizes[f"{prefix}N"] = (0.3, 5.0, 1, "servo mirror diode")
+        sizes[f"{prefix}NK"] = (0.3, 5.0, 1, "servo mirror diode, cascode side")
+        sizes[f"{prefix}M"] = (0.3, 5.0, 1, "servo mirror onto the gate line")
+        sizes[f"{prefix}MK"] = (0.3, 5.0, 1, "cascode of the servo mirror")
+        sizes[f"{prefix}J"] = (1.0, 4.0, 1, "half IB_REF copy into the gate line")
         sizes[f"{prefix}JK"] = (2.0, 0.5, 1, "cascode of that copy")
         sizes[f"{prefix}Z"] = (10.0, 10.0, 1, "gate line capacitor to vs")
     sizes["BQ"] = (0.3, 10.0, 1, "NB servo input, gate near V(S)")
@@ -102,6 +118,7 @@ def first_bias_sizes():
     sizes["BY2"] = (10.0, 10.0, 1, "NB comparison node capacitor")
     sizes["CA"] = (0.3, 10.0, 1, "core cascode line stack")
     sizes["NE"] = (0.3, 8.0, 1, "NMOS cascode line stack")
+    sizes["NF"] = (2.0, 2.0, 1, "NMOS cascode line diode, N3's cascode unit")
     sizes["PG"] = (0.5, 4.0, 1, "PMOS cascode line stack")
     sizes["NS"] = (0.3, 8.0, 1, "PMOS cascode line sink")
     for name in ("X1", "X2"):

@@ -41,10 +41,14 @@ OWN = [
     # Servo of each core line: a common-gate stage holds the pin, and its current, less a cascoded
     # copy of IB_REF, is mirrored onto the gate line, whose capacitor carries the loop's only slow pole.
     # The capacitor sits between the line and vs, because gate leakage into the line moves the balance.
+    # The servo mirror is cascoded, so that M's drain follows N's; an uncascoded N sits at a few U_T
+    # and the mirror's gain then rises with temperature.
     *[(f"{p}I", "pmos", pin, "ib", "vdd") for p, t, line, pin in LINES],
     *[(f"{p}G", "pmos", f"h{t}", "vcp", pin) for p, t, line, pin in LINES],
-    *[(f"{p}N", "nmos", f"h{t}", f"h{t}", "vss") for p, t, line, pin in LINES],
-    *[(f"{p}M", "nmos", line, f"h{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}N", "nmos", f"k{t}", f"k{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}NK", "nmos", f"h{t}", f"h{t}", f"k{t}") for p, t, line, pin in LINES],
+    *[(f"{p}M", "nmos", f"q{t}", f"k{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}MK", "nmos", line, f"h{t}", f"q{t}") for p, t, line, pin in LINES],
     *[(f"{p}J", "pmos", f"j{t}", "ib", "vdd") for p, t, line, pin in LINES],
     *[(f"{p}JK", "pmos", line, "vcp", f"j{t}") for p, t, line, pin in LINES],
     *[(f"{p}Z", "nmos", "vs", line, "vs") for p, t, line, pin in LINES],
@@ -59,6 +63,7 @@ OWN = [
     # Cascode line stacks
     ("CA", "nmos", "na", "na", "vs"),
     ("NE", "nmos", "nb", "nb", "vss"),
+    ("NF", "nmos", "vcn", "vcn", "nb"),
     ("PG", "pmos", "pg", "pg", "vdd"),
     ("NS", "nmos", "vcp", "nb", "vss"),
 
@@ -130,7 +135,6 @@ def replica_topology():
         found.append((f"S{index}", "pmos", drain, "ib", "vdd", "pmos_mirror"))
     found += [
         ("CF", "nmos", "vc", "vc", "na", "core_cascode"),
-        ("NF", "nmos", "vcn", "vcn", "nb", "nmos_cascode"),
         ("PH", "pmos", "vcp", "vcp", "pg", "pmos_cascode"),
     ]
     return found
@@ -159,7 +163,7 @@ def _rows(devices):
         ["BD", "X1", "X2", "MS"],
         ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
-        [name for prefix in lines for name in (f"{prefix}N", f"{prefix}M")] + ["CA"],
+        [name for prefix in lines for name in (f"{prefix}N", f"{prefix}NK", f"{prefix}MK", f"{prefix}M")] + ["CA"],
         [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF"],
         ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
     ]
