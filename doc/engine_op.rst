@@ -20,7 +20,7 @@ or all six with ``make engine-op``. The per-device table is left in ``engine_op_
 Results
 -------
 
-The numbers below come from ``make engine-op`` on the commit of this report (first sizing rule, core devices at one current density, the common-gate servos of gabor_bias), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.03 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The two crossings come from the same deck and post script run by hand on the schematic with the crossing's models (passives wcs), outside sign-off.
+The numbers below come from ``make engine-op`` on commit e34972e (cascoded servo mirrors in gabor_bias, N1 and N3 mirrors at W/L = 0.06 with 2 um cascodes, calibration of that commit), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.01 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The two crossings come from the engine_op runs of ``bash benches/corner_table.sh`` on the same commit (schematic, passives wcs and bcs), outside sign-off.
 
 .. list-table:: Summary figures
    :header-rows: 1
@@ -33,74 +33,74 @@ The numbers below come from ``make engine-op`` on the commit of this report (fir
      - ff, 85 C, 1.08 V
      - Bound
    * - V(S) (V)
-     - 0.315
-     - 0.359
-     - 0.271
+     - 0.316
+     - 0.360
+     - 0.272
      - 0.264
-     - 0.284
+     - 0.290
      - 0.25 to the headroom top
    * - IPE from MR (nA)
+     - 35.2
+     - 35.3
      - 35.1
      - 35.2
-     - 35.0
-     - 35.1
-     - 36.1
+     - 36.5
      - none
    * - Engine supply current (nA)
+     - 302
+     - 303
      - 301
      - 302
-     - 300
-     - 301
-     - 309
+     - 313
      - none
    * - Lowest V_DS of a mirror or core device (mV)
-     - 122 (N1D)
-     - 117 (N1D)
-     - 115 (N1D)
-     - 210 (N1L)
-     - 36 (N1D)
+     - 151 (N3D)
+     - 149.5 (N3D)
+     - 141 (N3D)
+     - 232 (NB)
+     - 63 (N3D)
      - at least 150
    * - Largest V_DS difference of a copy (mV)
-     - 28.1 (P3C)
-     - 33.0 (P3C)
-     - 23.4 (P3C)
-     - 20.6
-     - 39.1
+     - 27.4 (P3C)
+     - 32.1 (P3C)
+     - 22.8 (P3C)
+     - 20.1 (P3C)
+     - 35.1 (P3C)
      - at most 10
    * - Largest copy current error (%)
-     - 0.88 (N3SA, N3SB)
-     - 1.38 (N3SA, N3SB)
-     - 0.61 (N3SA, N3SB)
-     - 0.17
-     - 13.0
+     - 0.49 (N3SA, N3SB)
+     - 0.71 (N3SA, N3SB)
+     - 0.40 (N3SA, N3SB)
+     - 0.37 (N1L, N1R)
+     - 9.06 (N3SA, N3SB)
      - none
    * - Core ratio errors M1, M2, M3 against the references (%)
-     - -0.31, -0.19, -0.81
-     - -0.31, -0.25, -0.99
-     - -0.13, -0.33, -1.05
-     - -0.35, -0.17, -0.78
-     - +2.26, -3.19, -7.42
+     - -0.88, +0.47, +0.67
+     - -0.94, +0.50, +0.68
+     - -0.74, +0.38, +0.53
+     - -0.78, +0.35, +0.39
+     - -0.29, -0.23, -0.83
      - within 0.5
    * - NB against IB_REF (%)
-     - +3.25
-     - +3.55
-     - +2.97
-     - +4.66
-     - +20.2
+     - +2.93
+     - +3.20
+     - +2.70
+     - +4.37
+     - +20.3
      - within 1
 
 Checking a ratio by hand
 ------------------------
 
-At tt the post script finds 35.145 nA in MR and 64.571 nA in M1, a ratio of 1.8373. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8373 / 1.8430 - 1) = -0.31% off, which is the figure in the table. MR itself carries 0.61% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
+At tt the post script finds 35.245 nA in MR and 64.388 nA in M1, a ratio of 1.8269. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8269 / 1.8430 - 1) = -0.88% off, which is the figure in the table. MR itself carries 0.89% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
 
 Missed bounds
 -------------
 
-V(S) stays between 0.264 V and 0.359 V over the five conditions, above the 0.25 V bottom of its window. The third step of the V(S) reference put it there, and it also lifted V(S) at ss_hot by about 60 mV, where kernel 1 lost 6 dB (``doc/kernels.rst``).
+V(S) stays between 0.264 V and 0.360 V over the five conditions, above the 0.25 V bottom of its window. The third step of the V(S) reference put it there.
 
-M1 and M2 hold their references within 0.5% at the three corners and the slow, cold crossing, but M3 is 0.78% to 1.05% low and NB 3.0% to 4.7% high, so the bounds of 0.5% for the core and 1% for NB are missed. The core errors hardly move between those four conditions (M3 spans -0.78% to -1.05%), which is why the calibration at tt removes them and kernel 1 keeps 31.9 dB or more at the three corners (``doc/kernels.rst``). A trial netlist of the first servo and core sizing with the four units of each replica in parallel instead of two strings of two (edited by hand and not kept) gave -2.6% for M1 at tt, so the series-parallel arrays stay. Most of the NB error comes from the replica's form. A trial netlist of the first servo with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. Another trial with 4 um cascodes on IB_REF's PMOS diode and its copy, whose drains sit 0.7 V apart, gave +3.09%, so that copy is not the cause. The array keeps its halved sigma for now, and the sizing study must choose the replica's form (K, or one unit of K times the width and length) with this error in view. The same mechanism may explain part of the core lines' 0.4% to 1.0%.
+The core ratio errors of 0.4% to 0.9% at tt, ss_hot, ff_cold and the slow, cold crossing come from the form of the replicas and hardly move between those conditions, so the calibration at tt removes them. The cascoded servo mirrors of gabor_bias hold them within 0.3 percentage points from 27 C to 85 C at tt and ss (Sizing study report, section Mending the hot and crossing corners). They still miss the 0.5% bound as static errors. NB is 2.7% to 4.4% high, so its 1% bound is missed too. Most of the NB error comes from the replica's form. A trial netlist of the first servo with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. The sizing study must choose the replica's form with this error in view.
 
-The NMOS mirror devices N1D, N1L, N1R and N3D sit at 115 mV to 146 mV, under the 150 mV bound, because the bias block's vcn line is lower than the stand-in line of the first report. The same line saturates the diode-side cascodes N1DK and N3DK (finding 19 of the design review), so N1L and N1R now match N1D within 6.2 mV and the N3 copy error fell from 2.2% to between 0.61% and 1.38%. Both bounds can be met only with NMOS mirror diodes of a larger gate-source voltage, which is a task of the sizing study. P2L, P2R and P3C miss the 10 mV match by up to 23 mV, but their copy errors stay below 0.09%.
+N3D sits at 141 mV to 151 mV at the three corners, at or just under the 150 mV bound, and its diode-side cascode N3DK has only 30 mV to 40 mV, because N3D's gate-source voltage at 16 nA and W/L = 0.06 is about 186 mV at tt. The N3 copies still carry 0.40% to 0.71% too much. N1L and N1R match N1D within 0.1% at the corners. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.
 
-At ff, 85 C and 1.08 V the cascode lines leave eleven mirror and core devices under 150 mV (N1D at 36 mV, the core at 84 mV to 135 mV), the N3 copies carry 13.0% too much, NB 20.2% and M3 7.4% too little. The diode stacks that make vc and vcn follow the fast, hot devices down, so this crossing needs cascode lines with more drop, and the NMOS mirror diodes a larger gate-source voltage to keep their own cascodes saturated at the slow corners. This is why kernel 1 falls to 11.9 dB at that crossing.
+At ff, 85 C and 1.08 V, N3D's gate-source voltage falls to about 98 mV, so N3DK is in its linear region (35 mV), N3D has 63 mV and the N3 copies carry 9.1% too much. NB is 20.3% high there, because its replica string in gabor_bias sits lower than the engine's. That is what is left of kernel 1's error at this crossing (Sizing study report).

@@ -339,10 +339,238 @@ Outputs 9 to 15 mirror outputs 6 to 0 to every digit. No output moves between 30
 
 The row does take long to reach its state. The last output enters 1% of its final value at 218.6 us at tt and 85 C and at 228.6 us at ss_hot, and at 100 us several outputs are still off (out3, out7, out8 and out12 at about 0.07 nA at tt and 85 C). The start is slew-limited. Each servo pulls its gate line up with its pull-up copy of IB_REF (about 2.2 nA) into the line's capacitor, and v1, which carries the widest core device (M1, 9/4 um in each of 16 engines), rises at about 1.8 mV/us between 100 us and 200 us and reaches its final 0.45 V last. Until a line is up, its replica cannot supply the reference, so the testbench's ideal current sources pull the ir and i1 pins to about -1.4 V to -2.1 V. A real reference DAC would stop at its own compliance, so this part of the transient will change when the DACs replace the ideal sources. The power-up here has every reference arriving with the supply. The orders of arrival that the startup testbench must check are not run here.
 
+Mending the hot and crossing corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two changes were made against the two mechanisms above, both through the first sizing rules of ``topkern.sizing`` and the description of gabor_bias, so the sizing records stay generated (``topkern size --first``).
+
+.. list-table:: Changes of commit c236835
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - First cut
+     - Now
+   * - gabor_bias
+     - servo mirror of each core line (RN, RM to G3N, G3M)
+     - 0.4/4 um diode and mirror
+     - cascoded, 0.3/5 um: RN and RNK stacked as diodes, RMK between RM and the gate line, gated from the stack's top
+   * - gabor_bias
+     - servo copies of IB_REF (RI, RJ to G3I, G3J)
+     - 0.5/4 um, a quarter of IB_REF
+     - 1/4 um, half of IB_REF
+   * - gabor_bias
+     - vcn diode NF
+     - a replica of NBK (2/0.5 um)
+     - its own device, 2/2 um, N3's cascode unit
+   * - gabor_engine
+     - N1D, N1L, N1R, N3D, N3SA, N3SB
+     - 0.8/8 um, W/L = 0.1
+     - 0.6/10 um in two fingers, W/L = 0.06
+   * - gabor_engine
+     - N1DK, N1LK, N1RK
+     - 2/0.5 um
+     - 8/2 um in four fingers, at N3's cascode density
+   * - gabor_engine
+     - N3DK, N3SAK, N3SBK
+     - 2/0.5 um
+     - 2/2 um
+
+NB, NBK and every other device keep the first rule. The engine's box grows from 47.5 um x 35.0 um to 57.5 um x 32.5 um (1868.8 um2, under the 2000 um2 of engine_area), and the row from 902.0 um to 1062.0 um wide. gabor_bias keeps its 138.0 um x 72.5 um box.
+
+The cascoded servo mirror of the trial above held its gain only while RN conducted well above its zero-V_GS current. At W/L = 0.06 and with half of IB_REF, RN has 93 mV at tt and 85 C, where the mirror gain is 1.01, and 46 mV with the ff models at 85 C and 1.08 V, where it is 1.09 (1.32 with the 0.4/4 um devices and a quarter of IB_REF, in a run by hand that was not kept). The larger pull-up current also halves the power-up time (below).
+
+The NMOS mirror diodes needed a larger gate-source voltage, and the cascodes of one line needed to sit at one current density. With the first cut, N1DK at 65 nA had about 50 mV more gate-source voltage than N3DK at 16 nA, so one vcn line could not place both mirrors. Lone diodes at kernel 1's currents, run by hand at each corner (not kept), give these gate-source voltages:
+
+.. list-table:: Gate-source voltage of a lone NMOS diode (mV)
+   :header-rows: 1
+
+   * - W/L
+     - tt, 85 C: 65 nA
+     - 16 nA
+     - ff, 85 C: 65 nA
+     - 16 nA
+     - ss, -20 C: 65 nA
+     - 16 nA
+   * - 0.1
+     - 191
+     - 123
+     - 145
+     - 80
+     - 309
+     - 259
+   * - 0.06
+     - 213
+     - 136
+     - 162
+     - 89
+     - 328
+     - 272
+   * - 0.03
+     - 252
+     - 160
+     - 204
+     - 113
+     - 351
+     - 282
+   * - 0.01
+     - 348
+     - 213
+     - 303
+     - 170
+     - 414
+     - 312
+
+The 2/0.5 um cascode at 16 nA has 72 mV at tt and 85 C and 35 mV with the ff models at 85 C. A cascode saturates at about 3 U_T (93 mV at 85 C), so N3D at 16 nA cannot hold its mirror device and its cascode both saturated with the ff models at 85 C at any W/L that the engine's box can hold.
+
+Trials on the engine operating point
+""""""""""""""""""""""""""""""""""""
+
+Each trial below was run with ``signoff sim signoff/gabor_row.toml engine_op --schematic`` at the named conditions on sizing records edited by hand over commit f235371 and the new servo, regenerated with ``topkern views --commit`` and not kept. The testbench uses the ideal references of kernel 1, with no calibration. N1 and N3 are the copy errors of N1L and N3SA against their diodes.
+
+.. list-table:: NMOS mirror trials, copy errors (%)
+   :header-rows: 1
+
+   * - Trial
+     - Engine box (um)
+     - tt, 85 C: N1, N3
+     - ff, 85 C, 1.08 V: N1, N3
+     - ss, -20 C, 1.08 V: N1, N3
+   * - first cut (W/L = 0.1, 2/0.5 um cascodes)
+     - 47.5 x 35.0
+     - 3.73, 4.02
+     - 6.02, 12.03
+     - -0.17, 0.07
+   * - N1 W/L 0.05 (two 6 um units), N3 W/L 0.02 (three 10 um units)
+     - 127.0 x 26.0
+     - 2.47, 1.53
+     - 2.34, 3.92
+     - -0.13, -0.12
+   * - N1 W/L 0.03 (two 10 um units), N3 W/L 0.015 (four 10 um units)
+     - 159.0 x 26.0
+     - 1.26, 1.38
+     - -1.09, 3.18
+     - -0.12, -0.10
+   * - W/L 0.06, 2/0.5 um cascodes
+     - 57.5 x 32.5
+     - 3.21, 3.04
+     - 3.80, 10.02
+     - -0.16, -0.10
+   * - W/L 0.06, 2/2 um cascodes
+     - 57.5 x 32.5
+     - 2.05, 2.65
+     - 1.92, 9.03
+     - -0.28, -0.19
+   * - W/L 0.06, N1 cascodes 8/2 um, N3 cascodes 2/2 um, NF 2/2 um (kept)
+     - 57.5 x 32.5
+     - 0.96, 2.69
+     - 2.26, 9.06
+     - -0.37, -0.12
+   * - as kept, NF 1/2 um
+     - 57.5 x 32.5
+     - 0.67, 2.40
+     - 2.09, 9.24
+     - -0.67, -0.20
+   * - as kept, N3 W/L 0.03 (two 10 um units)
+     - 89.0 x 30.5
+     - 0.96, 1.46
+     - 2.28, 4.43
+     - -0.37, -0.17
+
+A narrower NF raises vcn. That helps both mirrors when hot, but at ss, -20 C and 1.08 V it leaves the copy-side cascodes N1LK, N3SAK and NBK with 7 mV to 25 mV, because vcn follows the threshold voltage up while V(S) sits at 0.264 V. The 2 um cascodes remove most of the N1 error, which came from drain-induced barrier lowering of the 0.5 um cascodes whose drains sit about 120 mV apart. N3 at W/L = 0.03 would halve its error when hot, but its box misses the engine_area bound of 2000 um2.
+
+Results
+"""""""
+
+The figures below come from one run of ``bash benches/corner_table.sh`` on commit e34972e, which holds the circuit of commit c236835 and its calibration from ``topkern calibrate`` (seven runs, kernel 1 fitted to 0.028%). The kernel table of the section above is left as it was, for the landed design.
+
+.. list-table:: Kernel 1 on the schematic, calibrated at tt, bound 30 dB
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+     - tt, 85 C
+   * - snr1_db, landed design
+     - 39.17
+     - 31.90
+     - 38.48
+     - 26.28
+     - 11.92
+     - 16.49
+   * - snr1_db, commit e34972e
+     - 39.25
+     - 38.86
+     - 38.99
+     - 25.90
+     - 27.72
+     - 27.88
+   * - ipix_max_na
+     - 406.1
+     - 409.9
+     - 401.0
+     - 395.1
+     - 494.9
+     - 426.3
+   * - static_error_k1_pct
+     - 6.0
+     - 6.7
+     - 4.9
+     - 2.7
+     - 39.2
+     - 12.7
+   * - state_factor_max
+     - 1.06
+     - 1.07
+     - 1.05
+     - 1.03
+     - 1.40
+     - 1.13
+   * - kernel 1 fit, a0, a1, a2 against target (%)
+     - +0.03, +0.00, -0.00
+     - +0.01, -0.05, +0.02
+     - +0.12, +0.15, -0.08
+     - +0.85, -0.04, -0.14
+     - +1.02, +0.38, -0.68
+     - -0.03, +0.69, -0.09
+
+Kernel 1 now meets 30 dB at tt, ss_hot and ff_cold, and ss_hot gains 7 dB. It still misses at both crossings and at tt and 85 C, by 2.1 dB to 4.1 dB. The other kernels at the same conditions are in ``build/corner_table``. Every run converged and stayed in the intended state.
+
+.. list-table:: Core ratio moves from 27 C to 85 C (percentage points, M1, M2, M3), same run
+   :header-rows: 1
+
+   * - Models
+     - Landed design
+     - Commit e34972e
+   * - tt, 1.2 V
+     - +0.71, -0.62, -1.32
+     - +0.27, -0.11, -0.20
+   * - ss, 1.08 V
+     - +0.09, -0.12, -0.27
+     - -0.04, +0.04, +0.07
+   * - ff, 1.32 V
+     - +2.37, -2.83, -6.23
+     - +0.56, -0.75, -1.61
+
+Every core ratio now holds within 0.3 points from 27 C to 85 C at tt and ss. The power-up from zero at 85 C reaches 1% of its final value at 108.8 us at tt and at 117.6 us at ss_hot (218.6 us and 228.6 us before), and no output moves between 300 us and 600 us by more than 0.0001%.
+
+What is left
+""""""""""""
+
+- At tt and 85 C, a1 is 0.69% too large and the N3 copies carry 2.69% too much. N3D has 186 mV of gate-source voltage there, and its diode-side cascode N3DK only 39 mV.
+- At ff, 85 C and 1.08 V the N3 copies carry 9.06% too much, because N3D's gate-source voltage falls to about 98 mV, and NB sinks 20.3% more than IB_REF.
+- At ss, -20 C and 1.08 V, a0 is 0.85% too large. The copy-side cascodes N1LK, N3SAK and NBK have 23 mV to 32 mV, because vcn rises with the threshold voltage when cold while V(S) is 0.264 V.
+
+The hot cases want a higher vcn and the cold crossing a lower one. vcn is a diode stack that follows the threshold voltage, while the mirror devices need a drain-source voltage that grows with U_T. A vcn that sits a fixed multiple of U_T above the cascodes' own gate-source voltage, and an N3 mirror near W/L = 0.03 in a box that the engine_area bound allows, are the next steps.
+
 Open points for the sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- Every engine NMOS mirror diode needs a gate-source voltage that leaves its diode-side cascode saturated at tt and 85 C and with the ff models at 85 C. N1D at 70 mV and N3DK at 29 mV (tt, 85 C) are what costs kernel 1 its SNR at 85 C.
-- Each servo's RN to RM mirror must hold its gain with temperature. The cascoded trial above holds the core ratios within 0.5% from 27 C to 85 C at tt and ss. With the ff models at 85 C the servo's NMOS still conducts nearly RJ's current at V_GS = 0, so that case also needs a larger servo current or a device that turns off.
+- The N3 mirror diode needs more gate-source voltage than W/L = 0.06 gives at 16 nA, at tt and 85 C and with the ff models at 85 C, in a box that the engine_area bound allows.
+- vcn must place the NMOS mirrors' drain-source voltage in proportion to U_T, so that the copy-side cascodes keep their headroom under V(S) at ss, -20 C and 1.08 V.
+- With the ff models at 85 C the servo diode RN still sits at 46 mV and the mirror gain at 1.09, which moves M3 by -1.6 points from 27 C.
 - The NB replica's string must see the engine's V_DS.
-- The 219 us to 229 us start is set by the servos' pull-up current and the gate-line capacitance, and it must be weighed against the startup testbench's limits once that testbench exists.
+- The 109 us to 118 us start is set by the servos' pull-up current and the gate-line capacitance, and it must be weighed against the startup testbench's limits once that testbench exists.
