@@ -25,7 +25,7 @@ def repeats():
             found.update({f"{prefix}{part}{index}": "PR" for index in range(1, 5)})
             found[f"{prefix}{part}K"] = "PRK"
     found.update({name: "NB" for name in ("BA1", "BA2", "BA3", "BA4")})
-    found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6", "S7")})
+    found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "S8")})
     found.update({"BK": "NBK", "CF": "MRK", "BPK": "PRK", "BCK": "PRK", "PH": "PRK"})
     return found
 

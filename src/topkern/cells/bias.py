@@ -60,10 +60,14 @@ OWN = [
     ("BY1", "nmos", "vss", "cb", "vss"),
     ("BY2", "nmos", "vss", "cb", "vss"),
 
-    # Cascode line stacks
+    # Cascode line stacks; vcn is one long diode on vss, because a stack on NE follows the threshold
+    # voltage and starves the copy-side cascodes under V(S) when cold
     ("CA", "nmos", "na", "na", "vs"),
     ("NE", "nmos", "nb", "nb", "vss"),
-    ("NF", "nmos", "vcn", "vcn", "nb"),
+    ("NF", "nmos", "vcn", "vcn", "nf1"),
+    ("NF2", "nmos", "nf1", "vcn", "nf2"),
+    ("NF3", "nmos", "nf2", "vcn", "nf3"),
+    ("NF4", "nmos", "nf3", "vcn", "vss"),
     ("PG", "pmos", "pg", "pg", "vdd"),
     ("NS", "nmos", "vcp", "nb", "vss"),
 
@@ -131,7 +135,7 @@ def replica_topology():
     ]
 
     # Copies of IB_REF that feed the cascode lines and the V(S) reference
-    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv", "pe"), 1):
+    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv", "pe", "nb"), 1):
         found.append((f"S{index}", "pmos", drain, "ib", "vdd", "pmos_mirror"))
     found += [
         ("CF", "nmos", "vc", "vc", "na", "core_cascode"),
@@ -164,7 +168,7 @@ def _rows(devices):
         ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
         [name for prefix in lines for name in (f"{prefix}N", f"{prefix}NK", f"{prefix}MK", f"{prefix}M")] + ["CA"],
-        [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF"],
+        [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF", "NF2", "NF3", "NF4"],
         ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
     ]
 
@@ -173,7 +177,7 @@ def _rows(devices):
         [f"{prefix}{part}K" for prefix in lines for part in "PC"] + ["BPK", "BCK", "PH"],
         *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
            f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
-        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "BU", "BV"],
+        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "S8", "BU", "BV"],
         [name for prefix in lines for name in (f"{prefix}I", f"{prefix}G", f"{prefix}J", f"{prefix}JK")] + ["PG"],
     ]
 
