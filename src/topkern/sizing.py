@@ -88,8 +88,8 @@ BIAS_RULE = [
     "  copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two 10/10 um NMOS",
     "  capacitors at about 0.2 V on the comparison node, low enough that their gate leakage is negligible;",
     "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like on its own IB_REF",
-    "  copy for the sinks, 0.5/4 um PMOS; vcn is one diode of four 0.3/8 um units in series, whose",
-    "  V_GS lies 75 mV to 120 mV above the NMOS mirror cascodes' at every corner, so that the mirrors keep",
+    "  copy for the sinks, 0.5/4 um PMOS; vcn is one diode of seven 0.3/8 um units in series, whose",
+    "  V_GS lies 110 mV to 150 mV above the NMOS mirror cascodes' at every corner, so that the mirrors keep",
     "  their headroom when hot and the copy-side cascodes theirs under V(S) when cold;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio), and a",
     "  third step of a 2.6/1 um diode against a 10/1 um follower that lifts V(S) by about 40 mV;",
@@ -121,7 +121,7 @@ def first_bias_sizes():
     sizes["CA"] = (0.3, 10.0, 1, "core cascode line stack")
     sizes["NE"] = (0.3, 8.0, 1, "NMOS cascode line stack")
     sizes["NF"] = (0.3, 8.0, 1, "NMOS cascode line diode, top unit")
-    for name in ("NF2", "NF3", "NF4"):
+    for name, _, _ in bias.VCN_STACK[1:]:
         sizes[name] = (0.3, 8.0, 1, "NMOS cascode line diode, unit in series")
     sizes["PG"] = (0.5, 4.0, 1, "PMOS cascode line stack")
     sizes["NS"] = (0.3, 8.0, 1, "PMOS cascode line sink")

@@ -36,6 +36,11 @@ UNITS = {"core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
          "nmos_mirror": "NB", "nmos_cascode": "NBK"}
 CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 
+# vcn diode as units in series from the top: name, drain, source
+VCN_UNITS = 7
+VCN_STACK = [("NF" if index == 1 else f"NF{index}", "vcn" if index == 1 else f"nf{index - 1}",
+              "vss" if index == VCN_UNITS else f"nf{index}") for index in range(1, VCN_UNITS + 1)]
+
 # Bias devices of their own size: name, kind, drain, gate, source
 OWN = [
     # Servo of each core line: a common-gate stage holds the pin, and its current, less a cascoded
@@ -64,10 +69,7 @@ OWN = [
     # voltage and starves the copy-side cascodes under V(S) when cold
     ("CA", "nmos", "na", "na", "vs"),
     ("NE", "nmos", "nb", "nb", "vss"),
-    ("NF", "nmos", "vcn", "vcn", "nf1"),
-    ("NF2", "nmos", "nf1", "vcn", "nf2"),
-    ("NF3", "nmos", "nf2", "vcn", "nf3"),
-    ("NF4", "nmos", "nf3", "vcn", "vss"),
+    *[(name, "nmos", drain, "vcn", source) for name, drain, source in VCN_STACK],
     ("PG", "pmos", "pg", "pg", "vdd"),
     ("NS", "nmos", "vcp", "nb", "vss"),
 
@@ -168,7 +170,7 @@ def _rows(devices):
         ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
         [name for prefix in lines for name in (f"{prefix}N", f"{prefix}NK", f"{prefix}MK", f"{prefix}M")] + ["CA"],
-        [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF", "NF2", "NF3", "NF4"],
+        [f"{prefix}K" for prefix in lines] + ["CF", "BK", *[name for name, _, _ in VCN_STACK]],
         ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
     ]
 
