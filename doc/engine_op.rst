@@ -20,7 +20,7 @@ or all six with ``make engine-op``. The per-device table is left in ``engine_op_
 Results
 -------
 
-The numbers below come from ``make engine-op`` on commit e34972e (cascoded servo mirrors in gabor_bias, N1 and N3 mirrors at W/L = 0.06 with 2 um cascodes, calibration of that commit), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.01 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The two crossings come from the engine_op runs of ``bash benches/corner_table.sh`` on the same commit (schematic, passives wcs and bcs), outside sign-off.
+The numbers below come from ``make engine-op`` on commit a5d5760 (cascoded servo mirrors and a seven-unit vcn diode in gabor_bias, N1 and N3 mirrors at W/L = 0.06 with 2 um cascodes, calibration of that commit), at tt, ss_hot and ff_cold. The extracted and schematic netlists agree within 0.04 percentage points and 0.02 mV, because the extraction adds only capacitance, so the table gives the schematic's figures. The two crossings come from the engine_op runs of ``bash benches/corner_table.sh`` on the same commit (schematic, passives wcs and bcs), outside sign-off.
 
 .. list-table:: Summary figures
    :header-rows: 1
@@ -33,8 +33,8 @@ The numbers below come from ``make engine-op`` on commit e34972e (cascoded servo
      - ff, 85 C, 1.08 V
      - Bound
    * - V(S) (V)
-     - 0.316
-     - 0.360
+     - 0.315
+     - 0.359
      - 0.272
      - 0.264
      - 0.290
@@ -43,64 +43,64 @@ The numbers below come from ``make engine-op`` on commit e34972e (cascoded servo
      - 35.2
      - 35.3
      - 35.1
-     - 35.2
-     - 36.5
+     - 35.1
+     - 36.6
      - none
    * - Engine supply current (nA)
      - 302
      - 303
      - 301
-     - 302
-     - 313
+     - 301
+     - 314
      - none
    * - Lowest V_DS of a mirror or core device (mV)
-     - 151 (N3D)
-     - 149.5 (N3D)
-     - 141 (N3D)
-     - 232 (NB)
-     - 63 (N3D)
+     - 124 (N3D)
+     - 150 (N3D)
+     - 96 (N3D)
+     - 110 (NB)
+     - 84 (M1)
      - at least 150
    * - Largest V_DS difference of a copy (mV)
-     - 27.4 (P3C)
-     - 32.1 (P3C)
-     - 22.8 (P3C)
-     - 20.1 (P3C)
-     - 35.1 (P3C)
+     - 27.5 (P3C)
+     - 32.2 (P3C)
+     - 22.9 (P3C)
+     - 20.3 (P3C)
+     - 57.0 (N3SA, N3SB)
      - at most 10
    * - Largest copy current error (%)
-     - 0.49 (N3SA, N3SB)
-     - 0.71 (N3SA, N3SB)
-     - 0.40 (N3SA, N3SB)
-     - 0.37 (N1L, N1R)
-     - 9.06 (N3SA, N3SB)
+     - 0.32 (N3SA, N3SB)
+     - 0.72 (N3SA, N3SB)
+     - 0.25 (N3SA, N3SB)
+     - 0.13 (N1L, N1R)
+     - 9.65 (N3SA, N3SB)
      - none
    * - Core ratio errors M1, M2, M3 against the references (%)
      - -0.88, +0.47, +0.67
      - -0.94, +0.50, +0.68
      - -0.74, +0.38, +0.53
      - -0.78, +0.35, +0.39
-     - -0.29, -0.23, -0.83
+     - -0.29, -0.22, -0.83
      - within 0.5
    * - NB against IB_REF (%)
-     - +2.93
-     - +3.20
-     - +2.70
-     - +4.37
-     - +20.3
+     - +1.98
+     - +3.22
+     - +1.30
+     - +1.00
+     - +22.2
      - within 1
 
 Checking a ratio by hand
 ------------------------
 
-At tt the post script finds 35.245 nA in MR and 64.388 nA in M1, a ratio of 1.8269. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8269 / 1.8430 - 1) = -0.88% off, which is the figure in the table. MR itself carries 0.89% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
+At tt the post script finds 35.201 nA in MR and 64.306 nA in M1, a ratio of 1.8268. The references ask for I1_REF / IR_REF = 64.381 nA / 34.933 nA = 1.8430, so M1 is (1.8268 / 1.8430 - 1) = -0.88% off, which is the figure in the table. MR itself carries 0.77% more than IR_REF, so the row's IPE runs about 1% above the reference level, which the ratios do not see.
 
 Missed bounds
 -------------
 
-V(S) stays between 0.264 V and 0.360 V over the five conditions, above the 0.25 V bottom of its window. The third step of the V(S) reference put it there.
+V(S) stays between 0.264 V and 0.359 V over the five conditions, above the 0.25 V bottom of its window. The third step of the V(S) reference put it there.
 
-The core ratio errors of 0.4% to 0.9% at tt, ss_hot, ff_cold and the slow, cold crossing come from the form of the replicas and hardly move between those conditions, so the calibration at tt removes them. The cascoded servo mirrors of gabor_bias hold them within 0.3 percentage points from 27 C to 85 C at tt and ss (Sizing study report, section Mending the hot and crossing corners). They still miss the 0.5% bound as static errors. NB is 2.7% to 4.4% high, so its 1% bound is missed too. Most of the NB error comes from the replica's form. A trial netlist of the first servo with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. The sizing study must choose the replica's form with this error in view.
+The core ratio errors of 0.4% to 0.9% at tt, ss_hot, ff_cold and the slow, cold crossing come from the form of the replicas and hardly move between those conditions, so the calibration at tt removes them. The cascoded servo mirrors of gabor_bias hold them within 0.3 percentage points from 27 C to 85 C at tt and ss (Sizing study report, section Mending the hot and crossing corners). They still miss the 0.5% bound as static errors. NB is 1.0% to 3.2% high at those four conditions, so its 1% bound is missed too. Most of the NB error comes from the replica's form. A trial netlist of the first servo with a single NB unit in place of the 2 x 2 array (not kept) gave +1.05% at tt against +3.14%, so the series strings, whose lower unit has only a few millivolts across it, carry about 2% more than one unit at the same gate voltage in moderate inversion. The sizing study must choose the replica's form with this error in view.
 
-N3D sits at 141 mV to 151 mV at the three corners, at or just under the 150 mV bound, and its diode-side cascode N3DK has only 30 mV to 40 mV, because N3D's gate-source voltage at 16 nA and W/L = 0.06 is about 186 mV at tt. The N3 copies still carry 0.40% to 0.71% too much. N1L and N1R match N1D within 0.1% at the corners. P2L, P2R and P3C miss the 10 mV match by up to 22 mV, but their copy errors stay below 0.09%.
+The N1 and N3 mirror devices sit at 96 mV to 167 mV at the three corners, so all six and NB miss the 150 mV bound at tt and ff_cold (N3D lowest, at 124 mV and 96 mV). The vcn diode of seven units in series holds them there so that the copy-side cascodes keep their headroom under V(S) at the slow, cold crossing, where they now have 143 mV to 153 mV. N3D's diode-side cascode N3DK has 40 mV to 76 mV at the corners, and the N3 copies carry 0.25% to 0.72% too much. N1L and N1R match N1D within 0.19%. P2L, P2R and P3C miss the 10 mV match by up to 22 mV more than allowed (P3C, 32.2 mV at ss_hot), but their copy errors stay below 0.09%.
 
-At ff, 85 C and 1.08 V, N3D's gate-source voltage falls to about 98 mV, so N3DK is in its linear region (35 mV), N3D has 63 mV and the N3 copies carry 9.1% too much. NB is 20.3% high there, because its replica string in gabor_bias sits lower than the engine's. That is what is left of kernel 1's error at this crossing (Sizing study report).
+At ff, 85 C and 1.08 V, N3D's gate-source voltage falls to 92 mV, so N3DK has 7 mV, N3D has 85 mV against 142 mV for N3SA, and the N3 copies carry 9.65% too much. NB is 22.2% high there, because its replica string in gabor_bias sits lower than the engine's, and M1 has only 84 mV across it. That is what is left of kernel 1's error at this crossing (Sizing study report, section Mending the hot and crossing corners).

@@ -342,14 +342,14 @@ The row does take long to reach its state. The last output enters 1% of its fina
 Mending the hot and crossing corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two changes were made against the two mechanisms above, both through the first sizing rules of ``topkern.sizing`` and the description of gabor_bias, so the sizing records stay generated (``topkern size --first``).
+Kernel 1 now meets 30 dB at five of the six conditions. Both mechanisms above were mended through the first sizing rules of ``topkern.sizing`` and the description of gabor_bias, so the sizing records stay generated (``topkern size --first``).
 
-.. list-table:: Changes of commit c236835
+.. list-table:: Changes against the landed design (commits c236835, bad3a4b and 4907bc5)
    :header-rows: 1
 
    * - Cell
      - Devices
-     - First cut
+     - Landed
      - Now
    * - gabor_bias
      - servo mirror of each core line (RN, RM to G3N, G3M)
@@ -361,8 +361,8 @@ Two changes were made against the two mechanisms above, both through the first s
      - 1/4 um, half of IB_REF
    * - gabor_bias
      - vcn diode NF
-     - a replica of NBK (2/0.5 um)
-     - its own device, 2/2 um, N3's cascode unit
+     - a replica of NBK (2/0.5 um) stacked on NE
+     - seven 0.3/8 um units in series on vss (NF to NF7), with NE fed by an IB_REF copy of its own (S8)
    * - gabor_engine
      - N1D, N1L, N1R, N3D, N3SA, N3SB
      - 0.8/8 um, W/L = 0.1
@@ -376,11 +376,17 @@ Two changes were made against the two mechanisms above, both through the first s
      - 2/0.5 um
      - 2/2 um
 
-NB, NBK and every other device keep the first rule. The engine's box grows from 47.5 um x 35.0 um to 57.5 um x 32.5 um (1868.8 um2, under the 2000 um2 of engine_area), and the row from 902.0 um to 1062.0 um wide. gabor_bias keeps its 138.0 um x 72.5 um box.
+NB, NBK and every other device keep the first rule. The engine's box grows from 47.5 um x 35.0 um to 57.5 um x 32.5 um (1868.8 um2, under the 2000 um2 of engine_area), gabor_bias from 138.0 um to 147.0 um wide, and the row from 902.0 um x 72.5 um to 1071.0 um x 72.5 um.
 
-The cascoded servo mirror of the trial above held its gain only while RN conducted well above its zero-V_GS current. At W/L = 0.06 and with half of IB_REF, RN has 93 mV at tt and 85 C, where the mirror gain is 1.01, and 46 mV with the ff models at 85 C and 1.08 V, where it is 1.09 (1.32 with the 0.4/4 um devices and a quarter of IB_REF, in a run by hand that was not kept). The larger pull-up current also halves the power-up time (below).
+Servo mirror
+""""""""""""
 
-The NMOS mirror diodes needed a larger gate-source voltage, and the cascodes of one line needed to sit at one current density. With the first cut, N1DK at 65 nA had about 50 mV more gate-source voltage than N3DK at 16 nA, so one vcn line could not place both mirrors. Lone diodes at kernel 1's currents, run by hand at each corner (not kept), give these gate-source voltages:
+The cascoded servo mirror of the trial above held its gain only while RN conducted well above its zero-V_GS current. At W/L = 0.06 and with half of IB_REF, RN has 93 mV at tt and 85 C, where the mirror gain is 1.01, and 46 mV with the ff models at 85 C, where it is 1.09 (1.32 with the 0.4/4 um devices and a quarter of IB_REF, in a run by hand that was not kept). The larger pull-up current also halves the power-up time (below).
+
+NMOS mirrors and vcn
+""""""""""""""""""""
+
+The NMOS mirror diodes needed a larger gate-source voltage, and the cascodes on one vcn line needed one current density. With the landed sizes, N1DK at 65 nA had about 50 mV more gate-source voltage than N3DK at 16 nA, so one vcn line could not place both mirrors. Lone diodes at kernel 1's currents, run by hand at each corner (not kept), give these gate-source voltages:
 
 .. list-table:: Gate-source voltage of a lone NMOS diode (mV)
    :header-rows: 1
@@ -421,12 +427,9 @@ The NMOS mirror diodes needed a larger gate-source voltage, and the cascodes of 
      - 414
      - 312
 
-The 2/0.5 um cascode at 16 nA has 72 mV at tt and 85 C and 35 mV with the ff models at 85 C. A cascode saturates at about 3 U_T (93 mV at 85 C), so N3D at 16 nA cannot hold its mirror device and its cascode both saturated with the ff models at 85 C at any W/L that the engine's box can hold.
+The 2/0.5 um cascode at 16 nA has 72 mV at tt and 85 C and 35 mV with the ff models at 85 C. A cascode saturates at about 3 U_T (93 mV at 85 C), so N3D at 16 nA cannot keep both its mirror device and its cascode saturated with the ff models at 85 C at any W/L that the engine's box can hold.
 
-Trials on the engine operating point
-""""""""""""""""""""""""""""""""""""
-
-Each trial below was run with ``signoff sim signoff/gabor_row.toml engine_op --schematic`` at the named conditions on sizing records edited by hand over commit f235371 and the new servo, regenerated with ``topkern views --commit`` and not kept. The testbench uses the ideal references of kernel 1, with no calibration. N1 and N3 are the copy errors of N1L and N3SA against their diodes.
+Each trial below was run with ``signoff sim signoff/gabor_row.toml engine_op --schematic`` at the named conditions, on sizing records edited by hand over the new servo (commit f235371 and the changes of commit c236835 to gabor_bias), regenerated with ``topkern views --commit`` and not kept. The testbench uses the ideal references of kernel 1 with no calibration. N1 and N3 are the copy errors of N1L and N3SA against their diodes, with vcn from NF stacked on NE unless the row says otherwise.
 
 .. list-table:: NMOS mirror trials, copy errors (%)
    :header-rows: 1
@@ -477,14 +480,115 @@ Each trial below was run with ``signoff sim signoff/gabor_row.toml engine_op --s
      - 2.28, 4.43
      - -0.37, -0.17
 
-A narrower NF raises vcn. That helps both mirrors when hot, but at ss, -20 C and 1.08 V it leaves the copy-side cascodes N1LK, N3SAK and NBK with 7 mV to 25 mV, because vcn follows the threshold voltage up while V(S) sits at 0.264 V. The 2 um cascodes remove most of the N1 error, which came from drain-induced barrier lowering of the 0.5 um cascodes whose drains sit about 120 mV apart. N3 at W/L = 0.03 would halve its error when hot, but its box misses the engine_area bound of 2000 um2.
+The 2 um cascodes remove most of the N1 error, which came from drain-induced barrier lowering of the 0.5 um cascodes, whose drains sit about 120 mV apart. N3 at W/L = 0.03 would halve its error when hot, but its box misses the engine_area bound of 2000 um2. A narrower NF raises vcn, which helps both mirrors when hot. On NE, though, vcn follows the threshold voltage, so at ss, -20 C and 1.08 V it leaves the copy-side cascodes N1LK, N3SAK and NBK with 7 mV to 32 mV under V(S) = 0.264 V, and a0 was 0.85% too large there (attempt 1 below). A long diode straight on vss follows the threshold voltage far less, and with seven units the mirrors' drain-source voltage stays between 96 mV and 163 mV at every corner and temperature of the corner table, except N3D at ff, 85 C and 1.08 V (85 mV). Its number of units sets the level. With four units N1D had 96 mV at the cold crossing and a1 was 0.94% small there, and a trial with five units, run by hand with the calibration of four, moved a1 there by 0.27 points towards its target.
+
+Attempts
+""""""""
+
+Each attempt was calibrated on its own circuit with ``topkern calibrate`` (seven runs, kernel 1 fitted to 0.014% to 0.037%) and then run with ``bash benches/corner_table.sh``. The landed row repeats the table of the section above.
+
+.. list-table:: Kernel 1 SNR (dB) on the schematic, calibrated at tt, bound 30 dB
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+     - tt, 85 C
+   * - landed design, commit 581c058
+     - 39.17
+     - 31.90
+     - 38.48
+     - 26.28
+     - 11.92
+     - 16.49
+   * - 1: servo, mirrors and cascodes, NF 2/2 um on NE, commit e34972e
+     - 39.25
+     - 38.86
+     - 38.99
+     - 25.90
+     - 27.72
+     - 27.88
+   * - 2: vcn from four 0.3/8 um units on vss, commit 1a3462a
+     - 39.59
+     - 36.94
+     - 39.11
+     - 25.86
+     - 24.33
+     - 38.81
+   * - 3: vcn from seven units, commit a5d5760 (kept)
+     - 39.11
+     - 33.08
+     - 38.10
+     - 37.28
+     - 27.33
+     - 30.83
+
+.. list-table:: ipix_max_na of the same runs (nA)
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+     - tt, 85 C
+   * - landed design
+     - 405.2
+     - 417.1
+     - 398.9
+     - 393.9
+     - 553.7
+     - 472.2
+   * - 1
+     - 406.1
+     - 409.9
+     - 401.0
+     - 395.1
+     - 494.9
+     - 426.3
+   * - 2
+     - 390.6
+     - 395.3
+     - 386.2
+     - 383.4
+     - 477.0
+     - 410.3
+   * - 3
+     - 397.2
+     - 403.9
+     - 391.3
+     - 395.8
+     - 486.9
+     - 416.8
+
+.. list-table:: Core ratio moves from 27 C to 85 C (percentage points, M1, M2, M3)
+   :header-rows: 1
+
+   * - Models
+     - Landed design
+     - Attempts 1, 2 and 3
+   * - tt, 1.2 V
+     - +0.71, -0.62, -1.32
+     - +0.27, -0.11, -0.20
+   * - ss, 1.08 V
+     - +0.09, -0.12, -0.27
+     - -0.04, +0.04, +0.07
+   * - ff, 1.32 V
+     - +2.37, -2.83, -6.23
+     - +0.56, -0.75, -1.60
+
+The three attempts share the servo, and their core ratio moves agree to 0.01 points. Every core ratio holds within 0.3 points from 27 C to 85 C at tt and ss.
 
 Results
 """""""
 
-The figures below come from one run of ``bash benches/corner_table.sh`` on commit e34972e, which holds the circuit of commit c236835 and its calibration from ``topkern calibrate`` (seven runs, kernel 1 fitted to 0.028%). The kernel table of the section above is left as it was, for the landed design.
+The kept state is commit a5d5760, which holds the circuit of commit 4907bc5 and its calibration. Its figures come from one run of ``bash benches/corner_table.sh`` on that commit. The kernel table of the section above is left as it was, for the landed design.
 
-.. list-table:: Kernel 1 on the schematic, calibrated at tt, bound 30 dB
+.. list-table:: Kernel 1 on the schematic at commit a5d5760, calibrated at tt
    :header-rows: 1
 
    * - Figure
@@ -494,83 +598,47 @@ The figures below come from one run of ``bash benches/corner_table.sh`` on commi
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
      - tt, 85 C
-   * - snr1_db, landed design
-     - 39.17
-     - 31.90
-     - 38.48
-     - 26.28
-     - 11.92
-     - 16.49
-   * - snr1_db, commit e34972e
-     - 39.25
-     - 38.86
-     - 38.99
-     - 25.90
-     - 27.72
-     - 27.88
-   * - ipix_max_na
-     - 406.1
-     - 409.9
-     - 401.0
-     - 395.1
-     - 494.9
-     - 426.3
+   * - snr1_db
+     - 39.11
+     - 33.08
+     - 38.10
+     - 37.28
+     - 27.33
+     - 30.83
    * - static_error_k1_pct
-     - 6.0
-     - 6.7
-     - 4.9
-     - 2.7
-     - 39.2
-     - 12.7
+     - 2.9
+     - 5.0
+     - 1.4
+     - 1.4
+     - 36.2
+     - 10.3
    * - state_factor_max
-     - 1.06
-     - 1.07
      - 1.05
+     - 1.09
      - 1.03
-     - 1.40
-     - 1.13
+     - 1.02
+     - 1.37
+     - 1.12
    * - kernel 1 fit, a0, a1, a2 against target (%)
-     - +0.03, +0.00, -0.00
-     - +0.01, -0.05, +0.02
-     - +0.12, +0.15, -0.08
-     - +0.85, -0.04, -0.14
-     - +1.02, +0.38, -0.68
-     - -0.03, +0.69, -0.09
+     - +0.04, +0.00, +0.00
+     - +0.13, -0.21, +0.03
+     - +0.09, +0.22, -0.09
+     - +0.02, -0.13, -0.16
+     - +0.94, +0.24, -0.58
+     - +0.35, -0.10, +0.03
 
-Kernel 1 now meets 30 dB at tt, ss_hot and ff_cold, and ss_hot gains 7 dB. It still misses at both crossings and at tt and 85 C, by 2.1 dB to 4.1 dB. The other kernels at the same conditions are in ``build/corner_table``. Every run converged and stayed in the intended state.
-
-.. list-table:: Core ratio moves from 27 C to 85 C (percentage points, M1, M2, M3), same run
-   :header-rows: 1
-
-   * - Models
-     - Landed design
-     - Commit e34972e
-   * - tt, 1.2 V
-     - +0.71, -0.62, -1.32
-     - +0.27, -0.11, -0.20
-   * - ss, 1.08 V
-     - +0.09, -0.12, -0.27
-     - -0.04, +0.04, +0.07
-   * - ff, 1.32 V
-     - +2.37, -2.83, -6.23
-     - +0.56, -0.75, -1.61
-
-Every core ratio now holds within 0.3 points from 27 C to 85 C at tt and ss. The power-up from zero at 85 C reaches 1% of its final value at 108.8 us at tt and at 117.6 us at ss_hot (218.6 us and 228.6 us before), and no output moves between 300 us and 600 us by more than 0.0001%.
+Every run converged and stayed in the intended state. The other kernels at the same conditions are in ``build/corner_table``. The power-up from zero at 85 C reaches 1% of its final value at 110.0 us at tt and at 120.2 us at ss_hot (218.6 us and 228.6 us in the landed design), and no output moves between 300 us and 600 us by more than 0.0001%.
 
 What is left
 """"""""""""
 
-- At tt and 85 C, a1 is 0.69% too large and the N3 copies carry 2.69% too much. N3D has 186 mV of gate-source voltage there, and its diode-side cascode N3DK only 39 mV.
-- At ff, 85 C and 1.08 V the N3 copies carry 9.06% too much, because N3D's gate-source voltage falls to about 98 mV, and NB sinks 20.3% more than IB_REF.
-- At ss, -20 C and 1.08 V, a0 is 0.85% too large. The copy-side cascodes N1LK, N3SAK and NBK have 23 mV to 32 mV, because vcn rises with the threshold voltage when cold while V(S) is 0.264 V.
-
-The hot cases want a higher vcn and the cold crossing a lower one. vcn is a diode stack that follows the threshold voltage, while the mirror devices need a drain-source voltage that grows with U_T. A vcn that sits a fixed multiple of U_T above the cascodes' own gate-source voltage, and an N3 mirror near W/L = 0.03 in a box that the engine_area bound allows, are the next steps.
+Kernel 1 misses 30 dB only at ff, 85 C and 1.08 V, by 2.7 dB, with a0 0.94% too large. There N3D's gate-source voltage falls to 92 mV, so N3DK has 7 mV, N3D 85 mV against 142 mV for N3SA, and the N3 copies carry 9.65% too much. NB sinks 22.2% more than IB_REF, because its replica string in gabor_bias sits lower than the engine's, and the core devices M1 and MR have only 84 mV and 105 mV across them. An N3 mirror near W/L = 0.01 would keep N3DK saturated there, but at L = 10 um per unit it needs six units in series, which the engine_area bound does not allow with the present arrays.
 
 Open points for the sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The N3 mirror diode needs more gate-source voltage than W/L = 0.06 gives at 16 nA, at tt and 85 C and with the ff models at 85 C, in a box that the engine_area bound allows.
-- vcn must place the NMOS mirrors' drain-source voltage in proportion to U_T, so that the copy-side cascodes keep their headroom under V(S) at ss, -20 C and 1.08 V.
+- The N3 mirror diode needs more gate-source voltage than W/L = 0.06 gives at 16 nA with the ff models at 85 C, in a box that the engine_area bound allows.
 - With the ff models at 85 C the servo diode RN still sits at 46 mV and the mirror gain at 1.09, which moves M3 by -1.6 points from 27 C.
 - The NB replica's string must see the engine's V_DS.
-- The 109 us to 118 us start is set by the servos' pull-up current and the gate-line capacitance, and it must be weighed against the startup testbench's limits once that testbench exists.
+- vcn follows IB_REF, which differs between kernels (12.1 nA for kernel 1, 31.0 nA for kernel 2), so the other kernels' figures at the crossings must be checked against this vcn.
+- The 110 us to 120 us start is set by the servos' pull-up current and the gate-line capacitance, and it must be weighed against the startup testbench's limits once that testbench exists.

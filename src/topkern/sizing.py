@@ -89,7 +89,7 @@ BIAS_RULE = [
     "  capacitors at about 0.2 V on the comparison node, low enough that their gate leakage is negligible;",
     "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like on its own IB_REF",
     "  copy for the sinks, 0.5/4 um PMOS; vcn is one diode of seven 0.3/8 um units in series, whose",
-    "  V_GS lies 110 mV to 150 mV above the NMOS mirror cascodes' at every corner, so that the mirrors keep",
+    "  V_GS lies about 100 mV to 165 mV above the NMOS mirror cascodes' at every corner, so that the mirrors keep",
     "  their headroom when hot and the copy-side cascodes theirs under V(S) when cold;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio), and a",
     "  third step of a 2.6/1 um diode against a 10/1 um follower that lifts V(S) by about 40 mV;",
