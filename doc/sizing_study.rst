@@ -480,7 +480,7 @@ Each trial below was run with ``signoff sim signoff/gabor_row.toml engine_op --s
      - 2.28, 4.43
      - -0.37, -0.17
 
-The 2 um cascodes remove most of the N1 error, which came from drain-induced barrier lowering of the 0.5 um cascodes, whose drains sit about 120 mV apart. N3 at W/L = 0.03 would halve its error when hot, but its box misses the engine_area bound of 2000 um2. A narrower NF raises vcn, which helps both mirrors when hot. On NE, though, vcn follows the threshold voltage, so at ss, -20 C and 1.08 V it leaves the copy-side cascodes N1LK, N3SAK and NBK with 7 mV to 32 mV under V(S) = 0.264 V, and a0 was 0.85% too large there (attempt 1 below). A long diode straight on vss follows the threshold voltage far less, and with seven units the mirrors' drain-source voltage stays between 96 mV and 163 mV at every corner and temperature of the corner table, except N3D at ff, 85 C and 1.08 V (85 mV). Its number of units sets the level. With four units N1D had 96 mV at the cold crossing and a1 was 0.94% small there, and a trial with five units, run by hand with the calibration of four, moved a1 there by 0.27 points towards its target.
+At tt and 85 C the 2 um cascodes cut the N1 error from 3.21% to 2.05%, because part of it came from drain-induced barrier lowering of the 0.5 um cascodes, whose drains sit about 120 mV apart. The wider N1 cascodes, at N3's density, give N1D more drain-source voltage and cut it to 0.96%. N3 at W/L = 0.03 would halve its error when hot, but its box misses the engine_area bound of 2000 um2. A narrower NF raises vcn, which helps both mirrors when hot. On NE, though, vcn follows the threshold voltage, so at ss, -20 C and 1.08 V it leaves the copy-side cascodes N1LK, N3SAK and NBK with 7 mV to 32 mV under V(S) = 0.264 V, and a0 was 0.85% too large there (attempt 1 below). A long diode straight on vss follows the threshold voltage far less, and with seven units the N1 and N3 mirror devices have 96 mV to 167 mV at five of the kernel table's conditions, and N3D 85 mV at ff, 85 C and 1.08 V. Its number of units sets the level. With four units N1D had 96 mV at the cold crossing and a1 was 0.94% small there, and a trial with five units, run by hand with the calibration of four, moved a1 there by 0.27 points towards its target.
 
 Attempts
 """"""""
