@@ -36,15 +36,24 @@ UNITS = {"core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
          "nmos_mirror": "NB", "nmos_cascode": "NBK"}
 CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 
+# vcn diode as units in series from the top: name, drain, source
+VCN_UNITS = 7
+VCN_STACK = [("NF" if index == 1 else f"NF{index}", "vcn" if index == 1 else f"nf{index - 1}",
+              "vss" if index == VCN_UNITS else f"nf{index}") for index in range(1, VCN_UNITS + 1)]
+
 # Bias devices of their own size: name, kind, drain, gate, source
 OWN = [
     # Servo of each core line: a common-gate stage holds the pin, and its current, less a cascoded
     # copy of IB_REF, is mirrored onto the gate line, whose capacitor carries the loop's only slow pole.
     # The capacitor sits between the line and vs, because gate leakage into the line moves the balance.
+    # The servo mirror is cascoded, so that M's drain follows N's; an uncascoded N sits at a few U_T
+    # and the mirror's gain then rises with temperature.
     *[(f"{p}I", "pmos", pin, "ib", "vdd") for p, t, line, pin in LINES],
     *[(f"{p}G", "pmos", f"h{t}", "vcp", pin) for p, t, line, pin in LINES],
-    *[(f"{p}N", "nmos", f"h{t}", f"h{t}", "vss") for p, t, line, pin in LINES],
-    *[(f"{p}M", "nmos", line, f"h{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}N", "nmos", f"k{t}", f"k{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}NK", "nmos", f"h{t}", f"h{t}", f"k{t}") for p, t, line, pin in LINES],
+    *[(f"{p}M", "nmos", f"q{t}", f"k{t}", "vss") for p, t, line, pin in LINES],
+    *[(f"{p}MK", "nmos", line, f"h{t}", f"q{t}") for p, t, line, pin in LINES],
     *[(f"{p}J", "pmos", f"j{t}", "ib", "vdd") for p, t, line, pin in LINES],
     *[(f"{p}JK", "pmos", line, "vcp", f"j{t}") for p, t, line, pin in LINES],
     *[(f"{p}Z", "nmos", "vs", line, "vs") for p, t, line, pin in LINES],
@@ -56,9 +65,11 @@ OWN = [
     ("BY1", "nmos", "vss", "cb", "vss"),
     ("BY2", "nmos", "vss", "cb", "vss"),
 
-    # Cascode line stacks
+    # Cascode line stacks; vcn is one long diode on vss, because a stack on NE follows the threshold
+    # voltage and starves the copy-side cascodes under V(S) when cold
     ("CA", "nmos", "na", "na", "vs"),
     ("NE", "nmos", "nb", "nb", "vss"),
+    *[(name, "nmos", drain, "vcn", source) for name, drain, source in VCN_STACK],
     ("PG", "pmos", "pg", "pg", "vdd"),
     ("NS", "nmos", "vcp", "nb", "vss"),
 
@@ -126,11 +137,10 @@ def replica_topology():
     ]
 
     # Copies of IB_REF that feed the cascode lines and the V(S) reference
-    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv", "pe"), 1):
+    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv", "pe", "nb"), 1):
         found.append((f"S{index}", "pmos", drain, "ib", "vdd", "pmos_mirror"))
     found += [
         ("CF", "nmos", "vc", "vc", "na", "core_cascode"),
-        ("NF", "nmos", "vcn", "vcn", "nb", "nmos_cascode"),
         ("PH", "pmos", "vcp", "vcp", "pg", "pmos_cascode"),
     ]
     return found
@@ -159,8 +169,8 @@ def _rows(devices):
         ["BD", "X1", "X2", "MS"],
         ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
-        [name for prefix in lines for name in (f"{prefix}N", f"{prefix}M")] + ["CA"],
-        [f"{prefix}K" for prefix in lines] + ["CF", "BK", "NF"],
+        [name for prefix in lines for name in (f"{prefix}N", f"{prefix}NK", f"{prefix}MK", f"{prefix}M")] + ["CA"],
+        [f"{prefix}K" for prefix in lines] + ["CF", "BK", *[name for name, _, _ in VCN_STACK]],
         ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
     ]
 
@@ -169,7 +179,7 @@ def _rows(devices):
         [f"{prefix}{part}K" for prefix in lines for part in "PC"] + ["BPK", "BCK", "PH"],
         *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
            f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
-        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "BU", "BV"],
+        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "S8", "BU", "BV"],
         [name for prefix in lines for name in (f"{prefix}I", f"{prefix}G", f"{prefix}J", f"{prefix}JK")] + ["PG"],
     ]
 
