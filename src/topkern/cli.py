@@ -59,7 +59,7 @@ def size(args):
         study = sizing.optimise(load_kit())
     except sizing.SizingError as error:
         raise RecordError(str(error)) from None
-    print(f"sizing: chose {study.style}, expected kernel-1 SNR {study.snr_db:.2f} dB at ff_cold")
+    print(f"sizing: chose {study.style or 'the first rule'}, expected kernel-1 SNR {study.snr_db:.2f} dB at ff_cold")
     print(f"wrote {sizing.write_study(study)}")
 
 
