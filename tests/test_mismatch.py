@@ -159,11 +159,14 @@ def test_optimiser_refuses_a_limit_below_any_sizing(kit):
 
 
 def test_optimiser_keeps_its_box_within_the_limit(kit):
-    print("one style of the optimiser at 1900 um2, then just below the box it chose", flush=True)
+    print("one style of the optimiser under a limit that the first rule misses, then just below its box", flush=True)
     style = [sizing.Style(2.0, 0.2, 2.0, 4.0)]
-    study = sizing.optimise(kit, tried=style, steps=8, report=lambda text: None)
+    first = sizing.study_record({})
+    limit = 1860.0
+    study = sizing.optimise(kit, limit_um2=limit, tried=style, steps=8, report=lambda text: None)
     area = study.box_um[0] * study.box_um[1]
-    assert area <= 1900.0 and study.settle_us <= sizing.SETTLE_MAX_US
+    assert study.style == style[0] and study.entries != first
+    assert area <= limit and study.settle_us <= sizing.SETTLE_MAX_US
     entries = sizing.effective(study.entries)
     assert entries["N1D"][0] / entries["N1D"][1] == pytest.approx(0.2, rel=0.05)
 
@@ -171,6 +174,12 @@ def test_optimiser_keeps_its_box_within_the_limit(kit):
     tighter = sizing.optimise(kit, limit_um2=area - 1.0, tried=style, steps=8, report=lambda text: None)
     assert tighter.box_um[0] * tighter.box_um[1] <= area - 1.0
     assert tighter.total_um2 < study.total_um2
+
+
+def test_optimiser_keeps_the_first_rule_when_no_style_beats_it(kit):
+    print("a style that cannot beat the first rule at 1900 um2", flush=True)
+    study = sizing.optimise(kit, tried=[sizing.Style(4.0, 0.3, 4.0, 2.0)], steps=6, report=lambda text: None)
+    assert study.style is None and study.entries == sizing.study_record({})
 
 
 def test_series_device_gets_units_beyond_the_longest_unit():
