@@ -19,8 +19,11 @@ and the unit tests of the process constants, and these items exist. Part 2
 is reported in the Kernels report. Part 3, the laid-out row gabor_row16 with
 the planted faults m1_missized and s_link_open, exists and is reported in the
 Kernels report (Row layout, Results on the extracted row, Planted faults).
-Part 4 (the sizing study) and the crossing runs of the extracted row outside
-CI are not built yet. When you change a fix, rerun the items that cover it.
+Part 4, the sizing study with the mismatch testbench, and part 5, the step
+testbench, exist and are reported in the Sizing study and Settling reports.
+The start-up part (hold, soft start, startup and patterns testbenches) and
+the crossing runs of the extracted row outside CI are not built yet. When you
+change a fix, rerun the items that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +264,58 @@ project now.
        inversion coefficient above 0.1, and names the bound. C = 8 is refused
        by the eigenvalue bound in the unit tests.
      - fixed
+   * - 19
+     - The NMOS mirrors of the first sizing are not deep enough in moderate
+       inversion for a saturated diode-side cascode.
+     - N3D at W/L = 0.1 and 17 nA leaves its cascode 4 mV to 8 mV; the N3
+       copies carry 2.2% to 2.5% too much at every corner.
+     - The N1 and N3 mirrors are 0.6/10 um (W/L = 0.06) with 2 um cascodes,
+       the N1 cascodes four times wider.
+     - ``benches/corner_table.sh`` and ``make engine-op`` (Sizing study,
+       Mending the hot and crossing corners); N3 still misses at ff, 85 C,
+       1.08 V
+   * - 20
+     - A replica's cascode drain sat at its gate line, so the core ratios
+       moved.
+     - Up to 4.75% core ratio error at ss_hot, NB 4.4% to 5.2%.
+     - Each replica copies the whole core path down to a PMOS diode and is
+       driven by a servo; the servo mirrors are cascoded.
+     - ``make engine-op``; kernel1_snr
+   * - 21
+     - A replica's mismatch is common to the whole row.
+     - A common +3% on g1 gives kernel 1 23.6 dB.
+     - Each replica is a 2 x 2 array of the core unit, and the mismatch model
+       carries each replica chain as one error common to the row.
+     - ``tests/test_mismatch.py``; the model against the mismatch testbench
+       (Sizing study)
+   * - 22
+     - The start-up hold was not stable, and the presence detector could not
+       see a missing reference.
+     - The plus-sign case has a lowest eigenvalue of -0.158 with V1 and V3
+       clamped; with IR_REF absent and M2 conducting it is -0.88.
+     - Hold and soft start of the ratios inside gabor_bias, with an en pin.
+     - not built yet (lock rows ``startup*``)
+   * - 23
+     - The startup and patterns benches as written would not fit CI's hour.
+     - 4320 transients and 5760 DC points, about 5.6 core-hours.
+     - Seven orders per corner in sign-off, the rest on the model and outside
+       CI.
+     - not built yet
+   * - 24
+     - The patterns bench would fail a row built exactly to the Ib rule.
+     - Outputs at the floor pass 30 samples with probability 0.025.
+     - The patterns bench fails below the 0.5 nA clipping level, and the floor
+       is 0.5 nA plus 4.64 sigma.
+     - Ib rule in the kernel step; patterns bench not built yet
+   * - 25
+     - The top of the V(S) window left no headroom at ss, -20 C, 1.08 V.
+     - The stack reaches 1.14 V at V(S) = 0.39 V.
+     - The window's top comes from the headroom stack at each corner.
+     - ``benches/corner_table.sh`` at the slow, cold crossing (37.3 dB)
+   * - 26
+     - The static spread under mismatch is 2.5 times the network model's,
+       and the current limit was judged only at nominal.
+     - 5 of 20 samples above 450 nA per pixel.
+     - The mismatch testbench prints each sample's current per pixel.
+     - mismatch testbench: 6 to 8 of 30 samples above 450 nA on the record
+       (Sizing study); not a specification row

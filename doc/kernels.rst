@@ -569,7 +569,9 @@ You run the 30 samples of one corner with::
 
     signoff sim signoff/gabor_row.toml mismatch --corner tt --samples 30 -j 3
 
-.. list-table:: Kernel 1 over 30 mismatch samples on the extracted row (``signoff run signoff/gabor_row.toml`` on the commit of this section; tt also by ``signoff sim`` as above, with the same values)
+The table gives the first sizing rule before the sizing study, on commit 58fb76d. The Sizing study report (section The median row on the extracted row) gives the figures of the later sizings and of the present record.
+
+.. list-table:: Kernel 1 over 30 mismatch samples on the extracted row (``signoff run signoff/gabor_row.toml`` on commit 58fb76d; tt also by ``signoff sim`` as above, with the same values)
    :header-rows: 1
 
    * - Figure

@@ -1,7 +1,7 @@
 Settling
 ========
 
-The step testbench measures how fast the extracted gabor_row16 follows a change of its input. It runs kernels 1 to 4 with their calibrated reference currents (``design/calibration.toml``) at tt, ss_hot and ff_cold, and its figures settle1_us and settle_max_us are judged by the specification's settling row (kernel 1, at most 50 us) and the stretch row settling_all (kernels 1 to 4). Every figure in this report comes from ``signoff sim signoff/gabor_row.toml step -j 3`` on the commit of this report, unless the text names another run.
+The step testbench measures how fast the extracted gabor_row16 follows a change of its input. It runs kernels 1 to 4 with their calibrated reference currents (``design/calibration.toml``) at tt, ss_hot and ff_cold, and its figures settle1_us and settle_max_us are judged by the specification's settling row (kernel 1, at most 50 us) and the stretch row settling_all (kernels 1 to 4). Every figure in this report comes from the step testbench of ``signoff run signoff/gabor_row.toml`` on commit 0557734 (the sizing study's record, with the cascoded servos of gabor_bias), unless the text names another run.
 
 The testbench
 -------------
@@ -30,39 +30,39 @@ Results
      - ss_hot
      - ff_cold
    * - kernel 1, pixel 8
-     - 12.1
-     - 14.1
+     - 10.1
      - 11.1
+     - 9.1
    * - kernel 1, every other pixel
      - 10.1
-     - 13.1
-     - 12.1
-   * - kernel 2, pixel 8
+     - 11.1
      - 9.1
+   * - kernel 2, pixel 8
+     - 8.1
      - 10.1
      - 8.1
    * - kernel 2, every other pixel
-     - 8.1
+     - 9.1
      - 10.1
      - 7.1
    * - kernel 3, pixel 8
      - 8.1
-     - 9.1
+     - 10.1
      - 7.1
    * - kernel 3, every other pixel
+     - 10.1
+     - 11.1
      - 8.1
-     - 10.1
-     - 7.1
    * - kernel 4, pixel 8
-     - 13.1
+     - 16.1
+     - 19.1
      - 14.1
-     - 10.1
    * - kernel 4, every other pixel
-     - 13.1
+     - 18.1
+     - 21.1
      - 15.1
-     - 10.1
 
-settle1_us is 12.1 us, 14.1 us and 12.1 us at tt, ss_hot and ff_cold, and settle_max_us 13.1 us, 15.1 us and 12.1 us, so both rows are met with more than three times margin. No output moved outside its band later than 16 us after a step in any run. The review's pre-layout sketches settled in 21 us to 36 us with 10 um devices, and the sized engine's smaller gate areas are faster.
+settle1_us is 10.1 us, 11.1 us and 9.1 us at tt, ss_hot and ff_cold, and settle_max_us 18.1 us, 21.1 us and 15.1 us (kernel 4), so both rows are met with more than twice the margin. The review's pre-layout sketches settled in 21 us to 36 us with 10 um devices. An earlier sizing of the study (commit 7fc49c8, with the first servos) gave 12.1 us, 14.1 us and 12.1 us for kernel 1 and 13.1 us, 15.1 us and 12.1 us for the worst kernel in ``signoff sim signoff/gabor_row.toml step -j 3``. Kernel 4 is the slowest, because its small g1 (0.19) leaves the N1 diodes at the lowest current and so with the smallest transconductance.
 
 .. figure:: images/step_k1_tt.png
 
@@ -76,12 +76,12 @@ settle1_us is 12.1 us, 14.1 us and 12.1 us at tt, ss_hot and ff_cold, and settle
 
    Kernel 1 at ff_cold.
 
-The plots are drawn by ``doc/settling_plots.py`` from the run's transient files (``.venv/bin/python doc/settling_plots.py build/signoff/gabor_row.sim.step/spec/step``).
+The plots are drawn by ``doc/settling_plots.py`` from the run's transient files (``.venv/bin/python doc/settling_plots.py build/signoff/gabor_row/spec/step``).
 
 The row model against the testbench
 -----------------------------------
 
-``topkern.settling`` is the small-signal model of the row that the sizing study holds to 35 us at 85 C (Sizing study, The optimiser). Each pixel has seven nodes (the summing node, the four PMOS diode gates and the two NMOS mirror diode gates), each with the gate capacitance of its devices and its wiring, and every device is a transconductance at the background operating point. With the wiring capacitance read from the extracted row (every capacitor on a net counted in full), ``topkern settle --netlist build/signoff/gabor_row.sim.step/spec/step/tt/cells.spice`` gives at 27 C:
+``topkern.settling`` is the small-signal model of the row that the sizing study holds to 35 us at 85 C (Sizing study, The optimiser). Each pixel has seven nodes (the summing node, the four PMOS diode gates and the two NMOS mirror diode gates), each with the gate capacitance of its devices and its wiring, and every device is a transconductance at the background operating point. With the wiring capacitance read from the extracted row (every capacitor on a net counted in full), ``topkern settle --netlist build/signoff/gabor_row/spec/step/tt/cells.spice`` gives at 27 C:
 
 .. list-table:: Row model against the testbench at tt (us)
    :header-rows: 1
@@ -90,31 +90,31 @@ The row model against the testbench
      - Model
      - Testbench
    * - kernel 1, pixel 8
-     - 10.3
-     - 12.1
+     - 7.8
+     - 10.1
    * - kernel 1, uniform
-     - 9.4
+     - 6.2
      - 10.1
    * - kernel 2, pixel 8
-     - 7.5
-     - 9.1
-   * - kernel 2, uniform
-     - 5.6
+     - 6.6
      - 8.1
+   * - kernel 2, uniform
+     - 4.0
+     - 9.1
    * - kernel 3, pixel 8
-     - 7.1
+     - 6.8
      - 8.1
    * - kernel 3, uniform
-     - 5.4
-     - 8.1
+     - 3.5
+     - 10.1
    * - kernel 4, pixel 8
-     - 11.2
-     - 13.1
+     - 12.5
+     - 16.1
    * - kernel 4, uniform
-     - 7.8
-     - 13.1
+     - 5.9
+     - 18.1
 
-The model's step into every pixel starts from the background, while the testbench's second step starts from the impulse state, and the model leaves out the cascodes' poles and the bias lines, so it reads 8% to 40% fast. It ranks the kernels as the testbench does except kernel 4's uniform step. Its estimate of the wiring (50 fF on the summing node, 5 fF elsewhere), which the optimiser uses, gives 8.6 us for kernel 1's impulse, against 10.3 us with the extracted wiring.
+The model's step into every pixel starts from the background, while the testbench's second step starts from the impulse state, and the model leaves out the cascodes' poles and the bias lines. For the steps into pixel 8 it reads 16% to 23% fast, and it ranks the kernels as the testbench does. For the steps into every pixel it reads 40% to 68% fast, and it misses kernel 4's slow uniform step (5.9 us against 18.1 us), so the slow part of that step lies outside the model, and it was not located. Its estimate of the wiring (50 fF on the summing node, 5 fF elsewhere), which the optimiser uses, reads faster still. On the study's earlier sizing (commit 7fc49c8) the same comparison gave 10.3 us against 12.1 us for kernel 1's impulse.
 
 Not run
 -------

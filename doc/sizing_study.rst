@@ -13,16 +13,16 @@ The sizing study sizes every transistor of gabor_engine for the best expected ke
 The mismatch model
 ------------------
 
-The model (``topkern.mismatch``) is the linearised 16-pixel network of kernel 1. Each device of a pixel carries a relative current error with a sigma from the kit's Pelgrom constants (3.9 mV um and 0.5 %um for sg13_lv_nmos, 2.2 mV um and 0.33 %um for sg13_lv_pmos), taken through gm/ID of weak inversion, 1/(n U_T) with n = 1.3 for NMOS and 1.4 for PMOS at the corner's temperature, and the moderate-inversion factor 2/(1 + sqrt(1 + 4 IC)) for the NMOS mirrors. An error moves the entries of the network matrix along the device's path (M1 moves its own term and both neighbour sinks, N1D both sinks, N1L one sink, PR and PO the pixel's output copy, and so on), and the change of the 16 taps follows from the inverse matrix. The expected error energy is the sum over every device of every pixel of its squared tap change times its sigma squared. Each replica chain of gabor_bias (core unit and PMOS diode, a 2 x 2 array) is one error common to the row. The Monte Carlo of the model draws every error and solves the network equations, so it keeps the second-order terms. Its median and the linear model's agree to 0.1 dB on the first sizing (2000 samples at tt), and its tails are longer.
+The model (``topkern.mismatch``) is the linearised 16-pixel network of kernel 1, at the background currents that the calibrated IR_REF and IB_REF give. Each device of a pixel carries a relative error of its small-signal current with a sigma from the kit's Pelgrom constants (3.9 mV um and 0.5 %um for sg13_lv_nmos, 2.2 mV um and 0.33 %um for sg13_lv_pmos), taken through gm/ID, 1/(n U_T) with n = 1.3 for NMOS and 1.4 for PMOS at the corner's temperature, and the factor 1/sqrt(1 + 4 IC) of an incremental copy gain, with IC from its own current and a specific current of 800 nA per square (NMOS) or 250 nA per square (PMOS). An error moves the entries of the network matrix along the device's path (M1 moves its own term and both neighbour sinks, N1D both sinks, N1L one sink, PR and PO the pixel's output copy, and so on), and the change of the 16 taps follows from the inverse matrix. The expected error energy is the sum over every device of every pixel of its squared tap change times its sigma squared. Each replica chain of gabor_bias (core unit and PMOS diode, a 2 x 2 array) is one static error common to the row. The Monte Carlo of the model draws every error and solves the network equations, so it keeps the second-order terms; its tails are longer than the linear model's. The section The model against ngspice tells how the first form of the model (background without Ib, static gm/ID factor, every PMOS in weak inversion) was found 5.5 dB pessimistic and mended.
 
-The sensitivity of a tap to a device, by the linear model and by a finite difference of the network equations, agrees within 2% for N1L, P1, M3, PO and P2R and for the M1 replica chain (``tests/test_mismatch.py``). The device sigmas were compared once with ngspice on lone mirror pairs (150 seeds of the kit's mismatch section at tt, a deck run by hand and not kept): 4.48% against the model's 4.42% for a 0.8/8 um NMOS pair at 55 nA, 2.68% against 3.04% for a 2/4 um PMOS pair at 55 nA, and 4.66% against 3.75% for a 4.8/4 um NMOS pair at 30 nA.
+The sensitivity of a tap to a device, by the linear model and by a finite difference of the network equations, agrees within 2% for N1L, P1, M3, PO and P2R and for the M1 replica chain (``tests/test_mismatch.py``). A first comparison of static copy sigmas on lone mirror pairs (150 seeds of the kit's mismatch section at tt, a deck run by hand and not kept) gave 4.48% against the first model's 4.42% for a 0.8/8 um NMOS pair at 55 nA, 2.68% against 3.04% for a 2/4 um PMOS pair and 4.66% against 3.75% for a 4.8/4 um NMOS pair at 30 nA. ``benches/mirror_pairs.py`` then measured the static and incremental copy sigmas that the mended model uses (section The model against ngspice).
 
 The optimiser
 -------------
 
 The optimiser (``topkern.sizing``) allocates gate area to the matched groups in proportion to sqrt(Q_g), where Q_g is the group's summed squared sensitivity times its sigma squared times its area at ff_cold. That gives the least expected error for a given total area. The groups are the core (MR, M1, M2 and M3, widths in proportion to 1 : g1 : g2 : g3 so that the four run at one current density), PR/PO, P1/P1C, P2/P2L/P2R, P3/P3C, N1D/N1L/N1R and N3D/N3SA/N3SB. The cascodes, the sign switch, the inverter and NB keep the first rule, because they move the kernel by less than 0.1% of the error or not at all.
 
-For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirrors hold their W/L, and a mirror longer than 10 um is drawn as units in series (``series`` in the record).
+For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirrors hold their W/L, and a mirror longer than 10 um is drawn as units in series (``series`` in the record). The first rule is the starting candidate, and a style replaces it only with a better expected SNR.
 
 .. list-table:: Bounds of the optimiser
    :header-rows: 1
@@ -36,7 +36,7 @@ For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 
    * - core inversion coefficient at most 0.1
      - a least W/L of each core device from the largest IPE of every paper kernel with the calibration's Ib floor, plus 10% for the calibration's change of the ratios, and the kernel step run on every candidate
    * - NMOS mirrors in moderate inversion with both cascodes saturated
-     - W/L of 0.1, the first rule's; 0.2 and 0.3 were tried (below)
+     - W/L of 0.06, the first rule's since the hot corners were mended; 0.1, 0.2 and 0.3 were tried before (below)
    * - model range
      - L from 0.13 um to 10 um a unit and a finger width of 0.15 um to 10 um, refused by the cell description
    * - matched groups
@@ -53,87 +53,83 @@ The settling model is the small-signal row at the background: a capacitance on e
 The chosen sizing
 -----------------
 
-.. list-table:: Groups of the chosen sizing (``design/engine.toml``)
+The record holds the first rule's sizes. With the NMOS mirrors at W/L 0.06, which the hot and crossing corners need (section Mending the hot and crossing corners), the best style of the optimiser (fingers near 1.5 um, PMOS and core L = 4 um) reached 15.03 dB expected at ff_cold in a 61.0 um x 31.0 um box, against 15.06 dB for the first rule in its 57.5 um x 32.5 um box, so ``topkern size`` keeps the first rule (``topkern size`` on the commit of this report). The engine holds 266.7 um2 of gate (184.8 um2 in the devices that move the kernel) in 1868.8 um2. The model's kernel-1 settling at 85 C is 7.7 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient stays under 0.1.
+
+.. list-table:: Devices of the record (``design/engine.toml``)
    :header-rows: 1
 
    * - Group
-     - W / L / fingers of each device
+     - W / L / fingers (um)
      - Gate area a device (um2)
    * - core
-     - MR 2.68/4/2, M1 6.36/4/4, M2 2.27/4/2, M3 1.24/4/2
-     - 10.7, 25.4, 9.1, 5.0
-   * - PR, PO
-     - 1.08/4/2
-     - 4.3
-   * - P1, P1C
-     - 3.65/4/2
-     - 14.6
-   * - P2, P2L, P2R
-     - 0.92/4/2
-     - 3.7
-   * - P3, P3C
-     - 1.23/4/2
-     - 4.9
-   * - N1D, N1L, N1R
-     - two units of 1.32/6.6/2 in series
-     - 17.4
-   * - N3D, N3SA, N3SB
-     - 0.78/7.84/2
-     - 6.1
+     - MR 4.8/4/2, M1 9/4/4, M2 3.2/4/2, M3 2.2/4/2
+     - 19.2, 36.0, 12.8, 8.8
+   * - PMOS mirrors and their diodes
+     - 2/4/2
+     - 8.0
+   * - N1D, N1L, N1R, N3D, N3SA, N3SB
+     - 0.6/10/2
+     - 6.0
+   * - NB
+     - 0.8/8/2
+     - 6.4
+   * - cascodes
+     - N1 8/2/4, N3 2/2/1, the rest 2/0.5/1
+     -
 
-The style chosen was fingers near 1.5 um, PMOS and core L = 4 um, NMOS mirrors at W/L 0.1. The engine holds 207.4 um2 of gate (179.5 um2 in the devices that move the kernel) in a box of 61.0 um x 31.0 um = 1891 um2, against 215 um2 in 1662.5 um2 for the first rule. The model's kernel-1 settling at 85 C is 10.3 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient is 0.091 (M3 for kernel 1) and the current model gives 132 nA to 350 nA a pixel.
-
-.. list-table:: The model's kernel-1 SNR (``topkern study``)
+.. list-table:: The model's kernel-1 SNR of the record (``topkern study``)
    :header-rows: 1
 
-   * - Sizing
-     - Corner
+   * - Corner
      - Expected (dB)
      - Median of 30 samples (dB)
      - Share at 20 dB or more
-   * - first rule
-     - tt / ss_hot / ff_cold
-     - 12.70 / 14.23 / 11.23
-     - 12.40 / 14.23 / 10.56
-     - 0.03 / 0.10 / 0.03
-   * - chosen
-     - tt / ss_hot / ff_cold
-     - 14.26 / 15.78 / 12.79
-     - 14.71 / 16.43 / 13.10
-     - 0.17 / 0.23 / 0.03
+   * - tt
+     - 16.53
+     - 17.33
+     - 0.27
+   * - ss_hot
+     - 18.04
+     - 18.90
+     - 0.40
+   * - ff_cold
+     - 15.06
+     - 15.77
+     - 0.23
 
-The allocation moved the error away from the M1 chain. In the first rule N1D, N1L and N1R carried 53% of the expected error at ff_cold and P1 and P1C 20%. In the chosen sizing they carry 28% and 16%, and the largest single shares are N1D (14.8%), the M2 replica chain (9.1%), P1 and P1C (7.8% each) and M2 (7.4%). The replica chains together carry 16%, because they keep the 2 x 2 arrays of the core units.
+At ff_cold the N1 mirrors carry 37% of the expected error (N1D alone 19.5%), P1 and P1C 16%, M2 and its replica chain 15%, and the four replica chains together 15%.
 
-.. list-table:: Expected kernel-1 SNR at ff_cold against the groups' gate area, in the chosen style (``topkern study``)
+.. list-table:: Expected kernel-1 SNR at ff_cold against the groups' gate area, fingers near 1.5 um, NMOS mirrors at W/L 0.06, PMOS and core L = 4 um (``topkern study``)
    :header-rows: 1
 
    * - Gate of the groups (um2)
      - Expected SNR (dB)
      - Drawn box (um2)
    * - 100
-     - 11.0
-     - 1666
+     - 13.0
+     - 1738
    * - 200
-     - 13.4
-     - 2174
+     - 14.8
+     - 2244
    * - 400
-     - 16.2
-     - 2844
+     - 17.5
+     - 3380
    * - 800
-     - 19.2
-     - 3808
+     - 20.3
+     - 4554
    * - 1600
-     - 22.2
-     - 7264
+     - 23.1
+     - 6300
 
-SNR grows by about 3 dB for each doubling of area, as the review's estimate expects. On the model, a median of 20 dB at ff_cold needs about 800 um2 to 1000 um2 of gate in the groups, and the generator draws that in about twice the 1900 um2 the study allows. The engine's area, not the allocation, limits the result.
+SNR grows by about 3 dB for each doubling of area, as the review's estimate expects. On the model, a median of 20 dB at ff_cold needs about 700 um2 to 800 um2 of gate in the groups, and the generator draws that in more than twice the 1900 um2 the study allows, because the W/L 0.06 mirrors are long, narrow devices. The engine's area, not the allocation, limits the result.
 
 Styles tried
 ~~~~~~~~~~~~
 
-- NMOS mirrors at W/L 0.2 and 0.3 gave up to 13.5 dB expected at ff_cold (``topkern size`` on the commit before this report's, with W/L 0.1, 0.2 and 0.3 allowed). The W/L 0.2 sizing was laid out, calibrated and run through ``benches/corner_table.sh``: kernel 1 kept 39.3 dB, 31.0 dB and 37.3 dB at tt, ss_hot and ff_cold, but fell to 15.5 dB at tt and 85 C and to 1.4 dB at ff, 85 C and 1.08 V, where the row left its intended state (state factor 3.8). Its mirror diodes' smaller gate-source voltage leaves their cascodes less room hot (the section on systematic error below). The study therefore keeps W/L 0.1.
-- Longer fingers or more of them did not pay: with fingers near 2 um to 4 um the same gate area draws a wider box, because the NMOS mirror rows at L = 6 um to 10 um set the width.
-- Series units let the NMOS mirrors grow at W/L 0.1 beyond 10 um2 a device. The N1 group went from 6.4 um2 to 17.4 um2 a device.
+- Before the mirrors went to W/L 0.06, the optimiser allowed W/L 0.1, 0.2 and 0.3. W/L 0.2 gave the best expected SNR (13.5 dB at ff_cold with the first model). That sizing was laid out, calibrated and run through ``benches/corner_table.sh`` (commit 6a5b538): kernel 1 kept 39.3 dB, 31.0 dB and 37.3 dB at tt, ss_hot and ff_cold, but fell to 15.5 dB at tt and 85 C and to 1.4 dB at ff, 85 C and 1.08 V, where the row left its intended state (state factor 3.8), because the mirror diodes' smaller gate-source voltage leaves their cascodes less room hot.
+- At W/L 0.1 the optimiser's sizings (fingers near 1.5 um, core and PMOS L = 4 um, N1 in two units in series) were laid out, calibrated and signed off twice, once with the first model and once with the mended one (next section). Both measured below the first rule on the extracted row.
+- Longer fingers or more of them did not pay: with fingers near 2 um to 4 um the same gate area draws a wider box, because the long NMOS mirror rows set the width.
+- Series units let the NMOS mirrors grow beyond 10 um2 a device at a fixed W/L, and the layout draws them as stacks that share their inner diffusion. At W/L 0.06 their length fills the box first.
 
 The median row on the extracted row
 -----------------------------------
@@ -159,8 +155,14 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
      - 16.00 / 17.28 / 14.50
      - 0.07 / 0.17 / 0.00
      - 17.83 / 19.30 / 16.40
+   * - the record: first rule with W/L 0.06 mirrors and cascoded servos (0557734)
+     - 18.21 / 18.52 / 16.68
+     - 0.30 / 0.40 / 0.23
+     - 17.33 / 18.90 / 15.77
 
-The model ranks the optimiser's sizings above the first rule by about 1.4 dB, and the testbench ranks them below it by 1.5 dB to 2.7 dB. The model is within 2 dB of the testbench for each sizing at tt (1.5 dB pessimistic for the first rule, 1.8 dB optimistic for the last), so the study's 2 dB bound is met for each, but the difference between sizings is of the same size as the model's error and of the same size as the spread of a 30-sample median (about 1 dB), and the ranking is wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What the optimiser moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turns the ranking round, and none of the sizings meets the median row.
+The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
+
+The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). The current model's 400 nA bound at ss_hot leaves no room for this spread.
 
 Systematic error and temperature
 --------------------------------

@@ -135,7 +135,7 @@ def main(argv=None):
     command.add_argument("--record", default="design/engine.toml")
     command.add_argument("--samples", type=int, default=30)
     command.add_argument("--finger", type=finite, default=1.5, help="finger width target of the area table, um")
-    command.add_argument("--mirror-wl", type=finite, default=0.1)
+    command.add_argument("--mirror-wl", type=finite, default=0.06)
     command.add_argument("--pmos-l", type=finite, default=4.0)
     command.add_argument("--core-l", type=finite, default=4.0)
     command.set_defaults(run=study)

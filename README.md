@@ -19,12 +19,16 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 
 | Cell | State |
 |---|---|
-| gabor_engine | drawn from the first sizing rule as matched arrays, 57.5 um x 32.5 um, clean in DRC and LVS |
+| gabor_engine | drawn from the sizing study's record (which holds the first rule's sizes) as matched arrays, 57.5 um x 32.5 um, clean in DRC and LVS |
 | gabor_bias | servo-driven replicas of the core paths, 147.0 um x 72.5 um, clean in DRC and LVS |
 | gabor_row16 | 16 engines and one gabor_bias laid out as one 1071.0 um x 72.5 um block, wired in Metal4 and Metal5, clean in DRC and LVS, extracted |
 | gabor_engine_dense | the engine drawn from the dense test sizing (`tests/cases/dense_engine.toml`), 38.5 um x 69.5 um, clean in DRC and LVS; it misses the 1900 um2 it aims for |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
+
+## Sizing
+
+`topkern size` runs the sizing study: it allocates the engine's gate area for the best expected kernel-1 SNR of the mismatch model (`topkern.mismatch`) within the drawn-area bound of 1900 um2, the row model's settling bound (`topkern.settling`) and the kernel step's bounds, and writes `design/engine.toml`. `topkern size --first` writes the first sizing rule instead. `topkern study` prints the model's tables. The Sizing study report (`doc/sizing_study.rst`) gives the model, the optimiser, the systematic corner table, the model against ngspice and the median row measured on each sizing.
 
 ## Layout
 
