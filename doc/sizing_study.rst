@@ -818,13 +818,13 @@ Running the decomposition
 
 ``benches/mismatch_groups.py`` runs kernel 1 on the schematic row exactly as the mismatch testbench does (nominal pilot, ``benches/mismatch.sp``, the kit's tt mismatch sections and ``.option seed=N``), but with ``mm_ok=0`` on every device outside one group, so only that group draws its mismatch. A run with no group gives the nominal taps. The error energy of a sample is the sum over the 16 pixels of (tap - nominal tap)^2, over the sum of the ideal taps squared, so the nominal row's own error (0.00012, 39.17 dB) is left out. You run it with::
 
-    mkdir -p /tmp/first/cells
+    mkdir -p build/first/cells
     for cell in gabor_engine gabor_bias gabor_row16; do
-        git show f235371:cells/$cell.spice > /tmp/first/cells/$cell.spice
+        git show f235371:cells/$cell.spice > build/first/cells/$cell.spice
     done
-    git show f235371:design/calibration.toml > /tmp/first/calibration.toml
-    .venv/bin/python benches/mismatch_groups.py --cells /tmp/first/cells \
-        --calibration /tmp/first/calibration.toml --out build/mismatch_groups_first \
+    git show f235371:design/calibration.toml > build/first/calibration.toml
+    .venv/bin/python benches/mismatch_groups.py --cells build/first/cells \
+        --calibration build/first/calibration.toml --out build/mismatch_groups_first \
         --record first --seeds 30
 
 Each ngspice run uses one thread and three run at once. A run takes about 7 s, or a few minutes where the row needs gmin stepping or settling. The script reuses finished runs, and ``--no-run`` summarises them without simulating. The group names and their devices are:

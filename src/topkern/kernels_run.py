@@ -290,26 +290,46 @@ def parse_nodes(path):
     return parse_values(text, path)
 
 
-def main(argv=None, report=None):
+class BenchInputError(PostError):
+    """An input of a command bench that is refused before any simulation."""
+
+
+def run_bench(tool, body, report=None):
+    """Run a command bench in sign-off's folder and print its figures; the exit status of the command.
+
+    body(folder, header, netlist, report) returns the figures. It exits with 2 when sign-off's variables
+    are missing or body refuses an input before simulating, and with 1 when a simulation or a file fails.
+    """
     report = report or (lambda text: print(text, file=sys.stderr, flush=True))
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
-        print("topkern.kernels_run: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        print(f"topkern.{tool}: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     try:
-        tables = read_calibration(CALIBRATION, calibrated_tags(CALIBRATION))
-        spiceinit(folder)
-        for tag, entry in tables.items():
-            one_kernel(tag, entry, folder, header, netlist, report)
-        figures = kernel_figures(folder, CALIBRATION, os.environ.get("SIGNOFF_SNR_FLOOR_DB"))
+        figures = body(folder, header, netlist, report)
+    except BenchInputError as error:
+        print(f"topkern.{tool}: {error}", file=sys.stderr)
+        return 2
     except (PostError, OSError, ValueError) as error:
-        print(f"topkern.kernels_run: {error}", file=sys.stderr)
+        print(f"topkern.{tool}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def kernels_bench(folder, header, netlist, report):
+    tables = read_calibration(CALIBRATION, calibrated_tags(CALIBRATION))
+    spiceinit(folder)
+    for tag, entry in tables.items():
+        one_kernel(tag, entry, folder, header, netlist, report)
+    return kernel_figures(folder, CALIBRATION, os.environ.get("SIGNOFF_SNR_FLOOR_DB"))
+
+
+def main(argv=None, report=None):
+    return run_bench("kernels_run", kernels_bench, report)
 
 
 if __name__ == "__main__":

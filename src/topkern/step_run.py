@@ -1,6 +1,5 @@
 """Step testbench runner."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from topkern import kernel
 from topkern.kernel_bench import CALIBRATION, point, read_calibration, read_columns
-from topkern.kernels_run import (NO_OPTRAN, SimulationError, row_deck, run, settled, spiceinit,
+from topkern.kernels_run import (NO_OPTRAN, SimulationError, row_deck, run, run_bench, settled, spiceinit,
                                  start_for)
 from topkern.post import PostError
 from topkern.settling import SettlingError, settling_time
@@ -124,27 +123,17 @@ def figures_of(folder, tags=TAGS):
     return figures
 
 
+def step_bench(folder, header, netlist, report):
+    tables = read_calibration(CALIBRATION, TAGS)
+    spiceinit(folder)
+    for tag, entry in tables.items():
+        report(f"step: {tag}")
+        one_kernel(tag, entry, folder, header, netlist, report)
+    return figures_of(folder)
+
+
 def main(argv=None, report=None):
-    report = report or (lambda text: print(text, file=sys.stderr, flush=True))
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        print("topkern.step_run: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
-        return 2
-    try:
-        tables = read_calibration(CALIBRATION, TAGS)
-        spiceinit(folder)
-        for tag, entry in tables.items():
-            report(f"step: {tag}")
-            one_kernel(tag, entry, folder, header, netlist, report)
-        figures = figures_of(folder)
-    except (PostError, OSError, ValueError) as error:
-        print(f"topkern.step_run: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_bench("step_run", step_bench, report)
 
 
 if __name__ == "__main__":
