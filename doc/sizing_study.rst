@@ -162,6 +162,8 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
 
 The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
 
+A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 4`` on commit 0557734, samples 70001 to 70030), gave medians of 18.27 dB, 18.95 dB and 17.78 dB at tt, ss_hot and ff_cold, with 9, 12 and 7 of 30 samples at 20 dB or more. The pass counts equal those of the fixed seeds while the samples differ (seed 1 gave 10.67 dB at tt, seed 70001 19.92 dB), and the medians lie within 1.1 dB of theirs.
+
 The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). The current model's 400 nA bound at ss_hot leaves no room for this spread.
 
 Systematic error and temperature
