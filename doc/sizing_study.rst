@@ -1090,7 +1090,7 @@ The gap to the extracted row at tt falls from 5.55 dB to 1.50 dB (0.81 dB at ss_
 What is left
 ~~~~~~~~~~~~
 
-- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 18% (PMOS) above the mended model, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``kernel.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
+- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 18% (PMOS) above the mended model, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``topkern.devices.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
 - **Whole row above the sum of its groups.** The groups add up to 0.0247, and the whole row measured 0.0349 (29 samples) and 0.0449 (59 samples), with a long tail (9.30 dB at worst in seeds 1 to 30 and 3.45 dB in seeds 31 to 60). The model's own network solve carries some of this (0.0327 against 0.0257 for the linear model, 600 samples), because the second-order terms of the near-resonant matrix add energy. The rest is not explained here.
 - **Groups the model leaves out.** The cascodes gave 0.00015 and NB with the sign switch nothing measurable. The bias block gave 0.00468 against 0.00323 for the four replica chains, which is 1.4 standard errors apart. Its servos, cascode lines and the V(S) reference were not split further.
 - **Schematic against extracted row.** The schematic row gave a median of 15.69 dB and the extracted row 17.95 dB at tt. No decomposition was run on the extracted row, and the seeds of the two netlists do not draw the same offsets, so this difference is not explained here.

@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from topkern import sizing
 from topkern.cells import engine
 from topkern.design import load_sizes, series_of
+from topkern.devices import CORE_IC_MAX, NMOS_SPECIFIC_NA as SPECIFIC_NA, SLOPE
 from topkern.process import load_kit, sigma_beta_pct, sigma_vt_mv
 
 PIXELS = 16
@@ -27,8 +27,6 @@ RATIO_MIN = 0.02
 RATIO_MAX = {"g1": 4.0, "g2": 4.0, "g3": 2.0}
 EIGEN_SHARE = 0.05
 CURRENT_MAX_NA = 400.0
-CORE_IC_MAX = sizing.CORE_IC_MAX
-SPECIFIC_NA = sizing.NMOS_SPECIFIC_NA
 CORE = ("MR", "M1", "M2", "M3")
 IB_STEPS = 1000
 IB_GIVE_UP_NA = 1e4
@@ -41,7 +39,6 @@ CLIP_Z = float(norm.isf(CLIP_CHANCE / JUDGED))
 # Mismatch at ff_cold
 COLD_K = 273.15 - 20.0
 THERMAL_VOLTAGE_MV = 1e3 * 1.380649e-23 * COLD_K / 1.602176634e-19
-SLOPE = {"nmos": 1.3, "pmos": 1.4}
 REPLICA_K = 2
 NMOS_MIRRORS = ("N1D", "N1L", "N1R", "N3D", "N3SA", "N3SB", "NB")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from topkern import kernel
-from topkern.post import PostError
+from topkern.records import NUMBER, PostError
 
 TAGS = ("k1", "k2", "k3", "k4", "k1p")
 ROW_TAGS = ("k1", "k2", "k3", "k4")
@@ -234,7 +234,6 @@ def mismatch_sample(folder, entry, floor_text, tag="k1"):
 
 def read_taps(path):
     """Kernel taps printed by a kernels run ('tapK_NN = value'), by kernel and pixel."""
-    from topkern.post import NUMBER
 
     path = Path(path)
     if not path.is_file():

@@ -7,6 +7,7 @@ import numpy as np
 
 from topkern import kernel
 from topkern.cells import engine
+from topkern.devices import SLOPE, SPECIFIC_NA
 from topkern.process import sigma_beta_pct, sigma_vt_mv
 
 # Temperatures of the corners, for the weak-inversion gm/ID
@@ -17,12 +18,6 @@ OUTPUT_COPIES = ("PR", "PO")
 
 # Replica chains of gabor_bias: reference, core device, PMOS diode
 CHAINS = (("IR", "MR", "PR"), ("I1", "M1", "P1"), ("I2", "M2", "P2"), ("I3", "M3", "P3"))
-
-# Specific current of sg13_lv_pmos per square at tt, from the gm/ID of a 2/4 um diode on the kit's nominal
-# models at 15 nA to 60 nA (238 to 267 nA, benches/mirror_pairs.py --slope); the same run gives 783 to 823 nA
-# for the NMOS value
-PMOS_SPECIFIC_NA = 250.0
-SPECIFIC_NA = {"nmos": kernel.SPECIFIC_NA, "pmos": PMOS_SPECIFIC_NA}
 
 # Background current of each pixel device as a share of its own pixel's IPE
 CURRENT_SHARE = {"MR": "1", "PR": "1", "PO": "1", "M1": "g1", "P1": "g1", "P1C": "g1", "N1D": "g1",
@@ -45,7 +40,7 @@ def relative_sigma(kit, kind, w, l, current_na=None, temp_c=-20.0, incremental=F
     incremental gives instead the sigma of the device's small-signal gain, d(gm)/dI times sigma_VT,
     where d(gm)/dI = 1 / sqrt(1 + 4 IC) / (n U_T); a kernel tap is a small-signal gain of the row.
     """
-    gm_per_current = 1.0 / (kernel.SLOPE[kind] * thermal_voltage_mv(temp_c))
+    gm_per_current = 1.0 / (SLOPE[kind] * thermal_voltage_mv(temp_c))
     if current_na is not None:
         ic = current_na / (SPECIFIC_NA[kind] * w / l)
         root = math.sqrt(1.0 + 4.0 * ic)

@@ -8,15 +8,11 @@ import sys
 from pathlib import Path
 
 from topkern.cells import engine
+from topkern.records import NUMBER, PostError
 
 VDS_MIN_MV = 150.0
 VDS_PAIR_MV = 10.0
 BOUND_ROLES = ("core", "nmos_mirror", "pmos_mirror")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class PostError(RuntimeError):
-    """A bench output that is missing, empty or cannot be read."""
 
 
 def parse_values(text, source):
@@ -246,7 +242,7 @@ def main(argv=None):
         if mode == "engine_op":
             figures, low_name = engine_op(folder)
         else:
-            # Import here, because kernel_bench imports this module and pulls in scipy
+            # Import here, because kernel_bench pulls in scipy
             from topkern import kernel_bench
             figures = kernel_bench.kernels(folder, floor_text=os.environ.get("SIGNOFF_SNR_FLOOR_DB"))
     except (PostError, OSError, ValueError) as error:
@@ -260,7 +256,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # Run the imported module's main, because kernel_bench raises that module's PostError and
-    # the copy run as __main__ has a class of its own
-    from topkern.post import main as imported_main
-    sys.exit(imported_main())
+    sys.exit(main())

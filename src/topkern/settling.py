@@ -7,6 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from topkern import kernel
+from topkern.devices import NMOS_SPECIFIC_NA, SLOPE
 
 # Gate capacitance per gate area at tt, from ngspice operating points of 10/10 um devices near 28 nA
 # (weak inversion) and of a 2.24/11.2 um NMOS diode at 55 nA (moderate inversion), in fF/um2
@@ -97,11 +98,11 @@ def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_n
 
     def mirror_gm(current, name):
         w, l, _ = sizes[name]
-        ic = current * 1e9 / (kernel.SPECIFIC_NA * w / l)
-        return current / (kernel.SLOPE["nmos"] * ut) * 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
+        ic = current * 1e9 / (NMOS_SPECIFIC_NA * w / l)
+        return current / (SLOPE["nmos"] * ut) * 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
 
     def pmos_gm(current):
-        return current / (kernel.SLOPE["pmos"] * ut)
+        return current / (SLOPE["pmos"] * ut)
 
     gates = {
         "s": GATE_FF_UM2["nmos"] * area("MR", "M1", "M2", "M3"),

@@ -10,6 +10,7 @@ import numpy as np
 
 from topkern.cells import engine
 from topkern.design import write_sizes
+from topkern.devices import CORE_IC_MAX, NMOS_SPECIFIC_NA
 
 # Core widths in proportion to kernel 1's calibrated ratios, so that the four core devices run at one
 # current density; unequal densities give unequal gm/ID in moderate inversion, and the incremental
@@ -19,9 +20,6 @@ CORE_MR_WIDTH_UM = 4.8
 CORE_LENGTH_UM = 4.0
 # Split M1 into four fingers, so that no core finger is wider than MR's
 CORE_FINGERS = {"M1": 4}
-# Specific current of sg13_lv_nmos per square at tt, where gm/ID falls to 0.92 of its weak-inversion value
-NMOS_SPECIFIC_NA = 800.0
-CORE_IC_MAX = 0.1
 
 FIRST_RULE = [
     "First sizing rule, until the sizing study replaces it:",
@@ -234,7 +232,7 @@ def core_minimum_wl():
         ib, _ = kernel.bias_current(inverse, calibration_floor_na())
         peak = float(np.max(inverse @ np.full(kernel.PIXELS, kernel.HIGH_NA + ib)))
         for name, ratio in zip(kernel.CORE, (1.0, coef.g1, coef.g2, coef.g3)):
-            needed = 1.1 * ratio * peak / (kernel.CORE_IC_MAX * kernel.SPECIFIC_NA)
+            needed = 1.1 * ratio * peak / (CORE_IC_MAX * NMOS_SPECIFIC_NA)
             least[name] = max(least[name], needed)
     return least
 
