@@ -23,6 +23,27 @@ def test_single_pole_against_a_hand_calculation():
     assert settling_time(times, response, [5e-9]) == pytest.approx(TAU * math.log(100.0), abs=2e-9)
 
 
+@pytest.mark.parametrize("change", [5e-9, -5e-9])
+def test_the_crossing_between_two_print_points_is_interpolated(change):
+    print(f"a single pole of {change * 1e9:g} nA printed every 1 us: its 1% point, 9.21 us, lies between "
+          "the points at 9 us and 10 us", flush=True)
+    times = np.arange(0.0, 51e-6, 1e-6)
+    response = single_pole(times, change)[:, None]
+    found = settling_time(times, response, [change])
+    assert found == pytest.approx(TAU * math.log(100.0), rel=0.01)
+    assert 9e-6 < found < 10e-6
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.05), (1.05, 1.0)])
+def test_the_later_crossing_of_two_outputs_between_the_same_points(order):
+    print(f"two outputs whose 1% points fall between the same two print points, time constants {order}", flush=True)
+    times = np.arange(0.0, 101e-6, 1e-6)
+    response = np.column_stack([single_pole(times, 5e-9, 2.0e-6 * factor) for factor in order])
+    found = settling_time(times, response, [5e-9, 5e-9])
+    slow = max(order) * 2.0e-6 * math.log(100.0)
+    assert found == pytest.approx(slow, rel=0.01)
+
+
 @pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
 def test_the_slower_of_two_outputs_sets_the_time(order):
     print(f"two outputs with time constants in the ratio {order}", flush=True)

@@ -178,7 +178,8 @@ def step_response(model, step, times):
 
 
 def settling_time(times, outputs, final, band=BAND):
-    """Last time at which any output lies outside band times the largest final change from its final value.
+    """Last time at which any output lies outside band times the largest final change from its final value,
+    interpolated between the two time points around it as ngspice's meas ... when does.
 
     outputs holds one row a time point and one column an output, final the final change of each output.
     A response still outside the band at its last point has not settled and is refused.
@@ -194,13 +195,22 @@ def settling_time(times, outputs, final, band=BAND):
     scale = np.max(np.abs(final))
     if scale == 0.0:
         raise SettlingError("no output changes, so the settling band is empty")
-    outside = np.any(np.abs(outputs - final) > band * scale, axis=1)
+    limit = band * scale
+    error = outputs - final
+    outside = np.any(np.abs(error) > limit, axis=1)
     if outside[-1]:
         raise SettlingError(f"an output is still outside the {100 * band:g}% band at the last point, "
                             f"{times[-1] * 1e6:.1f} us")
     if not outside.any():
         return float(times[0])
-    return float(times[np.nonzero(outside)[0][-1] + 1])
+
+    # Interpolate each late output's crossing of the band edge between the two points around it
+    last = np.nonzero(outside)[0][-1]
+    before, after = error[last], error[last + 1]
+    late = np.abs(before) > limit
+    edge = np.sign(before[late]) * limit
+    share = np.max((before[late] - edge) / (before[late] - after[late]))
+    return float(times[last] + share * (times[last + 1] - times[last]))
 
 
 def model_settling_us(coef, sizes, temp_c=85.0, ib_na=0.0, pixel=kernel.CENTRE, step_na=5.0, span_us=None,
