@@ -1,6 +1,7 @@
 """Kernels testbench runner tests."""
 
 import math
+import os
 import re
 
 import numpy as np
@@ -336,3 +337,60 @@ def test_pilot_takes_the_nominal_models_of_a_mismatch_sample(tmp_path):
     assert lines[5] == ".param mm_tag=a_mismatch"
     with pytest.raises(PostError, match="gone.spice is missing"):
         nominal_header(tmp_path / "gone.spice", tmp_path)
+
+
+def fake_ngspice(folder, output, status=0):
+    """A stand-in ngspice on PATH that prints the given output and exits with the given status."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir(parents=True, exist_ok=True)
+    (folder / "fake_output.txt").write_text(output)
+    tool.write_text(f"#!/bin/sh\ncat '{folder / 'fake_output.txt'}'\nexit {status}\n")
+    tool.chmod(0o755)
+    return tool.parent
+
+
+def run_fake(tmp_path, monkeypatch, output, status=0):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, output, status)}:{os.environ['PATH']}")
+    deck = tmp_path / "row_k1.sp"
+    deck.write_text("* deck\n")
+    return kernels_run.run(deck, tmp_path, lambda text: None)
+
+
+def test_a_transient_stopped_at_its_point_count_fails_and_names_the_limit(tmp_path, monkeypatch):
+    print("a fake ngspice that ends a transient at the count of accepted time points", flush=True)
+    output = ("1 : condition met: stop  after 20000\ndoAnalyses: pause requested\n\n"
+              "tran simulation interrupted\nNote: Simulation executed from .control section\n")
+    with pytest.raises(SimulationError, match=r"limit of 20000 time points .*TIME_POINTS"):
+        run_fake(tmp_path, monkeypatch, output)
+    assert (tmp_path / "row_k1.out").read_text() == output
+
+
+def test_a_sweep_out_of_iterations_fails_and_names_the_limits(tmp_path, monkeypatch):
+    print("a fake ngspice whose DC sweep runs out of iterations", flush=True)
+    output = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nError: iteration limit reached\n"
+    with pytest.raises(SimulationError, match=r"iteration limits itl1=100, itl2=50"):
+        run_fake(tmp_path, monkeypatch, output, status=1)
+
+
+def test_a_finished_run_returns_its_output(tmp_path, monkeypatch):
+    print("a fake ngspice that finishes", flush=True)
+    assert run_fake(tmp_path, monkeypatch, "No. of Data Rows : 5\n") == "No. of Data Rows : 5\n"
+
+
+def test_every_transient_carries_the_point_limit():
+    print("the settling runs and the step bench's transient stop after TIME_POINTS points", flush=True)
+    from topkern import step_run
+
+    lines = step_run.control("k1")
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran - 1] == f"stop after {kernels_run.TIME_POINTS}"
+    assert kernels_run.transient(kernels_run.SETTLES[0]) == [f"stop after {kernels_run.TIME_POINTS}",
+                                                             kernels_run.SETTLES[0]]
+
+
+def test_every_row_deck_writes_the_iteration_limits(tmp_path):
+    print("the row deck holds the iteration limits", flush=True)
+    deck = tmp_path / "kernels.sp"
+    deck.write_text("* row\n{kernel}\n.end\n")
+    text = kernels_run.row_deck("header.spice", "row.spice", KERNEL1, ["* lines"], deck)
+    assert ".options itl1=100 itl2=50" in text.splitlines()

@@ -121,11 +121,9 @@ def measure(state, report=print):
     command = ["signoff", "sim", CONFIG, "kernels", "--corner", "tt", "--schematic"]
     report("calibration: " + " ".join(command))
     try:
-        run = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+        run = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise CalibrationError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CalibrationError("the kernels testbench did not finish within 30 minutes") from None
     taps = {}
     for tag in state:
         path = RUN / f"kernels_{tag}.txt"

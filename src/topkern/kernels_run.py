@@ -17,8 +17,14 @@ from topkern.process import load_kit
 DECK = Path("benches/kernels.sp")
 PILOT = Path("benches/kernels_pilot.sp")
 SCHEMATICS = Path("cells")
-TIMEOUT_S = 900
 SWEEP = "dc vt 1 3 0.5"
+
+# Count limits of every run: Newton iterations of an operating point and of each sweep point (ngspice's
+# defaults, written out), and accepted time points of one transient, more than ten times what a settled
+# row takes; ngspice's own gmin and source stepping are bounded by their counts too
+ITERATIONS = {"itl1": 100, "itl2": 50}
+COUNTS = ".options " + " ".join(f"{name}={value}" for name, value in ITERATIONS.items())
+TIME_POINTS = 20000
 
 # Newton, gmin stepping and source stepping from the start values, each within ngspice's iteration and
 # step counts, and no transient fallback (optran's step 0 turns it off): that fallback ran for many
@@ -28,6 +34,10 @@ NO_OPTRAN = "optran 1 1 1 0 1u 0"
 # Settling runs, tried in turn, for a row that fails from the model's start values: 400 us in steps of
 # at most 0.5 us or 1 us from the start values; the time step of either can collapse on a row that latches
 SETTLES = ("tran 0.5u 400u uic", "tran 1u 400u uic")
+
+# Failures that ngspice reports when a count limit runs out
+ITERATION_FAILURES = re.compile(r"iteration limit reached|stepping failed", re.I)
+TIME_STEP_FAILURE = re.compile(r"timestep too small", re.I)
 
 # Weak-inversion slope of the core at tt, n U_T, for the summing nodes' start values
 SLOPE_VOLTS = 1.3 * 0.02585
@@ -47,19 +57,33 @@ class SimulationError(PostError):
     """ngspice ran and failed, for instance without convergence."""
 
 
+def transient(command, points=TIME_POINTS):
+    """Control lines of one transient that ngspice stops after a count of accepted time points."""
+    return [f"stop after {points}", command]
+
+
 def run(deck, folder, report):
     report(f"kernels: ngspice {deck.name}")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise PostError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PostError(f"ngspice did not finish {deck} within {TIMEOUT_S} s") from None
     log = deck.with_suffix(".out")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
-        raise SimulationError(f"ngspice failed on {deck}; see {log}")
+    output = done.stdout + done.stderr
+    log.write_text(output)
+
+    # Name the count limit that ended the run
+    stopped = re.search(r"condition met: stop\s+after\s+(\d+)", output)
+    if stopped:
+        raise SimulationError(f"ngspice stopped {deck} at the limit of {stopped.group(1)} time points of one "
+                              f"transient (TIME_POINTS); see {log}")
+    if done.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+        limits = ""
+        if ITERATION_FAILURES.search(output):
+            limits = " within the iteration limits " + ", ".join(f"{k}={v}" for k, v in ITERATIONS.items())
+        elif TIME_STEP_FAILURE.search(output):
+            limits = " with its time step cut below ngspice's least"
+        raise SimulationError(f"ngspice failed on {deck}{limits}; see {log}")
     return done.stdout
 
 
@@ -167,7 +191,7 @@ def start_for(tag, entry, folder, header, netlist, report):
     cells = pilot_cells(netlist)
     text = PILOT.read_text().replace("{header}", str(nominal_header(header, folder)))
     text = text.replace(".include {netlist}", cells)
-    text = text.replace("{parameters}", parameters(entry) + f".param iin={load:.5f}n\n")
+    text = text.replace("{parameters}", parameters(entry) + f".param iin={load:.5f}n\n{COUNTS}\n")
     text = text.replace("{nodes}", f"pilot_{tag}.txt")
     pilot = folder / f"pilot_{tag}.sp"
     pilot.write_text(text)
@@ -198,7 +222,7 @@ def row_deck(header, netlist, entry, lines, deck=DECK):
     text = own_includes(deck.read_text(), deck)
     if "{kernel}" not in text:
         raise PostError(f"{deck} has no {{kernel}} line for the runner to fill")
-    return text.replace("{kernel}", f".include {header}\n.include {netlist}\n" + parameters(entry)
+    return text.replace("{kernel}", f".include {header}\n.include {netlist}\n{COUNTS}\n" + parameters(entry)
                         + "\n".join(lines))
 
 
@@ -240,7 +264,7 @@ def settle(tag, entry, folder, header, netlist, starts, report, command=SETTLES[
     """Run the row in time from the start values at the background and return its end state as start values."""
     initial = [line.replace(".nodeset", ".ic", 1) for line in starts]
     name = f"settle_{tag}_{attempt}"
-    control = initial + [".control", command, "set filetype=ascii", f"write {name}.raw", ".endc"]
+    control = initial + [".control", *transient(command), "set filetype=ascii", f"write {name}.raw", ".endc"]
     path = Path(folder) / f"{name}.sp"
     path.write_text(row_deck(header, netlist, entry, control, deck))
     run(path, folder, report)

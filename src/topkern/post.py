@@ -85,12 +85,9 @@ def device_currents(cell, voltages, header, folder):
     deck = folder / "engine_op_devices.sp"
     deck.write_text(device_deck(cell, voltages, header))
     try:
-        run = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder, capture_output=True,
-                             text=True, timeout=300)
+        run = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise PostError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PostError(f"ngspice did not finish {deck} within 300 s") from None
     (folder / "engine_op_devices.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
         raise PostError(f"ngspice failed on {deck}; see engine_op_devices.out")

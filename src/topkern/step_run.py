@@ -8,7 +8,7 @@ import numpy as np
 from topkern import kernel
 from topkern.kernel_bench import CALIBRATION, point, read_calibration, read_columns
 from topkern.kernels_run import (NO_OPTRAN, SimulationError, row_deck, run, run_bench, settled, spiceinit,
-                                 start_for)
+                                 start_for, transient)
 from topkern.post import PostError
 from topkern.settling import SettlingError, settling_time
 
@@ -45,7 +45,7 @@ def control(tag):
     stop = STEP_AT_US + len(STEPS) * AFTER_US
     return [".control", NO_OPTRAN, "dc vt 1 3 1", f"wrdata step_{tag}_dc.txt {VECTORS}",
             f"alter @vt[pwl] = [ {' '.join(points)} ]",
-            f"tran {PRINT_STEP_US}u {stop}u 0 {MAX_STEP_US}u",
+            *transient(f"tran {PRINT_STEP_US}u {stop}u 0 {MAX_STEP_US}u"),
             f"wrdata step_{tag}_tran.txt {VECTORS}", ".endc"]
 
 
