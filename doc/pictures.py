@@ -22,7 +22,35 @@ PICTURES = [
 ]
 
 
-def render(gds, png, box=None):
+# Picture width in pixels, the range of its height, and the margins of a close-up in nm
+WIDTH_PX = 900
+HEIGHT_PX = (240, 900)
+MARGIN_NM = 1500
+SCALE_BAR_PX = 60
+
+
+def frame(units):
+    """A box in nm around the drawn units of an array, wide enough at the bottom for the scale bar,
+    and the picture's height in pixels for that box."""
+    x1 = min(box[0] for box in units) - MARGIN_NM
+    y1 = min(box[1] for box in units) - MARGIN_NM
+    x2 = max(box[2] for box in units) + MARGIN_NM
+    y2 = max(box[3] for box in units) + MARGIN_NM
+
+    # Keep the scale bar below the array, then pad the shorter side to the picture's shape
+    y1 -= SCALE_BAR_PX * (x2 - x1) / WIDTH_PX
+    height_px = min(max(round(WIDTH_PX * (y2 - y1) / (x2 - x1)), HEIGHT_PX[0]), HEIGHT_PX[1])
+    wanted = (x2 - x1) * height_px / WIDTH_PX
+    if wanted > y2 - y1:
+        y1 -= (wanted - (y2 - y1)) / 2
+        y2 = y1 + wanted
+    else:
+        middle, half = (x1 + x2) / 2, (y2 - y1) * WIDTH_PX / height_px / 2
+        x1, x2 = middle - half, middle + half
+    return (x1, y1, x2, y2), height_px
+
+
+def render(gds, png, box=None, height_px=700):
     """Draw a GDS with the kit's layer colours into a PNG, the whole cell or a box in nm."""
     import klayout.db as db
     import klayout.lay as lay
@@ -35,7 +63,7 @@ def render(gds, png, box=None):
         view.zoom_box(db.DBox(*(value / 1000 for value in box)))
     else:
         view.zoom_fit()
-    view.save_image(str(png), 900, 600 if box else 700)
+    view.save_image(str(png), WIDTH_PX, height_px)
 
 
 def main():
@@ -54,12 +82,11 @@ def main():
             write_gds(drawing, gds)
             drawn[cell_name] = (drawing, gds)
         drawing, gds = drawn[cell_name]
-        box = None
         if devices:
-            points = [point for device in devices for point in drawing.fingers[device]]
-            xs, ys = [x for x, _ in points], [y for _, y in points]
-            box = (min(xs) - 6000, min(ys) - 9000, max(xs) + 6000, max(ys) + 2000)
-        render(gds, IMAGES / name, box)
+            box, height_px = frame([unit for device in devices for unit in drawing.units[device]])
+            render(gds, IMAGES / name, box, height_px)
+        else:
+            render(gds, IMAGES / name)
         print(f"wrote {IMAGES / name}")
     return 0
 

@@ -124,6 +124,7 @@ class Drawing:
     width: int = 0
     height: int = 0
     fingers: dict = field(default_factory=dict)
+    units: dict = field(default_factory=dict)
 
     def add(self, layer, x1, y1, x2, y2, net=""):
         self.boxes.append(Box(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
@@ -197,6 +198,8 @@ class Placer:
             d.add("Cont", centre - CONT // 2, bar_y - CONT // 2, centre + CONT // 2, bar_y + CONT // 2)
         if not dummy:
             d.fingers.setdefault(device.name, []).extend((centre, bar_y) for centre in centres)
+        d.units.setdefault(device.name, []).append((strips[0] - SD_EDGE, bottom - GATE_ENDCAP,
+                                                    strips[-1] + SD_EDGE, bar_y + POLY_BAR // 2))
 
         # Keep a real unit's gate bar inside its outer strips, so that abutted units' bars stay apart
         inner = [x for x in range(strips[0] + PITCH, strips[-1], PITCH)]
