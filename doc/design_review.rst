@@ -318,4 +318,100 @@ project now.
      - 5 of 20 samples above 450 nA per pixel.
      - The mismatch testbench prints each sample's current per pixel.
      - mismatch testbench: 6 to 8 of 30 samples above 450 nA on the record
-       (Sizing study); not a specification row
+       (Sizing study); the project's row pixel_current_samples (finding 34)
+
+Review of the dense-layout and median-row plan
+----------------------------------------------
+
+After the row was laid out and the median row measured on three draws, the
+plan changed (long devices as series stacks, replica arrays of K = 4 or more,
+the median row sized for a pass chance, and own rows on the open list). One
+reviewer with no part in the change read it and worked each case below with
+short ngspice runs of single devices and small groups on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - #
+     - Finding (severity)
+     - Why it fails
+     - What the project does
+     - State
+   * - 27
+     - At W/L 0.06 the NMOS mirrors' diode-side cascodes come out of
+       saturation at the hot corners (serious).
+     - N3D of kernel 1 at 15 nA has only 0.114 V of V_GS at ff, 85 C, so its
+       V_DS sits 24 mV below the copy's and the copy is 4.4% high.
+     - Every NMOS mirror's diode gate must clear its own V_DS, its cascode's
+       saturation voltage and 50 mV at its smallest current, at every corner
+       and crossing; where no W/L does, the diode side changes (a follower on
+       the gate line, or a long mirror without a diode-side cascode).
+     - not built yet (the mirror headroom issue: a margin figure in
+       ``make engine-op`` and the changed diode side); the shortfall stands
+       on the open list
+   * - 28
+     - Large stacks on the N1D node break the settling budget (serious).
+     - Three 90 um2 stacks give the N1D node 1.2 us to 1.4 us, which kernel
+       1's slow mode stretches by about 8.9 to 39 us to 64 us.
+     - The settling model takes each device's capacitance at its own
+       inversion level and bounds every group in the optimiser; the mirrors'
+       inversion level is a study variable.
+     - not built yet (the median-row issue: the settling model against one
+       step-bench transient at ss_hot on the stacked row)
+   * - 29
+     - The plan does not reach the median row with margin, and a pass on the
+       fixed seeds is not a stable gate (serious).
+     - 625 um2 of gate in the groups gives about 19.3 dB at ff_cold and a
+       pass chance near 0.8, so a met row would fail about one landing in
+       six.
+     - The median row is sized for a 0.98 chance that 16 of 30 samples
+       reach 20 dB, from the network Monte Carlo, and every adopted sizing is
+       checked on the extracted row with three seed sets.
+     - not built yet (the median-row issue); kernel1_snr_median stays open
+   * - 30
+     - A replica budget of 3% of the error energy cannot be afforded
+       (serious).
+     - It needs about 10,500 um2 of replica gate, with a PMOS diode pole of
+       5.5 us to 10 us.
+     - K is chosen in the sizing study from the median budget, and the study
+       reports gabor_bias's gate area, drawn area and slowest replica pole for
+       the soft start.
+     - not built yet (the median-row issue, then the start-up issue)
+   * - 31
+     - Short end dummies on a stack's drain diffusion leak (minor).
+     - Such a dummy is an off 2.32/0.13 um device that leaks 0.35 nA to
+       1.65 nA at 85 C, up to 11% of N3's current.
+     - End dummies sit on their own active or are of full unit length on a
+       rail diffusion, and the area model counts them.
+     - not built yet (the stacks issue; the engine operating point at ff,
+       85 C, 1.08 V on the dense case)
+   * - 32
+     - An undivided stack misses the latch-up rule LU.b (minor).
+     - A 40 um stack tied only at its ends lies more than 20 um from a
+       substrate tie.
+     - Stacks are split into half-stacks of at most 20 um or get a tie
+       column.
+     - not built yet (the stacks issue; DRC on a stack longer than 20 um)
+   * - 33
+     - A full-swing sign switch gate leaks into the signal (minor).
+     - An on 0.15/10 um switch at 1.2 V leaks 0.86 nA to 3.6 nA, up to 12%
+       of kernel 1's N3S current.
+     - The switch sits where its gate current does not enter the copy's, and
+       the engine operating point prints its gate current against N3's.
+     - not built yet (the mirror headroom issue)
+   * - 34
+     - The current of every sample is a figure of the project's own (minor).
+     - As a stretch row left unmet on the list it would block the release
+       while gating nothing.
+     - The project's stretch row pixel_current_samples holds the mismatch
+       testbench's current per pixel of every sample to 450 nA, with an own
+       row on the open list while it misses.
+     - ``signoff run signoff/gabor_row.toml`` (pixel_current_samples)
+   * - 35
+     - Larger stacks and replica arrays raise the row's simulation cost
+       (minor).
+     - The row's device count grows about 1.75 times with K = 4, and every DC
+       point and transient with it.
+     - CI's stage times are counted on 2 cores with each change.
+     - CI's printed stage times; the closing note of each change
