@@ -78,27 +78,27 @@ The model and the drawing agree exactly on the first two, because they run the s
 Densities
 ---------
 
-.. list-table:: Boxes and gate fractions (``topkern views`` and ``signoff run signoff/gabor_row.toml --only drc,lvs,pex,lef`` on the commit of this report)
+.. list-table:: Boxes and gate fractions (``make views`` on 9010f77; gate areas are the records' sums of W L)
    :header-rows: 1
 
    * - Cell
-     - Box before arrays (um2)
-     - Box now (um2)
+     - Box (um)
+     - Box (um2)
      - Gate in the box
-   * - gabor_engine, first sizing
-     - 1940.0
-     - 1662.5
-     - 12.9%
+   * - gabor_engine, the record (first rule with W/L 0.06 NMOS mirrors)
+     - 57.5 x 32.5
+     - 1868.8
+     - 266.7 um2 (14.3%)
    * - gabor_bias
-     - 10802.5
-     - 10005.0
+     - 147.0 x 72.5
+     - 10657.5
      -
    * - gabor_engine_dense, dense test sizing
-     - 3848 (placed, not drawn)
+     - 38.5 x 69.5
      - 2675.8
-     - 30.7%
+     - 822.3 um2 (30.7%)
 
-All three cells, and the row built of the first two, are clean in DRC, LVS, PEX and LEF in sign-off. The engine's operating point did not move: ``make engine-op`` on the redrawn engine gives the figures of the Engine operating point report at tt, ss_hot and ff_cold (core error 0.81% to 1.05%, NB 2.9% to 3.6%, lowest V_DS 115 mV to 122 mV), and the kernels testbench on the extracted row gives the same SNR figures to 0.1 dB as the Kernels report.
+Before the arrays the first sizing of that time drew 1940.0 um2 and gabor_bias 10802.5 um2, and the dense case placed 3848 um2 without routing. All three cells, and the row built of the first two, are clean in DRC, LVS, PEX and LEF in sign-off. The engine's operating point on the record is in the Engine operating point report (``make engine-op`` on 9010f77, extracted: core error 0.74% to 0.94%, NB 1.27% to 3.22%, lowest V_DS 96.3 mV to 150.1 mV).
 
 The dense test sizing
 ---------------------

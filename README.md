@@ -44,7 +44,7 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 
 ## Open items
 
-`signoff/pending` lists every binding row that is not met yet and every cell, bench, fault, study and document that is not built. `make test` prints it at the end.
+`signoff/pending` lists every binding row that is not met yet, every cell, bench, fault, study and document that is not built, and, under `own:`, every figure of the project's own that is measured and not met, with its best figure and the run that made it. `make test` prints it at the end. `signoff/crossings.toml` adds the two crossings of the specification's ranges (ff, 85 C, 1.08 V and ss, -20 C, 1.08 V) for runs outside CI, for example `signoff sim signoff/crossings.toml kernels --corner ff_hot_low`.
 
 ## Planted faults
 
