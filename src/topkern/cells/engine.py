@@ -215,5 +215,15 @@ MIRRORS = [
     ("N3D", "N3SB", 1.0),
 ]
 
+# NMOS mirrors of the headroom margin: the diode, its diode-side cascode (None without one), the net
+# that must hold the diode's V_DS and that cascode (the diode's gate, or a follower's input), and the copies
+NMOS_MIRRORS = [
+    ("N1D", "N1DK", "n1", ("N1L", "N1R")),
+    ("N3D", "N3DK", "n3", ("N3SA", "N3SB")),
+]
+
+# Sign switch of the M3 term, whose gate current must stay out of N3's copies
+SIGN_SWITCH = "SW"
+
 # Core devices against MR, each programmed by its own reference current
 CORE_PATHS = [("M1", "i1_ref"), ("M2", "i2_ref"), ("M3", "i3_ref")]
