@@ -1,4 +1,4 @@
-* Engine operating point, gabor_engine with gabor_bias at kernel 1's uniform input
+* Engine operating point, gabor_engine with gabor_bias at kernel 1's uniform input or a calibrated kernel
 .include $ROOT/design/engine_op.inc
 
 * Supplies, the engine's own apart from the bench's
@@ -23,8 +23,11 @@ vout out 0 {vout}
 * Photocurrent plus the neighbours' net pull
 iin s 0 {iin}
 
-* Minus sign on the M3 term
-vneg neg3 0 {vdd}
+* Sign of the M3 term, high for minus
+vneg neg3 0 {neg3_on * vdd}
+
+* Kernel that set the references, for the post script
+vkernel kernel_index 0 {kernel}
 
 * Bias block with the reference currents drawn out of its pins
 xbias ir i1 i2 i3 ib vr v1 v2 v3 vb vc vcn vcp vs vdd vss gabor_bias

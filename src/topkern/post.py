@@ -7,12 +7,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+from topkern.benches import DEFAULT_KERNEL
 from topkern.cells import engine
 from topkern.records import NUMBER, PostError
 
 VDS_MIN_MV = 150.0
 VDS_PAIR_MV = 10.0
 BOUND_ROLES = ("core", "nmos_mirror", "pmos_mirror")
+
+# Node that tells the kernel of the run
+KERNEL_NODE = "kernel_index"
 
 
 def parse_values(text, source):
@@ -188,28 +192,41 @@ def read_header(run_deck):
     return header
 
 
-def read_references(path):
-    """Reference currents in A from the generated include."""
+def read_references(path, kernel=DEFAULT_KERNEL):
+    """Reference currents, input and target IPE in A of one kernel of the generated include."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path} is missing; run make views")
+    text = path.read_text()
     found = {}
-    for key in ("ir_ref", "i1_ref", "i2_ref", "i3_ref", "ib_ref"):
-        match = re.search(rf"\b{key}=({NUMBER})n\b", path.read_text())
+    for key in ("ir_ref", "i1_ref", "i2_ref", "i3_ref", "ib_ref", "iin", "ipe"):
+        match = re.search(rf"\b{key}_k{kernel}=({NUMBER})n(?!\S)", text)
         if not match:
-            raise PostError(f"{path} gives no {key}")
+            raise PostError(f"{path} gives no {key}_k{kernel}, so kernel {kernel} is unknown")
         found[key] = float(match.group(1)) * 1e-9
     return found
+
+
+def read_kernel(voltages):
+    """The kernel parameter of the run, from its probe node."""
+    if KERNEL_NODE not in voltages:
+        raise PostError(f"the bench output lacks {KERNEL_NODE}, so the kernel of the run is unknown")
+    value = voltages[KERNEL_NODE]
+    if abs(value - round(value)) > 1e-6:
+        raise PostError(f"{KERNEL_NODE} is {value:g}, not a whole kernel number")
+    return int(round(value))
 
 
 def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")):
     folder = Path(folder)
     cell = engine.describe(record)
     voltages = read_values(folder / "engine_op_nodes.txt")
+    references = read_references(include, read_kernel(voltages))
     volts = terminals(cell, voltages, port_nodes={"vdd": "vdde"})
     currents = device_currents(cell, volts, read_header(folder / "run.sp"), folder)
     check_ports(currents, voltages)
-    figures, rows, pairs, cores, low_name = engine_figures(cell, volts, currents, read_references(include))
+    figures, rows, pairs, cores, low_name = engine_figures(cell, volts, currents, references)
+    figures["ipe_target_na"] = references["ipe"] * 1e9
 
     # Keep the per-device table beside the run
     table = ["device role vds_mv id_na"]
