@@ -5,18 +5,29 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from topkern.benches import DEFAULT_KERNEL
-from topkern.cells import engine
+from topkern.cells import bias, engine
+from topkern.devices import NMOS_SPECIFIC_NA
 from topkern.records import NUMBER, PostError
 
 VDS_MIN_MV = 150.0
 VDS_PAIR_MV = 10.0
 BOUND_ROLES = ("core", "nmos_mirror", "pmos_mirror")
 
-# Node that tells the kernel of the run
+# Bench instances and the node that tells the kernel of the run
+BIAS_INSTANCE = "xbias"
 KERNEL_NODE = "kernel_index"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+TEMP_AGREEMENT = 0.01
+
+# Heading of the mirror section of engine_op_devices.txt, which topkern.margins reads
+MIRROR_HEADING = "mirror cascode net margin_mv vds_difference_mv diode_na vsat_mv"
 
 
 def parse_values(text, source):
@@ -65,8 +76,8 @@ def terminals(cell, voltages, port_nodes=None):
     return found
 
 
-def device_deck(cell, voltages, header):
-    """A deck that biases a lone copy of every device at its measured voltages."""
+def device_deck(cell, voltages, header, gates=()):
+    """A deck that biases a lone copy of every device at its measured voltages; gates also get their gate current."""
     lines = ["* device currents at the measured operating point"] + header
     for device in cell.devices:
         name = device.name.lower()
@@ -79,15 +90,19 @@ def device_deck(cell, voltages, header):
         name = device.name.lower()
         lines.append(f"let ids_{name} = i(vd_{name})")
         lines.append(f'echo "ids_{name} = $&ids_{name}"')
+    for device in gates:
+        name = device.lower()
+        lines.append(f"let igs_{name} = i(vg_{name})")
+        lines.append(f'echo "igs_{name} = $&igs_{name}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def device_currents(cell, voltages, header, folder):
-    """Drain currents in A, positive into the drain, from a second ngspice run."""
+def device_currents(cell, voltages, header, folder, gates=()):
+    """Drain currents in A, positive into the drain, from a second ngspice run, and the gate currents of gates."""
     folder = Path(folder)
     deck = folder / "engine_op_devices.sp"
-    deck.write_text(device_deck(cell, voltages, header))
+    deck.write_text(device_deck(cell, voltages, header, gates))
     try:
         run = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
@@ -97,16 +112,24 @@ def device_currents(cell, voltages, header, folder):
         raise PostError(f"ngspice failed on {deck}; see engine_op_devices.out")
     values = {}
     for line in run.stdout.splitlines():
-        match = re.fullmatch(rf"ids_(\S+) = ({NUMBER})", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+        if not re.match(r"i[dg]s_", line.strip()):
+            continue
+        match = re.fullmatch(rf"(ids|igs)_(\S+) = ({NUMBER})", line.strip())
+        if not match or not math.isfinite(float(match.group(3))):
+            raise PostError(f"engine_op_devices.out: cannot read {line.strip()!r}")
+        values[match.group(1), match.group(2)] = float(match.group(3))
     currents = {}
     for device in cell.devices:
         key = device.name.lower()
-        if key not in values:
+        if ("ids", key) not in values:
             raise PostError(f"ngspice gave no current for device {device.name}")
-        currents[device.name] = -values[key]
-    return currents
+        currents[device.name] = -values["ids", key]
+    gate_currents = {}
+    for device in gates:
+        if ("igs", device.lower()) not in values:
+            raise PostError(f"ngspice gave no gate current for device {device}")
+        gate_currents[device] = -values["igs", device.lower()]
+    return currents, gate_currents
 
 
 # Bench sources that carry one device's drain current each
@@ -217,26 +240,213 @@ def read_kernel(voltages):
     return int(round(value))
 
 
-def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")):
+def run_temperature(header, told=None):
+    """Temperature of the run in C from the deck's .temp line; SIGNOFF_TEMP, where set, must agree."""
+    found = None
+    for line in header:
+        fields = line.split()
+        if fields and fields[0].lower() == ".temp":
+            if len(fields) != 2 or not re.fullmatch(NUMBER, fields[1]):
+                raise PostError(f"cannot read the run's temperature from {line.strip()!r}")
+            found = float(fields[1])
+    if found is None:
+        raise PostError("the run's deck has no .temp line, so U_T is unknown")
+    if told is not None:
+        try:
+            value = float(told)
+        except ValueError:
+            raise PostError(f"SIGNOFF_TEMP is {told!r}, not a number") from None
+        if abs(value - found) > TEMP_AGREEMENT:
+            raise PostError(f"the deck runs at {found:g} C but SIGNOFF_TEMP is {told}")
+    return found
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+def saturation_voltage(current, w, l, temp_c, specific_na=NMOS_SPECIFIC_NA):
+    """V_DS at which the drain current is 1% below its saturated value, from the EKV interpolation.
+
+    The specific current is the tt value at 27 C, not scaled with temperature or corner: at an
+    inversion coefficient of 0.05 a 20% change in it moves the result by 0.5 mV.
+    """
+    ic = abs(current) / (specific_na * 1e-9 * w / l)
+    return thermal_voltage(temp_c) * (2.0 * math.sqrt(ic + 0.25) + 3.6)
+
+
+def stack(cell, name, what):
+    """A device's units from its source up; what names the device's part in a message."""
+    names = {device.name for device in cell.devices}
+    if name not in names:
+        raise PostError(f"{what} {name} is not a device of {cell.name}")
+    count = 1
+    while f"{name}S{count}" in names:
+        count += 1
+    return [cell.device(unit) for unit in engine.series_names(name, count)]
+
+
+def stack_vds(units, volts):
+    """V_DS of a stack from the source of its lowest unit to the drain of its top unit."""
+    bottom, top = volts[units[0].name], volts[units[-1].name]
+    if units[0].kind == "nmos":
+        return top["d"] - bottom["s"]
+    return bottom["s"] - top["d"]
+
+
+@dataclass(frozen=True)
+class MirrorRow:
+    diode: str
+    cascode: str | None
+    net: str
+    margin_mv: float | None
+    vds_difference_mv: float
+    diode_na: float
+    vsat_mv: float | None
+
+
+def mirror_rows(cell, volts, currents, voltages, temp_c, mirrors=None, port_nodes=None):
+    """Headroom margin and V_DS difference of every NMOS mirror of engine.NMOS_MIRRORS."""
+    mirrors = engine.NMOS_MIRRORS if mirrors is None else mirrors
+    ports = {port.name for port in cell.ports}
+    rows = []
+    for diode, cascode, net, copies in mirrors:
+        diode_units = stack(cell, diode, "mirror diode")
+        vds = stack_vds(diode_units, volts)
+        if not copies:
+            raise PostError(f"mirror {diode} has no copies")
+        difference = max(abs(stack_vds(stack(cell, copy, f"copy of {diode}"), volts) - vds) for copy in copies)
+
+        # Margin on the input net over the diode and its cascode's saturation voltage
+        margin = vsat = None
+        if cascode is not None:
+            units = stack(cell, cascode, f"cascode of {diode}")
+            node = node_name(net, ports, port_nodes=port_nodes).lower()
+            if node not in voltages:
+                raise PostError(f"net {net} of mirror {diode} ({node}) is not in the bench output")
+            length = sum(unit.l for unit in units)
+            vsat = saturation_voltage(currents[units[-1].name], units[-1].w, length, temp_c)
+            margin = (voltages[node] - vds - vsat) * 1000
+            vsat *= 1000
+        rows.append(MirrorRow(diode, cascode, net, margin, difference * 1000,
+                              abs(currents[diode_units[-1].name]) * 1e9, vsat))
+    if not rows:
+        raise PostError("engine.NMOS_MIRRORS lists no mirror")
+    return rows
+
+
+def mirror_figures(rows):
+    """Smallest margin and largest V_DS difference over the mirrors, with the mirror of each."""
+    judged = [row for row in rows if row.margin_mv is not None]
+    if not judged:
+        raise PostError("no NMOS mirror has a diode-side cascode, so the headroom margin has no value")
+    low = min(judged, key=lambda row: (row.margin_mv, row.diode))
+    wide = min(rows, key=lambda row: (-row.vds_difference_mv, row.diode))
+    figures = {"nmos_margin_min_mv": low.margin_mv, "nmos_vds_diff_max_mv": wide.vds_difference_mv}
+    return figures, {"nmos_margin_min_mv": low.diode, "nmos_vds_diff_max_mv": wide.diode}
+
+
+def replica_string():
+    """The engine device that gabor_bias repeats as an NMOS mirror string, the string's units and its end nets."""
+    unit = bias.UNITS["nmos_mirror"]
+    string = [(name, drain, source) for name, kind, drain, _, source, role in bias.replica_topology()
+              if role == "nmos_mirror" and kind == "nmos"]
+    drains = {drain for _, drain, _ in string}
+    sources = {source for _, _, source in string}
+    tops, bottoms = drains - sources, sources - drains
+    if len(tops) != 1 or len(bottoms) != 1:
+        raise PostError(f"the {unit} replica of {bias.NAME} is not one string between two nets "
+                        f"(tops {sorted(tops)}, bottoms {sorted(bottoms)})")
+    return unit, [name for name, _, _ in string], tops.pop(), bottoms.pop()
+
+
+def replica_difference(cell, volts, voltages):
+    """V_DS of the engine's NB less that of its replica string in gabor_bias, in mV."""
+    unit, names, top, bottom = replica_string()
+    ports = {port.name for port in bias.PORTS}
+    ends = []
+    for net in (top, bottom):
+        node = node_name(net, ports, instance=BIAS_INSTANCE).lower()
+        if node not in voltages:
+            raise PostError(f"net {net} of the {unit} replica ({node}) is not in the bench output")
+        ends.append(voltages[node])
+    replica = ends[0] - ends[1]
+    own = stack_vds(stack(cell, unit, "replicated device"), volts)
+    return (own - replica) * 1000, own * 1000, replica * 1000, unit, names
+
+
+def switch_mirror(cell, switch=engine.SIGN_SWITCH, mirrors=None):
+    """The NMOS mirror whose copies reach the sign switch, directly or through their cascodes."""
+    mirrors = engine.NMOS_MIRRORS if mirrors is None else mirrors
+    units = stack(cell, switch, "sign switch")
+    ends = {units[0].s, units[-1].d}
+    found = []
+    for diode, _, _, copies in mirrors:
+        nets = set()
+        for copy in copies:
+            top = stack(cell, copy, f"copy of {diode}")[-1]
+            nets.add(top.d)
+            nets.update(device.d for device in cell.devices if device.s == top.d)
+        if nets & ends:
+            found.append(diode)
+    if len(found) != 1:
+        raise PostError(f"sign switch {switch} is reached by the copies of {len(found)} NMOS mirrors "
+                        f"({', '.join(found) or 'none'}), not one")
+    return found[0]
+
+
+def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc"), told_temp=None, corner=None):
     folder = Path(folder)
     cell = engine.describe(record)
     voltages = read_values(folder / "engine_op_nodes.txt")
-    references = read_references(include, read_kernel(voltages))
+    kernel = read_kernel(voltages)
+    references = read_references(include, kernel)
     volts = terminals(cell, voltages, port_nodes={"vdd": "vdde"})
-    currents = device_currents(cell, volts, read_header(folder / "run.sp"), folder)
+    header = read_header(folder / "run.sp")
+    temp_c = run_temperature(header, told_temp)
+
+    # Lone devices, with the gate current of the sign switch
+    switch = [unit.name for unit in stack(cell, engine.SIGN_SWITCH, "sign switch")]
+    currents, gate_currents = device_currents(cell, volts, header, folder, gates=switch)
     check_ports(currents, voltages)
     figures, rows, pairs, cores, low_name = engine_figures(cell, volts, currents, references)
     figures["ipe_target_na"] = references["ipe"] * 1e9
 
+    # Headroom of the NMOS mirrors and the NB replica
+    mirrors = mirror_rows(cell, volts, currents, voltages, temp_c, port_nodes={"vdd": "vdde"})
+    margins, worst = mirror_figures(mirrors)
+    figures.update(margins)
+    nb_difference, nb_vds, replica_vds, nb_name, replica_names = replica_difference(cell, volts, voltages)
+    figures["nb_vds_diff_mv"] = nb_difference
+
+    # Gate current of the sign switch against its mirror's diode
+    reference = switch_mirror(cell)
+    gate = abs(sum(gate_currents.values()))
+    drain = abs(currents[stack(cell, reference, "mirror diode")[-1].name])
+    if drain <= 0:
+        raise PostError(f"{reference} carries no current, so the gate current of {engine.SIGN_SWITCH} has no scale")
+    figures["switch_gate_pct"] = 100 * gate / drain
+
     # Keep the per-device table beside the run
-    table = ["device role vds_mv id_na"]
+    table = [f"kernel {kernel}", f"corner {corner or '-'}", f"temperature_c {temp_c:g}", ""]
+    table += ["device role vds_mv id_na"]
     table += [f"{name} {engine.role(name)} {vds:.1f} {current:.3f}" for name, _, vds, current in rows]
     table += ["", "reference copy vds_difference_mv current_error_pct"]
     table += [f"{a} {b} {d:.2f} {e:.3f}" for a, b, d, e in pairs]
     table += ["", "core ratio_error_pct"]
     table += [f"{name} {error:.3f}" for name, error in cores]
+    table += ["", MIRROR_HEADING]
+    for row in mirrors:
+        margin = "-" if row.margin_mv is None else f"{row.margin_mv:.2f}"
+        vsat = "-" if row.vsat_mv is None else f"{row.vsat_mv:.2f}"
+        table.append(f"{row.diode} {row.cascode or '-'} {row.net} {margin} {row.vds_difference_mv:.2f} "
+                     f"{row.diode_na:.4f} {vsat}")
+    table += ["", "device replica device_vds_mv replica_vds_mv difference_mv"]
+    table.append(f"{nb_name} {','.join(replica_names)} {nb_vds:.2f} {replica_vds:.2f} {nb_difference:.2f}")
+    table += ["", "switch reference gate_na drain_na gate_pct"]
+    table.append(f"{engine.SIGN_SWITCH} {reference} {gate * 1e9:.6g} {drain * 1e9:.4f} {figures['switch_gate_pct']:.6g}")
     (folder / "engine_op_devices.txt").write_text("\n".join(table) + "\n")
-    return figures, low_name
+    return figures, low_name, worst
 
 
 MODES = ("engine_op", "kernels")
@@ -254,7 +464,8 @@ def main(argv=None):
         return 2
     try:
         if mode == "engine_op":
-            figures, low_name = engine_op(folder)
+            figures, low_name, worst = engine_op(folder, told_temp=os.environ.get("SIGNOFF_TEMP"),
+                                                 corner=os.environ.get("SIGNOFF_CORNER"))
         else:
             # Import here, because kernel_bench pulls in scipy
             from topkern import kernel_bench
@@ -266,6 +477,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if mode == "engine_op":
         print(f"lowest drain-source voltage: {low_name}", file=sys.stderr)
+        for name, mirror in worst.items():
+            print(f"{name}: mirror {mirror}", file=sys.stderr)
     return 0
 
 
