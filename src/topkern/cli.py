@@ -41,6 +41,12 @@ def taps(args):
     return 0
 
 
+def margins(args):
+    from topkern import margins
+
+    return margins.run(args)
+
+
 def views(args):
     from topkern.build import build
 
@@ -171,6 +177,12 @@ def main(argv=None):
     command.add_argument("first", help="log of the first run, such as the extracted row's command.log")
     command.add_argument("second", help="log of the run it is compared with")
     command.set_defaults(run=taps)
+
+    from topkern.margins import DESCRIPTION, arguments
+
+    command = commands.add_parser("margins", help=DESCRIPTION)
+    arguments(command)
+    command.set_defaults(run=margins)
 
     args = parser.parse_args(argv)
     try:
