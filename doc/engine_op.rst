@@ -17,6 +17,11 @@ You can repeat each run with::
 
 or all six with ``make engine-op``. The per-device table is left in ``engine_op_devices.txt`` beside each run.
 
+Mirror headroom
+---------------
+
+The post script also gives the headroom of each NMOS mirror listed in ``engine.NMOS_MIRRORS``. The margin is V(input net) - V_DS(diode) - V_sat(diode-side cascode), where V_sat = U_T (2 sqrt(IC + 0.25) + 3.6) is the drain-source voltage at which the cascode's current falls 1% below its saturated value (4.6 U_T in weak inversion), with IC taken from the cascode's lone-device current and the 800 nA specific current per square, and U_T at the run's temperature. ``nmos_margin_min_mv`` is the smallest margin over the mirrors, ``nmos_vds_diff_max_mv`` the largest V_DS difference between a diode and one of its copies, ``nb_vds_diff_mv`` the V_DS of NB less that of its replica string in gabor_bias, and ``switch_gate_pct`` the gate current of the sign switch SW as a percentage of N3D's drain current. The deck parameter ``kernel`` selects the reference currents. Its default of 0 is kernel 1 of the architecture's table, and 1 to 4 are the calibrated kernels, each with the engine at the row's smallest IPE at the uniform 10 nA background (for example ``signoff sim signoff/gabor_row.toml engine_op --corner tt --at kernel=1,2,3,4``). ``make engine-op`` runs the four kernels at each corner too, and ``topkern margins`` then reports each mirror at the kernel where its diode current is smallest, with the worst margin and V_DS difference per corner.
+
 Results
 -------
 
