@@ -15,12 +15,65 @@ You can repeat each run with::
     signoff sim signoff/gabor_row.toml engine_op --corner tt             # extracted
     signoff sim signoff/gabor_row.toml engine_op --corner tt --schematic # schematic
 
-or all six with ``make engine-op``. The per-device table is left in ``engine_op_devices.txt`` beside each run.
+or all of them with ``make engine-op``, which makes 30 runs (the default and the four kernels at three corners, on both netlists). The per-device table is left in ``engine_op_devices.txt`` beside each run.
 
 Mirror headroom
 ---------------
 
 The post script also gives the headroom of each NMOS mirror listed in ``engine.NMOS_MIRRORS``. The margin is V(input net) - V_DS(diode) - V_sat(diode-side cascode), where V_sat = U_T (2 sqrt(IC + 0.25) + 3.6) is the drain-source voltage at which the cascode's current falls 1% below its saturated value (4.6 U_T in weak inversion), with IC taken from the cascode's lone-device current and the 800 nA specific current per square, and U_T at the run's temperature. ``nmos_margin_min_mv`` is the smallest margin over the mirrors, ``nmos_vds_diff_max_mv`` the largest V_DS difference between a diode and one of its copies, ``nb_vds_diff_mv`` the V_DS of NB less that of its replica string in gabor_bias, and ``switch_gate_pct`` the gate current of the sign switch SW as a percentage of N3D's drain current. The deck parameter ``kernel`` selects the reference currents. Its default of 0 is kernel 1 of the architecture's table, and 1 to 4 are the calibrated kernels, each with the engine at the row's smallest IPE at the uniform 10 nA background (for example ``signoff sim signoff/gabor_row.toml engine_op --corner tt --at kernel=1,2,3,4``). ``make engine-op`` runs the four kernels at each corner too, and ``topkern margins`` then reports each mirror at the kernel where its diode current is smallest, with the worst margin and V_DS difference per corner.
+
+Mirror headroom of the record
+-----------------------------
+
+The record's mirrors fail the rule at the smallest currents. The table gives each mirror at the kernel where its diode current is least, which is kernel 4 at every corner (``make engine-op`` on 652c009, schematic; the crossings from ``ENGINE_OP_CONFIG=signoff/crossings.toml ENGINE_OP_CORNERS="ff_hot_low ss_cold_low" ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh`` on the same commit). The extracted netlist gives the same figures within 0.02 mV.
+
+.. list-table:: Mirror headroom of the record at the smallest currents (bound: margin at least 50 mV, V_DS difference at most 10 mV)
+   :header-rows: 1
+
+   * - Corner
+     - N1D current (nA)
+     - N1D margin (mV)
+     - N1D V_DS difference (mV)
+     - N3D current (nA)
+     - N3D margin (mV)
+     - N3D V_DS difference (mV)
+   * - tt
+     - 3.97
+     - -119.0
+     - 194.9
+     - 0.52
+     - -119.0
+     - 267.9
+   * - ss_hot
+     - 4.03
+     - -142.0
+     - 249.1
+     - 0.50
+     - -142.0
+     - 331.8
+   * - ff_cold
+     - 3.90
+     - -100.4
+     - 153.9
+     - 0.51
+     - -100.4
+     - 217.6
+   * - ff, 85 C, 1.08 V
+     - 4.62
+     - -142.0
+     - 255.2
+     - 0.61
+     - -142.0
+     - 293.0
+   * - ss, -20 C, 1.08 V
+     - 4.01
+     - -99.9
+     - 55.2
+     - 0.64
+     - -100.3
+     - 112.7
+
+At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals minus the cascode's saturation voltage. Two causes act together: vcn comes from a copy of IB_REF, which rises from 8.3 nA to 60.2 nA across the kernels (at tt vcn goes from 0.276 V to 0.458 V), while the N1 and N3 currents fall to about 4 nA and 0.5 nA. At kernel 1 of the architecture's table (the default) the smallest margin is -57.6 mV at tt, -103.6 mV at ss_hot, -25.4 mV at ff_cold, -135.9 mV at ff, 85 C, 1.08 V and +55.0 mV at ss, -20 C, 1.08 V. The sign switch's gate current at that point is 0.28% of N3D's current at tt and 1.95% at ff_cold, and at kernel 4 it reaches 53% at ff_cold. The shortfalls stand on the open list.
 
 Results
 -------

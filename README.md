@@ -40,7 +40,7 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 
 ## Engine operating point
 
-`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, and fails when a run breaks. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
+`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, for kernel 1 of the architecture's table and for the calibrated kernels 1 to 4, and fails when a run breaks. `topkern margins` then gives each NMOS mirror's headroom margin at the kernel of its smallest current. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
 
 ## Open items
 
