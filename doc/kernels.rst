@@ -640,7 +640,33 @@ Missed and open
 ---------------
 
 - kernel1_snr and pixel_current are met on the extracted row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
-- The fast, hot, low-supply crossing misses kernel 1's 24 dB (11.9 dB) and the current (553.5 nA) on the extracted row, as on the schematic row. There the cascode lines leave the NMOS mirrors and the core devices far below 150 mV (N1D at 36 mV), NB runs 20% above IB_REF and M3 7% below its reference (Engine operating point, Missed bounds), so the row's static state moves 71% and the ill-conditioned kernel 1 follows it. The slow, cold crossing meets kernel 1 (26.3 dB, against 18.4 dB before the third V(S) step) but misses kernel 2 (23.4 dB). The crossings run outside CI, and these results stand as misses.
+- The crossings on the record's extracted row, run once outside CI with ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on dfc7f9b (the circuit of 9010f77, passives wcs), are in the table below. At ff, 85 C, 1.08 V every kernel row is met, but the row draws 486.7 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.1% above the model. There the NMOS mirrors' diode-side cascodes have almost no V_DS left, so the N3 copies carry about 10% too much and NB 22% too much (Engine operating point, Mirror headroom of the record). At ss, -20 C, 1.08 V every row is met. The current miss stands on the open list.
+
+  .. list-table:: Crossings on the extracted row (dfc7f9b)
+     :header-rows: 1
+
+     * - Figure
+       - ff, 85 C, 1.08 V
+       - ss, -20 C, 1.08 V
+     * - kernel 1 SNR (dB)
+       - 27.37
+       - 37.29
+     * - kernels 2, 3, 4 SNR (dB)
+       - 28.05, 27.58, 28.24
+       - 38.48, 37.26, 39.96
+     * - plus-sign case SNR (dB)
+       - 33.03
+       - 38.43
+     * - current per pixel, worst of kernels 1 to 4 (nA)
+       - 486.75
+       - 395.82
+     * - kernel 1 static error against the model (%)
+       - 36.13
+       - 1.42
+     * - state_factor_max
+       - 1.37
+       - 1.02
+
 - M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 428 nA to 434 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
 - The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It serves the planted fault at every corner today, but a row whose two settling runs both collapse gives no value, and sign-off then counts a crash, not a catch.
