@@ -15,14 +15,14 @@ Sign-off runs ``python -m topkern.step_run`` once at each corner. For each kerne
 
 The settling time of a step is the last moment after the step at which any of the 16 outputs differs from its final value by more than 1% of the largest final change among them. The final values are the DC points of the same deck, not the end of the transient, and the transient must sit within 1% of the DC state before each step, or the runner fails. An output still outside the band 250 us after its step also fails the run, so a slow mode of up to five times the 50 us limit shows.
 
-The transient takes a time step of at most 1 us, which leaves about 280 time points for both steps, so a settling time is known to within 1 us and is read late rather than early. A kernel takes about 42 s at one corner (the deck reads the extracted row once, and Newton finds the DC points and the transient's first state from the start values). If Newton finds no state, the runner settles the row for 400 us first, as the kernels testbench does.
+The transient takes a time step of at most 1 us, which leaves about 280 time points for both steps. The last crossing of the band is interpolated between the two time points around it, as ngspice's ``meas ... when`` does, so the figure is not held to the print step. Each transient stops after 20000 accepted time points (``kernels_run.TIME_POINTS``), more than ten times what a settled row takes, and a run that reaches that count fails with a message that names it. A kernel takes about 42 s at one corner (the deck reads the extracted row once, and Newton finds the DC points and the transient's first state from the start values). If Newton finds no state, the runner settles the row for 400 us first, as the kernels testbench does.
 
-The settling pick and the runner have unit tests in ``tests/test_step_run.py``: a single-pole response against tau ln 100, two outputs of unequal time constants in both orders, an excursion that leaves the band until just before and just after 50 us, a response that never settles, a transient away from its DC state, and missing or garbled files.
+The settling pick and the runner have unit tests in ``tests/test_step_run.py``: a single-pole response against tau ln 100, one whose 1% point falls between two print points (within 1% of tau ln 100), two outputs of unequal time constants in both orders, an excursion that leaves the band until just before and just after 50 us, a response that never settles, a transient away from its DC state, and missing or garbled files.
 
 Results
 -------
 
-.. list-table:: 1% settling on the extracted row (us)
+.. list-table:: 1% settling on the extracted row (us), signoff run signoff/gabor_row.toml in the .ci/run of e5ae0d9
    :header-rows: 1
 
    * - Kernel and step
@@ -30,39 +30,39 @@ Results
      - ss_hot
      - ff_cold
    * - kernel 1, pixel 8
-     - 10.1
-     - 11.1
-     - 9.1
+     - 9.53
+     - 10.64
+     - 8.58
    * - kernel 1, every other pixel
-     - 10.1
-     - 11.1
-     - 9.1
+     - 9.95
+     - 10.93
+     - 8.80
    * - kernel 2, pixel 8
-     - 8.1
-     - 10.1
-     - 8.1
+     - 7.74
+     - 9.30
+     - 7.19
    * - kernel 2, every other pixel
-     - 9.1
-     - 10.1
-     - 7.1
+     - 8.38
+     - 9.66
+     - 7.08
    * - kernel 3, pixel 8
-     - 8.1
-     - 10.1
-     - 7.1
+     - 7.67
+     - 9.50
+     - 6.52
    * - kernel 3, every other pixel
-     - 10.1
-     - 11.1
-     - 8.1
+     - 9.16
+     - 10.70
+     - 7.70
    * - kernel 4, pixel 8
-     - 16.1
-     - 19.1
-     - 14.1
+     - 15.90
+     - 18.69
+     - 13.65
    * - kernel 4, every other pixel
-     - 18.1
-     - 21.1
-     - 15.1
+     - 17.20
+     - 20.53
+     - 14.76
 
-settle1_us is 10.1 us, 11.1 us and 9.1 us at tt, ss_hot and ff_cold, and settle_max_us 18.1 us, 21.1 us and 15.1 us (kernel 4), so both rows are met with more than twice the margin. The review's pre-layout sketches settled in 21 us to 36 us with 10 um devices. An earlier sizing of the study (commit 7fc49c8, with the first servos) gave 12.1 us, 14.1 us and 12.1 us for kernel 1 and 13.1 us, 15.1 us and 12.1 us for the worst kernel in ``signoff sim signoff/gabor_row.toml step -j 3``. Kernel 4 is the slowest, because its small g1 (0.19) leaves the N1 diodes at the lowest current and so with the smallest transconductance.
+settle1_us is 9.95 us, 10.93 us and 8.80 us at tt, ss_hot and ff_cold, and settle_max_us 17.20 us, 20.53 us and 14.76 us (kernel 4), so both rows are met with more than twice the margin. Before the interpolation the same row read 10.1 us, 11.1 us and 9.1 us (signoff run on 0557734), the first time point after the crossing. The review's pre-layout sketches settled in 21 us to 36 us with 10 um devices. An earlier sizing of the study (commit 7fc49c8, with the first servos) gave 12.1 us, 14.1 us and 12.1 us for kernel 1 and 13.1 us, 15.1 us and 12.1 us for the worst kernel in ``signoff sim signoff/gabor_row.toml step -j 3``. Kernel 4 is the slowest, because its small g1 (0.19) leaves the N1 diodes at the lowest current and so with the smallest transconductance.
 
 .. figure:: images/step_k1_tt.png
 
