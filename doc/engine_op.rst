@@ -75,6 +75,49 @@ The record's mirrors fail the rule at the smallest currents. The table gives eac
 
 At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals minus the cascode's saturation voltage. Two causes act together: vcn comes from a copy of IB_REF, which rises from 8.3 nA to 60.2 nA across the kernels (at tt vcn goes from 0.276 V to 0.458 V), while the N1 and N3 currents fall to about 4 nA and 0.5 nA. At kernel 1 of the architecture's table (the default) the smallest margin is -57.6 mV at tt, -103.6 mV at ss_hot, -25.4 mV at ff_cold, -135.9 mV at ff, 85 C, 1.08 V and +55.0 mV at ss, -20 C, 1.08 V. The sign switch's gate current at that point is 0.28% of N3D's current at tt and 1.95% at ff_cold, and at kernel 4 it reaches 53% at ff_cold. The shortfalls stand on the open list.
 
+An attempt: follower-driven gate lines
+--------------------------------------
+
+A first change of the diode side was drawn, calibrated and signed off, and it is not adopted. N1's and N3's gate lines were driven by NMOS followers (0.3/10 um, drain on vdd, gate on the diode-side cascode's drain n1 or n3) over sinks on vb (0.3/6 um for N1, half NB's W/L, and 0.3/3 um for N3, NB's W/L), so the input node sat a follower's V_GS above the diode's gate. The sign switch and its pull-up shrank to 0.3/0.13 um. The followers and sinks, drawn without dummies beside the core rows, left the engine's box at 57.5 um x 32.5 um, and the engine, gabor_bias and the row stayed clean in DRC, LVS, PEX and LEF. The figures below come from ``make engine-op``, the crossing runs of ``benches/engine_op.sh`` and ``signoff sim signoff/crossings.toml kernels`` on that change (commit 7512181, calibrated there, a branch that was not merged), and from a whole ``signoff run`` on it.
+
+.. list-table:: Smallest mirror margin (mV) with the followers, bound 50 mV (the record in parentheses)
+   :header-rows: 1
+
+   * - Operating point
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff, 85 C, 1.08 V
+     - ss, -20 C, 1.08 V
+   * - kernel 1 of the architecture's table
+     - 120.4 (-57.6)
+     - 58.2 (-103.6)
+     - 148.9 (-25.4)
+     - -100.5 (-135.9)
+     - 322.5 (55.0)
+   * - kernel 1, row's smallest IPE
+     - 76.2
+     - 5.8
+     - 111.0
+     - -130.5
+     - 283.5
+   * - kernel 2, row's smallest IPE
+     - 18.9
+     - -61.0
+     - 62.0
+     - -141.0
+     - 231.7
+   * - kernel 4, row's smallest IPE
+     - -110.2
+     - -141.4
+     - -69.3
+     - -142.0
+     - 101.5
+
+What it gained: at kernel 1's uniform input every margin of the sign-off corners cleared 50 mV, with at most 3.5 mV between a diode's and its copies' V_DS, and the switch's gate current fell to 0.0005% (ss_hot) to 0.05% (ff_cold) of N3D's current at kernel 1. On the extracted row kernel 1 gave 38.97 dB, 39.51 dB and 33.91 dB at tt, ss_hot and ff_cold (39.1 dB, 33.1 dB and 38.1 dB on the record), and at ff, 85 C, 1.08 V 34.13 dB with 452.5 nA per pixel and a 15.9% static error (27.37 dB, 486.7 nA and 36.1% on the record).
+
+Why it is not adopted: the whole sign-off run failed the settling row, because kernel 2's step transient at tt cut its time step below ngspice's least, and both 400 us settling runs of the fallback did the same, so the binding row had no value. The same run gave 6 of 30 mismatch samples at 20 dB at ff_cold (7 on the record) and 37 of 90 samples above 450 nA per pixel, at most 632.2 nA (21 of 90 and 535.4 nA on the record). At ff, 85 C, 1.08 V kernel 4 fell to 20.0 dB. Each follower loop has two high-impedance nodes, the input node and the gate line, and a lone-engine step with 1.5 pF on the N1 line (trial decks, not kept) overshot by 15% to 20% and settled in 11 us to 16 us at ss_hot and ff, 85 C, 1.08 V, against 5.4 us and no overshoot with the diode connection. The margins at kernels 2 to 4 stay short for two reasons. vcn comes from a copy of IB_REF, which rises sixfold from kernel 1 to kernel 4 while the mirror currents fall, and the followers' V_GS falls with the threshold voltage at ff and 85 C. A cascode line that follows each mirror's own current (from I1_REF and I3_REF), a larger follower shift when hot, and a compensated follower loop are the next steps.
+
 Results
 -------
 
