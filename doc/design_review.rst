@@ -347,9 +347,10 @@ short ngspice runs of single devices and small groups on the kit's models.
        saturation voltage and 50 mV at its smallest current, at every corner
        and crossing; where no W/L does, the diode side changes (a follower on
        the gate line, or a long mirror without a diode-side cascode).
-     - not built yet (the mirror headroom issue: a margin figure in
-       ``make engine-op`` and the changed diode side); the shortfall stands
-       on the open list
+     - the margin figure is built (``make engine-op``, ``topkern margins``,
+       Engine operating point report); the record misses it at every corner,
+       one attempt with follower-driven gate lines is recorded there, and the
+       shortfall stands on the open list
    * - 28
      - Large stacks on the N1D node break the settling budget (serious).
      - Three 90 um2 stacks give the N1D node 1.2 us to 1.4 us, which kernel
@@ -399,7 +400,9 @@ short ngspice runs of single devices and small groups on the kit's models.
        of kernel 1's N3S current.
      - The switch sits where its gate current does not enter the copy's, and
        the engine operating point prints its gate current against N3's.
-     - not built yet (the mirror headroom issue)
+     - the engine operating point prints switch_gate_pct (0.28% to 1.95% of
+       N3D's current at kernel 1 of the table, 53% at kernel 4 at ff_cold);
+       the smaller switch is not built yet (the mirror headroom issue)
    * - 34
      - The current of every sample is a figure of the project's own (minor).
      - As a stretch row left unmet on the list it would block the release
