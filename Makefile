@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op
+.PHONY: all venv views refresh figures test unit signoff engine-op gate-step
 
 all: views figures
 
@@ -28,9 +28,12 @@ unit: venv
 signoff: views
 	signoff run signoff/gabor_row.toml
 
-test: unit engine-op signoff
+test: unit engine-op gate-step signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 engine-op: views
 	bash benches/engine_op.sh
+
+gate-step: views
+	bash benches/gate_step.sh

@@ -42,6 +42,8 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 
 `make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, for kernel 1 of the architecture's table and for the calibrated kernels 1 to 4, and fails when a run breaks. `topkern margins` then gives each NMOS mirror's headroom margin at the kernel of its smallest current. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
 
+`make gate-step` steps the input of one gabor_engine, biased by gabor_bias, by 10% and reports the overshoot and 1% settling of each NMOS mirror's gate line, without and with 1.5 pF added to each line, at ss_hot and at ff, 85 C, 1.08 V on the extracted netlist (`benches/gate_step.sh`, about a minute). `make test` runs it before sign-off.
+
 ## Open items
 
 `signoff/pending` lists every binding row that is not met yet, every cell, bench, fault, study and document that is not built, and, under `own:`, every figure of the project's own that is measured and not met, with its best figure and the run that made it. `make test` prints it at the end. `signoff/crossings.toml` adds the two crossings of the specification's ranges (ff, 85 C, 1.08 V and ss, -20 C, 1.08 V) for runs outside CI, for example `signoff sim signoff/crossings.toml kernels --corner ff_hot_low`.
