@@ -349,8 +349,11 @@ short ngspice runs of single devices and small groups on the kit's models.
        the gate line, or a long mirror without a diode-side cascode).
      - the margin figure is built (``make engine-op``, ``topkern margins``,
        Engine operating point report); the record misses it at every corner,
-       one attempt with follower-driven gate lines is recorded there, and the
-       shortfall stands on the open list
+       two attempts are recorded there (follower-driven gate lines, and input
+       nodes held near V(S), which meets it but for N3 at kernel 4 at ff, 85
+       C, 1.08 V and settles its gate lines 2 to 7 times slower), the gate-line
+       step testbench is built (``make gate-step``), and the shortfall stands
+       on the open list
    * - 28
      - Large stacks on the N1D node break the settling budget (serious).
      - Three 90 um2 stacks give the N1D node 1.2 us to 1.4 us, which kernel
@@ -401,8 +404,9 @@ short ngspice runs of single devices and small groups on the kit's models.
      - The switch sits where its gate current does not enter the copy's, and
        the engine operating point prints its gate current against N3's.
      - the engine operating point prints switch_gate_pct (0.28% to 1.95% of
-       N3D's current at kernel 1 of the table, 53% at kernel 4 at ff_cold);
-       the smaller switch is not built yet (the mirror headroom issue)
+       N3D's current at kernel 1 of the table, 53% at kernel 4 at ff_cold,
+       make engine-op on 652c009); the switch is not moved or resized yet
+       (the mirror headroom issue)
    * - 34
      - The current of every sample is a figure of the project's own (minor).
      - As a stretch row left unmet on the list it would block the release

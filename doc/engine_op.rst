@@ -118,6 +118,96 @@ What it gained: at kernel 1's uniform input every margin of the sign-off corners
 
 Why it is not adopted: the whole sign-off run failed the settling row, because kernel 2's step transient at tt cut its time step below ngspice's least, and both 400 us settling runs of the fallback did the same, so the binding row had no value. The same run gave 6 of 30 mismatch samples at 20 dB at ff_cold (7 on the record) and 37 of 90 samples above 450 nA per pixel, at most 632.2 nA (21 of 90 and 535.4 nA on the record). At ff, 85 C, 1.08 V kernel 4 fell to 20.0 dB. Each follower loop has two high-impedance nodes, the input node and the gate line, and a lone-engine step with 1.5 pF on the N1 line (trial decks, not kept) overshot by 15% to 20% and settled in 11 us to 16 us at ss_hot and ff, 85 C, 1.08 V, against 5.4 us and no overshoot with the diode connection. The margins at kernels 2 to 4 stay short for two reasons. vcn comes from a copy of IB_REF, which rises sixfold from kernel 1 to kernel 4 while the mirror currents fall, and the followers' V_GS falls with the threshold voltage at ff and 85 C. A cascode line that follows each mirror's own current (from I1_REF and I3_REF), a larger follower shift when hot, and a compensated follower loop are the next steps.
 
+A second attempt: input nodes held near V(S)
+--------------------------------------------
+
+Why a follower cannot do it. A follower lifts the input node by an NMOS V_GS, and an NMOS V_GS moves with the threshold voltage and the temperature as much as the diode's own does. An ngspice operating point of a 0.3/10 um NMOS diode with its source at 0.1 V (a scratch deck, not kept) gives a V_GS at 0.5 nA of 0.205 V at ss, -20 C, 0.105 V at tt, 27 C and 0.019 V at ff, 85 C, and at 60 nA of 0.374 V, 0.300 V and 0.219 V. At ff, 85 C the diode-side cascode needs its input node at least V_DS(diode) + 4.6 U_T + 50 mV, about 0.3 V, above a gate line that sits near 0.05 V at the smallest currents, so a shift of about 0.25 V is needed there. The same follower shifts by 0.15 V to 0.2 V more at ss, -20 C, 1.08 V (0.374 V against 0.219 V at 60 nA), on top of a diode V_GS near 0.35 V at N1's largest currents, while the input node may not rise above about 0.6 V there without pushing the PMOS copy that feeds it (P1C with P1CK, P3C with P3CK) out of saturation. No NMOS V_GS fits both ends. A shift made as the difference of two V_GS (proportional to U_T) was also tried on one engine: its diode-connected second device conducts its own leakage at V_GS = 0 at ff, 85 C, so the shift fell to 45 mV there.
+
+The circuit. In this second attempt the input node is held at a fixed voltage instead of at a V_GS. Each of N1 and N3 becomes a self-cascoded mirror: the diode-side cascode and every copy's cascode take their gate from the mirror's gate line instead of vcn, so each diode's and copy's V_DS is U_T ln(S_K / S_D) (4.2 U_T for N1, with S the W/L), whatever the current and the corner. A PMOS pair (PA, 4/0.5 um, on the input node; PB, 0.5/1 um, on s) with a tail from a PMOS copy on g1 or g3 (0.6/4 um, 30% of the mirror's current) drives the gate line, loaded by a diode-connected stack of five 0.3/10 um units (N1) or 0.3/20 um units (N3) that carries 10% or 20% of the mirror's current. The pair holds the input node a little above V(S), by n U_T times the log of the ratio of its two devices' current densities. N3's devices become single 0.3/20 um fingers (W/L 0.015, the same gate area) so that its gate line stays above 0 V at the smallest currents. The netlist is ``benches/studies/regulated_engine.spice``. It was written by hand from the record's, is not a view and was not drawn, calibrated or signed off.
+
+The figures below come from scratch runs of ``benches/engine_op.sp`` on that netlist with gabor_bias of the record, schematic, at the three corners and both crossings, for kernel 1 of the architecture's table and the calibrated kernels 1 to 4, with zero-volt probes added in the diodes' drains and the copies' outputs. The margin uses the formula of the Mirror headroom section. The scratch scripts were not kept, and ``topkern margins`` cannot read these runs, because the post script biases the record's devices at the record's nets.
+
+.. list-table:: Smallest margin and largest V_DS difference over N1 and N3 and kernels 0 to 4, with the record's in parentheses (bound: 50 mV and 10 mV)
+   :header-rows: 1
+
+   * - Corner
+     - Smallest margin (mV)
+     - Largest V_DS difference (mV)
+     - Largest copy error (%)
+     - Supply current at kernel 0 (nA)
+   * - tt
+     - 128.7 (-119.0)
+     - 2.3 (267.9)
+     - 0.52 (17.7)
+     - 327.0 (301.8)
+   * - ss_hot
+     - 136.7 (-142.0)
+     - 3.6 (331.8)
+     - 0.50 (35.3)
+     - 326.4 (302.7)
+   * - ff_cold
+     - 111.2 (-100.4)
+     - 1.3 (217.6)
+     - 0.53 (12.1)
+     - 328.5 (300.6)
+   * - ff, 85 C, 1.08 V, kernels 0 to 3
+     - 69.3 (-142.3)
+     - 2.8 (205.5)
+     - 0.55 (30.8)
+     - 332.6 (314.2)
+   * - ff, 85 C, 1.08 V, kernel 4
+     - N1 84.7, N3 -131.6 (-142.0)
+     - 40.5 (293.0)
+     - 21.2 (362.5)
+     - 
+   * - ss, -20 C, 1.08 V
+     - 104.4 (-100.3)
+     - 2.1 (112.7)
+     - 0.58 (5.4)
+     - 325.2 (301.0)
+
+What it gains: every margin and V_DS difference of the rule is met at the three corners and at ss, -20 C, 1.08 V for all kernels, and at ff, 85 C, 1.08 V for all but N3 at kernel 4, with every copy within 0.6% of its diode there. The supply current rises by 18 nA to 28 nA a pixel at kernel 1's uniform input.
+
+What it does not reach: N3 at kernel 4 at ff, 85 C, 1.08 V. N3D carries 0.52 nA there, and an ngspice operating point (scratch deck, not kept) gives 0.63 nA through a 0.3/20 um NMOS and 1.01 nA through a 0.3/10 um one at V_GS = 0 and V_DS = 0.1 V at that corner. The mirror would need a gate line below 0 V, so the pair pins it at 0 V, the input node falls to 60 mV and the copies carry 21% too much. At that crossing kernel 4's I3_REF of 0.59 nA lies below what one minimum-width device leaks.
+
+Why it is not adopted. The gate line is now charged by the pair's output current, a tenth or a fifth of the mirror's, instead of by the whole input current, and the loop has a second high-impedance node at the input. A scratch transient of the same netlist with a 10% input step (the step of ``benches/gate_step.sp``, with the gate lines n1g and n3g) gave:
+
+.. list-table:: 1% settling and overshoot of the gate lines after a 10% input step (the record's from ``bash benches/gate_step.sh`` on 753a425, extracted)
+   :header-rows: 1
+
+   * - Condition
+     - N1 line, study
+     - N3 line, study
+     - N1 line, record
+     - N3 line, record
+   * - ss_hot, no added load
+     - 12.5 us, 28% overshoot
+     - 16.7 us, 55%
+     - 1.8 us, 0.7%
+     - 6.7 us, 1.3%
+   * - ss_hot, 1.5 pF on each line
+     - 61.3 us, 41%
+     - 83.7 us, 63%
+     - 20.6 us, 0%
+     - 27.0 us, 0%
+   * - ff, 85 C, 1.08 V, no added load
+     - 9.9 us, 29%
+     - 14.9 us, 57%
+     - 1.8 us, 0.2%
+     - 3.6 us, 0.4%
+   * - ff, 85 C, 1.08 V, 1.5 pF on each line
+     - 43.9 us, 38%
+     - 66.8 us, 64%
+     - 19.0 us, 0%
+     - 24.7 us, 0%
+
+A 50 fF capacitor from each input node to its gate line cut the N1 line's overshoot to 11% without added load but left it at 26% with 1.5 pF; 0.3 pF and 0.6 pF slowed the lines further (22 us to 64 us at ss_hot without added load). Matching the diode connection's speed takes a pair and load that carry about the mirror's own current, some 80 nA a pixel more at kernel 1, while the row draws 403.9 nA a pixel at ss_hot against the 450 nA of pixel_current (the .ci/run on 08fb411). The next step is a drive that gives the gate line the input current during a transient and only a fraction at rest.
+
+Gate-line step testbench
+------------------------
+
+``benches/gate_step.sp`` holds the engine and gabor_bias as the operating-point testbench does, at kernel 1 of the architecture's table, adds ``cg`` (default 1.5 pF) from each NMOS mirror's gate line to ground and steps the input current by 10% at 20 us. It writes the gate lines' DC values before and after the step and the transient to 120 us, with at most 20000 time points. ``python -m topkern.gate_step`` checks that the record's mirror gate lines are the nets the deck loads, and gives each line's step, its overshoot past the final value and its 1% settling time after the step, interpolated as the Settling report describes, and the worst of each. A line that is not at its DC value before the step or still outside the band at 120 us fails the run. ``bash benches/gate_step.sh`` (``make gate-step``) runs it at ss_hot and at ff, 85 C, 1.08 V with cg = 0 and 1.5 pF on the extracted netlist. On the schematic at ff, 85 C, 1.08 V with 1.5 pF its picks were 18.59 us and 24.15 us, and a separate pick written for the design study (not kept) gave 18.62 us and 24.18 us from a transient of the same deck. The record's figures are in the table above. With 1.5 pF the diode connection settles in 19 us to 27 us without overshoot, because the whole input current charges each gate line.
+
 Results
 -------
 

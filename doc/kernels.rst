@@ -639,7 +639,7 @@ Both also leave the intended state (state_factor_max 4.6 to 5.4 and 9.3 to 9.5).
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners (31.9 dB and 417.1 nA at worst), with 7.9 dB and 32.9 nA of margin. Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 33.1 dB and 403.9 nA (both at ss_hot), with 9.1 dB and 46.1 nA of margin (the .ci/run on 08fb411). Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
 - The crossings on the record's extracted row, run once outside CI with ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on dfc7f9b (the circuit of 9010f77, passives wcs), are in the table below. At ff, 85 C, 1.08 V every kernel row is met, but the row draws 486.7 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.1% above the model. There the NMOS mirrors' diode-side cascodes have almost no V_DS left, so the N3 copies carry about 10% too much and NB 22% too much (Engine operating point, Mirror headroom of the record). At ss, -20 C, 1.08 V every row is met. The current miss stands on the open list.
 
   .. list-table:: Crossings on the extracted row (dfc7f9b)
