@@ -201,7 +201,16 @@ Why it is not adopted. The gate line is now charged by the pair's output current
      - 19.0 us, 0%
      - 24.7 us, 0%
 
+The row shows the same. ``signoff sim signoff/gabor_row.toml step --corner ss_hot --schematic``, run on the record and on scratch copies of it whose engine netlist was replaced by this circuit's or given the added capacitors below (not kept), gave kernel 1's 1% settling as 7.9 us for the record and 29.9 us for this circuit with a 50 fF capacitor from each input node to its gate line, both under the 50 us of the settling row; kernels 3 and 4 gave no figure for this circuit, because their transients had not reached the DC state by the step at 10 us. With 1.5 pF added from each gate line to ground, kernel 1 took 85.6 us with the record's diode connection (kernel 4 139.3 us) and 155.8 us with this circuit. So the planned stacks' gate capacitance alone would miss the settling row at ss_hot, whichever diode side drives them (the Topkern architecture, section Long devices and density, and finding 28).
+
 A 50 fF capacitor from each input node to its gate line cut the N1 line's overshoot to 11% without added load but left it at 26% with 1.5 pF; 0.3 pF and 0.6 pF slowed the lines further (22 us to 64 us at ss_hot without added load). Matching the diode connection's speed takes a pair and load that carry about the mirror's own current, some 80 nA a pixel more at kernel 1, while the row draws 403.9 nA a pixel at ss_hot against the 450 nA of pixel_current (the .ci/run on 08fb411). The next step is a drive that gives the gate line the input current during a transient and only a fraction at rest.
+
+A third attempt: a high-gain pair
+---------------------------------
+
+The same self-cascoded mirrors were tried with the pair's resistive load replaced by an NMOS mirror (two 0.3/10 um devices, the five-transistor amplifier), PA at 4/1 um and PB at 0.5/1 um, and a capacitor of 0.1 pF, 0.3 pF or 0.6 pF from each input node to its gate line (scratch runs as in the second attempt, not kept). At DC it holds the input node closer to V(S): over kernels 0 to 4 the smallest margin is 139.8 mV at tt, 146.6 mV at ss_hot, 125.2 mV at ff_cold, 85.1 mV at ff, 85 C, 1.08 V (kernels 0 to 3) and 113.9 mV at ss, -20 C, 1.08 V, with at most 2.9 mV of V_DS difference and 0.53% of copy error, and N3 at kernel 4 at ff, 85 C, 1.08 V fails as before (-130.1 mV). Its loop did not settle: after the 10% input step the N1 line overshot by 31% to 50% and the N3 line by 65% to 82% at ss_hot and ff, 85 C, 1.08 V, and with 1.5 pF on each line neither was within 1% by 100 us after the step, whatever the capacitor.
+
+What the three attempts show. The diode connection charges the gate line with the whole input step. A driver that holds the input node at a fixed voltage charges it with its own small-signal current, so it settles as fast only if its transconductance approaches the diode's, that is, if it carries about the mirror's current: some 80 nA a pixel at kernel 1, against the 46.1 nA left under pixel_current at ss_hot. A capacitor from the input node to the gate line lets the input step through, but the driver must then move that capacitor's charge as the input node returns to V(S), and the input current lent to it shows as a slow tail on the gate line: in the second attempt's circuit with 0.6 pF the N1 line reached its final value within 2 us and then drifted by 0.9 mV of its 6 mV step over the next 40 us at ss_hot. Neither result shows the rule out of reach. Two ways are not tried yet: a driver that loads only N1D's own gate, so that its loop sees a small capacitance, with the copies' gates fed from it, and a smaller share of the row's current spent outside the engines: the row draws 397.2 nA a pixel at tt (the .ci/run on 08fb411) against 301.8 nA for one engine at kernel 1's uniform input (the scratch run of the record above), and lowering that belongs to the sizing study.
 
 Gate-line step testbench
 ------------------------
