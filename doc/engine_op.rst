@@ -75,6 +75,8 @@ The record's mirrors fail the rule at the smallest currents. The table gives eac
 
 At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals minus the cascode's saturation voltage. Two causes act together: vcn comes from a copy of IB_REF, which rises from 8.3 nA to 60.2 nA across the kernels (at tt vcn goes from 0.276 V to 0.458 V), while the N1 and N3 currents fall to about 4 nA and 0.5 nA. At kernel 1 of the architecture's table (the default) the smallest margin is -57.6 mV at tt, -103.6 mV at ss_hot, -25.4 mV at ff_cold, -135.9 mV at ff, 85 C, 1.08 V and +55.0 mV at ss, -20 C, 1.08 V. The sign switch's gate current at that point is 0.28% of N3D's current at tt and 1.95% at ff_cold, and at kernel 4 it reaches 53% at ff_cold. The shortfalls stand on the open list.
 
+The sign switch is not moved yet. In a scratch run of the record's engine with the switch and its pull-up at 0.3/0.13 um (the same decks as the second attempt below, not kept), the engine's output changed by 0.15 nA at kernel 4 and 0.10 nA at kernel 1 of the table at ff_cold, and by 0.02 nA at tt, so the switch's gate current reaches the output by a few tenths of a percent where it is largest. A trial that put the switch in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net; ``topkern size`` then chose another style of the optimiser, so the trial was stopped before calibration.
+
 An attempt: follower-driven gate lines
 --------------------------------------
 
