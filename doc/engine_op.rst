@@ -75,7 +75,7 @@ The record's mirrors fail the rule at the smallest currents. The table gives eac
 
 At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals minus the cascode's saturation voltage. Two causes act together: vcn comes from a copy of IB_REF, which rises from 8.3 nA to 60.2 nA across the kernels (at tt vcn goes from 0.276 V to 0.458 V), while the N1 and N3 currents fall to about 4 nA and 0.5 nA. At kernel 1 of the architecture's table (the default) the smallest margin is -57.6 mV at tt, -103.6 mV at ss_hot, -25.4 mV at ff_cold, -135.9 mV at ff, 85 C, 1.08 V and +55.0 mV at ss, -20 C, 1.08 V. The sign switch's gate current at that point is 0.28% of N3D's current at tt and 1.95% at ff_cold, and at kernel 4 it reaches 53% at ff_cold. The shortfalls stand on the open list.
 
-The sign switch is not moved yet. In a scratch run of the record's engine with the switch and its pull-up at 0.3/0.13 um (the same decks as the second attempt below, not kept), the engine's output changed by 0.15 nA at kernel 4 and 0.10 nA at kernel 1 of the table at ff_cold, and by 0.02 nA at tt, so the switch's gate current reaches the output by a few tenths of a percent where it is largest. A trial that put the switch in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net; ``topkern size`` then chose another style of the optimiser, so the trial was stopped before calibration.
+The sign switch is not moved yet. In a scratch run of the record's engine of 08fb411 with the switch and its pull-up at 0.3/0.13 um (the same decks as the second attempt below, not kept), the engine's output changed by 0.15 nA at kernel 4 and 0.10 nA at kernel 1 of the table at ff_cold, and by 0.02 nA at tt, so the switch's gate current reaches the output by a few tenths of a percent where it is largest. A trial that put the switch in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net; ``topkern size`` then chose another style of the optimiser, so the trial was stopped before calibration.
 
 An attempt: follower-driven gate lines
 --------------------------------------
@@ -127,7 +127,7 @@ Why a follower cannot do it. A follower lifts the input node by an NMOS V_GS, an
 
 The circuit. In this second attempt the input node is held at a fixed voltage instead of at a V_GS. Each of N1 and N3 becomes a self-cascoded mirror: the diode-side cascode and every copy's cascode take their gate from the mirror's gate line instead of vcn, so each diode's and copy's V_DS is U_T ln(S_K / S_D) (4.2 U_T for N1, with S the W/L), whatever the current and the corner. A PMOS pair (PA, 4/0.5 um, on the input node; PB, 0.5/1 um, on s) with a tail from a PMOS copy on g1 or g3 (0.6/4 um, 30% of the mirror's current) drives the gate line, loaded by a diode-connected stack of five 0.3/10 um units (N1) or 0.3/20 um units (N3) that carries 10% or 20% of the mirror's current. The pair holds the input node a little above V(S), by n U_T times the log of the ratio of its two devices' current densities. N3's devices become single 0.3/20 um fingers (W/L 0.015, the same gate area) so that its gate line stays above 0 V at the smallest currents. The netlist is ``benches/studies/regulated_engine.spice``. It was written by hand from the record's, is not a view and was not drawn, calibrated or signed off.
 
-The figures below come from scratch runs of ``benches/engine_op.sp`` on that netlist with gabor_bias of the record, schematic, at the three corners and both crossings, for kernel 1 of the architecture's table and the calibrated kernels 1 to 4, with zero-volt probes added in the diodes' drains and the copies' outputs. The margin uses the formula of the Mirror headroom section. The scratch scripts were not kept, and ``topkern margins`` cannot read these runs, because the post script biases the record's devices at the record's nets.
+The figures below come from scratch runs of ``benches/engine_op.sp`` on that netlist with gabor_bias and design/engine_op.inc of 08fb411, schematic, at the three corners and both crossings, for kernel 1 of the architecture's table and the calibrated kernels 1 to 4, with zero-volt probes added in the diodes' drains and the copies' outputs. The margin uses the formula of the Mirror headroom section. The scratch scripts were not kept, and ``topkern margins`` cannot read these runs, because the post script biases the record's devices at the record's nets.
 
 .. list-table:: Smallest margin and largest V_DS difference over N1 and N3 and kernels 0 to 4, with the record's in parentheses (bound: 50 mV and 10 mV)
    :header-rows: 1
@@ -170,7 +170,7 @@ The figures below come from scratch runs of ``benches/engine_op.sp`` on that net
 
 What it gains: every margin and V_DS difference of the rule is met at the three corners and at ss, -20 C, 1.08 V for all kernels, and at ff, 85 C, 1.08 V for all but N3 at kernel 4, with every copy within 0.6% of its diode there. The supply current rises by 18 nA to 28 nA a pixel at kernel 1's uniform input.
 
-What it does not reach: N3 at kernel 4 at ff, 85 C, 1.08 V. N3D carries 0.52 nA there, and an ngspice operating point (scratch deck, not kept) gives 0.63 nA through a 0.3/20 um NMOS and 1.01 nA through a 0.3/10 um one at V_GS = 0 and V_DS = 0.1 V at that corner. The mirror would need a gate line below 0 V, so the pair pins it at 0 V, the input node falls to 60 mV and the copies carry 21% too much. At that crossing kernel 4's I3_REF of 0.59 nA lies below what one minimum-width device leaks.
+What it does not reach: N3 at kernel 4 at ff, 85 C, 1.08 V. N3D carries 0.52 nA there, and an ngspice operating point of the kit's models alone (scratch deck, not kept) gives 0.63 nA through a 0.3/20 um NMOS and 1.01 nA through a 0.3/10 um one at V_GS = 0 and V_DS = 0.1 V at that corner. The mirror would need a gate line below 0 V, so the pair pins it at 0 V, the input node falls to 60 mV and the copies carry 21% too much. At that crossing kernel 4's I3_REF of 0.59 nA lies below what one minimum-width device leaks.
 
 Why it is not adopted. The gate line is now charged by the pair's output current, a tenth or a fifth of the mirror's, instead of by the whole input current, and the loop has a second high-impedance node at the input. A scratch transient of the same netlist with a 10% input step (the step of ``benches/gate_step.sp``, with the gate lines n1g and n3g) gave:
 
@@ -203,14 +203,14 @@ Why it is not adopted. The gate line is now charged by the pair's output current
      - 19.0 us, 0%
      - 24.7 us, 0%
 
-The row shows the same. ``signoff sim signoff/gabor_row.toml step --corner ss_hot --schematic``, run on the record and on scratch copies of it whose engine netlist was replaced by this circuit's or given the added capacitors below (not kept), gave kernel 1's 1% settling as 7.9 us for the record and 29.9 us for this circuit with a 50 fF capacitor from each input node to its gate line, both under the 50 us of the settling row; kernels 3 and 4 gave no figure for this circuit, because their transients had not reached the DC state by the step at 10 us. With 1.5 pF added from each gate line to ground, kernel 1 took 85.6 us with the record's diode connection (kernel 4 139.3 us) and 155.8 us with this circuit. So the planned stacks' gate capacitance alone would miss the settling row at ss_hot, whichever diode side drives them (the Topkern architecture, section Long devices and density, and finding 28).
+The row shows the same. ``signoff sim signoff/gabor_row.toml step --corner ss_hot --schematic``, run on the record of d6ec22e and on scratch copies of it whose engine netlist was replaced by this circuit's or given the added capacitors below (not kept), gave kernel 1's 1% settling as 7.9 us for the record and 29.9 us for this circuit with a 50 fF capacitor from each input node to its gate line, both under the 50 us of the settling row; kernels 3 and 4 gave no figure for this circuit, because their transients had not reached the DC state by the step at 10 us. With 1.5 pF added from each gate line to ground, kernel 1 took 85.6 us with the record's diode connection (kernel 4 139.3 us) and 155.8 us with this circuit. So the planned stacks' gate capacitance alone would miss the settling row at ss_hot, whichever diode side drives them (the Topkern architecture, section Long devices and density, and finding 28).
 
 A 50 fF capacitor from each input node to its gate line cut the N1 line's overshoot to 11% without added load but left it at 26% with 1.5 pF; 0.3 pF and 0.6 pF slowed the lines further (22 us to 64 us at ss_hot without added load). Matching the diode connection's speed takes a pair and load that carry about the mirror's own current, some 80 nA a pixel more at kernel 1, while the row draws 403.9 nA a pixel at ss_hot against the 450 nA of pixel_current (the .ci/run on 08fb411). The next step is a drive that gives the gate line the input current during a transient and only a fraction at rest.
 
 A third attempt: a high-gain pair
 ---------------------------------
 
-The same self-cascoded mirrors were tried with the pair's resistive load replaced by an NMOS mirror (two 0.3/10 um devices, the five-transistor amplifier), PA at 4/1 um and PB at 0.5/1 um, and a capacitor of 0.1 pF, 0.3 pF or 0.6 pF from each input node to its gate line (scratch runs as in the second attempt, not kept). At DC it holds the input node closer to V(S): over kernels 0 to 4 the smallest margin is 139.8 mV at tt, 146.6 mV at ss_hot, 125.2 mV at ff_cold, 85.1 mV at ff, 85 C, 1.08 V (kernels 0 to 3) and 113.9 mV at ss, -20 C, 1.08 V, with at most 2.9 mV of V_DS difference and 0.53% of copy error, and N3 at kernel 4 at ff, 85 C, 1.08 V fails as before (-130.1 mV). Its loop did not settle: after the 10% input step the N1 line overshot by 31% to 50% and the N3 line by 65% to 82% at ss_hot and ff, 85 C, 1.08 V, and with 1.5 pF on each line neither was within 1% by 100 us after the step, whatever the capacitor.
+The same self-cascoded mirrors were tried with the pair's resistive load replaced by an NMOS mirror (two 0.3/10 um devices, the five-transistor amplifier), PA at 4/1 um and PB at 0.5/1 um, and a capacitor of 0.1 pF, 0.3 pF or 0.6 pF from each input node to its gate line (scratch runs as in the second attempt, on 08fb411, not kept). At DC it holds the input node closer to V(S): over kernels 0 to 4 the smallest margin is 139.8 mV at tt, 146.6 mV at ss_hot, 125.2 mV at ff_cold, 85.1 mV at ff, 85 C, 1.08 V (kernels 0 to 3) and 113.9 mV at ss, -20 C, 1.08 V, with at most 2.9 mV of V_DS difference and 0.53% of copy error, and N3 at kernel 4 at ff, 85 C, 1.08 V fails as before (-130.1 mV). Its loop did not settle: after the 10% input step the N1 line overshot by 31% to 50% and the N3 line by 65% to 82% at ss_hot and ff, 85 C, 1.08 V, and with 1.5 pF on each line neither was within 1% by 100 us after the step, whatever the capacitor.
 
 What the three attempts show. The diode connection charges the gate line with the whole input step. A driver that holds the input node at a fixed voltage charges it with its own small-signal current, so it settles as fast only if its transconductance approaches the diode's, that is, if it carries about the mirror's current: some 80 nA a pixel at kernel 1, against the 46.1 nA left under pixel_current at ss_hot. A capacitor from the input node to the gate line lets the input step through, but the driver must then move that capacitor's charge as the input node returns to V(S), and the input current lent to it shows as a slow tail on the gate line: in the second attempt's circuit with 0.6 pF the N1 line reached its final value within 2 us and then drifted by 0.9 mV of its 6 mV step over the next 40 us at ss_hot. Neither result shows the rule out of reach. Two ways are not tried yet: a driver that loads only N1D's own gate, so that its loop sees a small capacitance, with the copies' gates fed from it, and a smaller share of the row's current spent outside the engines: the row draws 397.2 nA a pixel at tt (the .ci/run on 08fb411) against 301.8 nA for one engine at kernel 1's uniform input (the scratch run of the record above), and lowering that belongs to the sizing study.
 

@@ -121,3 +121,9 @@ def test_line_still_moving_at_the_end_fails():
     print("a line with tau 40 us has not settled by 120 us and fails", flush=True)
     with pytest.raises(PostError, match="still outside"):
         gate_step.line_figures(TIMES, first_order(5e-3, tau=40e-6), 0.3, 0.305)
+
+
+def test_line_that_does_not_move_fails():
+    print("a line whose DC value is the same before and after the step fails", flush=True)
+    with pytest.raises(PostError, match="does not move the line"):
+        gate_step.line_figures(TIMES, np.full_like(TIMES, 0.3), 0.3, 0.3)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from topkern.cells import engine
+from topkern.kernel_bench import read_columns
 from topkern.post import PostError, read_values
 from topkern.settling import SettlingError, settling_time
 
@@ -41,28 +42,10 @@ def read_dc(path):
 
 def read_transient(path):
     """Times and gate-line voltages from a wrdata file of t and one voltage a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path} was not written by the bench")
-    columns = 2 * len(LINES)
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != columns:
-            raise PostError(f"{path}:{number}: {len(fields)} numbers where {columns} were expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PostError(f"{path}:{number}: {line.strip()!r} holds a field that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PostError(f"{path}:{number}: a value is not a finite number")
-        rows.append(values)
-    if len(rows) < 2:
+    times, values = read_columns(path, columns=2 * len(LINES))
+    if len(times) < 2:
         raise PostError(f"{path} holds fewer than two time points")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1::2]
+    return times, values
 
 
 def overshoot_pct(times, values, initial, final, step_at_us=STEP_AT_US):
@@ -80,11 +63,13 @@ def line_figures(times, values, initial, final, step_at_us=STEP_AT_US):
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     change = final - initial
+    if change == 0.0 or not math.isfinite(change):
+        raise PostError("the step does not move the line, so its settling has no value")
     before = (times < step_at_us * 1e-6) & (times >= (step_at_us - BEFORE_US) * 1e-6)
     if not before.any():
         raise PostError(f"the transient holds no point in the {BEFORE_US:g} us before the step")
     start_off = float(np.max(np.abs(values[before] - initial)))
-    if change == 0.0 or start_off > 0.01 * abs(change):
+    if start_off > 0.01 * abs(change):
         raise PostError(f"the line sits {start_off * 1e3:.3g} mV from its DC value before the step, "
                         f"more than 1% of the step ({change * 1e3:.3g} mV)")
     after = times >= step_at_us * 1e-6
@@ -98,9 +83,8 @@ def line_figures(times, values, initial, final, step_at_us=STEP_AT_US):
 
 
 def worst(figures, what):
-    """The largest of one figure over the lines, and its line; ties go to the first line."""
-    line = max(LINES, key=lambda name: (figures[f"{name}_{what}"], -LINES.index(name)))
-    return figures[f"{line}_{what}"], line
+    """The largest of one figure over the lines."""
+    return max(figures[f"{line}_{what}"] for line in LINES)
 
 
 def gate_step(folder, record=engine.RECORD):
@@ -116,8 +100,8 @@ def gate_step(folder, record=engine.RECORD):
                 figures[f"{line}_{name}"] = value
         except PostError as error:
             raise PostError(f"gate line {line}: {error}") from None
-    figures["overshoot_max_pct"], _ = worst(figures, "overshoot_pct")
-    figures["settle_max_us"], _ = worst(figures, "settle_us")
+    figures["overshoot_max_pct"] = worst(figures, "overshoot_pct")
+    figures["settle_max_us"] = worst(figures, "settle_us")
     return figures
 
 

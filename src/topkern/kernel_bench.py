@@ -39,8 +39,12 @@ def read_sweep(path):
     return read_columns(path)[1]
 
 
-def read_columns(path):
-    """The sweep or time values of a wrdata file of t, the 16 outputs and the supply, and its rows."""
+def read_columns(path, columns=COLUMNS):
+    """The sweep or time values of a wrdata file, and its rows of vectors.
+
+    Each vector is written after its own copy of the sweep value, so a file of t, the 16 outputs and
+    the supply has COLUMNS numbers a line.
+    """
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path} was not written by the bench")
@@ -49,8 +53,8 @@ def read_columns(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != COLUMNS:
-            raise PostError(f"{path}:{number}: {len(fields)} numbers where {COLUMNS} were expected")
+        if len(fields) != columns:
+            raise PostError(f"{path}:{number}: {len(fields)} numbers where {columns} were expected")
         values = []
         for field in fields:
             try:
