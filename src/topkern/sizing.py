@@ -32,7 +32,8 @@ FIRST_RULE = [
     "cascodes: W = 2 um, L = 0.5 um in one finger, weak inversion; the N1 and N3 cascodes at L = 2 um, so",
     "  that drain-induced barrier lowering does not split the diode and copy sides, and the N1 cascodes",
     "  four times wider (8 um in four fingers), so that every NMOS mirror cascode runs at N3's density;",
-    "sign switch, pull-up and inverter: W = 1 um (pull-up and inverter NMOS 0.5 um), L = 0.5 um.",
+    "sign switch and its pull-up: W = 0.3 um, L = 0.13 um, so that the on switch's gate current and the off",
+    "  pull-up's leakage stay small against N3's current; inverter: W = 1 um (NMOS 0.5 um), L = 0.5 um.",
 ]
 
 
@@ -63,7 +64,8 @@ def first_sizes():
         sizes[name] = (8.0, 2.0, 4, "cascode at N3's density, long against DIBL")
     for name in ("N3DK", "N3SAK", "N3SBK"):
         sizes[name] = (2.0, 2.0, 1, "cascode, long against DIBL")
-    sizes["PU"] = (0.5, 0.5, 1, "pull-up of the open switch node")
+    sizes["SW"] = (0.3, 0.13, 1, "sign switch, small gate against its gate current")
+    sizes["PU"] = (0.3, 0.13, 1, "pull-up of the open switch node, small against its leakage")
     sizes["INVN"] = (0.5, 0.5, 1, "local inverter")
     return sizes
 
