@@ -348,12 +348,14 @@ short ngspice runs of single devices and small groups on the kit's models.
        and crossing; where no W/L does, the diode side changes (a follower on
        the gate line, or a long mirror without a diode-side cascode).
      - the margin figure is built (``make engine-op``, ``topkern margins``,
-       Engine operating point report); the record misses it at every corner,
-       two attempts are recorded there (follower-driven gate lines, and input
-       nodes held near V(S), which meets it but for N3 at kernel 4 at ff, 85
-       C, 1.08 V and settles its gate lines 2 to 7 times slower), the gate-line
+       Engine operating point report); the record misses it at kernel 4 at
+       every corner and crossing (-142.0 mV at worst), three attempts are
+       recorded there (follower-driven gate lines; input nodes held near
+       V(S), which meets it but for N3 at kernel 4 at ff, 85 C, 1.08 V and
+       settles its gate lines 2 to 7 times slower; a high-gain pair), the
+       report's Missed bounds shows why it is out of reach, the gate-line
        step testbench is built (``make gate-step``), and the shortfall stands
-       on the open list
+       on the open list with its best figure
    * - 28
      - Large stacks on the N1D node break the settling budget (serious).
      - Three 90 um2 stacks give the N1D node 1.2 us to 1.4 us, which kernel
@@ -403,10 +405,11 @@ short ngspice runs of single devices and small groups on the kit's models.
        of kernel 1's N3S current.
      - The switch sits where its gate current does not enter the copy's, and
        the engine operating point prints its gate current against N3's.
-     - the engine operating point prints switch_gate_pct (0.28% to 1.95% of
-       N3D's current at kernel 1 of the table, 53% at kernel 4 at ff_cold,
-       make engine-op on 652c009); the switch is not moved or resized yet
-       (the mirror headroom issue)
+     - the engine operating point prints switch_gate_pct; with the switch
+       and its pull-up at 0.3/0.13 um it is 0.0003% to 0.033% of N3D's
+       current at kernel 1 of the table and at most 0.88% at kernel 4
+       (ff_cold), against 53% at 1/0.5 um (make engine-op on 45741de and
+       7362132)
    * - 34
      - The current of every sample is a figure of the project's own (minor).
      - As a stretch row left unmet on the list it would block the release

@@ -73,9 +73,52 @@ The record's mirrors fail the rule at the smallest currents. The table gives eac
      - -100.3
      - 112.7
 
-At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals minus the cascode's saturation voltage. Two causes act together: vcn comes from a copy of IB_REF, which rises from 8.3 nA to 60.2 nA across the kernels (at tt vcn goes from 0.276 V to 0.458 V), while the N1 and N3 currents fall to about 4 nA and 0.5 nA. At kernel 1 of the architecture's table (the default) the smallest margin is -57.6 mV at tt, -103.6 mV at ss_hot, -25.4 mV at ff_cold, -135.9 mV at ff, 85 C, 1.08 V and +55.0 mV at ss, -20 C, 1.08 V. The sign switch's gate current at that point is 0.28% of N3D's current at tt and 1.95% at ff_cold, and at kernel 4 it reaches 53% at ff_cold. The shortfalls stand on the open list.
+At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals minus the cascode's saturation voltage. Two causes act together: vcn comes from a copy of IB_REF, which rises from 8.3 nA to 60.2 nA across the kernels (at tt vcn goes from 0.276 V to 0.458 V), while the N1 and N3 currents fall to about 4 nA and 0.5 nA. At kernel 1 of the architecture's table (the default) the smallest margin is -57.6 mV at tt, -103.6 mV at ss_hot, -25.4 mV at ff_cold, -135.9 mV at ff, 85 C, 1.08 V and +55.0 mV at ss, -20 C, 1.08 V. The shortfalls stand on the open list.
 
-The sign switch is not moved yet. In a scratch run of the record's engine of 08fb411 with the switch and its pull-up at 0.3/0.13 um (the same decks as the second attempt below, not kept), the engine's output changed by 0.15 nA at kernel 4 and 0.10 nA at kernel 1 of the table at ff_cold, and by 0.02 nA at tt, so the switch's gate current reaches the output by a few tenths of a percent where it is largest. A trial that put the switch in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net; ``topkern size`` then chose another style of the optimiser, so the trial was stopped before calibration.
+The sign switch
+---------------
+
+The sign switch SW and its pull-up PU are drawn at 0.3/0.13 um (1/0.5 um and 0.5/0.5 um before 45741de), and SW stays in the N3 copies' drain path. An on switch's gate current is a tunnelling current through its gate, and half of it enters w3, where the N3 copies carry it in place of current from s. In a lone-device run at ff, -20 C, 1.32 V (gate at the supply, source and drain at 0.3 V, a scratch deck that was not kept) the 1/0.5 um switch drew 275 pA and the 0.3/0.13 um one 4.5 pA. The testbench gives 4.45 pA for SW at kernel 4 at ff_cold, so the post's gate current agrees with the lone device. The off pull-up now leaks 2 pA into w3 at ff, 85 C, 1.08 V, where the N3 copies sink 1.2 nA at kernel 4.
+
+.. list-table:: Gate current of the sign switch as a share of N3D's current (switch_gate_pct, %)
+   :header-rows: 1
+
+   * - Corner
+     - Kernel 1 of the table, before
+     - Kernel 1 of the table, after
+     - Kernel 4, before
+     - Kernel 4, after
+   * - tt
+     - 0.283
+     - 0.0040
+     - 7.33
+     - 0.101
+   * - ss_hot
+     - 0.032
+     - 0.0003
+     - 0.83
+     - 0.0081
+   * - ff_cold
+     - 1.95
+     - 0.033
+     - 53.4
+     - 0.88
+   * - ff, 85 C, 1.08 V
+     - 0.86
+     - 0.011
+     - 21.8
+     - 0.27
+   * - ss, -20 C, 1.08 V
+     - 0.032
+     - 0.0004
+     - 0.67
+     - 0.0086
+
+The corners come from ``make engine-op`` (extracted) on 7362132 and on 45741de, the crossings from ``ENGINE_OP_CONFIG=signoff/crossings.toml ENGINE_OP_CORNERS="ff_hot_low ss_cold_low" ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh`` on the same two commits. After the change the calibration at tt moved I3_REF by 1.0% for kernel 4 and by less than 0.1% for the other kernels, and the mirror margins and V_DS differences of the table above moved by at most 0.4 mV.
+
+The switch was first moved rather than shrunk. A trial that put it in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net. ``topkern size`` then chose another style of the optimiser, so that trial was stopped before calibration. The smaller switch keeps the box at 57.5 um x 32.5 um, and ``topkern size`` still keeps the first rule.
+
+The smaller switch leaves the supply current where it was. For kernel 1 the current model gives 346.8 nA per pixel for the engines (``topkern kernel --paper --floor-na 7.46``), and with gabor_bias's share of about 30 nA per pixel that is 5.2% under the 397.6 nA that the kernels testbench measured at tt on the extracted row of 45741de (Kernels report, Results on the extracted row).
 
 An attempt: follower-driven gate lines
 --------------------------------------
@@ -306,3 +349,5 @@ The core ratio errors of 0.4% to 0.9% at tt, ss_hot, ff_cold and the slow, cold 
 The N1 and N3 mirror devices sit at 96 mV to 167 mV at the three corners, so all six and NB miss the 150 mV bound at tt and ff_cold (N3D lowest, at 124 mV and 96 mV). The vcn diode of seven units in series holds them there so that the copy-side cascodes keep their headroom under V(S) at the slow, cold crossing, where they now have 143 mV to 153 mV. N3D's diode-side cascode N3DK has 40 mV to 76 mV at the corners, and the N3 copies carry 0.25% to 0.72% too much. N1L and N1R match N1D within 0.19%. P2L, P2R and P3C miss the 10 mV match by up to 22 mV more than allowed (P3C, 32.2 mV at ss_hot), but their copy errors stay below 0.09%.
 
 At ff, 85 C and 1.08 V, N3D's gate-source voltage falls to 92 mV, so N3DK has 7 mV, N3D has 85 mV against 142 mV for N3SA, and the N3 copies carry 9.65% too much. NB is 22.2% high there, because its replica string in gabor_bias sits lower than the engine's, and M1 has only 84 mV across it. That is what is left of kernel 1's error at this crossing (Sizing study report, section Mending the hot and crossing corners).
+
+The headroom margin of finding 27 of the design review is missed at kernel 4 at every corner and both crossings, at worst -142.0 mV (N1D at ss_hot and at ff, 85 C, 1.08 V, ``make engine-op`` and the crossing runs on 45741de), and it is out of reach for this engine. At ff, 85 C the gate line of a diode-connected mirror sits near 0.05 V at the smallest currents, far under the diode's own V_DS plus its cascode's 142 mV. A follower cannot lift it by a shift that also fits ss, -20 C, 1.08 V, and a loop that holds the input node up (the second attempt) meets the rule everywhere but at N3 at kernel 4, where the current to be copied lies below one minimum-width device's leakage at V_GS = 0. Three attempts are recorded above: follower-driven gate lines (drawn, calibrated and signed off on a branch), input nodes held near V(S), and a high-gain pair. The best figure of any of them is the second attempt's 69.3 mV at every corner and crossing with N3 at kernel 4 at ff, 85 C, 1.08 V left out (-131.6 mV there), and its gate lines settle 2 to 7 times slower than the diode connection. The record keeps its diode-connected mirrors, and the shortfall stands on the open list with these figures.

@@ -347,7 +347,7 @@ Calibration
 
 ``topkern calibrate`` runs the kernels testbench on the schematic row at tt, fits a0, a1 and a2 to each measured impulse response by least squares over pixels 2 to 13, and corrects the programmed ratios: g1 and g2 are scaled by the ratio of the target to the fitted a1 and a2, and s3 g3 moves by the difference of the target and fitted a0 (the sign follows s3 g3). It repeats until every fitted coefficient is within 0.05% of its target, or for ten runs, and writes ``design/calibration.toml``. The s3 g3 step is damped to 0.6 of the a0 error, because a0 also moves with g1 and g2, and the undamped step oscillated on kernel 4. That one set of reference currents and one sign per kernel serves every figure at every corner. The Ib of each kernel comes from the kernel step with a floor of 0.5 nA plus 4.64 times 1.5 nA (7.46 nA), the output sigma of the plan's budget, because the static sigma of the first sizing gives no Ib at all (above).
 
-.. list-table:: Calibrated ratios (topkern calibrate on the commit of this report)
+.. list-table:: Calibrated ratios (``topkern calibrate`` on 45741de)
    :header-rows: 1
 
    * - Kernel
@@ -357,37 +357,37 @@ Calibration
      - Ib (nA)
      - Fit off target (%)
    * - 1
-     - 1.840 (ideal 1.843)
-     - 0.661 (0.658)
-     - 0.477, minus (0.464)
+     - 1.858 (ideal 1.843)
+     - 0.654 (0.658)
+     - 0.462, minus (0.464)
      - 12.10
-     - 0.033
+     - 0.037
    * - 2
-     - 1.990 (2.005)
-     - 1.023 (1.002)
-     - 0.343, minus (0.314)
+     - 2.045 (2.005)
+     - 1.021 (1.002)
+     - 0.313, minus (0.314)
      - 31.01
-     - 0.021
+     - 0.033
    * - 3
-     - 0.683 (0.692)
-     - 0.591 (0.574)
-     - 0.351, minus (0.340)
+     - 0.672 (0.692)
+     - 0.566 (0.574)
+     - 0.327, minus (0.340)
      - 35.68
-     - 0.029
+     - 0.040
    * - 4
-     - 0.232 (0.191)
-     - 0.647 (0.613)
-     - 0.090, minus (0.037)
+     - 0.173 (0.191)
+     - 0.609 (0.613)
+     - 0.023, minus (0.037)
      - 60.22
-     - 0.060
+     - 0.032
    * - plus sign
-     - 3.767 (3.685)
-     - 1.355 (1.317)
-     - 0.098, plus (0.072)
+     - 3.880 (3.685)
+     - 1.366 (1.317)
+     - 0.067, plus (0.072)
      - 19.89
-     - 0.035
+     - 0.041
 
-Every kernel ran the ten calibration runs. Kernels 1 to 3 and the plus-sign case end inside the 0.05% target, and kernel 4 ends at 0.060%, still closing in.
+Every kernel ended inside the 0.05% target after 7 calibration runs.
 
 Static error and the core's current density
 -------------------------------------------
@@ -428,7 +428,7 @@ The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one s
 Results on the extracted row
 ----------------------------
 
-Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacitance, no resistance). The figures at the three corners come from ``signoff sim signoff/gabor_row.toml kernels`` on the extracted row, with the calibration above. The two crossing columns come from ``topkern.kernels_run`` on the same extracted netlist with a header of the same models (passives wcs), run once outside CI on the commit of this report; they differ from the schematic row's crossing runs by 0.1 dB at most.
+Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacitance, no resistance). The tables give ``signoff sim signoff/gabor_row.toml kernels --corner C`` at the three corners and ``signoff sim signoff/crossings.toml kernels --corner C`` at the two crossings (passives wcs), run once outside CI on the extracted row of 45741de with the calibration above.
 
 .. list-table:: Kernel SNR (dB), limit 24 dB
    :header-rows: 1
@@ -440,35 +440,35 @@ Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacita
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - 1
-     - 39.2
-     - 31.9
-     - 38.5
-     - 26.3
-     - 11.9
+     - 39.13
+     - 32.97
+     - 37.52
+     - 37.13
+     - 27.58
    * - 2
-     - 39.4
-     - 38.5
-     - 37.2
-     - 23.4
-     - 24.0
+     - 39.25
+     - 38.04
+     - 39.17
+     - 38.48
+     - 28.22
    * - 3
-     - 42.6
-     - 42.7
-     - 37.3
-     - 24.5
-     - 20.9
+     - 43.07
+     - 37.98
+     - 40.00
+     - 37.10
+     - 27.78
    * - 4
-     - 38.9
-     - 38.2
-     - 36.8
-     - 30.9
-     - 29.7
+     - 39.60
+     - 37.87
+     - 39.73
+     - 39.90
+     - 28.48
    * - plus sign
-     - 39.2
-     - 39.2
-     - 38.0
-     - 26.1
-     - 23.3
+     - 39.00
+     - 34.98
+     - 38.75
+     - 38.44
+     - 33.09
 
 .. list-table:: Supply current per pixel (nA), limit 450 nA, and static error of kernel 1
    :header-rows: 1
@@ -480,25 +480,25 @@ Sign-off runs the testbench on the extracted gabor_row16 (Magic, wiring capacita
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - worst of kernels 1 to 4 (kernel 1)
-     - 405.2
-     - 417.1
-     - 398.9
-     - 393.9
-     - 553.5
+     - 397.6
+     - 403.8
+     - 395.4
+     - 395.7
+     - 488.6
    * - plus-sign case
-     - 428.2
-     - 433.9
-     - 428.8
-     - 417.6
-     - 574.7
+     - 426.8
+     - 431.5
+     - 424.5
+     - 429.6
+     - 474.9
    * - kernel 1 static error (%)
-     - 6.5
-     - 9.7
-     - 4.9
-     - 3.3
-     - 71.0
+     - 3.0
+     - 5.0
+     - 2.8
+     - 1.4
+     - 36.8
 
-The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it. The largest factor between an output and the model (state_factor_max) is 1.06 to 1.10 at the three corners, so every kernel sits in the intended state.
+The current includes gabor_bias (about 30 nA per pixel) and the references drawn through it. The largest factor between an output and the model (state_factor_max) is 1.04 to 1.08 at the three corners and 1.02 and 1.38 at the crossings, so every kernel sits in the intended state.
 
 Extracted against schematic
 ---------------------------
@@ -639,34 +639,8 @@ Both also leave the intended state (state_factor_max 4.6 to 5.4 and 9.3 to 9.5).
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 33.1 dB and 403.9 nA (both at ss_hot), with 9.1 dB and 46.1 nA of margin (the .ci/run on 08fb411). Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
-- The crossings on the record's extracted row, run once outside CI with ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on dfc7f9b (the circuit of 9010f77, passives wcs), are in the table below. At ff, 85 C, 1.08 V every kernel row is met, but the row draws 486.7 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.1% above the model. There the NMOS mirrors' diode-side cascodes have almost no V_DS left, so the N3 copies carry about 10% too much and NB 22% too much (Engine operating point, Mirror headroom of the record). At ss, -20 C, 1.08 V every row is met. The current miss stands on the open list.
-
-  .. list-table:: Crossings on the extracted row (dfc7f9b)
-     :header-rows: 1
-
-     * - Figure
-       - ff, 85 C, 1.08 V
-       - ss, -20 C, 1.08 V
-     * - kernel 1 SNR (dB)
-       - 27.37
-       - 37.29
-     * - kernels 2, 3, 4 SNR (dB)
-       - 28.05, 27.58, 28.24
-       - 38.48, 37.26, 39.96
-     * - plus-sign case SNR (dB)
-       - 33.03
-       - 38.43
-     * - current per pixel, worst of kernels 1 to 4 (nA)
-       - 486.75
-       - 395.82
-     * - kernel 1 static error against the model (%)
-       - 36.13
-       - 1.42
-     * - state_factor_max
-       - 1.37
-       - 1.02
-
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 32.97 dB and 403.8 nA (both at ss_hot), with 8.97 dB and 46.2 nA of margin (Results on the extracted row, on 45741de). Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
+- At the crossings (Results on the extracted row, ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on 45741de) every kernel row is met. At ff, 85 C, 1.08 V the row draws 488.6 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.8% above the model (486.7 nA and 36.1% on dfc7f9b, before the sign switch was resized). There the NMOS mirrors' diode-side cascodes have no V_DS left, so the N3 copies and NB carry too much (Engine operating point, Mirror headroom of the record and Missed bounds). At ss, -20 C, 1.08 V every row is met with 395.7 nA per pixel. The current miss stands on the open list.
 - M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
-- The plus-sign case draws 428 nA to 434 nA per pixel at the three corners. The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
+- The plus-sign case draws 424.5 nA to 431.5 nA per pixel at the three corners and 474.9 nA at ff, 85 C, 1.08 V (on 45741de). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
 - The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It serves the planted fault at every corner today, but a row whose two settling runs both collapse gives no value, and sign-off then counts a crash, not a catch.
