@@ -403,9 +403,9 @@ The kernels testbench measures the row with the calibrated set. Sign-off runs it
 
 1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values. The extracted row holds only gabor_row16, so the pilot then takes the schematic netlists of gabor_engine and gabor_bias; it only gives start values, and every figure comes from the row itself. The pilot always runs on the nominal models of the corner (see Mismatch testbench).
 2. ``benches/kernels.sp`` with the row of ``benches/kernels_row.inc``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. On the extracted row a net of engine n is named xen_net (xe3_n1), and a net that extraction left unnamed gets no start value. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3). ngspice tries Newton, gmin stepping and source stepping within its own iteration and step counts, with its transient fallback turned off (``optran 1 1 1 0 1u 0``).
-3. Only where that sweep fails: a settling run of the row at the background for 400 us from the same start values (``tran 0.5u 400u uic``, and ``tran 1u 400u uic`` if the time step of the first collapses), whose end state gives new start values for the same sweep. A row that fails both ways fails the run.
+3. Only where that sweep fails: a settling run of the row at the background for 400 us from the same start values, whose end state gives new start values for the same sweep. The runs are tried in turn until one reaches 400 us: ``tran 0.5u 400u uic`` and ``tran 1u 400u uic`` with the trapezoidal rule, then ``tran 0.5u 400u uic`` with Gear's rule and ``rshunt=1e10`` (10 Gohm from every node to ground). The sweep from the settled state runs without the shunts. A row that fails every way fails the run.
 
-The third step exists for rows that have left the intended state, such as the planted fault m1_missized (below). There the sweep found no DC state near the model's start values, and ngspice's own transient fallback had run for more than 10 minutes on the plus-sign case before it failed, which is why it is off. The settling runs are fragile on a row that latches: on that fault's plus-sign case at tt the step of 1 us collapsed after 0.4 us and the step of 0.5 us reached 400 us, and at ff_cold the step of 0.5 us collapsed after 1.8 us (trial decks run by hand, not kept; 1 us was not tried at ff_cold).
+The third step exists for rows that have left the intended state, such as the planted fault m1_missized (below). There the sweep found no DC state near the model's start values, and ngspice's own transient fallback had run for more than 10 minutes on the plus-sign case before it failed, which is why it is off. The settling runs are fragile on a row that latches: on that fault's plus-sign case at tt the step of 1 us collapsed after 0.4 us and the step of 0.5 us reached 400 us, and at ff_cold the step of 0.5 us collapsed after 1.8 us (trial decks run by hand, not kept; 1 us was not tried at ff_cold). Once the sign switch was resized (45741de), both trapezoidal runs collapsed at tt and at ff_cold, after about 34 us, where the latching row drives the summing node s3 towards the supply, so the fault gave no figure and sign-off failed it (``.ci/run`` on feebe81). Gear's rule alone carried the tt run to 400 us but collapsed at ff_cold at the same point. With the 10 Gohm shunts added it reached 400 us at both, and m1_missized then gave kernel 1 8.88 dB at tt and 9.45 dB at ff_cold (``signoff sim signoff/gabor_row.toml kernels`` on a copy with the fault's patch applied, outside sign-off).
 
 The impulse response is (out at t = 2 minus out at t = 1) / 5 nA from that one sweep. The post (``topkern.kernel_bench``) prints state_factor_max, the largest factor between an output and the model at any of the three points of any kernel, and the project's own row kernels_state in ``signoff/gabor_row.toml`` fails it above 2, because the row would then have left the intended state. The figure is printed rather than raised as an error, so that a row with a planted fault still gives its SNR (an earlier form stopped the run instead, and sign-off counts a run that gives no value as a crash, not as a catch). The start values matter, because without them the first trials needed minutes per kernel or did not converge at all.
 
@@ -643,4 +643,4 @@ Missed and open
 - At the crossings (Results on the extracted row, ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on 45741de) every kernel row is met. At ff, 85 C, 1.08 V the row draws 488.6 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.8% above the model (486.7 nA and 36.1% on dfc7f9b, before the sign switch was resized). There the NMOS mirrors' diode-side cascodes have no V_DS left, so the N3 copies and NB carry too much (Engine operating point, Mirror headroom of the record and Missed bounds). At ss, -20 C, 1.08 V every row is met with 395.7 nA per pixel. The current miss stands on the open list.
 - M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 424.5 nA to 431.5 nA per pixel at the three corners and 474.9 nA at ff, 85 C, 1.08 V (on 45741de). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
-- The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It serves the planted fault at every corner today, but a row whose two settling runs both collapse gives no value, and sign-off then counts a crash, not a catch.
+- The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It lost the planted fault m1_missized at tt and ff_cold when the sign switch was resized, and a third run with Gear's rule and node shunts brought it back. A row whose three settling runs all collapse gives no value, and sign-off then counts a crash, not a catch.

@@ -305,8 +305,45 @@ def test_row_that_fails_after_settling_fails(tmp_path, monkeypatch):
         kernels_run.one_kernel("k1", KERNEL1, tmp_path, header_file(tmp_path), netlist, print)
 
 
+def test_gear_settling_run_follows_two_failed_trapezoidal_ones(tmp_path, monkeypatch):
+    print("two trapezoidal settling runs collapse, the Gear run settles the row", flush=True)
+    calls = []
+
+    def fake_run(deck, folder, report):
+        calls.append(deck.name)
+        text = deck.read_text()
+        if deck.name == "pilot_k1.sp":
+            (folder / "pilot_k1.txt").write_text("s = 3.0e-01\nxe.dr = 5.2e-01\n")
+        elif deck.name == "row_k1.sp":
+            raise SimulationError(f"ngspice failed on {deck}")
+        elif deck.name in ("settle_k1_1.sp", "settle_k1_2.sp"):
+            assert ".options method=trap\n" in text and "method=gear" not in text and "rshunt" not in text
+            raise SimulationError("timestep too small")
+        elif deck.name == "settle_k1_3.sp":
+            assert ".options method=gear rshunt=1e+10" in text and "tran 0.5u 400u uic" in text
+            assert text.index(".options method=gear") < text.index(".control")
+            (folder / "settle_k1_3.raw").write_text(RAW)
+        elif deck.name == "row_k1_settled.sp":
+            assert "method=gear" not in text and "rshunt" not in text
+            (folder / "kernels_k1.txt").write_text("done\n")
+        return ""
+
+    monkeypatch.setattr(kernels_run, "run", fake_run)
+    netlist = placed_netlist(tmp_path)
+    kernels_run.one_kernel("k1", KERNEL1, tmp_path, header_file(tmp_path), netlist, print)
+    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp", "settle_k1_3.sp",
+                     "row_k1_settled.sp"]
+
+
+def test_settling_run_with_an_unknown_method_fails(tmp_path):
+    print("a settling run that names no known integration method", flush=True)
+    with pytest.raises(PostError, match="integration method 'euler'"):
+        kernels_run.settle("k1", KERNEL1, tmp_path, header_file(tmp_path), placed_netlist(tmp_path), [],
+                           print, command=("euler", None, "tran 1u 400u uic"))
+
+
 def test_row_whose_settling_runs_all_fail_fails(tmp_path, monkeypatch):
-    print("both settling runs stop early", flush=True)
+    print("every settling run stops early", flush=True)
     calls = []
 
     def fake_run(deck, folder, report):
@@ -318,9 +355,9 @@ def test_row_whose_settling_runs_all_fail_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(kernels_run, "run", fake_run)
     netlist = placed_netlist(tmp_path)
-    with pytest.raises(SimulationError, match="settle_k1_2.sp"):
+    with pytest.raises(SimulationError, match="settle_k1_3.sp"):
         kernels_run.one_kernel("k1", KERNEL1, tmp_path, header_file(tmp_path), netlist, print)
-    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp"]
+    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp", "settle_k1_3.sp"]
 
 
 def test_pilot_takes_the_nominal_models_of_a_mismatch_sample(tmp_path):
@@ -384,8 +421,8 @@ def test_every_transient_carries_the_point_limit():
     lines = step_run.control("k1")
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert lines[tran - 1] == f"stop after {kernels_run.TIME_POINTS}"
-    assert kernels_run.transient(kernels_run.SETTLES[0]) == [f"stop after {kernels_run.TIME_POINTS}",
-                                                             kernels_run.SETTLES[0]]
+    for _, _, command in kernels_run.SETTLES:
+        assert kernels_run.transient(command) == [f"stop after {kernels_run.TIME_POINTS}", command]
 
 
 def test_every_row_deck_writes_the_iteration_limits(tmp_path):

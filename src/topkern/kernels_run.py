@@ -31,9 +31,14 @@ TIME_POINTS = 20000
 # minutes on a row without a DC state near the start values
 NO_OPTRAN = "optran 1 1 1 0 1u 0"
 
-# Settling runs, tried in turn, for a row that fails from the model's start values: 400 us in steps of
-# at most 0.5 us or 1 us from the start values; the time step of either can collapse on a row that latches
-SETTLES = ("tran 0.5u 400u uic", "tran 1u 400u uic")
+# Settling runs, tried in turn, for a row that fails from the model's start values: 400 us from the start
+# values in steps of at most 0.5 us or 1 us with the trapezoidal rule, then 0.5 us with Gear's rule and
+# 10 Gohm from every node to ground. Where a latching row drives its summing nodes towards the supply
+# (the plus-sign case of the m1_missized fault at tt and ff_cold) the trapezoidal runs' time step
+# collapses, and Gear's rule with the shunts carried both through. A shunt draws about 0.1 nA at the
+# supply and only shapes the start values, because the sweep that follows runs without it.
+SETTLES = (("trap", None, "tran 0.5u 400u uic"), ("trap", None, "tran 1u 400u uic"),
+           ("gear", 1e10, "tran 0.5u 400u uic"))
 
 # Failures that ngspice reports when a count limit runs out
 ITERATION_FAILURES = re.compile(r"iteration limit reached|stepping failed", re.I)
@@ -262,9 +267,13 @@ def settled(tag, entry, folder, header, netlist, starts, report, deck=DECK):
 
 def settle(tag, entry, folder, header, netlist, starts, report, command=SETTLES[0], attempt=1, deck=DECK):
     """Run the row in time from the start values at the background and return its end state as start values."""
-    initial = [line.replace(".nodeset", ".ic", 1) for line in starts]
+    method, shunt, tran = command
+    if method not in ("trap", "gear"):
+        raise PostError(f"settling run {attempt} names the integration method {method!r}, not trap or gear")
+    options = f".options method={method}" + (f" rshunt={shunt:g}" if shunt else "")
+    initial = [line.replace(".nodeset", ".ic", 1) for line in starts] + [options]
     name = f"settle_{tag}_{attempt}"
-    control = initial + [".control", *transient(command), "set filetype=ascii", f"write {name}.raw", ".endc"]
+    control = initial + [".control", *transient(tran), "set filetype=ascii", f"write {name}.raw", ".endc"]
     path = Path(folder) / f"{name}.sp"
     path.write_text(row_deck(header, netlist, entry, control, deck))
     run(path, folder, report)
