@@ -169,7 +169,7 @@ def test_main_fails_when_the_sweep_writes_nothing(signoff_run, capsys):
 
 
 def test_main_fails_when_every_simulation_fails(signoff_run, capsys):
-    print("row that fails its sweep and both settling runs", flush=True)
+    print("row that fails its sweep and every settling run", flush=True)
     folder, install, calls = signoff_run
 
     def row(deck, folder):
@@ -177,9 +177,9 @@ def test_main_fails_when_every_simulation_fails(signoff_run, capsys):
 
     install(row)
     assert mismatch_run.main([]) == 1
-    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp"]
+    assert calls == ["pilot_k1.sp", "row_k1.sp", "settle_k1_1.sp", "settle_k1_2.sp", "settle_k1_3.sp"]
     captured = capsys.readouterr()
-    assert " = " not in captured.out and "settle_k1_2.sp" in captured.err
+    assert " = " not in captured.out and "settle_k1_3.sp" in captured.err
 
 
 @pytest.mark.parametrize("floor", [None, "twenty"])
