@@ -78,7 +78,7 @@ At kernel 4 both diode-side cascodes have no V_DS left, so each margin equals mi
 The sign switch
 ---------------
 
-The sign switch SW and its pull-up PU are drawn at 0.3/0.13 um (1/0.5 um and 0.5/0.5 um before 45741de), and SW stays in the N3 copies' drain path. An on switch's gate current is a tunnelling current through its gate, and half of it enters w3, where the N3 copies carry it in place of current from s. In a lone-device run at ff, -20 C, 1.32 V (gate at the supply, source and drain at 0.3 V, a scratch deck that was not kept) the 1/0.5 um switch drew 275 pA and the 0.3/0.13 um one 4.5 pA. The testbench gives 4.45 pA for SW at kernel 4 at ff_cold, so the post's gate current agrees with the lone device. The off pull-up now leaks 2 pA into w3 at ff, 85 C, 1.08 V, where the N3 copies sink 1.2 nA at kernel 4.
+The sign switch SW and its pull-up PU are drawn at 0.3/0.13 um (1/0.5 um and 0.5/0.5 um before 45741de), and SW stays in the N3 copies' drain path. An on switch's gate current is a tunnelling current through its gate. It leaves through the switch's drain w3, where the N3 copies carry it in place of current from s, and through its source s, so all of it reaches the summing node. In a lone-device run at ff, -20 C, 1.32 V (gate at the supply, source and drain at 0.3 V, a scratch deck that was not kept) the 1/0.5 um switch drew 275 pA and the 0.3/0.13 um one 4.5 pA. The testbench gives 4.45 pA for SW at kernel 4 at ff_cold, so the post's gate current agrees with the lone device. The off pull-up now leaks 2 pA into w3 at ff, 85 C, 1.08 V, where the N3 copies sink 1.2 nA at kernel 4.
 
 .. list-table:: Gate current of the sign switch as a share of N3D's current (switch_gate_pct, %)
    :header-rows: 1
@@ -118,7 +118,7 @@ The corners come from ``make engine-op`` (extracted) on 7362132 and on 45741de, 
 
 The switch was first moved rather than shrunk. A trial that put it in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net. ``topkern size`` then chose another style of the optimiser, so that trial was stopped before calibration. The smaller switch keeps the box at 57.5 um x 32.5 um, and ``topkern size`` still keeps the first rule.
 
-The smaller switch leaves the supply current where it was. For kernel 1 the current model gives 346.8 nA per pixel for the engines (``topkern kernel --paper --floor-na 7.46``), and with gabor_bias's share of about 30 nA per pixel that is 5.2% under the 397.6 nA that the kernels testbench measured at tt on the extracted row of 45741de (Kernels report, Results on the extracted row).
+The smaller switch leaves the supply current where it was, 397.2 nA per pixel at tt on 7362132 against 397.6 nA on 45741de (``signoff sim signoff/gabor_row.toml kernels --corner tt`` on the extracted row of each). For kernel 1 the current model gives 346.8 nA per pixel for the engines (``topkern kernel --paper --floor-na 7.46``), and with gabor_bias's share of about 30 nA per pixel that is 5.2% under the 397.6 nA that the kernels testbench measured at tt on the extracted row of 45741de (Kernels report, Results on the extracted row).
 
 An attempt: follower-driven gate lines
 --------------------------------------

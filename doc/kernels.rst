@@ -618,7 +618,7 @@ Planted faults
 
 Two faults of the specification are planted by sign-off in a copy of the project, each a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. The build of each copy runs the patched source (``PYTHONPATH=src .venv/bin/python -m topkern.cli views --commit``), so the netlists, the GDS and the LEF all carry the fault, and sign-off extracts the faulted row and runs the kernels testbench on it for the row kernel1_snr.
 
-.. list-table:: Planted faults (``signoff run signoff/gabor_row.toml`` on the commit of this report)
+.. list-table:: Planted faults (``.ci/run`` on d3c8652)
    :header-rows: 1
 
    * - Fault
@@ -627,14 +627,14 @@ Two faults of the specification are planted by sign-off in a copy of the project
      - Caught by
    * - m1_missized
      - gabor_engine draws and netlists M1 25% wider (11.26 um) than ``design/engine.toml`` gives; the bias replica of M1 and the calibrated reference currents stay as they are
-     - 10.2, 13.0, 7.2 dB
+     - 8.9, 8.9, 9.5 dB
      - kernel1_snr
    * - s_link_open
      - the row description leaves the r1 link of pixel 7 to S(8) open, so its netlist and its layout both lose it
-     - 6.4, 6.3, 6.3 dB
+     - 6.2, 6.3, 6.2 dB
      - kernel1_snr
 
-Both also leave the intended state (state_factor_max 4.6 to 5.4 and 9.3 to 9.5). Under m1_missized the plus-sign case found no DC state near the model at tt and ss_hot and was settled first (Kernels testbench, step 3); its SNR is 8.5, 12.5 and 6.3 dB.
+Both also leave the intended state (state_factor_max 4.6 to 5.2 and 9.1 to 9.5). Under m1_missized the plus-sign case found no DC state near the model at tt and ff_cold and was settled first, by the third settling run at both (Kernels testbench, step 3); its SNR is 7.7, 8.5 and 8.0 dB.
 
 Missed and open
 ---------------

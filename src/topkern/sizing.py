@@ -45,7 +45,7 @@ def first_sizes():
         "core_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
         "nmos_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
         "pmos_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
-        "switch": (1.0, 0.5, 1, "sign switch"),
+        "switch": (0.3, 0.13, 1, "sign switch path, small gate against gate current and leakage"),
         "logic": (1.0, 0.5, 1, "local inverter"),
     }
     sizes = {}
@@ -64,8 +64,6 @@ def first_sizes():
         sizes[name] = (8.0, 2.0, 4, "cascode at N3's density, long against DIBL")
     for name in ("N3DK", "N3SAK", "N3SBK"):
         sizes[name] = (2.0, 2.0, 1, "cascode, long against DIBL")
-    sizes["SW"] = (0.3, 0.13, 1, "sign switch, small gate against its gate current")
-    sizes["PU"] = (0.3, 0.13, 1, "pull-up of the open switch node, small against its leakage")
     sizes["INVN"] = (0.5, 0.5, 1, "local inverter")
     return sizes
 
