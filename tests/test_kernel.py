@@ -33,7 +33,7 @@ TABLE = {
 def sizes():
     # Hold the core at W/L = 1, so the inversion cases do not move with the sizing record
     sizes = engine_sizes(RECORD)
-    sizes.update({name: (4.0, 4.0, 2) for name in kernel.CORE})
+    sizes.update({name: (4.0, 4.0, 2, 1) for name in kernel.CORE})
     return sizes
 
 
@@ -287,13 +287,19 @@ def test_device_sigma_by_hand(kit):
     # U_T = 1.380649e-23 x 253.15 / 1.602177e-19 = 21.81 mV
     assert kernel.THERMAL_VOLTAGE_MV == pytest.approx(21.81, abs=0.01)
 
-    # MR, 4/4 um: 3.9 mV / 4 um = 0.975 mV over 1.3 x 21.81 mV is 3.439 %, with 0.125 % of beta
-    assert device_sigma(kit, "nmos", 4.0, 4.0) == pytest.approx(math.hypot(0.03439, 0.00125), rel=1e-3)
+    # MR, 4/4 um: 3.9 mV / 4 um = 0.975 mV over 1.3 x 21.81 mV is 3.439 %, with 0.125 % of beta,
+    # 4 nm / 4 um = 0.1 % of W and 2 nm / 4 um = 0.05 % of L
+    expected = math.sqrt(0.03439 ** 2 + 0.00125 ** 2 + 0.001 ** 2 + 0.0005 ** 2)
+    assert device_sigma(kit, "nmos", 4.0, 4.0) == pytest.approx(expected, rel=1e-3)
 
     # N1D, 0.8/8 um at 50 nA: IC = 50 / 80 = 0.625, gm/ID falls to 2 / (1 + sqrt(3.5)) = 0.6966
     sigma_vt = 3.9 / math.sqrt(6.4) * 0.6966 / (1.3 * 21.81)
-    expected = math.hypot(sigma_vt, 0.005 / math.sqrt(6.4))
+    expected = math.sqrt(sigma_vt ** 2 + (0.005 / math.sqrt(6.4)) ** 2 + 0.005 ** 2 + 0.00025 ** 2)
     assert device_sigma(kit, "nmos", 0.8, 8.0, 50.0) == pytest.approx(expected, rel=1e-3)
+
+    # The same N1D as two 0.8/4 um units in series: W and L draws of their own, each over sqrt(2)
+    expected = math.sqrt(sigma_vt ** 2 + (0.005 / math.sqrt(6.4)) ** 2 + 0.005 ** 2 / 2 + 0.0005 ** 2 / 2)
+    assert device_sigma(kit, "nmos", 0.8, 8.0, 50.0, series=2) == pytest.approx(expected, rel=1e-3)
 
 
 def scaled_kit(kit, factor):
@@ -314,18 +320,18 @@ def sampled_sigma(coef, ib, sizes, kit, samples, seed):
     currents = {"N1D": g1, "N1L": g1, "N1R": g1, "N3D": g3, "N3SA": g3, "N3SB": g3}
     sigma = {}
     for name, kind in kinds.items():
-        w, l, _ = sizes[name]
+        w, l, _, series = sizes[name]
         if name == "NB":
-            sigma[name] = np.full(16, device_sigma(kit, kind, w, l, ib))
+            sigma[name] = np.full(16, device_sigma(kit, kind, w, l, ib, series))
         elif name in currents:
-            sigma[name] = np.array([device_sigma(kit, kind, w, l, currents[name] * y) for y in nominal])
+            sigma[name] = np.array([device_sigma(kit, kind, w, l, currents[name] * y, series) for y in nominal])
         else:
-            sigma[name] = np.full(16, device_sigma(kit, kind, w, l))
-    chain = {ref: math.hypot(device_sigma(kit, "nmos", *sizes[core][:2]),
-                             math.sqrt(2) * device_sigma(kit, "pmos", *sizes[diode][:2])) / 2
+            sigma[name] = np.full(16, device_sigma(kit, kind, w, l, series=series))
+    chain = {ref: math.hypot(device_sigma(kit, "nmos", *sizes[core][:2], series=sizes[core][3]),
+                             math.sqrt(2) * device_sigma(kit, "pmos", *sizes[diode][:2], series=sizes[diode][3])) / 2
              for ref, core, diode in (("IR", "MR", "PR"), ("I1", "M1", "P1"), ("I2", "M2", "P2"),
                                       ("I3", "M3", "P3"))}
-    chain["IB"] = device_sigma(kit, "nmos", *sizes["NB"][:2], ib) / 2
+    chain["IB"] = device_sigma(kit, "nmos", *sizes["NB"][:2], ib, sizes["NB"][3]) / 2
 
     generator = np.random.default_rng(seed)
     outputs = []
@@ -378,7 +384,7 @@ def test_sigma_floor_settles(sizes, kit):
 
 def test_sigma_floor_that_cannot_settle(sizes, kit):
     print("kernel 4 on 1/1 um devices: the floor outruns Ib", flush=True)
-    tiny = {name: (1.0, 1.0, 1) for name in sizes}
+    tiny = {name: (1.0, 1.0, 1, 1) for name in sizes}
     coef = coefficients(*PAPER["k4"])
     inverse = np.linalg.inv(truncated_matrix(coef))
     with pytest.raises(KernelError, match="no Ib meets the rule .* raises the needed Ib by") as error:

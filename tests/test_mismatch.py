@@ -7,7 +7,7 @@ import pytest
 
 from topkern import kernel, mismatch, sizing
 from topkern.design import RecordError, load_sizes
-from topkern.process import load_kit, sigma_beta_pct
+from topkern.process import load_kit, sigma_beta_pct, sigma_length_pct, sigma_width_pct
 
 
 @pytest.fixture(scope="module")
@@ -53,26 +53,95 @@ def test_sample_without_errors_is_the_nominal_kernel(net):
 
 
 def test_relative_sigma_against_a_hand_calculation(kit):
-    print("sigma of a 10/10 um NMOS at ff_cold in weak inversion, by hand", flush=True)
-    # 3.9 mV um over 10 um, times 1 / (1.3 x 21.81 mV), and 0.5 %um over 10 um
-    by_hand = math.hypot(0.39 / (1.3 * 21.8146), 0.0005)
-    assert mismatch.relative_sigma(kit, "nmos", 10.0, 10.0, temp_c=-20.0) == pytest.approx(by_hand, rel=1e-3)
+    print("sigma of a 10/10 um and a 0.3/10 um NMOS at ff_cold in weak inversion, by hand", flush=True)
+    # 3.9 mV um over 10 um, times 1 / (1.3 x 21.81 mV), 0.5 %um over 10 um, 4 nm over 10 um, 2 nm over 10 um
+    by_hand = math.sqrt((0.39 / (1.3 * 21.8146)) ** 2 + 0.0005 ** 2 + 0.0004 ** 2 + 0.0002 ** 2)
+    assert mismatch.relative_sigma(kit, "nmos", 10.0, 10.0, temp_c=-20.0) == pytest.approx(by_hand, rel=1e-4)
+
+    # A narrow unit: 3.9 mV um over sqrt(3) um, 0.5 %um over sqrt(3) um, 4 nm over 0.3 um, 2 nm over 10 um
+    by_hand = math.sqrt((3.9 / math.sqrt(3.0) / (1.3 * 21.8146)) ** 2 + (0.005 / math.sqrt(3.0)) ** 2
+                        + (0.004 / 0.3) ** 2 + 0.0002 ** 2)
+    assert mismatch.relative_sigma(kit, "nmos", 0.3, 10.0, temp_c=-20.0) == pytest.approx(by_hand, rel=1e-4)
+
+
+def test_width_term_of_a_unit_and_of_a_stack(kit):
+    print("W term of a 0.3 um unit, of a stack of 8 such units and of a two-finger instance", flush=True)
+    unit = sigma_width_pct(kit, "sg13_lv_nmos", 0.3)
+    assert unit == pytest.approx(100 * 0.004 / 0.3, rel=1e-9)
+    assert sigma_width_pct(kit, "sg13_lv_nmos", 0.3, series=8) == pytest.approx(unit / math.sqrt(8), rel=1e-9)
+    assert sigma_width_pct(kit, "sg13_lv_pmos", 0.3) == pytest.approx(unit, rel=1e-9)
+
+    # Take the fingers of one instance as one draw of the whole W
+    assert sigma_width_pct(kit, "sg13_lv_nmos", 0.6) == pytest.approx(unit / 2, rel=1e-9)
+
+    # Take the L term of each 10 um unit of a stack as its own draw
+    assert sigma_length_pct(kit, "sg13_lv_nmos", 10.0) == pytest.approx(100 * 0.002 / 10, rel=1e-9)
+    assert sigma_length_pct(kit, "sg13_lv_nmos", 80.0, series=8) == pytest.approx(0.02 / math.sqrt(8), rel=1e-9)
+
+
+def test_stack_sigma_differs_from_one_device_by_its_w_and_l_terms(kit):
+    print("0.3/80 um as one device and as 8 units of 0.3/10 um at 64 nA, tt", flush=True)
+    one = mismatch.relative_sigma(kit, "nmos", 0.3, 80.0, 64.0, 27.0, series=1)
+    stack = mismatch.relative_sigma(kit, "nmos", 0.3, 80.0, 64.0, 27.0, series=8)
+    # One device: W^2 + L^2 with L over 80 um; the stack: W^2 / 8 + (8 L)^2 / 8, each unit 10 um long
+    width, length = 0.004 / 0.3, 0.002 / 80.0
+    assert one ** 2 - stack ** 2 == pytest.approx(width ** 2 * (1 - 1 / 8) - 7 * length ** 2, rel=1e-6)
+    assert stack < one
+
+
+@pytest.mark.parametrize("width", [0.0, -0.3])
+def test_a_width_of_zero_or_below_is_refused_with_the_device_named(kit, width):
+    print(f"W = {width} um for N1D", flush=True)
+    with pytest.raises(ValueError, match=r"N1D \(sg13_lv_nmos\): W = "):
+        mismatch.relative_sigma(kit, "nmos", width, 10.0, 20.0, name="N1D")
+    with pytest.raises(ValueError, match=r"sg13_lv_pmos: W = "):
+        sigma_width_pct(kit, "sg13_lv_pmos", width)
+
+
+@pytest.mark.parametrize("series", [0, 1.5, True])
+def test_a_stack_without_a_whole_count_of_units_is_refused(kit, series):
+    print(f"series = {series!r} for N3D", flush=True)
+    with pytest.raises(ValueError, match=r"N3D \(sg13_lv_nmos\): series = "):
+        mismatch.relative_sigma(kit, "nmos", 0.3, 40.0, series=series, name="N3D")
+
+
+def test_network_sigmas_take_each_stack_as_its_units(net, kit, first):
+    print("the network's N1D and M1 chain as stacks of 4 units against one device of the same size", flush=True)
+    stacked = dict(first)
+    for name in ("N1D", "M1"):
+        w, l, fingers, _ = first[name]
+        stacked[name] = (w, l, fingers, 4)
+    found, chains = mismatch.sigmas(net, stacked, kit, -20.0)
+    plain, plain_chains = mismatch.sigmas(net, first, kit, -20.0)
+    current = mismatch.device_currents(net)["N1D"]
+    w, l, *_ = first["N1D"]
+    assert found["N1D"] == pytest.approx(mismatch.relative_sigma(kit, "nmos", w, l, current, -20.0, True, series=4))
+    assert found["N1D"] < plain["N1D"] and found["N1L"] == plain["N1L"]
+
+    # Take M1's chain with its L term over four 1 um units, which outweighs the W term of a 9 um device
+    w, l, *_ = first["M1"]
+    core = mismatch.relative_sigma(kit, "nmos", w, l, mismatch.device_currents(net)["M1"], -20.0, series=4)
+    diode = mismatch.relative_sigma(kit, "pmos", *first["P1"][:2], mismatch.device_currents(net)["M1"], -20.0)
+    assert chains["I1"] == pytest.approx(math.hypot(core, math.sqrt(2.0) * diode) / kernel.REPLICA_K)
+    assert chains["I1"] > plain_chains["I1"] and chains["I2"] == plain_chains["I2"]
 
 
 @pytest.mark.parametrize("kind,w,l,current", [("nmos", 0.8, 8.0, 60.0), ("pmos", 2.0, 4.0, 33.0)])
 def test_incremental_sigma_is_the_slope_of_the_static_error(kit, kind, w, l, current):
     print(f"{kind} {w}/{l} um at {current} nA: small-signal sigma against d(I sigma)/dI of the static one", flush=True)
-    beta = sigma_beta_pct(kit, f"sg13_lv_{kind}", w, l) / 100.0
+    model = f"sg13_lv_{kind}"
+    scaling = math.sqrt(sigma_beta_pct(kit, model, w, l) ** 2 + sigma_width_pct(kit, model, w) ** 2
+                        + sigma_length_pct(kit, model, l) ** 2) / 100.0
 
-    # Take the threshold part alone, since the beta part scales the current at every level
+    # Take the threshold part alone, since the mobility, W and L parts scale the current at every level
     def static(amps):
-        return math.sqrt(mismatch.relative_sigma(kit, kind, w, l, amps, 27.0) ** 2 - beta ** 2)
+        return math.sqrt(mismatch.relative_sigma(kit, kind, w, l, amps, 27.0) ** 2 - scaling ** 2)
 
     step = 1e-3 * current
     slope = ((current + step) * static(current + step) - (current - step) * static(current - step)) / (2 * step)
     incremental = mismatch.relative_sigma(kit, kind, w, l, current, 27.0, incremental=True)
-    assert math.sqrt(incremental ** 2 - beta ** 2) == pytest.approx(slope, rel=1e-4)
-    assert incremental < 0.85 * mismatch.relative_sigma(kit, kind, w, l, current, 27.0)
+    assert math.sqrt(incremental ** 2 - scaling ** 2) == pytest.approx(slope, rel=1e-4)
+    assert math.sqrt(incremental ** 2 - scaling ** 2) < 0.85 * static(current)
 
 
 def test_kernel1_network_carries_ib():
@@ -180,6 +249,25 @@ def test_optimiser_keeps_the_first_rule_when_no_style_beats_it(kit):
     print("a style that cannot beat the first rule at 1900 um2", flush=True)
     study = sizing.optimise(kit, tried=[sizing.Style(4.0, 0.3, 4.0, 2.0)], steps=6, report=lambda text: None)
     assert study.style is None and study.entries == sizing.study_record({})
+
+
+def test_a_style_replaces_the_first_rule_only_with_its_margin(kit):
+    print("one style in a 2600 um2 box, with margins just under and just over its lead on the first rule", flush=True)
+    style = [sizing.Style(1.5, 0.06, 4.0, 4.0)]
+    net = mismatch.kernel1_network()
+    first = mismatch.budget(net, sizing.effective(sizing.study_record({})), kit).snr_db
+
+    def optimise(margin):
+        return sizing.optimise(kit, limit_um2=2600.0, tried=style, steps=8, report=lambda text: None,
+                               margin_db=margin)
+
+    found = optimise(0.0)
+    lead = found.snr_db - first
+    print(f"  first rule {first:.4f} dB, style {found.snr_db:.4f} dB", flush=True)
+    assert found.style == style[0] and lead > 0
+    assert optimise(0.99 * lead).style == style[0]
+    kept = optimise(1.01 * lead)
+    assert kept.style is None and kept.entries == sizing.study_record({})
 
 
 def test_series_device_gets_units_beyond_the_longest_unit():

@@ -12,8 +12,8 @@ from scipy.stats import norm
 
 from topkern.cells import engine
 from topkern.design import load_sizes, series_of
-from topkern.devices import CORE_IC_MAX, NMOS_SPECIFIC_NA as SPECIFIC_NA, SLOPE
-from topkern.process import load_kit, sigma_beta_pct, sigma_vt_mv
+from topkern.devices import CORE_IC_MAX, NMOS_SPECIFIC_NA as SPECIFIC_NA, relative_sigma, thermal_voltage_mv
+from topkern.process import load_kit
 
 PIXELS = 16
 CENTRE = PIXELS // 2
@@ -37,8 +37,8 @@ JUDGED = 16 * 4 * 3 * 30
 CLIP_Z = float(norm.isf(CLIP_CHANCE / JUDGED))
 
 # Mismatch at ff_cold
-COLD_K = 273.15 - 20.0
-THERMAL_VOLTAGE_MV = 1e3 * 1.380649e-23 * COLD_K / 1.602176634e-19
+COLD_C = -20.0
+THERMAL_VOLTAGE_MV = thermal_voltage_mv(COLD_C)
 REPLICA_K = 2
 NMOS_MIRRORS = ("N1D", "N1L", "N1R", "N3D", "N3SA", "N3SB", "NB")
 
@@ -207,7 +207,7 @@ def core_inversion(coef, ipe_na, sizes):
     ratios = {"MR": 1.0, "M1": coef.g1, "M2": coef.g2, "M3": coef.g3}
     worst = None
     for name in CORE:
-        w, l, _ = sizes[name]
+        w, l, *_ = sizes[name]
         ic = ratios[name] * ipe_na / (SPECIFIC_NA * w / l)
         if worst is None or ic > worst[0]:
             worst = (ic, name)
@@ -215,26 +215,17 @@ def core_inversion(coef, ipe_na, sizes):
 
 
 def engine_sizes(record=engine.RECORD):
-    """W, L and fingers of each engine device as the models see it: a series device as one of its total L."""
+    """W, L, fingers and units in series of each engine device as the models see it: L is a series device's
+    total L, and each of its units draws its own mismatch."""
     names = [entry[0] for entry in engine.TOPOLOGY]
     sizes, loaded = load_sizes(record, names)
-    return {name: (w, l * series_of(loaded, name), fingers) for name, (w, l, fingers) in sizes.items()}
+    return {name: (w, l * series_of(loaded, name), fingers, series_of(loaded, name))
+            for name, (w, l, fingers) in sizes.items()}
 
 
-def device_sigma(kit, kind, w, l, current_na=None):
-    """Relative current sigma of one device at ff_cold.
-
-    With a current the device is taken in moderate inversion, so its gm/ID comes from the
-    interpolation 2 / (1 + sqrt(1 + 4 IC)) / (n U_T) with IC from the specific current.
-    """
-    model = f"sg13_lv_{kind}"
-    gm_per_current = 1.0 / (SLOPE[kind] * THERMAL_VOLTAGE_MV)
-    if current_na is not None:
-        ic = current_na / (SPECIFIC_NA * w / l)
-        gm_per_current *= 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
-    vt = sigma_vt_mv(kit, model, w, l) * gm_per_current
-    beta = sigma_beta_pct(kit, model, w, l) / 100.0
-    return math.hypot(vt, beta)
+def device_sigma(kit, kind, w, l, current_na=None, series=1, name=None):
+    """Static relative current sigma of one device at ff_cold; with a current, in moderate inversion."""
+    return relative_sigma(kit, kind, w, l, current_na, COLD_C, series=series, name=name)
 
 
 def _paths(coef):
@@ -288,11 +279,11 @@ def output_sigma(coef, inverse, ib_na, sizes, kit):
     variance = np.zeros(pixels)
     for pixel in range(pixels):
         for name in list(paths) + ["PR", "PO", "NB"]:
-            w, l, _ = sizes[name]
+            w, l, _, series = sizes[name]
             current = None
             if name in NMOS_MIRRORS:
                 current = ib_na if name == "NB" else device_current[name] * ipe[pixel]
-            sigma = device_sigma(kit, kinds[name], w, l, current)
+            sigma = device_sigma(kit, kinds[name], w, l, current, series, name)
             change = np.zeros(pixels)
             if name in paths:
                 change += _spread(inverse, ipe, pixel, paths[name])
@@ -305,13 +296,14 @@ def output_sigma(coef, inverse, ib_na, sizes, kit):
     # Add each replica chain as one error common to the row
     for replica, core, diode in (("IR", "MR", "PR"), ("I1", "M1", "P1"),
                                  ("I2", "M2", "P2"), ("I3", "M3", "P3")):
-        sigma = math.hypot(device_sigma(kit, "nmos", *sizes[core][:2]),
-                           math.sqrt(2.0) * device_sigma(kit, "pmos", *sizes[diode][:2])) / REPLICA_K
+        sigma = math.hypot(device_sigma(kit, "nmos", *sizes[core][:2], series=sizes[core][3], name=core),
+                           math.sqrt(2.0) * device_sigma(kit, "pmos", *sizes[diode][:2], series=sizes[diode][3],
+                                                         name=diode)) / REPLICA_K
         change = sum(_spread(inverse, ipe, pixel, paths[core]) for pixel in range(pixels))
         if replica == "IR":
             change = change + ipe
         variance += (sigma * change) ** 2
-    sigma = device_sigma(kit, "nmos", *sizes["NB"][:2], ib_na) / REPLICA_K
+    sigma = device_sigma(kit, "nmos", *sizes["NB"][:2], ib_na, sizes["NB"][3], "NB") / REPLICA_K
     variance += (sigma * inverse.sum(axis=1) * ib_na) ** 2
     return np.sqrt(variance)
 

@@ -7,8 +7,7 @@ import numpy as np
 
 from topkern import kernel
 from topkern.cells import engine
-from topkern.devices import SLOPE, SPECIFIC_NA
-from topkern.process import sigma_beta_pct, sigma_vt_mv
+from topkern.devices import relative_sigma
 
 # Temperatures of the corners, for the weak-inversion gm/ID
 CORNER_TEMP_C = {"tt": 27.0, "ss_hot": 85.0, "ff_cold": -20.0}
@@ -27,28 +26,6 @@ CURRENT_SHARE = {"MR": "1", "PR": "1", "PO": "1", "M1": "g1", "P1": "g1", "P1C":
 SNR_FLOOR_DB = 20.0
 SAMPLES = 30
 SEED = 1
-
-
-def thermal_voltage_mv(temp_c):
-    return 1e3 * 1.380649e-23 * (273.15 + temp_c) / 1.602176634e-19
-
-
-def relative_sigma(kit, kind, w, l, current_na=None, temp_c=-20.0, incremental=False):
-    """Relative current sigma of one device; with a current its gm/ID follows the moderate-inversion
-    interpolation 2 / (1 + sqrt(1 + 4 IC)) / (n U_T).
-
-    incremental gives instead the sigma of the device's small-signal gain, d(gm)/dI times sigma_VT,
-    where d(gm)/dI = 1 / sqrt(1 + 4 IC) / (n U_T); a kernel tap is a small-signal gain of the row.
-    """
-    gm_per_current = 1.0 / (SLOPE[kind] * thermal_voltage_mv(temp_c))
-    if current_na is not None:
-        ic = current_na / (SPECIFIC_NA[kind] * w / l)
-        root = math.sqrt(1.0 + 4.0 * ic)
-        gm_per_current *= 1.0 / root if incremental else 2.0 / (1.0 + root)
-    model = f"sg13_lv_{kind}"
-    vt = sigma_vt_mv(kit, model, w, l) * gm_per_current
-    beta = sigma_beta_pct(kit, model, w, l) / 100.0
-    return math.hypot(vt, beta)
 
 
 @dataclass
@@ -127,13 +104,16 @@ def sigmas(net, sizes, kit, temp_c, replica_k=kernel.REPLICA_K):
     currents = device_currents(net)
     found = {}
     for name in net.devices:
-        w, l, _ = sizes[name]
-        found[name] = relative_sigma(kit, kinds[name], w, l, currents[name], temp_c, incremental=True)
+        w, l, _, series = sizes[name]
+        found[name] = relative_sigma(kit, kinds[name], w, l, currents[name], temp_c, incremental=True,
+                                     series=series, name=name)
     chains = {}
     for reference, core, diode in CHAINS:
         current = currents[core]
-        core_sigma = relative_sigma(kit, "nmos", *sizes[core][:2], current, temp_c)
-        diode_sigma = relative_sigma(kit, "pmos", *sizes[diode][:2], current, temp_c)
+        core_sigma = relative_sigma(kit, "nmos", *sizes[core][:2], current, temp_c, series=sizes[core][3],
+                                    name=core)
+        diode_sigma = relative_sigma(kit, "pmos", *sizes[diode][:2], current, temp_c, series=sizes[diode][3],
+                                     name=diode)
         chains[reference] = math.hypot(core_sigma, math.sqrt(2.0) * diode_sigma) / replica_k
     return found, chains
 

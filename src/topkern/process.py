@@ -133,18 +133,47 @@ def _pelgrom(kit: Kit, device: str) -> Pelgrom:
         raise KitError(f"kit {kit.name} has no mismatch data for device {device}") from None
 
 
-def _area_um2(w_um: float, l_um: float) -> float:
-    if not (w_um > 0 and l_um > 0):
-        raise ValueError(f"W and L must be positive, got W={w_um} um, L={l_um} um")
-    return w_um * l_um
+def _positive(value: float, what: str, device: str, name: str | None) -> float:
+    if not value > 0:
+        label = f"device {name} ({device})" if name else f"device {device}"
+        raise ValueError(f"{label}: {what} = {value} um is not a positive size")
+    return value
 
 
-def sigma_vt_mv(kit: Kit, device: str, w_um: float, l_um: float) -> float:
-    return _pelgrom(kit, device).avt_mv_um / math.sqrt(_area_um2(w_um, l_um))
+def _units(series: int, device: str, name: str | None) -> int:
+    if isinstance(series, bool) or not isinstance(series, int) or series < 1:
+        label = f"device {name} ({device})" if name else f"device {device}"
+        raise ValueError(f"{label}: series = {series!r} is not a whole number of at least 1")
+    return series
 
 
-def sigma_beta_pct(kit: Kit, device: str, w_um: float, l_um: float) -> float:
-    return _pelgrom(kit, device).abeta_pct_um / math.sqrt(_area_um2(w_um, l_um))
+def _area_um2(w_um: float, l_um: float, device: str, name: str | None = None) -> float:
+    return _positive(w_um, "W", device, name) * _positive(l_um, "L", device, name)
+
+
+def sigma_vt_mv(kit: Kit, device: str, w_um: float, l_um: float, name: str | None = None) -> float:
+    return _pelgrom(kit, device).avt_mv_um / math.sqrt(_area_um2(w_um, l_um, device, name))
+
+
+def sigma_beta_pct(kit: Kit, device: str, w_um: float, l_um: float, name: str | None = None) -> float:
+    return _pelgrom(kit, device).abeta_pct_um / math.sqrt(_area_um2(w_um, l_um, device, name))
+
+
+def sigma_width_pct(kit: Kit, device: str, w_um: float, series: int = 1, name: str | None = None) -> float:
+    """Relative current sigma from the kit's W draw, which takes an instance's whole W once.
+
+    The fingers of one instance share that draw; the units of a series stack are instances of their own, so
+    their draws average over the stack.
+    """
+    w_um = _positive(w_um, "W", device, name)
+    return 100.0 * _pelgrom(kit, device).dw_nm * 1e-3 / w_um / math.sqrt(_units(series, device, name))
+
+
+def sigma_length_pct(kit: Kit, device: str, l_um: float, series: int = 1, name: str | None = None) -> float:
+    """Relative current sigma from the kit's L draw; l_um is the total L of a stack of series units."""
+    l_um = _positive(l_um, "L", device, name)
+    units = _units(series, device, name)
+    return 100.0 * _pelgrom(kit, device).dl_nm * 1e-3 * units / l_um / math.sqrt(units)
 
 # Model range of sg13_lv_nmos and sg13_lv_pmos used by the descriptions
 MOS_LENGTH_UM = (0.13, 10.0)

@@ -82,7 +82,8 @@ def wiring_from_netlist(path):
 def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_na=0.0, wiring=None):
     """Linearised row at the uniform background: every node a capacitance, every device a transconductance.
 
-    sizes gives W and L of each device as the models see it (a series device as one of its total L).
+    sizes gives W and L of each device as the models see it (a series device as one of its total L),
+    as kernel.engine_sizes does.
     wiring gives the wiring capacitance in fF by (node, pixel), as wiring_from_netlist reads it; without
     it every node gets the estimate of WIRE_FF.
     """
@@ -97,7 +98,7 @@ def row_model(coef, sizes, temp_c=27.0, background_na=kernel.BACKGROUND_NA, ib_n
         return sum(sizes[name][0] * sizes[name][1] for name in names)
 
     def mirror_gm(current, name):
-        w, l, _ = sizes[name]
+        w, l, *_ = sizes[name]
         ic = current * 1e9 / (NMOS_SPECIFIC_NA * w / l)
         return current / (SLOPE["nmos"] * ut) * 2.0 / (1.0 + math.sqrt(1.0 + 4.0 * ic))
 
