@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op gate-step
+.PHONY: all venv views refresh figures test unit signoff engine-op gate-step mirror-mc
 
 all: views figures
 
@@ -28,7 +28,7 @@ unit: venv
 signoff: views
 	signoff run signoff/gabor_row.toml
 
-test: unit engine-op gate-step signoff
+test: unit mirror-mc engine-op gate-step signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -37,3 +37,7 @@ engine-op: views
 
 gate-step: views
 	bash benches/gate_step.sh
+
+mirror-mc: venv
+	rm -rf build/mirror_mc
+	$(PYTHON) -m topkern.mirror_mc --out build/mirror_mc --jobs 2

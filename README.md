@@ -10,7 +10,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice, Magic, Netgen
 
 ```
 make        # build every view and print the engine's figures
-make test   # unit tests, the engine operating point, signoff run signoff/gabor_row.toml, then the open items
+make test   # unit tests, the mirror Monte Carlo, the engine operating point and gate-line step,
+            # signoff run signoff/gabor_row.toml, then the open items
 ```
 
 The first `make` creates a virtual environment in `.venv` with numpy, scipy, klayout and matplotlib.
@@ -28,7 +29,7 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 
 ## Sizing
 
-`topkern size` runs the sizing study: it allocates the engine's gate area for the best expected kernel-1 SNR of the mismatch model (`topkern.mismatch`) within the drawn-area bound of 1900 um2, the row model's settling bound (`topkern.settling`) and the kernel step's bounds, and writes `design/engine.toml`. `topkern size --first` writes the first sizing rule instead. `topkern study` prints the model's tables. The Sizing study report (`doc/sizing_study.rst`) gives the model, the optimiser, the systematic corner table, the model against ngspice and the median row measured on each sizing.
+`topkern size` runs the sizing study: it allocates the engine's gate area for the best expected kernel-1 SNR of the mismatch model (`topkern.mismatch`) within the drawn-area bound of 1900 um2, the row model's settling bound (`topkern.settling`) and the kernel step's bounds, and writes `design/engine.toml`. `topkern size --first` writes the first sizing rule instead. `topkern study` prints the model's tables. The model carries every term that the kit's mismatch library draws for an instance (threshold, mobility, W and L), and `make mirror-mc` (part of `make test`, about 20 s) holds it within 15% of 100 kit mismatch samples of one NMOS mirror in two shapes. The Sizing study report (`doc/sizing_study.rst`) gives the model, the optimiser, the systematic corner table, the model against ngspice and the median row measured on each sizing.
 
 ## Layout
 
