@@ -2,24 +2,22 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from topkern import calibration, kernel
+from topkern import calibration, kernel, kernels_run
 from topkern.cells import bias, engine
 from topkern.kernel_bench import point, read_calibration, read_sweep
-from topkern.kernels_run import spiceinit
-from topkern.post import read_header, read_references, read_values
+from topkern.kernels_run import COUNTS, TIME_POINTS, SimulationError, spiceinit
+from topkern.post import PostError, read_header, read_references, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 POWERUP = ROOT / "benches" / "powerup.sp"
 CELLS = ("gabor_engine", "gabor_bias", "gabor_row16")
 SAMPLES_US = (100.0, 300.0, 600.0)
-TIMEOUT_S = 3600
 
 # Core paths: engine device, replica prefix in gabor_bias, drain net of the replica, gate line, reference
 PATHS = [("MR", "R", "dr", "vr", "ir_ref"), ("M1", "G1", "d1", "v1", "i1_ref"),
@@ -33,28 +31,27 @@ def report(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def ngspice(deck, timeout=TIMEOUT_S):
+def ngspice(deck, points=None):
     """Run one deck in its own folder on one thread; the log sits beside it."""
     spiceinit(deck.parent)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"corner_study: ngspice did not finish {deck} within {timeout} s") from None
-    log = deck.with_suffix(".out")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-8:])
-        raise SystemExit(f"corner_study: ngspice failed on {deck}; last lines of {log}:\n{tail}")
-    return done.stdout
+        return kernels_run.run(deck, deck.parent, report, label="corner_study")
+    except SimulationError as error:
+        message = str(error)
+        if points and "TIME_POINTS" in message:
+            message += f"\nThe power-up's limit is {points} points, the larger of TIME_POINTS and 5 times --steps."
+        tail = "\n".join(deck.with_suffix(".out").read_text().strip().splitlines()[-8:])
+        raise SystemExit(f"corner_study: {message}\n{tail}") from None
+    except PostError as error:
+        raise SystemExit(f"corner_study: {error}") from None
 
 
 # Core ratios
 
 
-def lone_currents(folder, rows):
-    """Drain currents in A of lone devices at given terminal voltages, at the run's corner."""
-    lines = ["* lone devices at measured terminal voltages"] + read_header(folder / "run.sp")
+def lone_deck(header, rows):
+    """Deck of lone devices at given terminal voltages that echoes their drain and gate currents."""
+    lines = ["* lone devices at measured terminal voltages"] + header + [COUNTS]
     for label, device, volts in rows:
         for terminal in "dgsb":
             lines.append(f"v{terminal}_{label} {terminal}_{label} 0 {volts[terminal]:.10g}")
@@ -65,10 +62,15 @@ def lone_currents(folder, rows):
         lines += [f"let id_{label} = -i(vd_{label})", f'echo "id_{label} = $&id_{label}"',
                   f"let ig_{label} = -i(vg_{label})", f'echo "ig_{label} = $&ig_{label}"']
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def lone_currents(folder, rows):
+    """Drain currents in A of lone devices at given terminal voltages, at the run's corner."""
     deck = folder / "core_ratio.sp"
-    deck.write_text("\n".join(lines))
+    deck.write_text(lone_deck(read_header(folder / "run.sp"), rows))
     found = {}
-    for line in ngspice(deck, timeout=300).splitlines():
+    for line in ngspice(deck).splitlines():
         match = re.fullmatch(r"(i[dg]_\S+) = (\S+)", line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
@@ -192,6 +194,25 @@ def background_outputs(kernels_folder):
     return [1e9 * first[2 * (n + 1) + 1] for n in range(kernel.PIXELS)]
 
 
+def powerup_points(steps):
+    # Allow five times the least count, because a run only exceeds `steps` points where ngspice cuts the step
+    return max(TIME_POINTS, 5 * steps)
+
+
+def powerup_setup(header, entry, stop_us, steps, ramp_us):
+    """The corner's models, the schematic cells, kernel 1 and a run of at least `steps` steps."""
+    step_us = stop_us / steps
+    setup = [f".include {Path(header).resolve()}"]
+    setup += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS]
+    setup.append(f".param ir_ref={entry['ir_ref_na']}n i1_ref={entry['i1_ref_na']}n "
+                 f"i2_ref={entry['i2_ref_na']}n i3_ref={entry['i3_ref_na']}n ib_ref={entry['ib_ref_na']}n "
+                 f"neg3_on={entry['neg3']} ramp={ramp_us}u")
+    setup.append(COUNTS)
+    tran = f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u uic"
+    setup += [".control", *kernels_run.transient(tran, powerup_points(steps)), "write powerup.raw", ".endc"]
+    return setup
+
+
 def powerup(kernels_folder, folder, stop_us, steps, ramp_us):
     kernels_folder, folder = Path(kernels_folder), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -201,18 +222,13 @@ def powerup(kernels_folder, folder, stop_us, steps, ramp_us):
         raise SystemExit(f"corner_study: {header} is missing; run the kernels testbench at this corner first")
     step_us = stop_us / steps
 
-    # Deck: the corner's models, the schematic cells, kernel 1 and a run of at least `steps` steps
-    setup = [f".include {header.resolve()}"]
-    setup += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS]
-    setup.append(f".param ir_ref={entry['ir_ref_na']}n i1_ref={entry['i1_ref_na']}n "
-                 f"i2_ref={entry['i2_ref_na']}n i3_ref={entry['i3_ref_na']}n ib_ref={entry['ib_ref_na']}n "
-                 f"neg3_on={entry['neg3']} ramp={ramp_us}u")
-    setup += [".control", f"tran {step_us:g}u {stop_us:g}u 0 {step_us:g}u uic", "write powerup.raw", ".endc"]
+    # Write the deck
     deck = folder / "powerup.sp"
+    setup = powerup_setup(header, entry, stop_us, steps, ramp_us)
     deck.write_text(POWERUP.read_text().replace("{setup}", "\n".join(setup)))
     report(f"corner_study: power-up in {folder}, {stop_us:g} us, step at most {step_us:g} us")
     started = time.monotonic()
-    ngspice(deck)
+    ngspice(deck, points=powerup_points(steps))
     report(f"corner_study: power-up done in {time.monotonic() - started:.0f} s")
 
     names, values = read_raw(folder / "powerup.raw")

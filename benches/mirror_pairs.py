@@ -3,23 +3,31 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from topkern import mismatch
-from topkern.kernels_run import spiceinit
+from topkern import kernels_run
+from topkern.devices import relative_sigma, thermal_voltage_mv
+from topkern.kernels_run import COUNTS, SimulationError, spiceinit
+from topkern.post import PostError
 from topkern.process import load_kit
-
-TIMEOUT_S = 600
 
 
 def report(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def ngspice(deck):
+    """Run one deck in its folder, which is removed afterwards, so a failure quotes the end of the log."""
+    try:
+        return kernels_run.run(deck, deck.parent, report, label="mirror_pairs")
+    except SimulationError as error:
+        raise SystemExit(f"mirror_pairs: {error}\n{deck.with_suffix('.out').read_text()[-2000:]}") from None
+    except PostError as error:
+        raise SystemExit(f"mirror_pairs: {error}") from None
 
 
 def deck(kind, width, length, fingers, current_na, pairs, seed, temp_c):
@@ -29,7 +37,7 @@ def deck(kind, width, length, fingers, current_na, pairs, seed, temp_c):
     size = f"w={width}u l={length}u ng={fingers}"
     lines = [f"* {pairs} {model} pairs {width}/{length} um at {current_na} nA",
              f".lib {folder}/cornerMOSlv.lib mos_tt_mismatch",
-             f".option seed={seed}", f".temp {temp_c}", "vdd vdd 0 1.2"]
+             f".option seed={seed}", f".temp {temp_c}", COUNTS, "vdd vdd 0 1.2"]
     for pair in range(pairs):
         if kind == "nmos":
             lines += [f"i{pair} vdd g{pair} {current_na}n", f"xd{pair} g{pair} g{pair} 0 0 {model} {size}",
@@ -50,10 +58,7 @@ def copies(kind, width, length, fingers, current_na, pairs, seed, temp_c):
         folder = Path(folder)
         (folder / "pairs.sp").write_text(deck(kind, width, length, fingers, current_na, pairs, seed, temp_c))
         spiceinit(folder)
-        done = subprocess.run(["ngspice", "-b", "pairs.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-        if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
-            raise SystemExit(f"mirror_pairs: ngspice failed:\n{(done.stdout + done.stderr)[-2000:]}")
+        ngspice(folder / "pairs.sp")
         path = folder / "copies.txt"
         if not path.is_file():
             raise SystemExit("mirror_pairs: ngspice wrote no copy currents")
@@ -64,26 +69,31 @@ def copies(kind, width, length, fingers, current_na, pairs, seed, temp_c):
     return np.abs(values) * 1e9
 
 
-def slope(kind, width, length, fingers, currents_na, temp_c):
-    """gm/ID of one diode-connected device on the nominal tt models at each current, in 1/V."""
+def slope_deck(kind, width, length, fingers, current, temp_c):
+    """One diode-connected device on the nominal tt models, swept 1% either side of the current."""
     folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     model = f"sg13_lv_{kind}"
     source, terminals = ("vdd g", "g g 0 0") if kind == "nmos" else ("g 0", "g g vdd vdd")
+    lines = [f"* gm/ID of {model} {width}/{length} um", f".lib {folder}/cornerMOSlv.lib mos_tt",
+             f".temp {temp_c}", COUNTS, "vdd vdd 0 1.2", f"i1 {source} {current}n",
+             f"x1 {terminals} {model} w={width}u l={length}u ng={fingers}", ".control",
+             f"dc i1 {current * 0.99}n {current * 1.01}n {current * 0.02}n",
+             "wrdata gate.txt v(g)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slope(kind, width, length, fingers, currents_na, temp_c):
+    """gm/ID of one diode-connected device on the nominal tt models at each current, in 1/V."""
     found = {}
     with tempfile.TemporaryDirectory() as folder_name:
         work = Path(folder_name)
         spiceinit(work)
         for current in currents_na:
-            lines = [f"* gm/ID of {model} {width}/{length} um", f".lib {folder}/cornerMOSlv.lib mos_tt",
-                     f".temp {temp_c}", "vdd vdd 0 1.2", f"i1 {source} {current}n",
-                     f"x1 {terminals} {model} w={width}u l={length}u ng={fingers}", ".control",
-                     f"dc i1 {current * 0.99}n {current * 1.01}n {current * 0.02}n",
-                     "wrdata gate.txt v(g)", ".endc", ".end"]
-            (work / "slope.sp").write_text("\n".join(lines) + "\n")
-            done = subprocess.run(["ngspice", "-b", "slope.sp"], cwd=work, capture_output=True, text=True,
-                                  timeout=TIMEOUT_S)
-            if done.returncode != 0 or not (work / "gate.txt").is_file():
-                raise SystemExit(f"mirror_pairs: ngspice failed:\n{(done.stdout + done.stderr)[-2000:]}")
+            (work / "slope.sp").write_text(slope_deck(kind, width, length, fingers, current, temp_c))
+            (work / "gate.txt").unlink(missing_ok=True)
+            ngspice(work / "slope.sp")
+            if not (work / "gate.txt").is_file():
+                raise SystemExit("mirror_pairs: ngspice wrote no gate voltages")
             rows = np.loadtxt(work / "gate.txt", ndmin=2)
             if rows.shape[0] != 2:
                 raise SystemExit(f"mirror_pairs: {rows.shape[0]} points where 2 were expected")
@@ -118,8 +128,8 @@ def main(argv=None):
 
     # Compare with the model's pair sigmas, sqrt(2) times one device's
     kit = load_kit()
-    model = {kind: math.sqrt(2.0) * mismatch.relative_sigma(kit, args.kind, args.width, args.length, args.current,
-                                                            args.temp, incremental=kind == "incremental")
+    model = {kind: math.sqrt(2.0) * relative_sigma(kit, args.kind, args.width, args.length, args.current,
+                                                   args.temp, incremental=kind == "incremental")
              for kind in ("static", "incremental")}
     print(f"static copy ratio sigma {100 * np.std(static, ddof=1):.3f}% (mean {100 * np.mean(static):+.3f}%), "
           f"model {100 * model['static']:.3f}%")
@@ -134,7 +144,7 @@ def print_slope(args):
     currents = [2.0, 15.0, 30.0, 60.0]
     found = slope(args.kind, args.width, args.length, args.fingers, currents, args.temp)
     weak = found[2.0]
-    print(f"gm/ID at 2 nA {weak:.2f} 1/V (n = {1e3 / (weak * mismatch.thermal_voltage_mv(args.temp)):.3f})")
+    print(f"gm/ID at 2 nA {weak:.2f} 1/V (n = {1e3 / (weak * thermal_voltage_mv(args.temp)):.3f})")
     for current in currents[1:]:
         ratio = found[current] / weak
         root = 2.0 / ratio - 1.0

@@ -67,8 +67,8 @@ def transient(command, points=TIME_POINTS):
     return [f"stop after {points}", command]
 
 
-def run(deck, folder, report):
-    report(f"kernels: ngspice {deck.name}")
+def run(deck, folder, report, label="kernels"):
+    report(f"{label}: ngspice {deck.name}")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
