@@ -408,8 +408,10 @@ short ngspice runs of single devices and small groups on the kit's models.
      - the engine operating point prints switch_gate_pct; with the switch
        and its pull-up at 0.3/0.13 um it is 0.0003% to 0.033% of N3D's
        current at kernel 1 of the table and at most 0.88% at kernel 4
-       (ff_cold), against 53% at 1/0.5 um (make engine-op on 45741de and
-       7362132)
+       (ff_cold), from make engine-op in the .ci/run on 9d6fe47; at
+       1/0.5 um it was 0.032% to 1.95% and 53.4% at kernel 4 at ff_cold
+       (make engine-op on 652c009, schematic, repeated on 7362132 with the
+       same figures; 53.6% on the extracted netlist)
    * - 34
      - The current of every sample is a figure of the project's own (minor).
      - As a stretch row left unmet on the list it would block the release
@@ -425,3 +427,101 @@ short ngspice runs of single devices and small groups on the kit's models.
        point and transient with it.
      - CI's stage times are counted on 2 cores with each change.
      - CI's printed stage times; the closing note of each change
+
+Review of the mirrors' inversion level and form
+-----------------------------------------------
+
+After the mirror-headroom work recorded the margin at kernel 4 as out of
+reach, one NMOS mirror was measured on the kit's models (single devices,
+small stacks and a 100-sample kit Monte Carlo, one thread a run, fixed seeds)
+and the plan changed: the NMOS mirrors' W/L is chosen for headroom, N1, N3 and
+NB take a new form judged on copy gain over the corners, the mismatch model
+carries the kit's W and L terms, and the headroom bound is held at kernel 1.
+One reviewer with no part in the change read it with the same decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - #
+     - Finding (severity)
+     - Why it fails
+     - What the project does
+     - State
+   * - 36
+     - At W/L 0.06 the diode of N3 is not saturated at ff, 85 C, whatever its
+       cascode does (serious).
+     - At 16 nA a 0.6/10 um diode has 89 mV of V_GS there (2.9 U_T), and an
+       uncascoded copy at 0.3 V carries 14.4% more; W/L 0.015 gives 182 mV
+       and 1.5%. At kernel 4's 0.52 nA stacks of 2, 8 and 16 units of
+       0.3/10 um give only 25 mV, 62 mV and 88 mV.
+     - The NMOS mirrors become stacks near W/L 0.015, chosen for headroom at
+       kernel 1 at ff, 85 C, 1.08 V and for the input ceiling at ss, -20 C,
+       1.08 V; at kernels 2 to 4 the margin is reported and listed.
+     - the stack V_GS and leakage at 0.52 nA: ``benches/studies/n3_stack.sp``
+       (Engine operating point report, Missed bounds); the new mirrors and
+       their margins at the corners and crossings: not built yet (the NMOS
+       mirrors issue)
+   * - 37
+     - The inversion level does not improve matching at a fixed settling
+       time, and the model leaves out the kit's W and L terms (serious).
+     - Two 24 um2 devices at 64 nA: copy sigma 1.93% to 1.02% from W/L 0.06
+       to 0.0038, gate-line time constant 0.20 us to 0.90 us, so sigma times
+       the square root of tau stays within 10%. A 0.3 um unit carries 1.3%
+       of current error from W alone.
+     - The study trades group area against the settling bound directly. The
+       model carries the W and L terms of every instance and is checked
+       against a kit Monte Carlo of one mirror.
+     - the W and L terms in ``topkern.devices.relative_sigma`` with their
+       tests (``tests/test_mismatch.py``); ``make mirror-mc`` in
+       ``make test``, where the model lies within 8% of 100 kit samples in
+       both shapes (Sizing study, The model against a kit Monte Carlo); the
+       area against settling trade: not built yet (the median-row issue)
+   * - 38
+     - A cascode line from vcn cannot serve the NMOS mirrors over the corners
+       and kernels (serious).
+     - vcn follows IB_REF, which rises sixfold from kernel 1 to kernel 4
+       while the mirror currents fall; the record's N3 copies carry 9.65% too
+       much at ff, 85 C.
+     - N1, N3 and NB become self-cascoded composites (or another form that
+       holds the copy-gain bound), and NB's replica takes the same form.
+     - not built yet (the NMOS mirrors issue: engine_op copy gains at the
+       five conditions, the kernels testbench at ff, 85 C, 1.08 V)
+   * - 39
+     - The copies that sink from S nodes cannot hold the diode's V_GS as
+       their V_DS, and a static copy error does not show what moves the
+       kernel (serious).
+     - V(S) sits at 0.26 V to 0.36 V, and an N1 copy at W/L 0.015 with its
+       drain at 0.25 V has a small-signal gain of 0.983 at tt and 0.973 at
+       ss_hot, which puts kernel 1 at 21.6 dB.
+     - Each copy's stack fits under the lowest V(S) of each condition with
+       50 mV to spare, and its small-signal gain with its output at that
+       V(S) stays within 0.3% of its tt value.
+     - not built yet (the NMOS mirrors issue: engine_op copy gains and
+       stack margins)
+   * - 40
+     - The headroom row has no feasible sizing (serious).
+     - It asks the diode's V_GS to cover its V_DS, a cascode's saturation
+       voltage and 50 mV, about 0.30 V at 85 C, which no W/L gives N3 while
+       N1 still fits under V(S).
+     - The row is replaced by the sink-headroom, input-ceiling and copy-gain
+       bounds.
+     - not built yet (the NMOS mirrors issue); the old margin stays on the
+       open list with its figures
+   * - 41
+     - The W/L was judged at 16 nA and 64 nA while kernel 1 runs from about
+       9 nA to 107 nA (minor).
+     - N3D at 9.4 nA has 150 mV at W/L 0.015 at ff, 85 C, and N1D at 107 nA
+       reaches 0.454 V to 0.644 V at ss, -20 C.
+     - Every headroom bound is evaluated over the currents the benches drive,
+       from the network model.
+     - not built yet (the NMOS mirrors issue)
+   * - 42
+     - The settling caps were stated for W/L 0.06 only (minor).
+     - An N1 group of three 90 um2 stacks has a gate-node time constant of
+       2.44 us to 2.88 us at W/L 0.015, so its cap falls to about 62 um2 to
+       86 um2.
+     - The caps are stated per W/L from the settling model against the
+       study's 35 us at ss_hot.
+     - not built yet (the median-row issue: the settling model against the
+       step testbench)

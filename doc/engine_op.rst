@@ -114,7 +114,7 @@ The sign switch SW and its pull-up PU are drawn at 0.3/0.13 um (1/0.5 um and 0.5
      - 0.67
      - 0.0086
 
-The corners come from ``make engine-op`` (extracted) on 7362132 and on 45741de, the crossings from ``ENGINE_OP_CONFIG=signoff/crossings.toml ENGINE_OP_CORNERS="ff_hot_low ss_cold_low" ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh`` on the same two commits. After the change the calibration at tt moved I3_REF by 1.0% for kernel 4 and by less than 0.1% for the other kernels, and the mirror margins and V_DS differences of the table above moved by at most 0.4 mV.
+The corners come from ``make engine-op`` on 7362132 and on 45741de (kernel 1 of the table gives the same figures on either netlist, and kernel 4 is from the schematic runs; the extracted netlist gives 53.6% in place of 53.4% at ff_cold before the change, ``make engine-op`` on 652c009 and 7362132), the crossings from ``ENGINE_OP_CONFIG=signoff/crossings.toml ENGINE_OP_CORNERS="ff_hot_low ss_cold_low" ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh`` on the same two commits. After the change the calibration at tt moved I3_REF by 1.0% for kernel 4 and by less than 0.1% for the other kernels, and the mirror margins and V_DS differences of the table above moved by at most 0.4 mV.
 
 The switch was first moved rather than shrunk. A trial that put it in the N3 copies' sources, where its gate current flows to vss, and dropped the pull-up and inverter (not kept) widened the first rule's predicted box from 57.5 um to 58.5 um, 1901.3 um2 against the 1900 um2 bound, because the copies' common source becomes a routed net. ``topkern size`` then chose another style of the optimiser, so that trial was stopped before calibration. The smaller switch keeps the box at 57.5 um x 32.5 um, and ``topkern size`` still keeps the first rule.
 
@@ -213,7 +213,7 @@ The figures below come from scratch runs of ``benches/engine_op.sp`` on that net
 
 What it gains: every margin and V_DS difference of the rule is met at the three corners and at ss, -20 C, 1.08 V for all kernels, and at ff, 85 C, 1.08 V for all but N3 at kernel 4, with every copy within 0.6% of its diode there. The supply current rises by 18 nA to 28 nA a pixel at kernel 1's uniform input.
 
-What it does not reach: N3 at kernel 4 at ff, 85 C, 1.08 V. N3D carries 0.52 nA there, and an ngspice operating point of the kit's models alone (scratch deck, not kept) gives 0.63 nA through a 0.3/20 um NMOS and 1.01 nA through a 0.3/10 um one at V_GS = 0 and V_DS = 0.1 V at that corner. The mirror would need a gate line below 0 V, so the pair pins it at 0 V, the input node falls to 60 mV and the copies carry 21% too much. At that crossing kernel 4's I3_REF of 0.59 nA lies below what one minimum-width device leaks.
+What it does not reach: N3 at kernel 4 at ff, 85 C, 1.08 V. N3D carries 0.52 nA there, and an ngspice operating point of the kit's models alone (scratch deck, not kept) gives 0.63 nA through a 0.3/20 um NMOS and 1.01 nA through a 0.3/10 um one at V_GS = 0 and V_DS = 0.1 V at that corner. The mirror would need a gate line below 0 V, so the pair pins it at 0 V, the input node falls to 60 mV and the copies carry 21% too much. At that crossing kernel 4's I3_REF of 0.59 nA lies below what one minimum-width device leaks. The deck ``benches/studies/n3_stack.sp`` gives the same two leakage figures, and 0.13 nA for a stack of eight 0.3/10 um units, so leakage binds a single device only (section Missed bounds).
 
 Why it is not adopted. The gate line is now charged by the pair's output current, a tenth or a fifth of the mirror's, instead of by the whole input current, and the loop has a second high-impedance node at the input. A scratch transient of the same netlist with a 10% input step (the step of ``benches/gate_step.sp``, with the gate lines n1g and n3g) gave:
 
@@ -350,4 +350,4 @@ The N1 and N3 mirror devices sit at 96 mV to 167 mV at the three corners, so all
 
 At ff, 85 C and 1.08 V, N3D's gate-source voltage falls to 92 mV, so N3DK has 7 mV, N3D has 85 mV against 142 mV for N3SA, and the N3 copies carry 9.65% too much. NB is 22.2% high there, because its replica string in gabor_bias sits lower than the engine's, and M1 has only 84 mV across it. That is what is left of kernel 1's error at this crossing (Sizing study report, section Mending the hot and crossing corners).
 
-The headroom margin of finding 27 of the design review is missed at kernel 4 at every corner and both crossings, at worst -142.0 mV (N1D at ss_hot and at ff, 85 C, 1.08 V, ``make engine-op`` and the crossing runs on 45741de), and it is out of reach for this engine. At ff, 85 C the gate line of a diode-connected mirror sits near 0.05 V at the smallest currents, far under the diode's own V_DS plus its cascode's 142 mV. A follower cannot lift it by a shift that also fits ss, -20 C, 1.08 V, and a loop that holds the input node up (the second attempt) meets the rule everywhere but at N3 at kernel 4, where the current to be copied lies below one minimum-width device's leakage at V_GS = 0. Three attempts are recorded above: follower-driven gate lines (drawn, calibrated and signed off on a branch), input nodes held near V(S), and a high-gain pair. The best figure of any of them is the second attempt's 69.3 mV at every corner and crossing with N3 at kernel 4 at ff, 85 C, 1.08 V left out (-131.6 mV there), and its gate lines settle 2 to 7 times slower than the diode connection. The record keeps its diode-connected mirrors, and the shortfall stands on the open list with these figures.
+The headroom margin of finding 27 of the design review is missed at kernel 4 at every corner and both crossings, at worst -142.0 mV (N1D at ss_hot and at ff, 85 C, 1.08 V, ``make engine-op`` and the crossing runs on 45741de), and it is out of reach for this engine. At ff, 85 C the gate line of a diode-connected mirror sits near 0.05 V at the smallest currents, far under the diode's own V_DS plus its cascode's 142 mV. A follower cannot lift it by a shift that also fits ss, -20 C, 1.08 V, and a loop that holds the input node up (the second attempt) meets the rule everywhere but at N3 at kernel 4, where the diode's V_GS at 0.52 nA stays too small. A diode-connected stack of 0.3/10 um units gives 25 mV with two units, 62 mV with eight and 88 mV with sixteen, still short of the cascode's 142 mV (``benches/studies/n3_stack.sp``, run with ngspice at ff, 85 C). Leakage at V_GS = 0 and V_DS = 0.1 V sets no bound of its own. It is 1.01 nA for one 0.3/10 um device, above the 0.52 nA, but 0.13 nA for a stack of eight (the same run). Three attempts are recorded above: follower-driven gate lines (drawn, calibrated and signed off on a branch), input nodes held near V(S), and a high-gain pair. The best figure of any of them is the second attempt's 69.3 mV at every corner and crossing with N3 at kernel 4 at ff, 85 C, 1.08 V left out (-131.6 mV there), and its gate lines settle 2 to 7 times slower than the diode connection. The record keeps its diode-connected mirrors, and the shortfall stands on the open list with these figures.

@@ -13,7 +13,14 @@ The sizing study sizes every transistor of gabor_engine for the best expected ke
 The mismatch model
 ------------------
 
-The model (``topkern.mismatch``) is the linearised 16-pixel network of kernel 1, at the background currents that the calibrated IR_REF and IB_REF give. Each device of a pixel carries a relative error of its small-signal current with a sigma from the kit's Pelgrom constants (3.9 mV um and 0.5 %um for sg13_lv_nmos, 2.2 mV um and 0.33 %um for sg13_lv_pmos), taken through gm/ID, 1/(n U_T) with n = 1.3 for NMOS and 1.4 for PMOS at the corner's temperature, and the factor 1/sqrt(1 + 4 IC) of an incremental copy gain, with IC from its own current and a specific current of 800 nA per square (NMOS) or 250 nA per square (PMOS). An error moves the entries of the network matrix along the device's path (M1 moves its own term and both neighbour sinks, N1D both sinks, N1L one sink, PR and PO the pixel's output copy, and so on), and the change of the 16 taps follows from the inverse matrix. The expected error energy is the sum over every device of every pixel of its squared tap change times its sigma squared. Each replica chain of gabor_bias (core unit and PMOS diode, a 2 x 2 array) is one static error common to the row. The Monte Carlo of the model draws every error and solves the network equations, so it keeps the second-order terms; its tails are longer than the linear model's. The section The model against ngspice tells how the first form of the model (background without Ib, static gm/ID factor, every PMOS in weak inversion) was found 5.5 dB pessimistic and mended.
+The model (``topkern.mismatch``) is the linearised 16-pixel network of kernel 1, at the background currents that the calibrated IR_REF and IB_REF give. Each device of a pixel carries a relative error of its small-signal current with every term that the kit's mismatch library draws for an instance:
+
+- the threshold voltage (3.9 mV um for sg13_lv_nmos, 2.2 mV um for sg13_lv_pmos over the square root of the gate area), taken through gm/ID, 1/(n U_T) with n = 1.3 for NMOS and 1.4 for PMOS at the corner's temperature, and the factor 1/sqrt(1 + 4 IC) of an incremental copy gain, with IC from its own current and a specific current of 800 nA per square (NMOS) or 250 nA per square (PMOS);
+- the mobility (0.5 %um and 0.33 %um over the square root of the gate area);
+- the width, 4 nm over the instance's whole W, because the kit draws W once for an instance and its fingers share that draw;
+- the length, 2 nm over the instance's L.
+
+The mobility, width and length terms scale the current at every level, so they count in full in the small-signal error too. The units of a series stack are instances of their own, so the width and length terms of a stack of N units fall by the square root of N. A 0.3 um wide unit carries 1.33% of current error from its width alone. In a stack of eight 0.3/10 um units at 64 nA and tt the width term (0.47%) is as large as the threshold term (0.46%), so a model without it misses a third of that mirror's error (``topkern.devices.relative_sigma``, and the section The model against a kit Monte Carlo). An error moves the entries of the network matrix along the device's path (M1 moves its own term and both neighbour sinks, N1D both sinks, N1L one sink, PR and PO the pixel's output copy, and so on), and the change of the 16 taps follows from the inverse matrix. The expected error energy is the sum over every device of every pixel of its squared tap change times its sigma squared. Each replica chain of gabor_bias (core unit and PMOS diode, a 2 x 2 array) is one static error common to the row. The Monte Carlo of the model draws every error and solves the network equations, so it keeps the second-order terms; its tails are longer than the linear model's. The section The model against ngspice tells how the first form of the model (background without Ib, static gm/ID factor, every PMOS in weak inversion) was found 5.5 dB pessimistic and mended.
 
 The sensitivity of a tap to a device, by the linear model and by a finite difference of the network equations, agrees within 2% for N1L, P1, M3, PO and P2R and for the M1 replica chain (``tests/test_mismatch.py``). A first comparison of static copy sigmas on lone mirror pairs (150 seeds of the kit's mismatch section at tt, a deck run by hand and not kept) gave 4.48% against the first model's 4.42% for a 0.8/8 um NMOS pair at 55 nA, 2.68% against 3.04% for a 2/4 um PMOS pair and 4.66% against 3.75% for a 4.8/4 um NMOS pair at 30 nA. ``benches/mirror_pairs.py`` then measured the static and incremental copy sigmas that the mended model uses (section The model against ngspice).
 
@@ -22,7 +29,7 @@ The optimiser
 
 The optimiser (``topkern.sizing``) allocates gate area to the matched groups in proportion to sqrt(Q_g), where Q_g is the group's summed squared sensitivity times its sigma squared times its area at ff_cold. That gives the least expected error for a given total area. The groups are the core (MR, M1, M2 and M3, widths in proportion to 1 : g1 : g2 : g3 so that the four run at one current density), PR/PO, P1/P1C, P2/P2L/P2R, P3/P3C, N1D/N1L/N1R and N3D/N3SA/N3SB. The cascodes, the sign switch, the inverter and NB keep the first rule, because they move the kernel by less than 0.1% of the error or not at all.
 
-For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirrors hold their W/L, and a mirror longer than 10 um is drawn as units in series (``series`` in the record). The first rule is the starting candidate, and a style replaces it only with a better expected SNR.
+For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirrors hold their W/L, and a mirror longer than 10 um is drawn as units in series (``series`` in the record). The first rule is the starting candidate, and a style replaces it only when its expected SNR is at least 1 dB better (``sizing.REPLACE_MARGIN_DB``). A smaller lead lies within the model's error between sizings and within the spread of a 30-sample median (section The median row on the extracted row), so it would swap a laid-out and signed-off record for a tie.
 
 .. list-table:: Bounds of the optimiser
    :header-rows: 1
@@ -30,7 +37,7 @@ For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 
    * - Bound
      - How it is applied
    * - mismatch
-     - sigma at ff_cold, the worst corner for weak-inversion matching
+     - sigma at ff_cold, the worst corner for weak-inversion matching, with the threshold, mobility, width and length terms of every instance
    * - engine box at most 1900 um2
      - the drawn-area model (Layout report) of every candidate
    * - core inversion coefficient at most 0.1
@@ -53,7 +60,7 @@ The settling model is the small-signal row at the background: a capacitance on e
 The chosen sizing
 -----------------
 
-The record holds the first rule's sizes. With the NMOS mirrors at W/L 0.06, which the hot and crossing corners need (section Mending the hot and crossing corners), the best style of the optimiser (fingers near 1.5 um, PMOS and core L = 4 um) reached 15.03 dB expected at ff_cold in a 61.0 um x 31.0 um box, against 15.06 dB for the first rule in its 57.5 um x 32.5 um box, so ``topkern size`` keeps the first rule (``topkern size`` on the commit of this report). The engine holds 266.7 um2 of gate (184.8 um2 in the devices that move the kernel) in 1868.8 um2. The model's kernel-1 settling at 85 C is 7.7 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient stays under 0.1.
+The record holds the first rule's sizes. With the NMOS mirrors at W/L 0.06, which the hot and crossing corners need (section Mending the hot and crossing corners), the best style of the optimiser (fingers near 1.5 um, PMOS and core L = 4 um) reached 14.90 dB expected at ff_cold in a 61.0 um x 31.0 um box, 0.007 dB above the first rule's 14.90 dB in its 57.5 um x 32.5 um box, so ``topkern size`` keeps the first rule (``topkern size`` on the commit of this report). Before the model carried the width and length terms the same style stood 0.03 dB below the first rule (15.03 dB against 15.06 dB). The engine holds 266.7 um2 of gate (184.8 um2 in the devices that move the kernel) in 1868.8 um2. The model's kernel-1 settling at 85 C is 7.6 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient stays under 0.1.
 
 .. list-table:: Devices of the record (``design/engine.toml``)
    :header-rows: 1
@@ -85,19 +92,19 @@ The record holds the first rule's sizes. With the NMOS mirrors at W/L 0.06, whic
      - Median of 30 samples (dB)
      - Share at 20 dB or more
    * - tt
-     - 16.53
-     - 17.33
+     - 16.30
+     - 17.01
      - 0.27
    * - ss_hot
-     - 18.04
-     - 18.90
+     - 17.72
+     - 18.46
      - 0.40
    * - ff_cold
-     - 15.06
-     - 15.77
-     - 0.23
+     - 14.90
+     - 15.54
+     - 0.17
 
-At ff_cold the N1 mirrors carry 37% of the expected error (N1D alone 19.5%), P1 and P1C 16%, M2 and its replica chain 15%, and the four replica chains together 15%.
+At ff_cold the N1 mirrors carry 38% of the expected error (N1D alone 20.3%), P1 and P1C 16%, M2 and its replica chain 15%, and the four replica chains together 14%. The width and length terms cost the record 0.16 dB to 0.32 dB of expected SNR (16.53 dB, 18.04 dB and 15.06 dB at tt, ss_hot and ff_cold before), most of it in the 0.6 um wide NMOS mirrors.
 
 .. list-table:: Expected kernel-1 SNR at ff_cold against the groups' gate area, fingers near 1.5 um, NMOS mirrors at W/L 0.06, PMOS and core L = 4 um (``topkern study``)
    :header-rows: 1
@@ -107,19 +114,19 @@ At ff_cold the N1 mirrors carry 37% of the expected error (N1D alone 19.5%), P1 
      - Drawn box (um2)
    * - 100
      - 13.0
-     - 1738
+     - 1860
    * - 200
      - 14.8
-     - 2244
+     - 2604
    * - 400
      - 17.5
-     - 3380
+     - 3484
    * - 800
      - 20.3
      - 4554
    * - 1600
      - 23.1
-     - 6300
+     - 6100
 
 SNR grows by about 3 dB for each doubling of area, as the review's estimate expects. On the model, a median of 20 dB at ff_cold needs about 700 um2 to 800 um2 of gate in the groups, and the generator draws that in more than twice the 1900 um2 the study allows, because the W/L 0.06 mirrors are long, narrow devices. The engine's area, not the allocation, limits the result.
 
@@ -159,12 +166,16 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
      - 18.21 / 18.52 / 16.68
      - 0.30 / 0.40 / 0.23
      - 17.33 / 18.90 / 15.77
+   * - the record with the sign switch and its pull-up at 0.3/0.13 um (the .ci/run on 9d6fe47)
+     - 17.33 / 18.02 / 16.38
+     - 0.17 / 0.20 / 0.20
+     - 17.01 / 18.46 / 15.54, with the width and length terms
 
-The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
+The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. The sign switch's resizing (45741de) changed the netlist and so dealt the fixed seeds afresh: the same sizing then gave 5, 6 and 6 of 30 samples at 20 dB or more, and the model with the width and length terms lies within 0.84 dB of the testbench at every corner (the last row). No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
 
 A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 4`` on commit 0557734, samples 70001 to 70030), gave medians of 18.27 dB, 18.95 dB and 17.78 dB at tt, ss_hot and ff_cold, with 9, 12 and 7 of 30 samples at 20 dB or more. The pass counts equal those of the fixed seeds while the samples differ (seed 1 gave 10.67 dB at tt, seed 70001 19.92 dB), and the medians lie within 1.1 dB of theirs.
 
-The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). The current model's 400 nA bound at ss_hot leaves no room for this spread.
+The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record on 0557734 it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). With the sign switch resized, the .ci/run on 9d6fe47 gives 312 nA to 586 nA at tt, 331 nA to 560 nA at ss_hot and 297 nA to 616 nA at ff_cold, with 7, 7 and 9 samples above 450 nA. The current model's 400 nA bound at ss_hot leaves no room for this spread.
 
 Systematic error and temperature
 --------------------------------
@@ -1048,6 +1059,8 @@ The decomposition shows no wrong path in ``kernel._paths``. Once each device's s
      - 3.79
      - 3.52
 
+The model columns are the mended model's, before it carried the kit's width and length terms. With those terms (``topkern.devices.relative_sigma`` on the commit of this report) the model's static and incremental pair sigmas are 4.38% and 3.32% for N1, 5.59% and 4.90% for N3, 2.26% and 1.81% for P1, 2.52% and 2.15% for PR and PO, 2.66% and 2.36% for P2, and 3.63% and 3.52% for MR.
+
 The incremental error of the N1 pair is 26% below its static error, and that of the P1 pair 23% below it. The old model gave the N1 pair 5.12% (static, at 27 nA) and the P1 pair 3.04% (weak inversion), so its N1 variance was 2.2 times and its P1 variance 2.3 times the incremental variance measured here.
 
 The specific current of the PMOS, 250 nA per square, comes from the gm/ID of a 2/4 um diode on the kit's nominal tt models (``benches/mirror_pairs.py pmos 2 4 1 --slope``): 238 to 267 nA per square at 15 nA to 60 nA. The same run on a 0.8/8 um NMOS gives 783 to 823 nA per square, which confirms the 800 nA of the NMOS.
@@ -1090,8 +1103,35 @@ The gap to the extracted row at tt falls from 5.55 dB to 1.50 dB (0.81 dB at ss_
 What is left
 ~~~~~~~~~~~~
 
-- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 18% (PMOS) above the mended model, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``topkern.devices.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
+- **Slope factor.** Every pair in the table above is 6% to 8% (NMOS) and 13% to 18% (PMOS) above the mended model, and 4% to 8% and 12% to 17% above the model with its width and length terms, static and incremental alike. The gm/ID run gives n = 1.21 for the NMOS and 1.22 for the PMOS at 2 nA, where the model takes 1.3 and 1.4 (``topkern.devices.SLOPE``, which also sets the static output sigma and the settling model). A trial with 1.21 and 1.22 in the mismatch model alone, not committed, gave 15.51 dB at tt (expected 15.08 dB), 17.12 dB at ss_hot and 13.80 dB at ff_cold, and 0.0310 of error energy at tt. The slopes stay until the owners of those models take the kit's values too.
 - **Whole row above the sum of its groups.** The groups add up to 0.0247, and the whole row measured 0.0349 (29 samples) and 0.0449 (59 samples), with a long tail (9.30 dB at worst in seeds 1 to 30 and 3.45 dB in seeds 31 to 60). The model's own network solve carries some of this (0.0327 against 0.0257 for the linear model, 600 samples), because the second-order terms of the near-resonant matrix add energy. The rest is not explained here.
 - **Groups the model leaves out.** The cascodes gave 0.00015 and NB with the sign switch nothing measurable. The bias block gave 0.00468 against 0.00323 for the four replica chains, which is 1.4 standard errors apart. Its servos, cascode lines and the V(S) reference were not split further.
 - **Schematic against extracted row.** The schematic row gave a median of 15.69 dB and the extracted row 17.95 dB at tt. No decomposition was run on the extracted row, and the seeds of the two netlists do not draw the same offsets, so this difference is not explained here.
 - The decomposition was run at tt only and for the first sizing only. ss_hot, ff_cold and the optimiser's sizing were not run on ngspice here.
+
+The model against a kit Monte Carlo
+-----------------------------------
+
+The width and length terms of the model are checked against the kit's own mismatch library on one NMOS mirror: a diode and one copy of equal size at 64 nA, tt and 27 C, the copy's drain held at 0.3 V. The testbench ``benches/mirror_mc.sp`` is run in two shapes, the record's N1 and N3 device (0.6/10 um with 2 fingers) and a stack of eight 0.3/10 um units in series, each unit an instance of its own. Each shape runs 100 samples with the fixed seeds 1 to 100, one ngspice process and one folder a sample. You run it with::
+
+    make mirror-mc          # python -m topkern.mirror_mc --out build/mirror_mc --jobs 2, about 20 s
+
+``make test`` runs it before sign-off. It fails when the model's sigma of the copy error, sqrt(2) times one device's static sigma from ``topkern.devices.relative_sigma``, lies more than 15% from the sigma of the 100 samples in either shape, and when a sample is missing or cannot be read.
+
+.. list-table:: Sigma of the copy error of 100 kit mismatch samples at 64 nA, tt, 27 C (``make mirror-mc`` on the commit of this report)
+   :header-rows: 1
+
+   * - Shape
+     - ngspice (%)
+     - Model without width and length (%)
+     - Model (%)
+   * - 0.6/10 um, 2 fingers
+     - 3.922
+     - 3.819 (-2.6%)
+     - 3.934 (+0.3%)
+   * - 0.3/10 um x 8 in series
+     - 1.017
+     - 0.666 (-34.5%)
+     - 0.943 (-7.3%)
+
+Without the width and length terms the model gave the stack a third less error than the kit draws, and with them both shapes lie within 8%. The stack's 1.017% agrees with the 1.02% that finding 37 of the design review measured for two 24 um2 devices at W/L 0.0038 and 64 nA. The mean copy error is +1.01% for the record's shape and -1.85% for the stack, because the copy's drain at 0.3 V sits above the 0.6/10 um diode's V_GS (0.25 V, seed 1) and below the stack's (0.52 V), and it does not enter the check.
