@@ -408,8 +408,8 @@ short ngspice runs of single devices and small groups on the kit's models.
      - the engine operating point prints switch_gate_pct; with the switch
        and its pull-up at 0.3/0.13 um it is 0.0003% to 0.033% of N3D's
        current at kernel 1 of the table and at most 0.88% at kernel 4
-       (ff_cold), from make engine-op in the .ci/run on 9d6fe47; at
-       1/0.5 um it was 0.032% to 1.95% and 53.4% at kernel 4 at ff_cold
+       (ff_cold), from make engine-op in the .ci/run on f7f6ea1 (9d6fe47
+       gave the same); at 1/0.5 um it was 0.032% to 1.95% and 53.4% at kernel 4 at ff_cold
        (make engine-op on 652c009, schematic, repeated on 7362132 with the
        same figures; 53.6% on the extracted netlist)
    * - 34

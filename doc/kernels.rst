@@ -639,7 +639,7 @@ Both also leave the intended state (state_factor_max 4.6 to 5.2 and 9.1 to 9.5).
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 32.97 dB and 403.8 nA (both at ss_hot), with 8.97 dB and 46.2 nA of margin (Results on the extracted row, on 45741de, and the same figures in the .ci/run on 9d6fe47). The median row is not: 5, 6 and 6 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 17.33 dB, 18.02 dB and 16.38 dB), and 7, 7 and 9 samples draw more than 450 nA per pixel, at most 616.0 nA at ff_cold (the same run). Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 32.97 dB and 403.8 nA (both at ss_hot), with 8.97 dB and 46.2 nA of margin (Results on the extracted row, on 45741de, and the same figures in the .ci/run on f7f6ea1). The median row is not: 5, 6 and 6 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 17.33 dB, 18.02 dB and 16.38 dB), and 7, 7 and 9 samples draw more than 450 nA per pixel, at most 616.0 nA at ff_cold (the same run). Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
 - At the crossings (Results on the extracted row, ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on 45741de) every kernel row is met. At ff, 85 C, 1.08 V the row draws 488.6 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.8% above the model (486.7 nA and 36.1% on dfc7f9b, before the sign switch was resized). There the NMOS mirrors' diode-side cascodes have no V_DS left, so the N3 copies and NB carry too much (Engine operating point, Mirror headroom of the record and Missed bounds). At ss, -20 C, 1.08 V every row is met with 395.7 nA per pixel. The current miss stands on the open list.
 - M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
 - The plus-sign case draws 424.5 nA to 431.5 nA per pixel at the three corners and 474.9 nA at ff, 85 C, 1.08 V (on 45741de). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.

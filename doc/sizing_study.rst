@@ -166,7 +166,7 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
      - 18.21 / 18.52 / 16.68
      - 0.30 / 0.40 / 0.23
      - 17.33 / 18.90 / 15.77
-   * - the record with the sign switch and its pull-up at 0.3/0.13 um (the .ci/run on 9d6fe47)
+   * - the record with the sign switch and its pull-up at 0.3/0.13 um (the .ci/run on f7f6ea1)
      - 17.33 / 18.02 / 16.38
      - 0.17 / 0.20 / 0.20
      - 17.01 / 18.46 / 15.54, with the width and length terms
@@ -175,7 +175,7 @@ The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, 
 
 A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 4`` on commit 0557734, samples 70001 to 70030), gave medians of 18.27 dB, 18.95 dB and 17.78 dB at tt, ss_hot and ff_cold, with 9, 12 and 7 of 30 samples at 20 dB or more. The pass counts equal those of the fixed seeds while the samples differ (seed 1 gave 10.67 dB at tt, seed 70001 19.92 dB), and the medians lie within 1.1 dB of theirs.
 
-The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record on 0557734 it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). With the sign switch resized, the .ci/run on 9d6fe47 gives 312 nA to 586 nA at tt, 331 nA to 560 nA at ss_hot and 297 nA to 616 nA at ff_cold, with 7, 7 and 9 samples above 450 nA. The current model's 400 nA bound at ss_hot leaves no room for this spread.
+The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record on 0557734 it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). With the sign switch resized, the .ci/run on f7f6ea1 gives 312 nA to 586 nA at tt, 331 nA to 560 nA at ss_hot and 297 nA to 616 nA at ff_cold, with 7, 7 and 9 samples above 450 nA. The current model's 400 nA bound at ss_hot leaves no room for this spread.
 
 Systematic error and temperature
 --------------------------------
