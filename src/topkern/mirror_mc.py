@@ -82,14 +82,13 @@ def read_copy(path):
 
 
 def sample(folder, shape, seed, kit, report):
-    """Run one sample in a folder of its own and return its copy current in nA."""
+    """Run one sample in a folder of its own; its output lands in mirror.out there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / "mirror.sp"
     path.write_text(deck(shape, seed, kit))
     run(path, folder, report, label="mirror_mc")
-    return read_copy(path.with_suffix(".out"))
 
 
 def read_samples(folder, seeds):
@@ -131,8 +130,9 @@ def measure(out, shapes, samples, jobs, kit, report):
 
     def one(task):
         name, seed = task
-        return sample(Path(out) / name / f"seed_{seed:03d}", SHAPES[name], seed, kit, lambda text: None)
+        sample(Path(out) / name / f"seed_{seed:03d}", SHAPES[name], seed, kit, lambda text: None)
 
+    # Read the outputs as --no-run does, once every run has finished
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, tasks))
     return {name: read_samples(Path(out) / name, seeds) for name in shapes}

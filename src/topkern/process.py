@@ -133,17 +133,19 @@ def _pelgrom(kit: Kit, device: str) -> Pelgrom:
         raise KitError(f"kit {kit.name} has no mismatch data for device {device}") from None
 
 
+def _label(device: str, name: str | None) -> str:
+    return f"device {name} ({device})" if name else f"device {device}"
+
+
 def _positive(value: float, what: str, device: str, name: str | None) -> float:
     if not value > 0:
-        label = f"device {name} ({device})" if name else f"device {device}"
-        raise ValueError(f"{label}: {what} = {value} um is not a positive size")
+        raise ValueError(f"{_label(device, name)}: {what} = {value} um is not a positive size")
     return value
 
 
 def _units(series: int, device: str, name: str | None) -> int:
     if isinstance(series, bool) or not isinstance(series, int) or series < 1:
-        label = f"device {name} ({device})" if name else f"device {device}"
-        raise ValueError(f"{label}: series = {series!r} is not a whole number of at least 1")
+        raise ValueError(f"{_label(device, name)}: series = {series!r} is not a whole number of at least 1")
     return series
 
 
