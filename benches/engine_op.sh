@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Engine operating point at the three corners
+# Engine operating point at the corners, with each mirror's headroom and each copy's gain spread
 set -u
 cd "$(dirname "$0")/.."
 config=${ENGINE_OP_CONFIG:-signoff/gabor_row.toml}
@@ -58,7 +58,7 @@ for netlist in $netlists; do
 
     # Each mirror at the kernel of its smallest diode current
     echo "engine_op: margins, $netlist"
-    $python -m topkern.margins "${folders[@]}" || status=1
+    $python -m topkern.margins --corners "${corners// /,}" "${folders[@]}" || status=1
 done
 
 echo "engine_op: $runs runs in $(( $(date +%s) - start )) s"

@@ -11,7 +11,7 @@ vdut vdde 0 {vdd}
 vgnd vss 0 0
 
 * Device under test
-xdut s l1 r1 l2 r2 out vr v1 v2 v3 vb vc vcn vcp neg3 vdde vss gabor_engine
+xdut s l1 r1 l2 r2 out vr v1 v2 v3 vb vc vcp neg3 vdde vss gabor_engine
 
 * The record's gate lines, n1 and n3 inside the engine, each loaded with cg (topkern.gate_step checks the names)
 cg1 xdut.n1 0 {cg}
@@ -32,7 +32,7 @@ istep s 0 pulse({0.1 * iin * after} {0.1 * iin} {step_at} 0.1u 0.1u 1 2)
 vneg neg3 0 {neg3_on * vdd}
 
 * Bias block with the reference currents drawn out of its pins
-xbias ir i1 i2 i3 ib vr v1 v2 v3 vb vc vcn vcp vs vdd vss gabor_bias
+xbias ir i1 i2 i3 ib vr v1 v2 v3 vb vc vcp vs vdd vss gabor_bias
 iir ir 0 {ir_ref}
 ii1 i1 0 {i1_ref}
 ii2 i2 0 {i2_ref}

@@ -232,3 +232,26 @@ def test_a_missing_layout_rule_is_named():
     assert kit_rule_nm({"Mn_a": 0.2}, "Mn_a") == 200
     with pytest.raises(KeyError, match="no layout rule Xx_q"):
         kit_rule_nm({"Mn_a": 0.2}, "Xx_q")
+
+
+def test_split_stacks_centre_each_device(drawn):
+    print("N3's two-unit stacks of the record: lower units in one row, upper units mirrored in the next", flush=True)
+    cell, drawing = drawn["first"]
+    array = next(array for array in cell.arrays if array.name == "n3")
+    assert [[unit.device for unit in row] for row in array.rows] == [
+        ["N3SAS1", "N3DS1", "N3SBS1"], ["N3SB", "N3D", "N3SA"]]
+
+    # Check every device's units, both rows together, against the group's centre
+    points = {name: drawing.fingers[name] + drawing.fingers[f"{name}S1"] for name in GROUPS["n3"]}
+    everything = [point for found in points.values() for point in found]
+    centre = (sum(x for x, _ in everything) / len(everything), sum(y for _, y in everything) / len(everything))
+    pitch = finger_pitch(round(cell.device("N3D").l * 1000))
+    for name, found in points.items():
+        assert abs(sum(x for x, _ in found) / len(found) - centre[0]) <= pitch / 2, f"{name} x"
+        assert abs(sum(y for _, y in found) / len(found) - centre[1]) <= 1, f"{name} y"
+
+
+@pytest.mark.parametrize("series", [{"A": 3, "B": 3}, {"A": 2, "B": 4}, {"A": 2}])
+def test_split_stacks_refuse_uneven_units(series):
+    print(f"one-finger devices with units in series {series}", flush=True)
+    assert engine.split_stacks("g", "nmos", ["A", "B"], series) is None

@@ -25,7 +25,7 @@ def repeats():
             found.update({f"{prefix}{part}{index}": "PR" for index in range(1, 5)})
             found[f"{prefix}{part}K"] = "PRK"
     found.update({name: "NB" for name in ("BA1", "BA2", "BA3", "BA4")})
-    found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "S8")})
+    found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6", "S7")})
     found.update({"BK": "NBK", "CF": "MRK", "BPK": "PRK", "BCK": "PRK", "PH": "PRK"})
     return found
 
@@ -42,9 +42,11 @@ def on_net(cell, net):
 
 def strings(cell, line, bottom):
     """Walk the replica units under a gate line: their top net and the two strings down to bottom."""
-    # Leave out the line's capacitor, whose drain and source share a rail
-    units = [device for device in cell.devices
-             if device.g == line and device.d != line and device.kind == "nmos" and device.d != device.s]
+    # Leave out the line's capacitor, whose drain and source share a rail, and the top device of a
+    # self-cascoded replica
+    tops = {name for name, *_, role in bias.replica_topology() if role == "nmos_top"}
+    units = [device for device in cell.devices if device.g == line and device.d != line and device.kind == "nmos"
+             and device.d != device.s and device.name not in tops]
     assert len(units) == 4, f"{line} drives {len(units)} replica units, not 4"
     upper = [device for device in units if device.s != bottom]
     lower = [device for device in units if device.s == bottom]
@@ -138,8 +140,9 @@ def test_nb_replica_sources_reach_vss(cell):
     print("walk the replica of vb", flush=True)
     top, upper, lower = strings(cell, "vb", "vss")
     assert all(device.s == "vss" for device in lower)
-    cascodes = [device for device in cell.devices if device.s == top]
-    assert len(cascodes) == 1 and (cascodes[0].kind, cascodes[0].g) == ("nmos", "vcn")
+    # Check the replica's top device, self-cascoded as NB is, with its gate on vb
+    tops = [device for device in cell.devices if device.s == top]
+    assert len(tops) == 1 and (tops[0].kind, tops[0].g) == ("nmos", "vb")
 
     # Keep every device on vb off the copy of V(S)
     on_vb = [device for device in cell.devices if "vb" in (device.d, device.g)]

@@ -107,3 +107,13 @@ def test_series_device_is_a_chain_of_units(tmp_path):
     assert [unit.d for unit in units] == ["n1d_x1", "n1d_x2", "z1"]
     assert {unit.g for unit in units} == {"n1"}
     assert engine.role("N1DS2") == "series_unit" and engine.role("N1D") == "nmos_mirror"
+
+
+def test_odd_one_finger_stacks_are_refused(tmp_path):
+    print("N3D, N3SA and N3SB as three units of one finger, which two rows cannot split", flush=True)
+    from topkern.sizing import write_first
+
+    record = write_first(tmp_path / "engine.toml")
+    record.write_text(record.read_text().replace("series = 2\n", "series = 3\n"))
+    with pytest.raises(DescriptionError, match="array n3: one-finger devices N3SA, N3D, N3SB"):
+        describe(record)

@@ -133,7 +133,7 @@ X2 xb_qr vr vdd vdd sg13_lv_pmos w=2u l=4u
 """
 
 PLACED_ROW = """.subckt gabor_row16 s0 s1 out0 vdd vss
-XE0 s0 vdd s1 vss s2 out0 vr v1 v2 v3 vb vc vcn vcp neg3 vdd vss gabor_engine
+XE0 s0 vdd s1 vss s2 out0 vr v1 v2 v3 vb vc vcp neg3 vdd vss gabor_engine
 .ends gabor_row16
 """
 

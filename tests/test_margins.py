@@ -10,8 +10,9 @@ from scipy.optimize import curve_fit
 
 from topkern.cells import engine
 from topkern.kernels_run import spiceinit
-from topkern.margins import gather, main, read_run, smallest_current, worst
-from topkern.post import MIRROR_HEADING, MirrorRow, PostError, read_references, saturation_voltage
+from topkern.margins import gain_spread, gather, main, read_run, smallest_current, spreads, worst
+from topkern.post import (COPY_HEADING, MIRROR_HEADING, CopyRow, MirrorRow, PostError, read_references,
+                          saturation_voltage)
 from topkern.process import load_kit
 
 ROOT = Path(__file__).parent.parent
@@ -25,12 +26,21 @@ def row(diode, current_na, margin_mv=50.0, difference_mv=2.0):
     return MirrorRow(diode, f"{diode}K", diode[:2].lower(), margin_mv, difference_mv, current_na, 120.0)
 
 
-def write_run(folder, kernel, rows, corner="tt"):
+def copy_row(copy, gain):
+    return CopyRow(copy, "N1D", f"{copy}K", gain, 60.0, 0.3, 110.0, 130.0)
+
+
+def write_run(folder, kernel, rows, corner="tt", copies=None):
     folder.mkdir(parents=True)
     lines = [f"kernel {kernel}", f"corner {corner}", "temperature_c 27", "", MIRROR_HEADING]
     for item in rows:
         lines.append(f"{item.diode} {item.cascode} {item.net} {item.margin_mv:.2f} {item.vds_difference_mv:.2f} "
                      f"{item.diode_na:.4f} {item.vsat_mv:.2f}")
+    lines += ["", COPY_HEADING]
+    for item in copies or [copy_row("N1L", 0.998), CopyRow("NB", "vb", "NBK", None, 70.0, 0.3, 100.0, 130.0)]:
+        gain = "-" if item.gain is None else f"{item.gain:.6f}"
+        lines.append(f"{item.copy} {item.mirror} {item.top} {gain} {item.stack_margin_mv:.2f} {item.output_v:.5f} "
+                     f"{item.vds_mv:.2f} {item.vsat_mv:.2f}")
     lines += ["", "device replica device_vds_mv replica_vds_mv difference_mv"]
     path = folder / "engine_op_devices.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -76,6 +86,7 @@ def test_gather_by_corner(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "margins tt: nmos_margin_min_mv = 40.00 (N1D, kernel 4)" in printed
     assert "margins ss_hot: N1D at kernel 4" in printed
+    assert "margins kernel 1: copy_gain_spread_max_pct = 0.000 (N1L at ss_hot), within 0.3%" in printed
 
 
 def test_missing_or_doubled_kernel_fails(tmp_path, capsys):
@@ -98,13 +109,56 @@ def test_missing_or_doubled_kernel_fails(tmp_path, capsys):
     (("kernel 1", "kernel one"), "kernel 'one' is not a whole number"),
     (("corner tt", "corner -"), "its corner is unknown"),
     ((MIRROR_HEADING, "mirror margin"), "has no mirror section"),
+    (("N1L N1D N1LK 0.998000", "N1L N1D N1LK one"), "gain 'one' is not a number"),
+    (("N1L N1D N1LK 0.998000 60.00", "N1L N1D N1LK 0.998000"), "cannot read"),
+    ((COPY_HEADING, "copy gain"), "has no copy section"),
 ])
 def test_garbled_device_table_fails(tmp_path, edit, message):
     print(f"device table with {edit[1]!r}", flush=True)
     path = write_run(tmp_path / "k1", 1, [row("N1D", 4.0)])
     path.write_text(path.read_text().replace(*edit))
     with pytest.raises(PostError, match=message):
-        read_run(path)
+        read_run(path, copies=True)
+
+
+# Copy gain spread over the corners
+
+@pytest.mark.parametrize("first,second", [(0.29, 0.31), (0.31, 0.29)])
+def test_gain_spread_in_both_orders(first, second):
+    print(f"N1L moves {first}% and N3SA {second}% from tt", flush=True)
+    copy_runs = {"tt": {1: [copy_row("N1L", 0.99), copy_row("N3SA", 1.01)]},
+                 "ss_hot": {1: [copy_row("N1L", 0.99 * (1 + first / 100)), copy_row("N3SA", 1.01)]},
+                 "ff_cold": {1: [copy_row("N1L", 0.99), copy_row("N3SA", 1.01 * (1 - second / 100))]}}
+    table, worst_copy = spreads(copy_runs)[1]
+    assert table["N1L"] == (pytest.approx(first), "ss_hot")
+    assert table["N3SA"] == (pytest.approx(second), "ff_cold")
+    assert worst_copy == ("N3SA" if second > first else "N1L")
+    assert table[worst_copy][0] == pytest.approx(0.31)
+
+
+def test_gain_spread_needs_every_corner():
+    print("a copy without its ff_cold gain, and runs without tt", flush=True)
+    with pytest.raises(PostError, match="no gain at ff_cold"):
+        gain_spread({"tt": 1.0, "ss_hot": 1.001}, corners=["tt", "ss_hot", "ff_cold"])
+    copy_runs = {"tt": {1: [copy_row("N1L", 1.0), copy_row("N3SA", 1.0)]},
+                 "ss_hot": {1: [copy_row("N1L", 1.001)]}}
+    with pytest.raises(PostError, match="kernel 1, N3SA: no gain at ss_hot"):
+        spreads(copy_runs)
+    with pytest.raises(PostError, match="no gain at tt"):
+        spreads({"ss_hot": {1: [copy_row("N1L", 1.0)]}, "ff_cold": {1: [copy_row("N1L", 1.0)]}})
+    with pytest.raises(PostError, match="no corner besides tt"):
+        gain_spread({"tt": 1.0})
+
+
+def test_margins_fails_on_a_missing_corner(tmp_path, capsys):
+    with capsys.disabled():
+        print("runs at tt and ss_hot, ff_cold asked for", flush=True)
+    for corner in ("tt", "ss_hot"):
+        for kernel in (1, 2, 3, 4):
+            write_run(tmp_path / corner / f"k{kernel}", kernel, [row("N1D", 5.0 - kernel)], corner)
+    assert main(["--corners", "tt,ss_hot", str(tmp_path)]) == 0
+    assert main(["--corners", "tt,ss_hot,ff_cold", str(tmp_path)]) == 1
+    assert "no runs at ff_cold" in capsys.readouterr().err
 
 
 def test_saturation_voltage_against_a_drain_sweep(tmp_path):

@@ -173,7 +173,7 @@ def test_mirror_without_cascode_has_no_margin(cell):
     print("N3 mirror listed without its diode-side cascode", flush=True)
     volts, currents = healthy(cell)
     voltages = mirror_voltages(cell, volts, currents, (0.06, 0.01))
-    mirrors = [NMOS_MIRRORS[0], ("N3D", None, "n3", ("N3SA", "N3SB"))]
+    mirrors = [NMOS_MIRRORS[0], ("N3D", None, "n3", (("N3SA", "N3SAK"), ("N3SB", "N3SBK")))]
     rows = mirror_rows(cell, volts, currents, voltages, 27.0, mirrors=mirrors)
     assert rows[1].margin_mv is None
     assert mirror_figures(rows)[0]["nmos_margin_min_mv"] == pytest.approx(60.0)
@@ -182,9 +182,9 @@ def test_mirror_without_cascode_has_no_margin(cell):
 
 
 @pytest.mark.parametrize("mirror,message", [
-    (("N1D", "N1XK", "n1", ("N1L", "N1R")), "cascode of N1D N1XK is not a device"),
-    (("N1X", "N1DK", "n1", ("N1L", "N1R")), "mirror diode N1X is not a device"),
-    (("N1D", "N1DK", "n1", ("N1L", "N1Y")), "copy of N1D N1Y is not a device"),
+    (("N1D", "N1XK", "n1", (("N1L", "N1LK"), ("N1R", "N1RK"))), "cascode of N1D N1XK is not a device"),
+    (("N1X", "N1DK", "n1", (("N1L", "N1LK"), ("N1R", "N1RK"))), "mirror diode N1X is not a device"),
+    (("N1D", "N1DK", "n1", (("N1L", "N1LK"), ("N1Y", "N1RK"))), "copy of N1D N1Y is not a device"),
 ])
 def test_missing_mirror_device_fails(cell, mirror, message):
     print(f"mirror {mirror}", flush=True)

@@ -131,7 +131,7 @@ def test_bias_instance_connects_every_bias_port(instances, orders):
     assert all(net == port for port, net in nets.items())
 
     # Check that every line the bias block drives reaches every engine
-    for line in ("vr", "v1", "v2", "v3", "vb", "vc", "vcn", "vcp"):
+    for line in ("vr", "v1", "v2", "v3", "vb", "vc", "vcp"):
         assert {instances[f"E{n}"][1][line] for n in range(16)} == {line}
 
     # Keep the copy of V(S) inside the row

@@ -106,6 +106,7 @@ def test_the_deck_steps_through_both_levels():
     (alter,) = [line for line in lines if line.startswith("alter")]
     assert alter == "alter @vt[pwl] = [ 0 1 10.0u 1 10.1u 2 260.0u 2 260.1u 3 ]"
     assert any(line.startswith("tran ") and " 510.0u " in line for line in lines)
+    assert lines.index(step_run.TOLERANCES) < lines.index("dc vt 1 3 1")
 
 
 def write_trace(path, times, outputs):

@@ -177,3 +177,54 @@ def test_mirror_pairs_decks_write_the_iteration_limits():
         lines = text.splitlines()
         assert ".options itl1=100 itl2=50" in lines
         assert lines.index(".options itl1=100 itl2=50") < lines.index(".control")
+
+
+# Self-cascoded mirror grid
+
+def load_study(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / "studies" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+composite_grid = load_study("composite_grid")
+FORM = {"wb": 0.6, "lb": 10, "nb": 2, "wt": 4.8, "lt": 2}
+
+
+def test_composite_grid_deck_holds_the_iteration_limits():
+    print("composite_grid: the lone mirrors' deck holds the iteration limits", flush=True)
+    text, currents = composite_grid.deck(FORM, "ff_hot_low", Path("models"))
+    lines = text.splitlines()
+    assert kernels_run.COUNTS in lines and lines.index(kernels_run.COUNTS) < lines.index(".control")
+    assert currents == [9, 16, 22, 40, 64, 97, 107]
+    assert "vi40a o40a 0 0.29" not in text and "v40a o40a 0 0.29" in text
+
+
+@pytest.mark.parametrize("output,status,message", [
+    ("g9 = -1.001\ny9 = 0.1\n", 0, "no figures at 9 nA"),
+    ("", 1, "ngspice exited with 1"),
+])
+def test_composite_grid_run_fails_without_its_figures(tmp_path, monkeypatch, output, status, message):
+    print(f"composite_grid: a run with {message}", flush=True)
+    fake_ngspice(tmp_path, monkeypatch, output, status=status)
+    with pytest.raises(composite_grid.StudyError, match=message):
+        composite_grid.run((FORM, "tt", tmp_path / "run", Path("models")))
+
+
+def test_composite_grid_judges_spread_and_margin_by_hand():
+    print("composite_grid: spread and stack margin of a made-up result against a hand calculation", flush=True)
+    results = {condition: {current: (1.0, 0.1, 0.3) for current in (9, 16, 22, 40, 64, 97, 107)}
+               for condition in composite_grid.CONDITIONS}
+    results["ss_hot"][64] = (1.0031, 0.1, 0.3)
+    results["ss_cold_low"][107] = (0.9971, 0.12, 0.45)
+    judged = composite_grid.judge(FORM, results)
+    assert judged["n1"]["spread_pct"] == pytest.approx(0.31)
+    assert judged["n3"]["spread_pct"] == pytest.approx(0.0)
+    assert judged["n1"]["node_v"] == pytest.approx(0.45)
+
+    # Least margin of N1: ss, -20 C at 107 nA, V(S) 0.264 V less the copy's 0.12 V less the top's 1% point
+    ut = 8.617333e-5 * (273.15 - 20)
+    vsat = ut * (2 * math.sqrt(107 / (800 * 4.8 / 2) + 0.25) + 3.6)
+    assert judged["n1"]["margin_mv"] == pytest.approx(round((0.264 - 0.12 - vsat) * 1000, 1))
+    assert 41.0 < judged["n1"]["margin_mv"] < 42.0

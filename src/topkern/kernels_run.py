@@ -159,7 +159,7 @@ def start_values(nodes, ipe, centre, flat=None):
         match = re.fullmatch(r"xb\.([a-z0-9_]+)", name)
         if match:
             guess("xb", match.group(1), value)
-    for net in ("vr", "v1", "v2", "v3", "vb", "vc", "vcn", "vcp", "vs"):
+    for net in ("vr", "v1", "v2", "v3", "vb", "vc", "vcp", "vs"):
         if net in nodes and (flat is None or net in flat):
             guesses.append(f"v(xdut.{net})={nodes[net]:.5f}")
     if "s" not in nodes or not inner:

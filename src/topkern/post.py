@@ -10,7 +10,7 @@ from pathlib import Path
 
 from topkern.benches import DEFAULT_KERNEL
 from topkern.cells import bias, engine
-from topkern.devices import NMOS_SPECIFIC_NA
+from topkern.devices import NMOS_SPECIFIC_NA, PMOS_SPECIFIC_NA
 from topkern.records import NUMBER, PostError
 
 VDS_MIN_MV = 150.0
@@ -85,38 +85,39 @@ def device_deck(cell, voltages, header, gates=()):
             lines.append(f"v{terminal}_{name} {terminal}_{name} 0 {voltages[device.name][terminal]:.9g}")
         lines.append(f"x_{name} d_{name} g_{name} s_{name} b_{name} {device.model} "
                      f"w={device.w:g}u l={device.l:g}u ng={device.fingers}")
-    lines += [".control", "op"]
+    # Print every current to twelve digits, because the copy gains take differences of them
+    lines += [".control", "set numdgt=12", "op"]
     for device in cell.devices:
         name = device.name.lower()
         lines.append(f"let ids_{name} = i(vd_{name})")
-        lines.append(f'echo "ids_{name} = $&ids_{name}"')
+        lines.append(f"print ids_{name}")
     for device in gates:
         name = device.lower()
         lines.append(f"let igs_{name} = i(vg_{name})")
-        lines.append(f'echo "igs_{name} = $&igs_{name}"')
+        lines.append(f"print igs_{name}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def device_currents(cell, voltages, header, folder, gates=()):
+def device_currents(cell, voltages, header, folder, gates=(), name="engine_op_devices"):
     """Drain currents in A, positive into the drain, from a second ngspice run, and the gate currents of gates."""
     folder = Path(folder)
-    deck = folder / "engine_op_devices.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text(device_deck(cell, voltages, header, gates))
     try:
         run = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise PostError("ngspice is not on PATH") from None
-    (folder / "engine_op_devices.out").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-        raise PostError(f"ngspice failed on {deck}; see engine_op_devices.out")
+        raise PostError(f"ngspice failed on {deck}; see {name}.out")
     values = {}
     for line in run.stdout.splitlines():
         if not re.match(r"i[dg]s_", line.strip()):
             continue
         match = re.fullmatch(rf"(ids|igs)_(\S+) = ({NUMBER})", line.strip())
         if not match or not math.isfinite(float(match.group(3))):
-            raise PostError(f"engine_op_devices.out: cannot read {line.strip()!r}")
+            raise PostError(f"{name}.out: cannot read {line.strip()!r}")
         values[match.group(1), match.group(2)] = float(match.group(3))
     currents = {}
     for device in cell.devices:
@@ -315,7 +316,7 @@ def mirror_rows(cell, volts, currents, voltages, temp_c, mirrors=None, port_node
         vds = stack_vds(diode_units, volts)
         if not copies:
             raise PostError(f"mirror {diode} has no copies")
-        difference = max(abs(stack_vds(stack(cell, copy, f"copy of {diode}"), volts) - vds) for copy in copies)
+        difference = max(abs(stack_vds(stack(cell, copy, f"copy of {diode}"), volts) - vds) for copy, _ in copies)
 
         # Margin on the input net over the diode and its cascode's saturation voltage
         margin = vsat = None
@@ -333,6 +334,106 @@ def mirror_rows(cell, volts, currents, voltages, temp_c, mirrors=None, port_node
     if not rows:
         raise PostError("engine.NMOS_MIRRORS lists no mirror")
     return rows
+
+
+# Headings of the copy and input sections of engine_op_devices.txt, which topkern.margins reads
+COPY_HEADING = "copy mirror top gain stack_margin_mv output_v vds_mv vsat_mv"
+INPUT_HEADING = "input feed cascode node_v ceiling_v margin_mv"
+
+# Room that a sink's stack must leave under its output, and the raise of the bench's second point
+STACK_SPARE_MV = 50.0
+INPUT_RAISE = 0.01
+
+
+@dataclass(frozen=True)
+class CopyRow:
+    copy: str
+    mirror: str
+    top: str
+    gain: float | None
+    stack_margin_mv: float
+    output_v: float
+    vds_mv: float
+    vsat_mv: float
+
+
+def copy_gain(diode_na, copy_na):
+    """Small-signal gain of a copy from two operating points: its current change over its diode's.
+
+    diode_na and copy_na are (first, second) currents; the diode's must change, or the gain has no value.
+    """
+    change = abs(diode_na[1]) - abs(diode_na[0])
+    if not math.isfinite(change) or abs(change) < 1e-6 * abs(diode_na[0]):
+        raise PostError(f"the diode current does not change between the two points ({diode_na[0]:.6g} nA and "
+                        f"{diode_na[1]:.6g} nA), so the copy's gain has no value")
+    return (abs(copy_na[1]) - abs(copy_na[0])) / change
+
+
+def sink_row(cell, copy, top, mirror, volts, currents, temp_c, gain=None):
+    """Stack of one self-cascoded sink: its output, its own V_DS, its top's saturation voltage and the margin."""
+    units = stack(cell, copy, f"copy of {mirror}")
+    tops = stack(cell, top, f"top device of {copy}")
+    vds = stack_vds(units, volts)
+    output = volts[tops[-1].name]["d"] - volts[units[0].name]["s"]
+    length = sum(unit.l for unit in tops)
+    vsat = saturation_voltage(currents[tops[-1].name], tops[-1].w, length, temp_c)
+    margin = (output - vds - vsat) * 1000
+    return CopyRow(copy, mirror, top, gain, margin, output, vds * 1000, vsat * 1000)
+
+
+def copy_rows(cell, points, temp_c, mirrors=None, sink=engine.BIAS_SINK):
+    """Gain and stack margin of every copy of engine.NMOS_MIRRORS, and the stack margin of the bias sink.
+
+    points holds (volts, currents) at the bench's input and at the input raised by INPUT_RAISE.
+    """
+    mirrors = engine.NMOS_MIRRORS if mirrors is None else mirrors
+    (volts, currents), (_, raised) = points
+    rows = []
+    for diode, _, _, copies in mirrors:
+        if not copies:
+            raise PostError(f"mirror {diode} has no copies")
+        source = stack(cell, diode, "mirror diode")[-1].name
+        diode_na = (currents[source] * 1e9, raised[source] * 1e9)
+        for copy, top in copies:
+            own = stack(cell, copy, f"copy of {diode}")[-1].name
+            gain = copy_gain(diode_na, (currents[own] * 1e9, raised[own] * 1e9))
+            rows.append(sink_row(cell, copy, top, diode, volts, currents, temp_c, gain))
+    if sink is not None:
+        rows.append(sink_row(cell, sink[0], sink[1], "vb", volts, currents, temp_c))
+    return rows
+
+
+def input_rows(cell, volts, currents, temp_c, feeds=None):
+    """Each NMOS mirror's input node against its ceiling, where the PMOS cascode that feeds it leaves saturation."""
+    feeds = engine.INPUT_FEEDS if feeds is None else feeds
+    rows = []
+    for net, (feed, cascode) in feeds.items():
+        units = stack(cell, cascode, f"cascode of {feed}")
+        top = units[-1]
+        if top.d != net:
+            raise PostError(f"{cascode} drains into {top.d}, not into the input node {net}")
+        length = sum(unit.l for unit in units)
+        vsat = saturation_voltage(currents[top.name], top.w, length, temp_c, specific_na=PMOS_SPECIFIC_NA)
+        node = volts[top.name]["d"]
+        ceiling = volts[units[0].name]["s"] - vsat
+        rows.append((net, feed, cascode, node, ceiling, (ceiling - node) * 1000))
+    if not rows:
+        raise PostError("engine.INPUT_FEEDS lists no input node")
+    return rows
+
+
+def copy_figures(copies, inputs):
+    """Smallest stack margin and input margin, and the copy gain farthest from one, with the device of each."""
+    low = min(copies, key=lambda row: (row.stack_margin_mv, row.copy))
+    gains = [row for row in copies if row.gain is not None]
+    if not gains:
+        raise PostError("no copy has a gain")
+    far = min(gains, key=lambda row: (-abs(row.gain - 1), row.copy))
+    lowest = min(inputs, key=lambda row: (row[5], row[0]))
+    figures = {"stack_margin_min_mv": low.stack_margin_mv, "input_margin_min_mv": lowest[5],
+               "copy_gain_error_max_pct": (far.gain - 1) * 100}
+    return figures, {"stack_margin_min_mv": low.copy, "input_margin_min_mv": lowest[0],
+                     "copy_gain_error_max_pct": far.copy}
 
 
 def mirror_figures(rows):
@@ -383,7 +484,7 @@ def switch_mirror(cell, switch=engine.SIGN_SWITCH, mirrors=None):
     found = []
     for diode, _, _, copies in mirrors:
         nets = set()
-        for copy in copies:
+        for copy, _ in copies:
             top = stack(cell, copy, f"copy of {diode}")[-1]
             nets.add(top.d)
             nets.update(device.d for device in cell.devices if device.s == top.d)
@@ -416,6 +517,16 @@ def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")
     mirrors = mirror_rows(cell, volts, currents, voltages, temp_c, port_nodes={"vdd": "vdde"})
     margins, worst = mirror_figures(mirrors)
     figures.update(margins)
+
+    # Copies' gains from the second point, their stacks under their outputs, and the input nodes
+    raised_voltages = read_values(folder / "engine_op_nodes_up.txt")
+    raised_volts = terminals(cell, raised_voltages, port_nodes={"vdd": "vdde"})
+    raised, _ = device_currents(cell, raised_volts, header, folder, name="engine_op_devices_up")
+    copies = copy_rows(cell, ((volts, currents), (raised_volts, raised)), temp_c)
+    inputs = input_rows(cell, volts, currents, temp_c)
+    found, names = copy_figures(copies, inputs)
+    figures.update(found)
+    worst.update(names)
     nb_difference, nb_vds, replica_vds, nb_name, replica_names = replica_difference(cell, volts, voltages)
     figures["nb_vds_diff_mv"] = nb_difference
 
@@ -441,6 +552,14 @@ def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")
         vsat = "-" if row.vsat_mv is None else f"{row.vsat_mv:.2f}"
         table.append(f"{row.diode} {row.cascode or '-'} {row.net} {margin} {row.vds_difference_mv:.2f} "
                      f"{row.diode_na:.4f} {vsat}")
+    table += ["", COPY_HEADING]
+    for row in copies:
+        gain = "-" if row.gain is None else f"{row.gain:.6f}"
+        table.append(f"{row.copy} {row.mirror} {row.top} {gain} {row.stack_margin_mv:.2f} {row.output_v:.5f} "
+                     f"{row.vds_mv:.2f} {row.vsat_mv:.2f}")
+    table += ["", INPUT_HEADING]
+    table += [f"{net} {feed} {cascode} {node:.5f} {ceiling:.5f} {margin:.2f}"
+              for net, feed, cascode, node, ceiling, margin in inputs]
     table += ["", "device replica device_vds_mv replica_vds_mv difference_mv"]
     table.append(f"{nb_name} {','.join(replica_names)} {nb_vds:.2f} {replica_vds:.2f} {nb_difference:.2f}")
     table += ["", "switch reference gate_na drain_na gate_pct"]

@@ -26,12 +26,13 @@ FIRST_RULE = [
     "core MR, M1, M2, M3: widths 4.8, 9.0, 3.2 and 2.2 um at L = 4 um in two fingers (M1 in four), in proportion to",
     "  kernel 1's calibrated 1 : g1 : g2 : g3, so that all four run at one current density; M1 of the",
     "  plus-sign case (about 116 nA) stays at an inversion coefficient of 0.064 with I_spec = 800 nA;",
-    "NMOS mirrors N1 and N3: W/L = 0.06 at L = 10 um in two fingers, so that each diode's V_GS leaves its",
-    "  diode-side cascode saturated when hot; NB stays at W/L = 0.1, L = 8 um in two fingers;",
+    "NMOS mirrors, each self-cascoded by a top device with its gate on the mirror's input node: N1 at",
+    "  W/L = 0.06, L = 10 um in two fingers under 4.8/2 um tops in two fingers; N3 at 0.3/19 um as two",
+    "  9.5 um units in series (W/L = 0.016, for V_GS at ff, 85 C), the lower units in one row of the group",
+    "  and the upper ones in the next, under 1.2/4 um tops; NB at W/L = 0.1, L = 8 um in two fingers under",
+    "  a 4.8/2 um top (Engine operating point, The self-cascoded mirrors);",
     "PMOS mirrors: W = 2 um, L = 4 um in two fingers;",
-    "cascodes: W = 2 um, L = 0.5 um in one finger, weak inversion; the N1 and N3 cascodes at L = 2 um, so",
-    "  that drain-induced barrier lowering does not split the diode and copy sides, and the N1 cascodes",
-    "  four times wider (8 um in four fingers), so that every NMOS mirror cascode runs at N3's density;",
+    "core and PMOS cascodes: W = 2 um, L = 0.5 um in one finger, weak inversion;",
     "sign switch and its pull-up: W = 0.3 um, L = 0.13 um, so that the on switch's gate current and the off",
     "  pull-up's leakage stay small against N3's current; inverter: W = 1 um (NMOS 0.5 um), L = 0.5 um.",
 ]
@@ -43,7 +44,7 @@ def first_sizes():
         "nmos_mirror": (0.8, 8.0, 2, "moderate inversion, W/L = 0.1"),
         "pmos_mirror": (2.0, 4.0, 2, "first cut"),
         "core_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
-        "nmos_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
+        "nmos_top": (4.8, 2.0, 2, "top device of the self-cascoded NB, least copy-gain spread"),
         "pmos_cascode": (2.0, 0.5, 1, "cascode, weak inversion"),
         "switch": (0.3, 0.13, 1, "sign switch path, small gate against gate current and leakage"),
         "logic": (1.0, 0.5, 1, "local inverter"),
@@ -58,12 +59,14 @@ def first_sizes():
             sizes[name] = by_role[role]
 
     # Longer NMOS mirrors and cascodes for the hot corners, NB as it was
-    for name in ("N1D", "N1L", "N1R", "N3D", "N3SA", "N3SB"):
-        sizes[name] = (0.6, 10.0, 2, "moderate inversion, W/L = 0.06, V_GS for the diode-side cascode")
+    for name in ("N1D", "N1L", "N1R"):
+        sizes[name] = (0.6, 10.0, 2, "moderate inversion, W/L = 0.06, the top device's stack under V(S) at 107 nA")
     for name in ("N1DK", "N1LK", "N1RK"):
-        sizes[name] = (8.0, 2.0, 4, "cascode at N3's density, long against DIBL")
+        sizes[name] = (4.8, 2.0, 2, "top device of the self-cascoded N1, least copy-gain spread")
+    for name in ("N3D", "N3SA", "N3SB"):
+        sizes[name] = (0.3, 9.5, 1, "W/L = 0.016 for V_GS at ff, 85 C, two units split over the group's rows", 2)
     for name in ("N3DK", "N3SAK", "N3SBK"):
-        sizes[name] = (2.0, 2.0, 1, "cascode, long against DIBL")
+        sizes[name] = (1.2, 4.0, 1, "top device of the self-cascoded N3, least copy-gain spread with 50 mV under V(S)")
     sizes["INVN"] = (0.5, 0.5, 1, "local inverter")
     return sizes
 
@@ -82,13 +85,13 @@ BIAS_RULE = [
     "  mirror's drain follows its diode's at every temperature; W/L 0.06 keeps the diode above its",
     "  zero-V_GS current with the ff models at 85 C) and a 10/10 um NMOS capacitor from the gate",
     "  line to vs, where only about 0.17 V lies across its gate, so its leakage stays at picoamperes;",
-    "NB servo: 0.3/10 um input so that the comparison node sits near V(S), vb driven by a 16/4 um PMOS",
+    "NB servo: a 2/1 um input with its source on vs, so that the comparison node (the drain of the NB",
+    "  replica's top device) sits a small V_GS above V(S) at every corner, vb driven by a 16/4 um PMOS",
     "  copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two 10/10 um NMOS",
-    "  capacitors at about 0.2 V on the comparison node, low enough that their gate leakage is negligible;",
+    "  capacitors from the comparison node to vs, with only BQ's V_GS across their gates, so that their gate",
+    "  leakage stays negligible (at 0.3 V to 0.5 V to vss it took 0.6% to 5.5% of IB_REF);",
     "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like on its own IB_REF",
-    "  copy for the sinks, 0.5/4 um PMOS; vcn is one diode of seven 0.3/8 um units in series, whose",
-    "  V_GS lies about 100 mV to 165 mV above the NMOS mirror cascodes' at every corner, so that the mirrors keep",
-    "  their headroom when hot and the copy-side cascodes theirs under V(S) when cold;",
+    "  copy for the sinks, 0.5/4 um PMOS; the NMOS mirrors are self-cascoded and take no line;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio), and a",
     "  third step of a 2.6/1 um diode against a 10/1 um follower that lifts V(S) by about 40 mV;",
     "follower that holds vs: 2/1 um matched pair over a 0.3/10 um sink;",
@@ -111,16 +114,13 @@ def first_bias_sizes():
         sizes[f"{prefix}J"] = (1.0, 4.0, 1, "half IB_REF copy into the gate line")
         sizes[f"{prefix}JK"] = (2.0, 0.5, 1, "cascode of that copy")
         sizes[f"{prefix}Z"] = (10.0, 10.0, 1, "gate line capacitor to vs")
-    sizes["BQ"] = (0.3, 10.0, 1, "NB servo input, gate near V(S)")
+    sizes["BQ"] = (8.0, 1.0, 2, "NB servo input on vs, comparison node a small V_GS above V(S)")
     sizes["BV"] = (16.0, 4.0, 4, "NB servo output, eight times BU")
     sizes["BD"] = (6.4, 8.0, 4, "vb diode, eight NB units' width")
     sizes["BY1"] = (10.0, 10.0, 1, "NB comparison node capacitor")
     sizes["BY2"] = (10.0, 10.0, 1, "NB comparison node capacitor")
     sizes["CA"] = (0.3, 10.0, 1, "core cascode line stack")
     sizes["NE"] = (0.3, 8.0, 1, "NMOS cascode line stack")
-    sizes["NF"] = (0.3, 8.0, 1, "NMOS cascode line diode, top unit")
-    for name, _, _ in bias.VCN_STACK[1:]:
-        sizes[name] = (0.3, 8.0, 1, "NMOS cascode line diode, unit in series")
     sizes["PG"] = (0.5, 4.0, 1, "PMOS cascode line stack")
     sizes["NS"] = (0.3, 8.0, 1, "PMOS cascode line sink")
     for name in ("X1", "X2"):

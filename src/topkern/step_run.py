@@ -31,6 +31,11 @@ STEPS = {"impulse": (1.0, 2.0), "uniform": (2.0, 3.0)}
 VECTORS = "v(t) " + " ".join(f"i(vo{n})" for n in range(kernel.PIXELS)) + " i(vsup)"
 
 
+# Converge the DC states and the transient's own start tightly: with ngspice's default tolerances the
+# transient began up to 54 pA from the DC state at kernel 4, whose step moves the outputs by only 4 nA
+TOLERANCES = "option reltol=1e-5 vntol=1e-9 abstol=1e-15"
+
+
 def step_times_us():
     """Start of each step of the transient, in us."""
     return {name: STEP_AT_US + index * AFTER_US for index, name in enumerate(STEPS)}
@@ -43,7 +48,7 @@ def control(tag):
         start = step_times_us()[name]
         points.append(f"{start}u {low:g} {start + RISE_US}u {high:g}")
     stop = STEP_AT_US + len(STEPS) * AFTER_US
-    return [".control", NO_OPTRAN, "dc vt 1 3 1", f"wrdata step_{tag}_dc.txt {VECTORS}",
+    return [".control", NO_OPTRAN, TOLERANCES, "dc vt 1 3 1", f"wrdata step_{tag}_dc.txt {VECTORS}",
             f"alter @vt[pwl] = [ {' '.join(points)} ]",
             *transient(f"tran {PRINT_STEP_US}u {stop}u 0 {MAX_STEP_US}u"),
             f"wrdata step_{tag}_tran.txt {VECTORS}", ".endc"]

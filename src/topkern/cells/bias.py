@@ -21,7 +21,6 @@ PORTS = [
     Port("v3", "out", "gate line of M3"),
     Port("vb", "out", "gate line of NB"),
     Port("vc", "out", "core cascode line"),
-    Port("vcn", "out", "NMOS mirror cascode line"),
     Port("vcp", "out", "PMOS mirror cascode line"),
     Port("vs", "out", "copy of V(S) that the core replicas sit on"),
     Port("vdd", "supply", "1.2 V"),
@@ -33,13 +32,11 @@ LINES = [("R", "r", "vr", "ir"), ("G1", "1", "v1", "i1"), ("G2", "2", "v2", "i2"
 
 # Engine devices whose units the replicas repeat; each core line repeats its own core device
 UNITS = {"core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
-         "nmos_mirror": "NB", "nmos_cascode": "NBK"}
+         "nmos_mirror": "NB", "nmos_top": "NBK"}
 CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 
-# vcn diode as units in series from the top: name, drain, source
-VCN_UNITS = 7
-VCN_STACK = [("NF" if index == 1 else f"NF{index}", "vcn" if index == 1 else f"nf{index - 1}",
-              "vss" if index == VCN_UNITS else f"nf{index}") for index in range(1, VCN_UNITS + 1)]
+# Nets that the copies of IB_REF feed, S1 onwards
+COPY_DRAINS = ("vc", "pa", "pc", "gt", "fv", "pe", "nb")
 
 # Bias devices of their own size: name, kind, drain, gate, source
 OWN = [
@@ -58,18 +55,18 @@ OWN = [
     *[(f"{p}JK", "pmos", line, "vcp", f"j{t}") for p, t, line, pin in LINES],
     *[(f"{p}Z", "nmos", "vs", line, "vs") for p, t, line, pin in LINES],
 
-    # NB line servo, with vb driven hard and the comparison node slowed by capacitors
-    ("BQ", "nmos", "u", "cb", "vss"),
+    # NB line servo, with vb driven hard and the comparison node slowed by capacitors; the input device's
+    # source sits on vs, so that the comparison node, the replica's top drain, stays above V(S) as NB's does,
+    # and the capacitors go from that node to vs, so that only BQ's V_GS lies across their gates
+    ("BQ", "nmos", "u", "cb", "vs"),
     ("BV", "pmos", "vb", "u", "vdd"),
     ("BD", "nmos", "vb", "vb", "vss"),
-    ("BY1", "nmos", "vss", "cb", "vss"),
-    ("BY2", "nmos", "vss", "cb", "vss"),
+    ("BY1", "nmos", "vs", "cb", "vs"),
+    ("BY2", "nmos", "vs", "cb", "vs"),
 
-    # Cascode line stacks; vcn is one long diode on vss, because a stack on NE follows the threshold
-    # voltage and starves the copy-side cascodes under V(S) when cold
+    # Cascode line stacks; the NMOS mirrors are self-cascoded and need no line of their own
     ("CA", "nmos", "na", "na", "vs"),
     ("NE", "nmos", "nb", "nb", "vss"),
-    *[(name, "nmos", drain, "vcn", source) for name, drain, source in VCN_STACK],
     ("PG", "pmos", "pg", "pg", "vdd"),
     ("NS", "nmos", "vcp", "nb", "vss"),
 
@@ -118,13 +115,13 @@ def replica_topology():
                 (f"{prefix}{part}K", "pmos", drain, "vcp", bottom, "pmos_cascode"),
             ]
 
-    # NB replica with its source on vss
+    # NB replica with its source on vss, self-cascoded as NB is: its top device's gate on vb
     found += [
         ("BA1", "nmos", "db", "vb", "mba", "nmos_mirror"),
         ("BA2", "nmos", "mba", "vb", "vss", "nmos_mirror"),
         ("BA3", "nmos", "db", "vb", "mbb", "nmos_mirror"),
         ("BA4", "nmos", "mbb", "vb", "vss", "nmos_mirror"),
-        ("BK", "nmos", "cb", "vcn", "db", "nmos_cascode"),
+        ("BK", "nmos", "cb", "vb", "db", "nmos_top"),
     ]
 
     # IB_REF diode, its copy into the comparison node, and the servo mirror
@@ -137,7 +134,7 @@ def replica_topology():
     ]
 
     # Copies of IB_REF that feed the cascode lines and the V(S) reference
-    for index, drain in enumerate(("vc", "vcn", "pa", "pc", "gt", "fv", "pe", "nb"), 1):
+    for index, drain in enumerate(COPY_DRAINS, 1):
         found.append((f"S{index}", "pmos", drain, "ib", "vdd", "pmos_mirror"))
     found += [
         ("CF", "nmos", "vc", "vc", "na", "core_cascode"),
@@ -170,7 +167,7 @@ def _rows(devices):
         ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
         *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
         [name for prefix in lines for name in (f"{prefix}N", f"{prefix}NK", f"{prefix}MK", f"{prefix}M")] + ["CA"],
-        [f"{prefix}K" for prefix in lines] + ["CF", "BK", *[name for name, _, _ in VCN_STACK]],
+        [f"{prefix}K" for prefix in lines] + ["CF", "BK"],
         ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
     ]
 
@@ -179,7 +176,7 @@ def _rows(devices):
         [f"{prefix}{part}K" for prefix in lines for part in "PC"] + ["BPK", "BCK", "PH"],
         *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
            f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
-        ["BP", "BC", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "S8", "BU", "BV"],
+        ["BP", "BC", *[f"S{index}" for index in range(1, len(COPY_DRAINS) + 1)], "BU", "BV"],
         [name for prefix in lines for name in (f"{prefix}I", f"{prefix}G", f"{prefix}J", f"{prefix}JK")] + ["PG"],
     ]
 

@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-from topkern.cells.arrays import matched_array, single_array
-from topkern.cells.base import Cell, Device, Group, Port, Unit
+from topkern.cells.arrays import Array, matched_array, single_array
+from topkern.cells.base import Cell, DescriptionError, Device, Group, Port, Unit
 from topkern.design import load_sizes, series_of
 
 NAME = "gabor_engine"
@@ -26,7 +26,6 @@ PORTS = [
     Port("v3", "in", "gate line of M3"),
     Port("vb", "in", "gate line of NB"),
     Port("vc", "in", "core cascode line"),
-    Port("vcn", "in", "NMOS mirror cascode line"),
     Port("vcp", "in", "PMOS mirror cascode line"),
     Port("neg3", "in", "sign select of the M3 term, high for minus"),
     Port("vdd", "supply", "1.2 V"),
@@ -51,17 +50,19 @@ TOPOLOGY = [
     ("PO", "pmos", "yo", "gr", "vdd", "pmos_mirror"),
     ("POK", "pmos", "out", "vcp", "yo", "pmos_cascode"),
 
-    # M1 path and the neighbour sinks
+    # M1 path and the neighbour sinks; every NMOS mirror is self-cascoded: a wide top device over the
+    # mirror device, both gates on the input node, so the mirror device's V_DS is the difference of the
+    # two V_GS on the diode side and on every copy alike, with no bias line
     ("P1", "pmos", "y1", "g1", "vdd", "pmos_mirror"),
     ("P1K", "pmos", "g1", "vcp", "y1", "pmos_cascode"),
     ("P1C", "pmos", "y1c", "g1", "vdd", "pmos_mirror"),
     ("P1CK", "pmos", "n1", "vcp", "y1c", "pmos_cascode"),
     ("N1D", "nmos", "z1", "n1", "vss", "nmos_mirror"),
-    ("N1DK", "nmos", "n1", "vcn", "z1", "nmos_cascode"),
+    ("N1DK", "nmos", "n1", "n1", "z1", "nmos_top"),
     ("N1L", "nmos", "z1l", "n1", "vss", "nmos_mirror"),
-    ("N1LK", "nmos", "l1", "vcn", "z1l", "nmos_cascode"),
+    ("N1LK", "nmos", "l1", "n1", "z1l", "nmos_top"),
     ("N1R", "nmos", "z1r", "n1", "vss", "nmos_mirror"),
-    ("N1RK", "nmos", "r1", "vcn", "z1r", "nmos_cascode"),
+    ("N1RK", "nmos", "r1", "n1", "z1r", "nmos_top"),
 
     # M2 path and the second-neighbour sources
     ("P2", "pmos", "y2", "g2", "vdd", "pmos_mirror"),
@@ -77,19 +78,19 @@ TOPOLOGY = [
     ("P3C", "pmos", "y3c", "g3", "vdd", "pmos_mirror"),
     ("P3CK", "pmos", "n3", "vcp", "y3c", "pmos_cascode"),
     ("N3D", "nmos", "z3", "n3", "vss", "nmos_mirror"),
-    ("N3DK", "nmos", "n3", "vcn", "z3", "nmos_cascode"),
+    ("N3DK", "nmos", "n3", "n3", "z3", "nmos_top"),
     ("N3SA", "nmos", "z3a", "n3", "vss", "nmos_mirror"),
-    ("N3SAK", "nmos", "w3", "vcn", "z3a", "nmos_cascode"),
+    ("N3SAK", "nmos", "w3", "n3", "z3a", "nmos_top"),
     ("N3SB", "nmos", "z3b", "n3", "vss", "nmos_mirror"),
-    ("N3SBK", "nmos", "w3", "vcn", "z3b", "nmos_cascode"),
+    ("N3SBK", "nmos", "w3", "n3", "z3b", "nmos_top"),
     ("SW", "nmos", "w3", "neg3", "s", "switch"),
     ("PU", "nmos", "vdd", "neg3b", "w3", "switch"),
     ("INVN", "nmos", "neg3b", "neg3", "vss", "logic"),
     ("INVP", "pmos", "neg3b", "neg3", "vdd", "logic"),
 
-    # Bias sink
+    # Bias sink, self-cascoded as the mirrors are, with both gates on vb
     ("NB", "nmos", "zb", "vb", "vss", "nmos_mirror"),
-    ("NBK", "nmos", "s", "vcn", "zb", "nmos_cascode"),
+    ("NBK", "nmos", "s", "vb", "zb", "nmos_top"),
 ]
 
 ROLES = {name: role for name, _, _, _, _, role in TOPOLOGY}
@@ -127,7 +128,7 @@ ARRAYS = [
     ("n1", "nmos", ["N1L", "N1D", "N1R"], 2),
     ("n3", "nmos", ["N3SA", "N3D", "N3SB"], 2),
     ("nb", "nmos", ["NB"], 1),
-    ("nmos cascodes", "nmos", ["N1DK", "N1LK", "N1RK", "N3DK", "N3SAK", "N3SBK", "NBK", "SW", "PU", "INVN"], 0),
+    ("nmos tops", "nmos", ["N1DK", "N1LK", "N1RK", "N3DK", "N3SAK", "N3SBK", "NBK", "SW", "PU", "INVN"], 0),
     ("core", "nmos", ["MR", "M1", "M2", "M3"], 2),
     ("core cascodes", "nmos", ["MRK", "M1K", "M2K", "M3K"], 0),
     ("pmos cascodes", "pmos", ["PRK", "POK", "P1K", "P1CK", "P2K", "P2LK", "P2RK", "P3K", "P3CK", "INVP"], 0),
@@ -158,12 +159,35 @@ def stacked(units, series):
     return found
 
 
+def split_stacks(name, kind, names, series):
+    """Two rows of one-finger stacks: each device's lower half-stack in the first row, its upper half in the
+    second in the mirrored order, so every device's centroid falls on the array's centre; None where the
+    devices are not all one-finger stacks of one even count of units."""
+    counts = {series.get(device, 1) for device in names}
+    if len(counts) != 1:
+        return None
+    count = counts.pop()
+    if count < 2 or count % 2:
+        return None
+    half = count // 2
+    lower = [Unit(unit) for device in names for unit in series_names(device, count)[:half]]
+    upper = [Unit(unit) for device in names[::-1] for unit in series_names(device, count)[half:]]
+    return Array(name, kind, [lower, upper])
+
+
 def arrays_for(cell, series=None):
     """The engine's arrays for the sizes of its devices; series gives the units in series of a device."""
     series = series or {}
     found = []
     for name, kind, names, rows in ARRAYS:
         devices = [cell.device(device) for device in names]
+        if rows == 2 and all(device.fingers == 1 for device in devices):
+            array = split_stacks(name, kind, names, series)
+            if array is None:
+                raise DescriptionError(f"array {name}: one-finger devices {', '.join(names)} must be stacks of one "
+                                       "even count of units, split over the array's two rows")
+            found.append(array)
+            continue
         if rows:
             array = matched_array(name, kind, devices, rows)
         else:
@@ -215,12 +239,18 @@ MIRRORS = [
     ("N3D", "N3SB", 1.0),
 ]
 
-# NMOS mirrors of the headroom margin: the diode, its diode-side cascode (None without one), the net
-# that must hold the diode's V_DS and that cascode (the diode's gate, or a follower's input), and the copies
+# Self-cascoded NMOS mirrors: the diode, its top device, the input net, and each copy with its top
+# device; a copy's output is its top device's drain
 NMOS_MIRRORS = [
-    ("N1D", "N1DK", "n1", ("N1L", "N1R")),
-    ("N3D", "N3DK", "n3", ("N3SA", "N3SB")),
+    ("N1D", "N1DK", "n1", (("N1L", "N1LK"), ("N1R", "N1RK"))),
+    ("N3D", "N3DK", "n3", (("N3SA", "N3SAK"), ("N3SB", "N3SBK"))),
 ]
+
+# PMOS copy and its cascode that feed each NMOS mirror's input net, which must stay saturated
+INPUT_FEEDS = {"n1": ("P1C", "P1CK"), "n3": ("P3C", "P3CK")}
+
+# NB and its top device, which sink Ib from the summing node
+BIAS_SINK = ("NB", "NBK")
 
 # Sign switch of the M3 term, whose gate current must stay out of N3's copies
 SIGN_SWITCH = "SW"

@@ -8,7 +8,7 @@ from topkern.cells.base import DescriptionError, Port
 NAME = "gabor_row16"
 PIXELS = 16
 REFERENCES = ["ir", "i1", "i2", "i3", "ib"]
-BIAS_LINES = ["vr", "v1", "v2", "v3", "vb", "vc", "vcn", "vcp"]
+BIAS_LINES = ["vr", "v1", "v2", "v3", "vb", "vc", "vcp"]
 
 
 @dataclass(frozen=True)
