@@ -459,9 +459,11 @@ One reviewer with no part in the change read it with the same decks.
        kernel 1 at ff, 85 C, 1.08 V and for the input ceiling at ss, -20 C,
        1.08 V; at kernels 2 to 4 the margin is reported and listed.
      - the stack V_GS and leakage at 0.52 nA: ``benches/studies/n3_stack.sp``
-       (Engine operating point report, Missed bounds); the new mirrors and
-       their margins at the corners and crossings: not built yet (the NMOS
-       mirrors issue)
+       (Engine operating point report, Missed bounds); N3 at 0.3/19 um in
+       two units (W/L 0.016) under a top device, N1 kept at W/L 0.06 by the
+       engine box (8dd2513); at ff, 85 C, 1.08 V both diodes' top devices
+       still leave saturation and the copies carry about 3.8% too much
+       (Engine operating point report, The self-cascoded mirrors; open list)
    * - 37
      - The inversion level does not improve matching at a fixed settling
        time, and the model leaves out the kit's W and L terms (serious).
@@ -485,8 +487,11 @@ One reviewer with no part in the change read it with the same decks.
        much at ff, 85 C.
      - N1, N3 and NB become self-cascoded composites (or another form that
        holds the copy-gain bound), and NB's replica takes the same form.
-     - not built yet (the NMOS mirrors issue: engine_op copy gains at the
-       five conditions, the kernels testbench at ff, 85 C, 1.08 V)
+     - built on 8dd2513: N1, N3, NB and NB's replica self-cascoded, vcn
+       removed; at ff, 85 C, 1.08 V the row draws 447.8 nA per pixel
+       (488.6 nA before) with kernel 1's static outputs 22.5% from the model
+       (Engine operating point report, The self-cascoded mirrors; Kernels
+       report, Missed and open)
    * - 39
      - The copies that sink from S nodes cannot hold the diode's V_GS as
        their V_DS, and a static copy error does not show what moves the
@@ -497,8 +502,10 @@ One reviewer with no part in the change read it with the same decks.
      - Each copy's stack fits under the lowest V(S) of each condition with
        50 mV to spare, and its small-signal gain with its output at that
        V(S) stays within 0.3% of its tt value.
-     - not built yet (the NMOS mirrors issue: engine_op copy gains and
-       stack margins)
+     - engine_op copy gains, stack margins and input nodes, and the gain
+       spread in ``topkern margins`` (8dd2513); the spread is 0.794% at
+       kernel 1 over the five conditions and every stack holds 50 mV at
+       kernel 1, 40.2 mV at the uniform input (open list)
    * - 40
      - The headroom row has no feasible sizing (serious).
      - It asks the diode's V_GS to cover its V_DS, a cascode's saturation
@@ -506,8 +513,8 @@ One reviewer with no part in the change read it with the same decks.
        N1 still fits under V(S).
      - The row is replaced by the sink-headroom, input-ceiling and copy-gain
        bounds.
-     - not built yet (the NMOS mirrors issue); the old margin stays on the
-       open list with its figures
+     - the three bounds in engine_op and ``topkern margins`` (8dd2513); the
+       old margin stays on the open list with its figures
    * - 41
      - The W/L was judged at 16 nA and 64 nA while kernel 1 runs from about
        9 nA to 107 nA (minor).
@@ -515,7 +522,10 @@ One reviewer with no part in the change read it with the same decks.
        reaches 0.454 V to 0.644 V at ss, -20 C.
      - Every headroom bound is evaluated over the currents the benches drive,
        from the network model.
-     - not built yet (the NMOS mirrors issue)
+     - the lone-mirror grid at 9 nA to 107 nA
+       (``benches/studies/composite_grid.py``) and engine_op at kernels 0 to
+       4; the bounds inside the optimiser: not built yet (the median-row
+       issue)
    * - 42
      - The settling caps were stated for W/L 0.06 only (minor).
      - An N1 group of three 90 um2 stacks has a gate-node time constant of

@@ -20,10 +20,148 @@ or all of them with ``make engine-op``, which makes 30 runs (the default and the
 Mirror headroom
 ---------------
 
-The post script also gives the headroom of each NMOS mirror listed in ``engine.NMOS_MIRRORS``. The margin is V(input net) - V_DS(diode) - V_sat(diode-side cascode), where V_sat = U_T (2 sqrt(IC + 0.25) + 3.6) is the drain-source voltage at which the cascode's current falls 1% below its saturated value (4.6 U_T in weak inversion), with IC taken from the cascode's lone-device current and the 800 nA specific current per square, and U_T at the run's temperature. ``nmos_margin_min_mv`` is the smallest margin over the mirrors, ``nmos_vds_diff_max_mv`` the largest V_DS difference between a diode and one of its copies, ``nb_vds_diff_mv`` the V_DS of NB less that of its replica string in gabor_bias, and ``switch_gate_pct`` the gate current of the sign switch SW as a percentage of N3D's drain current. The deck parameter ``kernel`` selects the reference currents. Its default of 0 is kernel 1 of the architecture's table, and 1 to 4 are the calibrated kernels, each with the engine at the row's smallest IPE at the uniform 10 nA background (for example ``signoff sim signoff/gabor_row.toml engine_op --corner tt --at kernel=1,2,3,4``). ``make engine-op`` runs the four kernels at each corner too, and ``topkern margins`` then reports each mirror at the kernel where its diode current is smallest, with the worst margin and V_DS difference per corner.
+The post script also gives the headroom of each NMOS mirror listed in ``engine.NMOS_MIRRORS``. The margin is V(input net) - V_DS(diode) - V_sat(the diode's top device, its diode-side cascode before the mirrors were self-cascoded), where V_sat = U_T (2 sqrt(IC + 0.25) + 3.6) is the drain-source voltage at which that device's current falls 1% below its saturated value (4.6 U_T in weak inversion), with IC taken from its lone-device current and the 800 nA specific current per square, and U_T at the run's temperature. ``nmos_margin_min_mv`` is the smallest margin over the mirrors, ``nmos_vds_diff_max_mv`` the largest V_DS difference between a diode and one of its copies, ``nb_vds_diff_mv`` the V_DS of NB less that of its replica string in gabor_bias, and ``switch_gate_pct`` the gate current of the sign switch SW as a percentage of N3D's drain current. The deck parameter ``kernel`` selects the reference currents. Its default of 0 is kernel 1 of the architecture's table, and 1 to 4 are the calibrated kernels, each with the engine at the row's smallest IPE at the uniform 10 nA background (for example ``signoff sim signoff/gabor_row.toml engine_op --corner tt --at kernel=1,2,3,4``). ``make engine-op`` runs the four kernels at each corner too, and ``topkern margins`` then reports each mirror at the kernel where its diode current is smallest, with the worst margin and V_DS difference per corner.
+
+Copy gains, sink stacks and input nodes
+---------------------------------------
+
+The testbench solves a second operating point with the summing node's input raised by 1% and writes it to ``engine_op_nodes_up.txt``, and the post script biases the lone devices at that point too (``engine_op_devices_up.sp``). Both points converge with ``reltol=1e-5`` and print twelve digits, because the gains are differences of currents. For every copy of ``engine.NMOS_MIRRORS`` the post script then gives:
+
+- the copy's small-signal gain, the change of its current over the change of its diode's current between the two points;
+- its stack margin, V(out) - V_DS(copy) - V_sat(top), where V(out) is the top device's drain (the neighbour's summing node for N1L and N1R, the switch node w3 for N3SA and N3SB) and V_sat the 1% point above; NB and its top device are judged the same way under s. The sizing study's bound is 50 mV;
+- for each input node n1 and n3, its margin under the ceiling V(source of P1CK or P3CK) - V_sat(that PMOS cascode), above which the PMOS copy that feeds the node leaves saturation.
+
+The figures are ``stack_margin_min_mv``, ``input_margin_min_mv`` and ``copy_gain_error_max_pct`` (the gain farthest from one, in percent), and the device table holds a row for each copy and input node. ``topkern margins --corners tt,ss_hot,ff_cold FOLDERS`` (run by ``make engine-op``) then gives, kernel by kernel, each copy's gain spread: its largest move from its tt value over the other corners, because the calibration at tt removes what does not move. It fails when a listed corner, or tt, has no run, or when a device table is garbled. To judge the five conditions, you run::
+
+    ENGINE_OP_CONFIG=signoff/crossings.toml ENGINE_OP_CORNERS="tt ss_hot ff_cold ff_hot_low ss_cold_low" \
+        ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh
+
+In a unit test the post's gain of one N1 copy at 40 nA, ff, 85 C with its output at 0.29 V came within 0.02 percentage points of an ngspice AC run of the same lone mirror (0.996921 against 0.996737), and its stack margin within 5 mV of a hand sum of the copy's V_DS and the top device's V_sat (``tests/test_copies.py``).
+
+The self-cascoded mirrors
+-------------------------
+
+N1 (N1D, N1L, N1R), N3 (N3D, N3SA, N3SB) and NB are self-cascoded. The cascode above each mirror device becomes a top device whose gate sits on the mirror's own input node (n1, n3, or vb for NB), so the mirror device's V_DS is the difference of the two V_GS, on the diode side and on every copy alike, with no bias line. The NB replica in gabor_bias takes the same form (its top device BK has its gate on vb). The vcn line, its seven-unit diode and its IB_REF copy are gone from gabor_bias, the engine and the row.
+
+.. list-table:: Sizes of the self-cascoded mirrors
+   :header-rows: 1
+
+   * - Mirror
+     - Mirror devices
+     - Top devices
+     - Bound that set the size
+   * - N1
+     - 0.6/10 um in two fingers (W/L 0.06)
+     - 4.8/2 um in two fingers
+     - the engine box and the sink stack at N1's 107 nA: a lower W/L raises the copies' own V_DS, and a longer top does not fit the box
+   * - N3
+     - 0.3/19 um as two 9.5 um units in series (W/L 0.016), the lower units in one row of the group and the upper ones mirrored in the next
+     - 1.2/4 um
+     - the diode's V_GS at ff, 85 C (W/L), the box (9.5 um units keep the group's rows inside 57.5 um), and the least copy-gain spread with the sink stack 50 mV under V(S) (top)
+   * - NB
+     - 0.8/8 um in two fingers (W/L 0.1)
+     - 4.8/2 um in two fingers
+     - less gain spread than a 2.4/4 um top at NB's currents: 1.5% and 1.0% against 1.7% and 1.7% at 9 nA and 16 nA in a scratch lone-mirror run (not kept)
+
+The servo that drives vb compares the NB replica's current with IB_REF at its comparison node cb, the replica's top drain. Its input device BQ (now 8/1 um in two fingers) has its source on vs instead of vss, so cb sits a small V_GS above V(S), as NB's own drain s does, and the two capacitors on cb go to vs.
+
+The forms were chosen on lone mirrors with ``benches/studies/composite_grid.py`` (240 forms, run by hand on 8dd2513): a diode and a copy of each form at 40, 64, 97 and 107 nA (N1) and 9, 16 and 22 nA (N3), at tt, ss_hot, ff_cold and both crossings, with the copy's output at that condition's V(S) of the record before the change. No form of the grid held both the 0.3% gain spread and the 50 mV stack margin. For N1 the least spread was 0.263% with the stack 14.3 mV short of V(S) (0.8/20 um under 4.8/8 um), and the N1 top of the record's box (4.8/2 um over 0.6/10 um) gave 0.491% with -2.2 mV. For N3 the least spread was 0.473% with 18.4 mV (0.45/40 um under 1.2/8 um). A top device that holds the copy's gain needs about 4.6 U_T across it and its mirror device a few U_T more, which V(S) of 0.26 V to 0.36 V does not leave at 85 C with 50 mV to spare. The N3 form was then checked at 0.3/19 um, which the grid lacks, with a scratch deck of the same kind (not kept): 0.81% at most (ss, -20 C, 1.08 V, 9 nA), 53 mV of stack at least, and a static copy error at ff, 85 C of 2.1% at 16 nA against 5.8% for the 0.6/10 um devices under 2.4/4 um tops.
+
+The box binds every longer form: the drawn-area model gives 89.0 um x 29.5 um (2625.5 um2) with N1 or N3 as two 0.6/10 um units in series in two fingers, because the generator draws each series unit with its own contacted diffusions in the group's two rows, and 93.0 um x 29.5 um (2743.5 um2) with N1's tops at 4.8/8 um. The record draws 57.5 um x 33.0 um (1897.5 um2). The stacks issue draws the stacks densely.
+
+Before and after at kernel 1 (the engine at the row's smallest IPE at the 10 nA background), schematic. Before is the record at c0b184e with the cascodes on vcn, measured by this testbench and post script on a checkout of that commit; after is this change with its own calibration. Both from ``benches/engine_op.sh`` on the five conditions as above.
+
+.. list-table:: Copy gains, stack margins and input nodes at kernel 1, before and after
+   :header-rows: 1
+
+   * - Condition
+     - N1L gain
+     - N3SA gain
+     - N1L stack margin (mV)
+     - N3SA stack margin (mV)
+     - NB stack margin (mV)
+     - n1 node (V) and margin to its ceiling (mV)
+   * - tt, before
+     - 0.998617
+     - 0.995269
+     - 29.6
+     - 44.8
+     - 60.0
+     - 0.223, 541
+   * - tt, after
+     - 1.002481
+     - 1.001649
+     - 106.6
+     - 130.2
+     - 141.5
+     - 0.227, 538
+   * - ss_hot, before
+     - 0.995283
+     - 0.994880
+     - 8.6
+     - 26.2
+     - 45.7
+     - 0.233, 386
+   * - ss_hot, after
+     - 1.002684
+     - 1.002428
+     - 101.6
+     - 129.3
+     - 146.5
+     - 0.236, 383
+   * - ff_cold, before
+     - 0.999867
+     - 0.997799
+     - 40.9
+     - 53.7
+     - 65.9
+     - 0.203, 721
+   * - ff_cold, after
+     - 1.001646
+     - 1.000113
+     - 105.3
+     - 124.5
+     - 131.9
+     - 0.208, 716
+   * - ff, 85 C, 1.08 V, before
+     - 0.985486
+     - 0.976041
+     - -35.0
+     - -18.1
+     - -17.9
+     - 0.135, 586
+   * - ff, 85 C, 1.08 V, after
+     - 0.997444
+     - 0.996573
+     - 53.3
+     - 81.1
+     - 89.8
+     - 0.137, 582
+   * - ss, -20 C, 1.08 V, before
+     - 0.999063
+     - 0.999490
+     - 12.8
+     - 26.5
+     - 56.0
+     - 0.306, 281
+   * - ss, -20 C, 1.08 V, after
+     - 0.994526
+     - 0.993711
+     - 80.7
+     - 99.3
+     - 115.1
+     - 0.309, 278
+
+The gain spread against tt at kernel 1 fell from 1.315% to 0.794% for N1 and from 1.932% to 0.792% for N3, both farthest at ss, -20 C, 1.08 V after, against the study's 0.3%. Over tt, ss_hot and ff_cold alone it is 0.154% (N3SA at ff_cold, ``make engine-op``, extracted), so the crossings set it. Kernels 2, 3 and 4 spread 0.914%, 1.303% and 5.689% after, against 2.185%, 2.058% and 16.547% before. Every stack holds 50 mV at kernel 1 at all five conditions, at least 53.3 mV (N1L at ff, 85 C, 1.08 V), but at kernel 1 of the architecture's table with the uniform 15 nA input, where N1 carries about 65 nA, N1L has 40.2 mV there. The input nodes stay at least 247 mV under their ceiling at ss, -20 C, 1.08 V. The shortfalls stand on the open list.
+
+NB now sits within 1% of IB_REF at the three corners (+0.27%, +0.98% and -0.33% at tt, ss_hot and ff_cold on the extracted netlist, ``make engine-op``), and +2.2% at ff, 85 C, 1.08 V and -0.8% at ss, -20 C, 1.08 V (schematic), against +2.0% to +3.2% at the corners and +22.2% at ff, 85 C, 1.08 V before. Two changes of the NB servo did it. With the servo's input device on vss, its comparison node cb fell to 88 mV at ff, 85 C, 1.08 V, where the replica's top device sat in triode with 27 mV across it and NB carried 11.0% too much (a run of this testbench on the first form of this change). With BQ's source on vs, cb sat 0.31 V to 0.52 V above vss, and the two 10/10 um capacitors on cb, whose other plates were on vss, then drew enough gate current out of cb to put NB 0.6% to 5.5% below IB_REF (the same kind of run, five conditions). With the capacitors to vs they hold only BQ's V_GS.
+
+What still moves at ff, 85 C, 1.08 V. The input nodes n1 and n3 sit at 137 mV and 138 mV there at kernel 1, so each diode's own top device has only 47.3 mV (N1DK) and 58.3 mV (N3DK) across it and leaves saturation, and the copies carry 3.75% (N1) and 3.78% (N3) more than their diodes, with 11.5 mV and 7.2 mV more V_DS on their mirror devices. A lower W/L for N1 would raise n1, but it raises the copies' own V_DS at N1's largest currents, and its stacks do not fit the box with today's drawing. On the extracted row this leaves kernel 1's static outputs 22.5% above the model there, with the current per pixel at 447.8 nA (Kernels, Missed and open).
 
 Mirror headroom of the record
 -----------------------------
+
+This section and the next ones describe the record before the mirrors were self-cascoded, with the mirror cascodes on vcn.
 
 The record's mirrors fail the rule at the smallest currents. The table gives each mirror at the kernel where its diode current is least, which is kernel 4 at every corner (``make engine-op`` on 652c009, schematic; the crossings from ``ENGINE_OP_CONFIG=signoff/crossings.toml ENGINE_OP_CORNERS="ff_hot_low ss_cold_low" ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh`` on the same commit). The extracted netlist gives the same figures within 0.02 mV.
 

@@ -285,7 +285,7 @@ The reference currents are computed from the ideal ratios. The calibration step 
 Bias block
 ----------
 
-gabor_bias sets the eight gate and cascode lines of the row from the five reference currents. Each reference is drawn out of its pin by the reference source (an ideal source of the testbench in this release, the current-steering DACs later).
+gabor_bias sets the seven gate and cascode lines of the row from the five reference currents. Each reference is drawn out of its pin by the reference source (an ideal source of the testbench in this release, the current-steering DACs later).
 
 .. list-table:: Pins of gabor_bias
    :header-rows: 1
@@ -299,9 +299,9 @@ gabor_bias sets the eight gate and cascode lines of the row from the five refere
    * - vr, v1, v2, v3, vb
      - out
      - gate lines of MR, M1, M2, M3 and NB
-   * - vc, vcn, vcp
+   * - vc, vcp
      - out
-     - core, NMOS mirror and PMOS mirror cascode lines
+     - core and PMOS mirror cascode lines; the NMOS mirrors are self-cascoded and take no line
    * - vs
      - out
      - the copy of V(S) that the core replicas sit on
@@ -313,9 +313,9 @@ Each core line repeats the engine's path. A replica of the line's own core devic
 
 The servo holds the pin at low impedance with a wide PMOS common-gate stage on vcp. A quarter copy of IB_REF also enters the pin, so the common-gate stage carries that bias plus the replica's excess over the reference. An NMOS mirror returns this current onto the gate line against a second, cascoded quarter copy of IB_REF, so the line falls when the replica carries more than the reference and stops only where the two are equal. The gate line, with its 16 engine gates and a 10/10 um NMOS capacitor to vs, is the loop's only slow node. The remaining offset is the mismatch of the two quarter copies and of the NMOS mirror, a few tenths of a nanoampere.
 
-NB's replica (2 x 2 units of NB's size) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's cascode drain. A small NMOS with its gate on that node turns the difference into a current, and a PMOS mirror with a gain of eight returns it into a diode of eight NB units' width that drives vb, so vb's own pole is fast. Two 10/10 um NMOS capacitors on the comparison node make it the slow node of that loop. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
+NB's replica (2 x 2 units of NB's size under a top device of NBK's size with its gate on vb, as NB is self-cascoded) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's top drain. An 8/1 um NMOS with its gate on that node and its source on vs turns the difference into a current, so the node sits a small V_GS above V(S), as NB's own drain does, and a PMOS mirror with a gain of eight returns it into a diode of eight NB units' width that drives vb, so vb's own pole is fast. Two 10/10 um NMOS capacitors on the comparison node make it the slow node of that loop. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
 
-vs is held by a flipped follower at the output of a reference made of three weak-inversion steps, each the difference of the gate-source voltages of a diode and a 10/1 um follower at the same current (0.6/8 um diodes in the first two steps, a 2.6/1 um diode in the third). The third step was added to lift V(S) by about 40 mV into its window at the cold corners, where the first two alone gave 0.21 V. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, vcn an NMOS mirror-like device under a cascode of NBK's size on vss, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size.
+vs is held by a flipped follower at the output of a reference made of three weak-inversion steps, each the difference of the gate-source voltages of a diode and a 10/1 um follower at the same current (0.6/8 um diodes in the first two steps, a 2.6/1 um diode in the third). The third step was added to lift V(S) by about 40 mV into its window at the cold corners, where the first two alone gave 0.21 V. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size. The vcn line of the NMOS mirrors was removed when they were self-cascoded (Engine operating point, The self-cascoded mirrors).
 
 Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. Every capacitor of the block therefore has only about 0.2 V across its gate (the gate line to vs, the NB comparison node to vss), where a 10/10 um device leaks 6 pA to 18 pA at ff_cold.
 
@@ -639,8 +639,8 @@ Both also leave the intended state (state_factor_max 4.6 to 5.2 and 9.1 to 9.5).
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 32.97 dB and 403.8 nA (both at ss_hot), with 8.97 dB and 46.2 nA of margin (Results on the extracted row, on 45741de, and the same figures in the .ci/run on f7f6ea1). The median row is not: 5, 6 and 6 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 17.33 dB, 18.02 dB and 16.38 dB), and 7, 7 and 9 samples draw more than 450 nA per pixel, at most 616.0 nA at ff_cold (the same run). Kernel 1 lost 6 dB at ss_hot (38.1 dB to 31.9 dB) when the third step of the V(S) reference lifted V(S) by about 60 mV there. The fit at ss_hot shows a1 0.62% above its target while a2 holds. A trial of the engine operating-point testbench at ss_hot with a second point 2 nA higher (run by hand, not kept) points at the neighbour sinks: with the higher V(S) at their cascode drains, N1L's static gain against N1D rose from about 1.005 to 1.010 and its incremental gain from 1.004 to 1.015, while the core, P1 and N1D held within 0.1%. The engine's NMOS cascodes are 0.5 um long, shorter than the plan asks, and lengthening them without losing mirror headroom belongs to the sizing study.
-- At the crossings (Results on the extracted row, ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on 45741de) every kernel row is met. At ff, 85 C, 1.08 V the row draws 488.6 nA per pixel against the 450 nA of pixel_current, and kernel 1's static outputs sit 36.8% above the model (486.7 nA and 36.1% on dfc7f9b, before the sign switch was resized). There the NMOS mirrors' diode-side cascodes have no V_DS left, so the N3 copies and NB carry too much (Engine operating point, Mirror headroom of the record and Missed bounds). At ss, -20 C, 1.08 V every row is met with 395.7 nA per pixel. The current miss stands on the open list.
-- M3 against its reference (0.78% to 1.05% low) and NB against IB_REF (3.0% to 4.7% high) miss the 0.5% and 1% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners.
-- The plus-sign case draws 424.5 nA to 431.5 nA per pixel at the three corners and 474.9 nA at ff, 85 C, 1.08 V (on 45741de). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 33.87 dB (ff_cold) and 409.1 nA (ss_hot), with 9.87 dB and 40.9 nA of margin, and kernel 1 settles in 15.39 us at ss_hot (a ``signoff run`` on 8dd2513, the self-cascoded NMOS mirrors). The median row is not: 5, 7 and 3 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 15.75 dB, 16.85 dB and 15.09 dB), and 4, 4 and 5 samples draw more than 450 nA per pixel, at most 530.9 nA at ff_cold (the same run; 5, 6 and 6 of 30 with medians of 17.33 dB, 18.02 dB and 16.38 dB, and at most 616.0 nA, on the record before, in the .ci/run on f7f6ea1). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, The median row on the extracted row).
+- At the crossings (``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on 8dd2513, extracted row) every kernel row is met. At ff, 85 C, 1.08 V the row draws 447.8 nA per pixel, within the 450 nA of pixel_current (488.6 nA before the NMOS mirrors were self-cascoded, on 45741de), with kernel 1 at 30.31 dB, but kernel 1's static outputs still sit 22.5% above the model against the 10% that the mirrors issue asks (36.8% before). There each NMOS diode's own top device leaves saturation and the N1 and N3 copies carry about 3.8% too much (Engine operating point, The self-cascoded mirrors). At ss, -20 C, 1.08 V the row draws 388.7 nA per pixel with kernel 1 at 27.47 dB and its static outputs 1.2% from the model. The static miss stands on the open list.
+- M3 against its reference (0.74% to 0.94% off at the three corners, ``make engine-op`` on 8dd2513) misses the 0.5% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). NB is now within 1% of IB_REF at the three corners (Engine operating point, The self-cascoded mirrors). The calibration removes the part that does not move between corners.
+- The plus-sign case draws 427.6 nA to 434.3 nA per pixel at the three corners and 468.8 nA at ff, 85 C, 1.08 V (on 8dd2513; 424.5 nA to 431.5 nA and 474.9 nA on 45741de). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
 - The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It lost the planted fault m1_missized at tt and ff_cold when the sign switch was resized, and a third run with Gear's rule and node shunts brought it back. A row whose three settling runs all collapse gives no value, and sign-off then counts a crash, not a catch.

@@ -170,12 +170,40 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
      - 17.33 / 18.02 / 16.38
      - 0.17 / 0.20 / 0.20
      - 17.01 / 18.46 / 15.54, with the width and length terms
+   * - self-cascoded NMOS mirrors, N3 at 0.3/19 um in two units, the NB servo's node above V(S) (``signoff run`` on 8dd2513)
+     - 15.75 / 16.85 / 15.09
+     - 0.17 (5 of 30) / 0.23 (7) / 0.10 (3)
+     - 17.65 / 18.97 / 16.19
 
 The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. The sign switch's resizing (45741de) changed the netlist and so dealt the fixed seeds afresh: the same sizing then gave 5, 6 and 6 of 30 samples at 20 dB or more, and the model with the width and length terms lies within 0.84 dB of the testbench at every corner (the last row). No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
 
+The self-cascoded NMOS mirrors (Engine operating point, The self-cascoded mirrors) are a change of form, not one of this study's attempts. With them the fixed seeds, dealt afresh, give 5, 7 and 3 of 30 samples at 20 dB or more at tt, ss_hot and ff_cold, with medians of 15.75 dB, 16.85 dB and 15.09 dB, and the model (``topkern study`` on 8dd2513, 30 samples of its own) lies 1.1 dB to 2.1 dB above them. The group split of ``benches/mismatch_groups.py`` at tt on the schematic row (seeds 1 to 10, mismatch on one group at a time, run by hand) points the other way on its own draw: the whole row's mean error energy fell from 0.0381 to 0.0183 of the kernel's (medians 15.80 dB and 19.30 dB, on c0b184e and on 8dd2513), N1's from 0.0049 to 0.0038 and gabor_bias's from 0.0149 to 0.0110, while N3 gives 0.0003 and the cascodes and top devices together 0.0001. Both are draws of 10 and 30 samples, whose medians move by up to 3.4 dB between draws, so neither shows the change to help or hurt the median row. gabor_bias now carries 60% of the error energy at tt, and the model gives it 0.0033, a third of what the testbench shows, and N1 0.0091, more than twice; the median-row study takes both up.
+
 A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 4`` on commit 0557734, samples 70001 to 70030), gave medians of 18.27 dB, 18.95 dB and 17.78 dB at tt, ss_hot and ff_cold, with 9, 12 and 7 of 30 samples at 20 dB or more. The pass counts equal those of the fixed seeds while the samples differ (seed 1 gave 10.67 dB at tt, seed 70001 19.92 dB), and the medians lie within 1.1 dB of theirs.
 
-The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record on 0557734 it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). With the sign switch resized, the .ci/run on f7f6ea1 gives 312 nA to 586 nA at tt, 331 nA to 560 nA at ss_hot and 297 nA to 616 nA at ff_cold, with 7, 7 and 9 samples above 450 nA. The current model's 400 nA bound at ss_hot leaves no room for this spread.
+The mismatch testbench also prints each sample's supply current per pixel at the uniform 15 nA input. For the record on 0557734 it ran from 319 nA to 525 nA at tt, 331 nA to 518 nA at ss_hot and 309 nA to 535 nA at ff_cold, and 7, 6 and 8 of the 30 samples lay above the 450 nA of pixel_current, which the specification judges at nominal only (397 nA to 404 nA there). With the sign switch resized, the .ci/run on f7f6ea1 gives 312 nA to 586 nA at tt, 331 nA to 560 nA at ss_hot and 297 nA to 616 nA at ff_cold, with 7, 7 and 9 samples above 450 nA. With the self-cascoded mirrors the ``signoff run`` on 8dd2513 gives 304.2 nA to 522.0 nA at tt, 321.8 nA to 513.2 nA at ss_hot and 287.7 nA to 530.9 nA at ff_cold, with 4, 4 and 5 samples above 450 nA and 405.1 nA, 409.1 nA and 402.3 nA at nominal. The current of every sample, in the order of the sign-off's samples 1 to 30:
+
+.. list-table:: Current per pixel of each fixed-seed mismatch sample on 8dd2513 (nA)
+   :header-rows: 1
+
+   * - Corner
+     - Samples 1 to 10
+     - Samples 11 to 20
+     - Samples 21 to 30
+   * - tt
+     - 400.8, 438.4, 419.4, 444.0, 522.0, 447.2, 410.6, 423.3, 400.7, 456.1
+     - 405.0, 395.9, 449.5, 358.9, 329.6, 363.3, 316.3, 416.0, 331.9, 366.9
+     - 327.3, 414.5, 391.8, 304.2, 338.9, 369.0, 389.0, 384.1, 460.4, 503.4
+   * - ss_hot
+     - 407.8, 439.8, 417.9, 441.9, 513.2, 446.4, 416.9, 428.6, 406.7, 452.0
+     - 406.8, 395.1, 444.3, 365.9, 343.1, 369.4, 331.9, 423.5, 347.3, 370.9
+     - 340.6, 410.8, 404.2, 321.8, 354.1, 374.5, 398.7, 394.2, 460.7, 496.8
+   * - ff_cold
+     - 393.9, 438.1, 423.2, 447.6, 530.9, 448.4, 402.0, 416.7, 394.2, 463.4
+     - 406.5, 399.7, 459.0, 353.8, 316.7, 359.6, 302.2, 408.4, 317.1, 365.9
+     - 315.8, 421.7, 379.3, 287.7, 324.2, 364.7, 378.9, 373.8, 458.6, 511.0
+
+The current model's 400 nA bound at ss_hot leaves no room for this spread.
 
 Systematic error and temperature
 --------------------------------
