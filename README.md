@@ -41,7 +41,7 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 
 ## Engine operating point
 
-`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, for kernel 1 of the architecture's table and for the calibrated kernels 1 to 4, and fails when a run breaks. `topkern margins` then gives each NMOS mirror's headroom margin at the kernel of its smallest current. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
+`make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, for kernel 1 of the architecture's table and for the calibrated kernels 1 to 4, and fails when a run breaks. `topkern margins` then gives each NMOS mirror's headroom margin at the kernel of its smallest current, and each NMOS copy's small-signal gain spread over the corners against its tt value, kernel by kernel; it fails when a corner it was given has no run. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
 
 `make gate-step` steps the input of one gabor_engine, biased by gabor_bias, by 10% and reports the overshoot and 1% settling of each NMOS mirror's gate line, without and with 1.5 pF added to each line, at ss_hot and at ff, 85 C, 1.08 V on the extracted netlist (`benches/gate_step.sh`, about a minute). `make test` runs it before sign-off.
 
