@@ -9,8 +9,8 @@ import pytest
 from topkern.cells.base import Cell
 from topkern.cells.engine import describe
 from topkern.kernels_run import spiceinit
-from topkern.post import (PostError, copy_figures, copy_gain, copy_rows, device_currents, input_rows, sink_row,
-                          thermal_voltage)
+from topkern.post import (CopyRow, PostError, copy_figures, copy_gain, copy_rows, device_currents, input_rows,
+                          sink_row, thermal_voltage)
 from topkern.process import load_kit
 
 ROOT = Path(__file__).parent.parent
@@ -141,7 +141,6 @@ def test_copy_gain_needs_a_moving_diode():
 
 
 def fake_copy(name, gain, margin_mv):
-    from topkern.post import CopyRow
     return CopyRow(name, "N1D", f"{name}K", gain, margin_mv, 0.3, 100.0, 130.0)
 
 

@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from topkern.kernels_run import COUNTS, spiceinit  # noqa: E402
+from topkern.post import saturation_voltage  # noqa: E402
 from topkern.process import load_kit  # noqa: E402
 
 # Condition: process, temperature in C, V(S) in V
@@ -29,7 +30,6 @@ CONDITIONS = {"tt": ("tt", 27, 0.315), "ss_hot": ("ss", 85, 0.359), "ff_cold": (
               "ss_cold_low": ("ss", -20, 0.264), "ff_hot_low": ("ff", 85, 0.290)}
 CURRENTS_NA = {"n1": (40, 64, 97, 107), "n3": (9, 16, 22)}
 SPARE_MV = 50.0
-NMOS_SPECIFIC_NA = 800.0
 
 # Bottom unit width, unit length, units in series; top width and length
 GRID = {"wb": (0.45, 0.6, 0.8, 1.2, 2.4), "lb": (10,), "nb": (1, 2, 4),
@@ -109,9 +109,7 @@ def judge(form, results):
             for condition, (_, temp, vs) in CONDITIONS.items():
                 gain, vds, node = results[condition][current]
                 move = abs(gain / base - 1) * 100
-                ut = 8.617333e-5 * (273.15 + temp)
-                ic = current / (NMOS_SPECIFIC_NA * form["wt"] / form["lt"])
-                vsat = ut * (2 * math.sqrt(ic + 0.25) + 3.6)
+                vsat = saturation_voltage(current * 1e-9, form["wt"], form["lt"], temp)
                 room = (vs - vds - vsat) * 1000
                 spread = move if spread is None else max(spread, move)
                 margin = room if margin is None else min(margin, room)

@@ -26,26 +26,34 @@ def number(text, path, line_number, what):
     return float(text)
 
 
-def read_copies(path, lines):
-    """Copy rows of one device table's copy section, up to its blank line."""
-    if COPY_HEADING not in lines:
-        raise PostError(f"{path} has no copy section ({COPY_HEADING!r})")
-    start = lines.index(COPY_HEADING) + 1
-    rows = []
+def section(path, lines, heading, width, what):
+    """Line numbers and fields of one section of a device table, from its heading up to its blank line."""
+    if heading not in lines:
+        raise PostError(f"{path} has no {what} section ({heading!r})")
+    start = lines.index(heading) + 1
+    found = []
     for line_number, line in enumerate(lines[start:], start + 1):
         fields = line.split()
         if not fields:
             break
-        if len(fields) != 8:
+        if len(fields) != width:
             raise PostError(f"{path}:{line_number}: cannot read {line.strip()!r}")
-        copy, mirror, top, gain, margin, output, vds, vsat = fields
+        found.append((line_number, fields))
+    if not found:
+        raise PostError(f"{path}: the {what} section is empty")
+    return found
+
+
+def read_copies(path, lines):
+    """Copy rows of one device table's copy section."""
+    rows = []
+    for line_number, (copy, mirror, top, gain, margin, output, vds, vsat) in section(path, lines, COPY_HEADING, 8,
+                                                                                     "copy"):
         rows.append(CopyRow(copy, mirror, top, None if gain == "-" else number(gain, path, line_number, "gain"),
                             number(margin, path, line_number, "stack margin"),
                             number(output, path, line_number, "output voltage"),
                             number(vds, path, line_number, "V_DS"),
                             number(vsat, path, line_number, "saturation voltage")))
-    if not rows:
-        raise PostError(f"{path}: the copy section is empty")
     return rows
 
 
@@ -72,25 +80,15 @@ def read_run(path, copies=False):
         raise PostError(f"{path} was written outside signoff, so its corner is unknown")
 
     # Read the mirror section up to its blank line
-    if MIRROR_HEADING not in lines:
-        raise PostError(f"{path} has no mirror section ({MIRROR_HEADING!r})")
-    start = lines.index(MIRROR_HEADING) + 1
     rows = []
-    for line_number, line in enumerate(lines[start:], start + 1):
-        fields = line.split()
-        if not fields:
-            break
-        if len(fields) != 7:
-            raise PostError(f"{path}:{line_number}: cannot read {line.strip()!r}")
-        diode, cascode, net, margin, difference, current, vsat = fields
+    for line_number, (diode, cascode, net, margin, difference, current, vsat) in section(path, lines, MIRROR_HEADING,
+                                                                                         7, "mirror"):
         rows.append(MirrorRow(
             diode, None if cascode == "-" else cascode, net,
             None if margin == "-" else number(margin, path, line_number, "margin"),
             number(difference, path, line_number, "V_DS difference"),
             number(current, path, line_number, "diode current"),
             None if vsat == "-" else number(vsat, path, line_number, "saturation voltage")))
-    if not rows:
-        raise PostError(f"{path}: the mirror section is empty")
     if copies:
         return kernel, corner, rows, read_copies(path, lines)
     return kernel, corner, rows

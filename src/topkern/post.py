@@ -295,6 +295,13 @@ def stack_vds(units, volts):
     return bottom["s"] - top["d"]
 
 
+def stack_vsat(units, currents, temp_c, specific_na=NMOS_SPECIFIC_NA):
+    """Saturation voltage in V of a stack's top unit, at its lone-device current and the stack's whole length."""
+    top = units[-1]
+    return saturation_voltage(currents[top.name], top.w, sum(unit.l for unit in units), temp_c,
+                              specific_na=specific_na)
+
+
 @dataclass(frozen=True)
 class MirrorRow:
     diode: str
@@ -325,8 +332,7 @@ def mirror_rows(cell, volts, currents, voltages, temp_c, mirrors=None, port_node
             node = node_name(net, ports, port_nodes=port_nodes).lower()
             if node not in voltages:
                 raise PostError(f"net {net} of mirror {diode} ({node}) is not in the bench output")
-            length = sum(unit.l for unit in units)
-            vsat = saturation_voltage(currents[units[-1].name], units[-1].w, length, temp_c)
+            vsat = stack_vsat(units, currents, temp_c)
             margin = (voltages[node] - vds - vsat) * 1000
             vsat *= 1000
         rows.append(MirrorRow(diode, cascode, net, margin, difference * 1000,
@@ -339,11 +345,6 @@ def mirror_rows(cell, volts, currents, voltages, temp_c, mirrors=None, port_node
 # Headings of the copy and input sections of engine_op_devices.txt, which topkern.margins reads
 COPY_HEADING = "copy mirror top gain stack_margin_mv output_v vds_mv vsat_mv"
 INPUT_HEADING = "input feed cascode node_v ceiling_v margin_mv"
-
-# Room that a sink's stack must leave under its output, and the raise of the bench's second point
-STACK_SPARE_MV = 50.0
-INPUT_RAISE = 0.01
-
 
 @dataclass(frozen=True)
 class CopyRow:
@@ -375,8 +376,7 @@ def sink_row(cell, copy, top, mirror, volts, currents, temp_c, gain=None):
     tops = stack(cell, top, f"top device of {copy}")
     vds = stack_vds(units, volts)
     output = volts[tops[-1].name]["d"] - volts[units[0].name]["s"]
-    length = sum(unit.l for unit in tops)
-    vsat = saturation_voltage(currents[tops[-1].name], tops[-1].w, length, temp_c)
+    vsat = stack_vsat(tops, currents, temp_c)
     margin = (output - vds - vsat) * 1000
     return CopyRow(copy, mirror, top, gain, margin, output, vds * 1000, vsat * 1000)
 
@@ -384,7 +384,8 @@ def sink_row(cell, copy, top, mirror, volts, currents, temp_c, gain=None):
 def copy_rows(cell, points, temp_c, mirrors=None, sink=engine.BIAS_SINK):
     """Gain and stack margin of every copy of engine.NMOS_MIRRORS, and the stack margin of the bias sink.
 
-    points holds (volts, currents) at the bench's input and at the input raised by INPUT_RAISE.
+    points holds (volts, currents) at the bench's input and at its raised input (1% higher in
+    benches/engine_op.sp); only the currents of the second point are used.
     """
     mirrors = engine.NMOS_MIRRORS if mirrors is None else mirrors
     (volts, currents), (_, raised) = points
@@ -412,8 +413,7 @@ def input_rows(cell, volts, currents, temp_c, feeds=None):
         top = units[-1]
         if top.d != net:
             raise PostError(f"{cascode} drains into {top.d}, not into the input node {net}")
-        length = sum(unit.l for unit in units)
-        vsat = saturation_voltage(currents[top.name], top.w, length, temp_c, specific_na=PMOS_SPECIFIC_NA)
+        vsat = stack_vsat(units, currents, temp_c, specific_na=PMOS_SPECIFIC_NA)
         node = volts[top.name]["d"]
         ceiling = volts[units[0].name]["s"] - vsat
         rows.append((net, feed, cascode, node, ceiling, (ceiling - node) * 1000))

@@ -58,7 +58,7 @@ def first_sizes():
         else:
             sizes[name] = by_role[role]
 
-    # Longer NMOS mirrors and cascodes for the hot corners, NB as it was
+    # Self-cascoded NMOS mirrors and their top devices; NB keeps its size and takes the role's top
     for name in ("N1D", "N1L", "N1R"):
         sizes[name] = (0.6, 10.0, 2, "moderate inversion, W/L = 0.06, the top device's stack under V(S) at 107 nA")
     for name in ("N1DK", "N1LK", "N1RK"):
@@ -85,11 +85,11 @@ BIAS_RULE = [
     "  mirror's drain follows its diode's at every temperature; W/L 0.06 keeps the diode above its",
     "  zero-V_GS current with the ff models at 85 C) and a 10/10 um NMOS capacitor from the gate",
     "  line to vs, where only about 0.17 V lies across its gate, so its leakage stays at picoamperes;",
-    "NB servo: a 2/1 um input with its source on vs, so that the comparison node (the drain of the NB",
-    "  replica's top device) sits a small V_GS above V(S) at every corner, vb driven by a 16/4 um PMOS",
-    "  copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two 10/10 um NMOS",
-    "  capacitors from the comparison node to vs, with only BQ's V_GS across their gates, so that their gate",
-    "  leakage stays negligible (at 0.3 V to 0.5 V to vss it took 0.6% to 5.5% of IB_REF);",
+    "NB servo: an 8/1 um input in two fingers with its source on vs, so that the comparison node (the",
+    "  drain of the NB replica's top device) sits a small V_GS above V(S) at every corner, vb driven by a",
+    "  16/4 um PMOS copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two",
+    "  10/10 um NMOS capacitors from the comparison node to vs, with only BQ's V_GS across their gates,",
+    "  so that their gate leakage stays negligible (at 0.3 V to 0.5 V to vss it took 0.6% to 5.5% of IB_REF);",
     "cascode stacks: 0.3/10 um NMOS under the core cascode, 0.3/8 um NMOS mirror-like on its own IB_REF",
     "  copy for the sinks, 0.5/4 um PMOS; the NMOS mirrors are self-cascoded and take no line;",
     "V(S) reference: 0.6/8 um diodes against 10/1 um followers, two steps of n U_T ln(W/L ratio), and a",
