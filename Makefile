@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op gate-step mirror-mc
+.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc
 
 all: views figures
 
@@ -34,6 +34,11 @@ test: unit mirror-mc engine-op gate-step signoff
 
 engine-op: views
 	bash benches/engine_op.sh
+
+# The dense engine on its schematic at the corners and the hot crossing, beside the record's engine
+engine-op-dense: views
+	ENGINE_OP_CONFIG=signoff/engine_op_dense.toml ENGINE_OP_BENCH=engine_op_dense \
+	ENGINE_OP_CORNERS="tt ss_hot ff_cold ff_hot_low" ENGINE_OP_NETLISTS=schematic bash benches/engine_op.sh
 
 gate-step: views
 	bash benches/gate_step.sh

@@ -3,10 +3,11 @@
 set -u
 cd "$(dirname "$0")/.."
 config=${ENGINE_OP_CONFIG:-signoff/gabor_row.toml}
+bench=${ENGINE_OP_BENCH:-engine_op}
 corners=${ENGINE_OP_CORNERS:-tt ss_hot ff_cold}
 netlists=${ENGINE_OP_NETLISTS:-extracted schematic}
 kernels="1 2 3 4"
-out=build/engine_op/$(basename "$config" .toml)
+out=build/$bench/$(basename "$config" .toml)
 python=.venv/bin/python
 status=0
 runs=0
@@ -20,17 +21,17 @@ simulate() {
     shift 2
     local points=("$@")
     local output
-    output=$(signoff sim "$config" engine_op --corner "$corner" $flag "${extra[@]}" --out "$folder" 2>&1)
+    output=$(signoff sim "$config" "$bench" --corner "$corner" $flag "${extra[@]}" --out "$folder" 2>&1)
     echo "$output" | sed 's/^/  /'
     for point in "${points[@]}"; do
         runs=$((runs + 1))
-        if ! echo "$output" | grep -q "^engine_op $point: vs_v="; then
-            echo "engine_op: $corner, $netlist, $label: no figures for $point"
+        if ! echo "$output" | grep -q "^$bench $point: vs_v="; then
+            echo "$bench: $corner, $netlist, $label: no figures for $point"
             status=1
         fi
     done
     if echo "$output" | grep -q "exited with\|SIGNOFF ERROR\|ngspice: Error"; then
-        echo "engine_op: $corner, $netlist, $label failed"
+        echo "$bench: $corner, $netlist, $label failed"
         status=1
     fi
 }
@@ -41,12 +42,12 @@ for netlist in $netlists; do
     folders=()
     for corner in $corners; do
         # Kernel 1 of the architecture's table, the default of the bench
-        echo "engine_op: $corner, $netlist"
+        echo "$bench: $corner, $netlist"
         extra=()
         simulate "$out/$netlist/$corner/default" default "$corner"
 
         # Calibrated kernels at the row's smallest IPE
-        echo "engine_op: $corner, $netlist, kernels $kernels"
+        echo "$bench: $corner, $netlist, kernels $kernels"
         extra=(--at "kernel=${kernels// /,}")
         points=()
         for kernel in $kernels; do
@@ -57,9 +58,9 @@ for netlist in $netlists; do
     done
 
     # Each mirror at the kernel of its smallest diode current
-    echo "engine_op: margins, $netlist"
+    echo "$bench: margins, $netlist"
     $python -m topkern.margins --corners "${corners// /,}" "${folders[@]}" || status=1
 done
 
-echo "engine_op: $runs runs in $(( $(date +%s) - start )) s"
+echo "$bench: $runs runs in $(( $(date +%s) - start )) s"
 exit $status

@@ -390,15 +390,26 @@ short ngspice runs of single devices and small groups on the kit's models.
        1.65 nA at 85 C, up to 11% of N3's current.
      - End dummies sit on their own active or are of full unit length on a
        rail diffusion, and the area model counts them.
-     - not built yet (the stacks issue; the engine operating point at ff,
-       85 C, 1.08 V on the dense case)
+     - built: a stack row's end dummies are short gates on their own active,
+       every other dummy is of its end device's full length and shares only
+       a rail strip (``test_no_dummy_gate_sits_on_a_signal_diffusion`` in
+       ``tests/test_arrays.py``, on the record and the dense case); the
+       dummies' gate area is counted in ``dummy_gate_um2``; ``make
+       engine-op-dense`` gives the dense case's copies at ff, 85 C, 1.08 V
+       (Layout report, Stacks against one device), where the N1 copy sits
+       1.55% low because its top device has too little headroom, not through
+       a dummy, whose terminals all sit on vss
    * - 32
      - An undivided stack misses the latch-up rule LU.b (minor).
      - A 40 um stack tied only at its ends lies more than 20 um from a
        substrate tie.
      - Stacks are split into half-stacks of at most 20 um or get a tie
        column.
-     - not built yet (the stacks issue; DRC on a stack longer than 20 um)
+     - built: a stack is split over an even number of rows in parts of at
+       most 20 um, each row beside a tie rail (``test_stack_parts`` and
+       ``test_stacks_of_the_dense_case_are_split_into_short_parts``); the
+       dense case's N1 stacks of 51.4 um pass sign-off's DRC, whose deck
+       runs LU.b
    * - 33
      - A full-swing sign switch gate leaks into the signal (minor).
      - An on 0.15/10 um switch at 1.2 V leaks 0.86 nA to 3.6 nA, up to 12%

@@ -1,6 +1,7 @@
 """Pictures of the drawn arrays for the layout report."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,7 +19,8 @@ PICTURES = [
     ("array_n1.png", engine.RECORD, engine.NAME, ["N1L", "N1D", "N1R"]),
     ("array_core.png", engine.RECORD, engine.NAME, ["MR", "M1", "M2", "M3"]),
     ("array_pr_p1.png", engine.RECORD, engine.NAME, ["PR", "PO", "P1", "P1C"]),
-    ("array_dense_n1_n3.png", engine.DENSE_RECORD, engine.DENSE_NAME, ["N1L", "N1D", "N1R", "N3SA", "N3D", "N3SB"]),
+    ("array_dense_n1.png", engine.DENSE_RECORD, engine.DENSE_NAME, ["N1L", "N1D", "N1R"]),
+    ("array_n3.png", engine.RECORD, engine.NAME, ["N3SA", "N3D", "N3SB"]),
 ]
 
 
@@ -83,7 +85,10 @@ def main():
             drawn[cell_name] = (drawing, gds)
         drawing, gds = drawn[cell_name]
         if devices:
-            box, height_px = frame([unit for device in devices for unit in drawing.units[device]])
+            # Frame every unit of each device, its units in series included
+            units = [box for device in devices for unit, boxes in drawing.units.items()
+                     if unit == device or re.fullmatch(rf"{device}S[0-9]+", unit) for box in boxes]
+            box, height_px = frame(units)
             render(gds, IMAGES / name, box, height_px)
         else:
             render(gds, IMAGES / name)

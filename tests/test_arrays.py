@@ -9,6 +9,7 @@ from topkern.cells.arrays import centroid_row, matched_array, pack, with_dummies
 from topkern.cells.base import Cell, DescriptionError, Device, Port, Row, Unit
 from topkern.views.area import (AreaError, check_engine_area, dummy_gate_um2, engine_box, gate_area_um2,
                                 predicted_box)
+from topkern.views import layout
 from topkern.views.layout import Placer, draw, finger_pitch, write_gds
 
 ROOT = Path(__file__).parent.parent
@@ -137,7 +138,7 @@ GROUPS = {"core": ["MR", "M1", "M2", "M3"], "n1": ["N1L", "N1D", "N1R"], "n3": [
 
 
 @pytest.mark.parametrize("label,group", [("first", "core"), ("first", "n1"), ("first", "p2")]
-                         + [("dense", group) for group in GROUPS])
+                         + [("dense", group) for group in GROUPS if group not in ("n1", "n3")])
 def test_drawn_centroids_of_a_group(drawn, label, group):
     print(f"finger centroids of {group} in the drawn engine of the {label} sizing", flush=True)
     cell, drawing = drawn[label]
@@ -158,24 +159,31 @@ def test_area_model_against_the_drawn_box(drawn, label):
     print(f"predicted box of the {label} sizing against its drawing", flush=True)
     cell, drawing = drawn[label]
     width, height = engine_box(RECORD if label == "first" else DENSE)
-    assert width == pytest.approx(drawing.width / 1000, rel=0.05)
-    assert height == pytest.approx(drawing.height / 1000, rel=0.05)
+    assert width == pytest.approx(drawing.width / 1000, rel=0.02)
+    assert height == pytest.approx(drawing.height / 1000, rel=0.02)
+
+
+def halved_units(text, names):
+    """A record's text with each named stack in twice as many units of half the length."""
+    import re
+
+    for name in names:
+        pattern = rf"(\[device\.{name}\]\nw = [0-9.]+\nl = )([0-9.]+)(\nfingers = 1\nseries = )([0-9]+)"
+        text, count = re.subn(pattern, lambda m: f"{m.group(1)}{round(float(m.group(2)) / 2, 2):g}{m.group(3)}"
+                              f"{2 * int(m.group(4))}", text)
+        assert count == 1, name
+    return text
 
 
 def test_area_model_of_a_third_sizing(tmp_path):
-    print("predicted box of the engine's record with every core width doubled", flush=True)
-    import re
-
-    text = RECORD.read_text()
-    for name in ("MR", "M1", "M2", "M3"):
-        text = re.sub(rf"(\[device\.{name}\]\nw = )([0-9.]+)", lambda m: f"{m.group(1)}{2 * float(m.group(2)):g}", text)
+    print("predicted box of the dense sizing with its N1 and N3 stacks in twice as many half-length units", flush=True)
+    text = halved_units(DENSE.read_text(), [name for group in ("n1", "n3") for name in GROUPS[group]])
     record = tmp_path / "engine.toml"
     record.write_text(text)
-    assert text != RECORD.read_text()
     drawing = draw(engine.describe(record))
     width, height = predicted_box(engine.describe(record))
-    assert width == pytest.approx(drawing.width / 1000, rel=0.05)
-    assert height == pytest.approx(drawing.height / 1000, rel=0.05)
+    assert width == pytest.approx(drawing.width / 1000, rel=0.02)
+    assert height == pytest.approx(drawing.height / 1000, rel=0.02)
 
 
 def test_gate_area_of_the_drawn_gds(drawn, tmp_path):
@@ -203,14 +211,49 @@ def test_area_check_refuses_a_sizing_past_the_limit():
         check_engine_area(RECORD, limit_um2=area - 1)
 
 
-@pytest.mark.xfail(reason="listed miss: the dense case draws 2676 um2 with 31% of its box in gate, "
-                          "against 1900 um2 and 40% (Layout report, Missed)", strict=True)
+def test_area_check_refuses_a_sizing_just_over_the_box_bound(tmp_path):
+    print("the record with M1 widened in steps until its box is just over 1900 um2", flush=True)
+    import re
+
+    from topkern.views.area import ENGINE_AREA_MAX_UM2
+
+    record = tmp_path / "engine.toml"
+    for step in range(1, 40):
+        width = round(9.0 + 0.4 * step, 1)
+        record.write_text(re.sub(r"(\[device\.M1\]\nw = )9\n", rf"\g<1>{width}\n", RECORD.read_text(), count=1))
+        box = engine_box(record)
+        if box[0] * box[1] > ENGINE_AREA_MAX_UM2:
+            break
+    area = box[0] * box[1]
+    print(f"M1 at {width} um: {box[0]:.1f} um x {box[1]:.1f} um = {area:.1f} um2", flush=True)
+    assert ENGINE_AREA_MAX_UM2 < area < 1.05 * ENGINE_AREA_MAX_UM2
+    with pytest.raises(AreaError, match=rf"engine would be drawn {box[0]:.1f} um x {box[1]:.1f} um = {area:.0f} um2, "
+                                        "above 1900 um2"):
+        check_engine_area(record)
+
+
+def dense_gate_um2(cell):
+    return sum(device.area_um2 for device in cell.devices)
+
+
+def test_dense_case_holds_the_study_shapes(drawn):
+    print("the dense case: at least 700 um2 of gate, NMOS mirrors as one-finger stacks at W/L 0.06 or lower", flush=True)
+    cell, _ = drawn["dense"]
+    assert dense_gate_um2(cell) >= 700
+    for name in GROUPS["n1"] + GROUPS["n3"]:
+        units = units_of(cell, name)
+        assert {unit.fingers for unit in units} == {1}
+        assert units[0].w / sum(unit.l for unit in units) <= 0.06, name
+    assert {cell.device(name).l for name in GROUPS["core"] + GROUPS["p1"] + GROUPS["p2"]} == {4.0}
+
+
+@pytest.mark.xfail(reason="listed miss: the dense case draws 754.4 um2 of gate in 2813 um2 (26.8%), against at "
+                          "least 700 um2 within 1900 um2 (Layout report, Missed)", strict=True)
 def test_dense_case_fits_its_box(drawn):
-    print("the dense case within 1900 um2 with 40% of its box in gate", flush=True)
+    print("the dense case within 1900 um2 with at least 700 um2 of gate", flush=True)
     cell, drawing = drawn["dense"]
     check_engine_area(DENSE)
-    gate = sum(device.area_um2 for device in cell.devices)
-    assert gate / drawing.area_um2 >= 0.40
+    assert dense_gate_um2(cell) >= 700
 
 
 def test_layout_rules_come_from_the_kit():
@@ -234,24 +277,115 @@ def test_a_missing_layout_rule_is_named():
         kit_rule_nm({"Mn_a": 0.2}, "Xx_q")
 
 
-def test_split_stacks_centre_each_device(drawn):
+def units_of(cell, name):
+    """The units in series of a device, from its source up."""
+    import re
+
+    lower = sorted((device for device in cell.devices if re.fullmatch(rf"{name}S[0-9]+", device.name)),
+                   key=lambda device: int(device.name[len(name) + 1:]))
+    return lower + [cell.device(name)]
+
+
+def gate_centroids(cell, drawing, names):
+    """Each device's gate-area centroid over all its units in series, and the group's, in nm."""
+    found = {}
+    for name in names:
+        gates = [gate for unit in units_of(cell, name) for gate in drawing.gates[unit.name]]
+        area = sum(a for _, _, a in gates)
+        found[name] = (sum(x * a for x, _, a in gates) / area, sum(y * a for _, y, a in gates) / area, area)
+    total = sum(a for _, _, a in found.values())
+    centre = (sum(x * a for x, _, a in found.values()) / total, sum(y * a for _, y, a in found.values()) / total)
+    return found, centre
+
+
+@pytest.mark.parametrize("label,group", [("first", "n3"), ("dense", "n1"), ("dense", "n3")])
+def test_stacked_group_centres_each_device(drawn, label, group):
+    print(f"gate-area centroid of each stacked device of {group} in the {label} sizing", flush=True)
+    cell, drawing = drawn[label]
+    found, centre = gate_centroids(cell, drawing, GROUPS[group])
+    pitch = round(cell.device(GROUPS[group][0]).l * 1000) + layout.GATE_SPACE
+    for name, (x, y, _) in found.items():
+        print(f"  {name}: {x - centre[0]:+.1f} nm, {y - centre[1]:+.1f} nm from the centre", flush=True)
+        assert abs(x - centre[0]) <= pitch / 2, f"{name} x"
+        assert abs(y - centre[1]) <= pitch / 2, f"{name} y"
+
+
+def test_split_stacks_of_the_record(drawn):
     print("N3's two-unit stacks of the record: lower units in one row, upper units mirrored in the next", flush=True)
     cell, drawing = drawn["first"]
     array = next(array for array in cell.arrays if array.name == "n3")
+    assert array.paired
     assert [[unit.device for unit in row] for row in array.rows] == [
         ["N3SAS1", "N3DS1", "N3SBS1"], ["N3SB", "N3D", "N3SA"]]
 
-    # Check every device's units, both rows together, against the group's centre
-    points = {name: drawing.fingers[name] + drawing.fingers[f"{name}S1"] for name in GROUPS["n3"]}
-    everything = [point for found in points.values() for point in found]
-    centre = (sum(x for x, _ in everything) / len(everything), sum(y for _, y in everything) / len(everything))
-    pitch = finger_pitch(round(cell.device("N3D").l * 1000))
-    for name, found in points.items():
-        assert abs(sum(x for x, _ in found) / len(found) - centre[0]) <= pitch / 2, f"{name} x"
-        assert abs(sum(y for _, y in found) / len(found) - centre[1]) <= 1, f"{name} y"
+
+def test_stacks_of_the_dense_case_are_split_into_short_parts(drawn):
+    print("the dense case's N1 stacks, longer than 20 um, drawn in parts of at most 20 um", flush=True)
+    cell, drawing = drawn["dense"]
+    assert sum(unit.l for unit in units_of(cell, "N1D")) > 20
+    for name in GROUPS["n1"] + GROUPS["n3"]:
+        for x1, _, x2, _ in drawing.units[name]:
+            assert (x2 - x1) / 1000 <= 20 + 1, name
 
 
 @pytest.mark.parametrize("series", [{"A": 3, "B": 3}, {"A": 2, "B": 4}, {"A": 2}])
 def test_split_stacks_refuse_uneven_units(series):
     print(f"one-finger devices with units in series {series}", flush=True)
     assert engine.split_stacks("g", "nmos", ["A", "B"], series) is None
+
+
+@pytest.mark.parametrize("count,length,parts", [
+    (4, 9.91, 2),    # two units and a gate space: 20.00 um, at the limit
+    (4, 9.92, 4),    # just past it
+    (6, 8.0, 6),     # three units too long, and four parts do not divide six
+    (2, 10.0, 2),
+])
+def test_stack_parts(count, length, parts):
+    print(f"{count} units of {length} um split over rows", flush=True)
+    assert engine.stack_parts(count, length) == parts
+
+
+def test_stack_parts_refuse_an_odd_count():
+    print("three units of 8 um, which no even number of rows divides", flush=True)
+    assert engine.stack_parts(3, 8.0) is None
+
+
+@pytest.mark.parametrize("label", ["first", "dense"])
+def test_no_dummy_gate_sits_on_a_signal_diffusion(drawn, label):
+    print(f"every end dummy of the {label} sizing on its own active or on a rail diffusion", flush=True)
+    cell, _ = drawn[label]
+    placer = Placer(cell)
+    placer.place()
+    dummies = 0
+    for plan, _ in placer.plans:
+        for k, entry in enumerate(plan):
+            if not entry["dummy"]:
+                continue
+            dummies += 1
+            rail = entry["nets"]["g"]
+            assert set(entry["nets"]["strips"]) == {rail}
+            if entry["unit"].short:
+                assert not entry["shares"] and not (k + 1 < len(plan) and plan[k + 1]["shares"])
+            else:
+                assert entry["device"].l == cell.device(entry["unit"].device).l
+            # A shared strip joins the dummy only to a neighbour's rail strip
+            if entry["shares"]:
+                assert plan[k - 1]["nets"]["strips"][-1] == rail
+            if k + 1 < len(plan) and plan[k + 1]["shares"]:
+                assert plan[k + 1]["nets"]["strips"][0] == rail
+    assert dummies >= 2 * len(cell.rows)
+
+
+def test_centroid_check_sees_an_unmirrored_group():
+    print("a group whose second row repeats the first's order instead of mirroring it", flush=True)
+    from topkern.views.layout import Drawing
+
+    devices = [nmos(name, 0.8, 6.0, 1) for name in ("A", "B", "C")]
+    cell = Cell("probe", [Port("d", "inout")], devices)
+    drawing = Drawing("probe")
+    for y in (0, 2000):
+        for k, name in enumerate(("A", "B", "C")):
+            drawing.gates.setdefault(name, []).append((k * 7000, y, 4.8))
+    found, centre = gate_centroids(cell, drawing, ["A", "B", "C"])
+    offset = abs(found["A"][0] - centre[0])
+    assert offset == pytest.approx(7000) and offset > (6000 + layout.GATE_SPACE) / 2

@@ -58,3 +58,43 @@ def test_ngspice_takes_the_last_kernel_parameter(tmp_path, include, chosen):
     value = float(next(line for line in run.stdout.splitlines() if line.strip().startswith("v(a)")).split("=")[1])
     expected = benches.kernel_points(ROOT / "design" / "calibration.toml")[chosen or 0]["ir_ref"]
     assert value == pytest.approx(expected, rel=1e-4)
+
+
+def test_dense_points_carry_the_record_engines_currents():
+    print("core references of an engine whose MR is twice and M1 three times the record's width", flush=True)
+    record_cell = engine.describe(engine.RECORD)
+
+    class Wider:
+        name = "wider"
+
+        def device(self, name):
+            factor = {"MR": 2.0, "M1": 3.0}.get(name, 1.0)
+            device = record_cell.device(name)
+            return type("Sized", (), {"w": device.w * factor})()
+
+    points = {0: {"ir_ref": 30.0, "i1_ref": 60.0, "i2_ref": 20.0, "i3_ref": 10.0, "ib_ref": 8.0, "iin": 90.0,
+                  "ipe": 30.0}}
+    scaled, widths = benches.scaled_points(points, Wider(), record_cell)
+    assert widths == {"MR": 2.0, "M1": 3.0, "M2": 1.0, "M3": 1.0}
+
+    # By hand: each reference over its device's width ratio, the rest as they were
+    assert scaled[0] == {"ir_ref": 15.0, "i1_ref": 20.0, "i2_ref": 20.0, "i3_ref": 10.0, "ib_ref": 8.0,
+                         "iin": 90.0, "ipe": 30.0}
+
+
+def test_dense_deck_replaces_the_include_and_the_engine():
+    print("the dense engine's deck from benches/engine_op.sp", flush=True)
+    text = (ROOT / "benches" / "engine_op.sp").read_text()
+    deck = benches.engine_op_dense_deck(text)
+    assert ".include $ROOT/build/design/engine_op_dense.inc" in deck
+    assert "vdde vss gabor_engine_dense\n" in deck and "vdde vss gabor_engine\n" not in deck
+    assert deck.count("\n") == text.count("\n") + 1
+
+
+@pytest.mark.parametrize("missing", [".include $ROOT/design/engine_op.inc", "xdut "])
+def test_dense_deck_refuses_a_deck_without_its_lines(missing):
+    print(f"a deck without its {missing.strip()} line", flush=True)
+    text = (ROOT / "benches" / "engine_op.sp").read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith(missing))
+    with pytest.raises(ValueError, match="no single"):
+        benches.engine_op_dense_deck(garbled)

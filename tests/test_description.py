@@ -100,7 +100,10 @@ def test_series_device_is_a_chain_of_units(tmp_path):
     from topkern.sizing import write_first
 
     record = write_first(tmp_path / "engine.toml")
-    record.write_text(record.read_text().replace("[device.N1D]\n", "[device.N1D]\nseries = 3\n", 1))
+    text = record.read_text()
+    old = "[device.N1D]\nw = 0.6\nl = 10\nfingers = 2\n"
+    assert old in text
+    record.write_text(text.replace(old, "[device.N1D]\nw = 0.3\nl = 10\nfingers = 1\nseries = 3\n", 1))
     cell = describe(record)
     units = [cell.device(name) for name in ("N1DS1", "N1DS2", "N1D")]
     assert [unit.s for unit in units] == ["vss", "n1d_x1", "n1d_x2"]
@@ -116,4 +119,47 @@ def test_odd_one_finger_stacks_are_refused(tmp_path):
     record = write_first(tmp_path / "engine.toml")
     record.write_text(record.read_text().replace("series = 2\n", "series = 3\n"))
     with pytest.raises(DescriptionError, match="array n3: one-finger devices N3SA, N3D, N3SB"):
+        describe(record)
+
+
+def test_a_stack_of_two_fingers_is_refused(tmp_path):
+    print("N1D as three units in series of two fingers each", flush=True)
+    from topkern.sizing import write_first
+
+    record = write_first(tmp_path / "engine.toml")
+    record.write_text(record.read_text().replace("[device.N1D]\n", "[device.N1D]\nseries = 3\n", 1))
+    with pytest.raises(DescriptionError, match="device N1D: a device of 3 units in series is drawn as one stack, "
+                                               "one finger wide, but the record gives it 2 fingers"):
+        describe(record)
+
+
+@pytest.mark.parametrize("length,refused", [(10.0, False), (10.01, True)])
+def test_a_stack_unit_past_the_model_range_is_refused(tmp_path, length, refused):
+    print(f"the record's N3 stacks in units of {length} um", flush=True)
+    text = (ROOT / "design" / "engine.toml").read_text()
+    assert text.count("l = 9.5\n") == 3
+    record = tmp_path / "engine.toml"
+    record.write_text(text.replace("l = 9.5\n", f"l = {length}\n"))
+    if not refused:
+        assert describe(record).device("N3DS1").l == length
+        return
+    with pytest.raises(DescriptionError, match=r"device N3[A-Z]*S1: L = 10.01 um lies outside the model range"):
+        describe(record)
+
+
+@pytest.mark.parametrize("entry,value,message", [
+    ("series", "0", "device N3D has series = 0, which is not a whole number of at least 1"),
+    ("series", "-2", "device N3D has series = -2, which is not a whole number of at least 1"),
+    ("l", "-9.5", "device N3D has l = -9.5, which is not a positive number of um"),
+])
+def test_a_stack_with_no_units_or_a_negative_length_is_refused(tmp_path, entry, value, message):
+    print(f"N3D with {entry} = {value}", flush=True)
+    text = (ROOT / "design" / "engine.toml").read_text()
+    block = "[device.N3D]\nw = 0.3\nl = 9.5\nfingers = 1\nseries = 2\n"
+    assert block in text
+    changed = block.replace(f"\n{entry} = {'9.5' if entry == 'l' else '2'}\n", f"\n{entry} = {value}\n")
+    assert changed != block
+    record = tmp_path / "engine.toml"
+    record.write_text(text.replace(block, changed))
+    with pytest.raises(RecordError, match=message):
         describe(record)

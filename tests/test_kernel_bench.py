@@ -292,7 +292,7 @@ def test_main_prints_figures_and_fails_cleanly(bench, monkeypatch, capsys):
     assert captured.out == ""
     assert "topkern.post kernels:" in captured.err and "kernels_k2.txt" in captured.err
     assert main(["kernel"]) == 2
-    assert "engine_op|kernels" in capsys.readouterr().err
+    assert "engine_op|engine_op_dense|kernels" in capsys.readouterr().err
 
 
 def write_taps(path, taps, extra=""):

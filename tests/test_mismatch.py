@@ -236,8 +236,8 @@ def test_optimiser_keeps_its_box_within_the_limit(kit):
     area = study.box_um[0] * study.box_um[1]
     assert study.style == style[0] and study.entries != first
     assert area <= limit and study.settle_us <= sizing.SETTLE_MAX_US
-    entries = sizing.effective(study.entries)
-    assert entries["N1D"][0] / entries["N1D"][1] == pytest.approx(0.2, rel=0.05)
+    assert all(study.entries[name] == first[name] for group in sizing.HELD_GROUPS
+               for name in sizing.STUDY_GROUPS[group][1])
 
     # Refuse the same sizing when the limit sits just under its box
     tighter = sizing.optimise(kit, limit_um2=area - 1.0, tried=style, steps=8, report=lambda text: None)
@@ -270,12 +270,14 @@ def test_a_style_replaces_the_first_rule_only_with_its_margin(kit):
     assert kept.style is None and kept.entries == sizing.study_record({})
 
 
-def test_series_device_gets_units_beyond_the_longest_unit():
-    print("an NMOS mirror group at W/L 0.1 and 90 um2 a device", flush=True)
-    sizes = sizing.group_sizes("n1", 270.0, sizing.Style(3.0, 0.1, 4.0, 4.0))
-    w, l, fingers, series = sizes["N1D"]
-    assert series == 3 and l <= 10.0
-    assert w * l * series == pytest.approx(90.0, rel=0.02)
+@pytest.mark.parametrize("area,series", [(120.0, 2), (121.0, 4)])  # two 10 um units at the limit, then just past it
+def test_series_device_gets_an_even_count_of_units(area, series):
+    print(f"an NMOS mirror group at W/L 0.1 and {area / 3:g} um2 a device", flush=True)
+    sizes = sizing.group_sizes("n1", area, sizing.Style(3.0, 0.1, 4.0, 4.0))
+    w, l, fingers, found = sizes["N1D"]
+    assert (found, fingers) == (series, 1) and l <= 10.0
+    assert w * l * found == pytest.approx(area / 3, rel=0.02)
+    assert w / (l * found) == pytest.approx(0.1, rel=0.02)
 
 
 @pytest.mark.parametrize("text,message", [

@@ -104,6 +104,21 @@ def test_core_ratio_against_its_reference(cell):
     assert figures["core_error_max_pct"] == pytest.approx(100.0)
 
 
+def test_core_ratio_of_a_wider_core(cell):
+    print("M1 three times and the other core devices twice their replicas' width, M1 at 1.5 times the reference "
+          "ratio", flush=True)
+    volts, currents = healthy(cell)
+    widths = {"MR": 2.0, "M1": 3.0, "M2": 2.0, "M3": 2.0}
+
+    # By hand: the references set M1 / MR to g1 times 3 / 2, so 1.5 g1 is no error and 3 g1 is 100%
+    currents["M1"] *= 1.5
+    figures, *_ = engine_figures(cell, volts, currents, REFERENCES, widths)
+    assert figures["core_error_max_pct"] == pytest.approx(0.0, abs=1e-9)
+    currents["M1"] *= 2
+    figures, *_ = engine_figures(cell, volts, currents, REFERENCES, widths)
+    assert figures["core_error_max_pct"] == pytest.approx(100.0)
+
+
 def test_port_currents_must_agree(cell):
     print("lone-device currents against the bench's port currents", flush=True)
     currents = {"POK": 35e-9, "N1LK": 70e-9, "N1RK": 70e-9, "P2LK": 17.5e-9, "P2RK": 17.5e-9}

@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from topkern.benches import engine_op_include
+from topkern.benches import engine_op_dense_deck, engine_op_include
 from topkern.cells import bias, engine, row
 from topkern.views.layout import draw, write_gds
 from topkern.views.lef import abstract
@@ -87,6 +87,13 @@ def build(names=None, out=Path("build"), commit=False, report=print):
             _write(out / "design" / "engine_op.inc", include)
             if commit:
                 _write(Path("design") / "engine_op.inc", include)
+        if name == engine.DENSE_NAME:
+            # Write the dense engine's operating-point bench, scaled to its sizes, for make engine-op-dense
+            record_cell = made[engine.NAME][0] if engine.NAME in made else engine.describe(engine.RECORD)
+            _write(out / "design" / "engine_op_dense.inc",
+                   engine_op_include(cell, engine.DENSE_RECORD, record_cell=record_cell))
+            _write(out / "benches" / "engine_op_dense.sp",
+                   engine_op_dense_deck(Path("benches/engine_op.sp").read_text()))
         report(f"wrote {name}: {drawing.width / 1000:.2f} um x {drawing.height / 1000:.2f} um, "
                f"{len(cell.devices)} devices")
 

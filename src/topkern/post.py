@@ -158,8 +158,9 @@ def drain_source(device, volts):
     return volts["s"] - volts["d"]
 
 
-def engine_figures(cell, volts, currents, references):
-    """Figures and per-device rows of the engine's operating point."""
+def engine_figures(cell, volts, currents, references, widths=None):
+    """Figures and per-device rows of the engine's operating point; widths gives each core device's width over
+    its replica's, where the engine's core is not the record's."""
     rows = []
     for device in cell.devices:
         rows.append((device.name, engine.role(device.name),
@@ -189,6 +190,9 @@ def engine_figures(cell, volts, currents, references):
     cores = []
     for name, key in engine.CORE_PATHS:
         wanted = references[key] / references["ir_ref"]
+        if widths:
+            # Take the ratio of the currents the references give through devices wider than their replicas
+            wanted *= widths[name] / widths["MR"]
         error = (abs(currents[name]) / abs(currents["MR"]) / wanted - 1) * 100
         cores.append((name, error))
     figures["core_error_max_pct"] = max(abs(error) for _, error in cores)
@@ -496,9 +500,16 @@ def switch_mirror(cell, switch=engine.SIGN_SWITCH, mirrors=None):
     return found[0]
 
 
-def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc"), told_temp=None, corner=None):
+def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc"), told_temp=None, corner=None,
+              dense=False):
+    """Figures of one engine_op run; dense reads the run of gabor_engine_dense, whose core is wider than the
+    record's that gabor_bias replicates."""
     folder = Path(folder)
-    cell = engine.describe(record)
+    cell = engine.describe_dense(record) if dense else engine.describe(record)
+    widths = None
+    if dense:
+        record_cell = engine.describe(engine.RECORD)
+        widths = {name: cell.device(name).w / record_cell.device(name).w for name, _ in engine.CORE_PATHS + [("MR", "")]}
     voltages = read_values(folder / "engine_op_nodes.txt")
     kernel = read_kernel(voltages)
     references = read_references(include, kernel)
@@ -510,7 +521,7 @@ def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")
     switch = [unit.name for unit in stack(cell, engine.SIGN_SWITCH, "sign switch")]
     currents, gate_currents = device_currents(cell, volts, header, folder, gates=switch)
     check_ports(currents, voltages)
-    figures, rows, pairs, cores, low_name = engine_figures(cell, volts, currents, references)
+    figures, rows, pairs, cores, low_name = engine_figures(cell, volts, currents, references, widths)
     figures["ipe_target_na"] = references["ipe"] * 1e9
 
     # Headroom of the NMOS mirrors and the NB replica
@@ -568,7 +579,10 @@ def engine_op(folder, record=engine.RECORD, include=Path("design/engine_op.inc")
     return figures, low_name, worst
 
 
-MODES = ("engine_op", "kernels")
+# Parameters of the dense engine's operating-point bench, written by make views
+DENSE_INCLUDE = Path("build/design/engine_op_dense.inc")
+
+MODES = ("engine_op", "engine_op_dense", "kernels")
 
 
 def main(argv=None):
@@ -585,6 +599,10 @@ def main(argv=None):
         if mode == "engine_op":
             figures, low_name, worst = engine_op(folder, told_temp=os.environ.get("SIGNOFF_TEMP"),
                                                  corner=os.environ.get("SIGNOFF_CORNER"))
+        elif mode == "engine_op_dense":
+            figures, low_name, worst = engine_op(folder, engine.DENSE_RECORD, DENSE_INCLUDE,
+                                                 told_temp=os.environ.get("SIGNOFF_TEMP"),
+                                                 corner=os.environ.get("SIGNOFF_CORNER"), dense=True)
         else:
             # Import here, because kernel_bench pulls in scipy
             from topkern import kernel_bench
@@ -594,7 +612,7 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if mode == "engine_op":
+    if mode != "kernels":
         print(f"lowest drain-source voltage: {low_name}", file=sys.stderr)
         for name, mirror in worst.items():
             print(f"{name}: mirror {mirror}", file=sys.stderr)

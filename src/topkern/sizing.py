@@ -157,9 +157,13 @@ STUDY_GROUPS = {
     "n1": ("nmos", {"N1D": 1.0, "N1L": 1.0, "N1R": 1.0}),
     "n3": ("nmos", {"N3D": 1.0, "N3SA": 1.0, "N3SB": 1.0}),
 }
+# NMOS mirror groups that keep the first rule's self-cascoded sizes: the copy-gain, sink-headroom and
+# input-ceiling bounds chose them (Engine operating point, The self-cascoded mirrors), and the optimiser does
+# not carry those bounds yet, so it allocates the other groups' gate around them
+HELD_GROUPS = ("n1", "n3")
 PMOS_LENGTHS_UM = (1.0, 2.0, 4.0)
 CORE_LENGTHS_UM = (2.0, 4.0)
-MIRROR_WLS = (0.06,)  # NMOS mirror W/L of the first rule: above it the diode-side cascodes lose their headroom hot
+MIRROR_WLS = (0.015,)  # NMOS mirror W/L of the plan's stacks, chosen for the diode's V_GS at ff, 85 C (finding 36)
 UNIT_LENGTH_MAX_UM = 10.0  # longest unit of the model; longer devices are units in series
 AREA_STEPS = 32            # gate areas scanned, geometrically from SCAN_LOW_UM2 to the box limit
 SCAN_LOW_UM2 = 40.0
@@ -256,11 +260,14 @@ def group_sizes(group, area, style):
             length, series = style.pmos_l_um, 1
             width = device_area / length
         else:
-            # Keep W/L at the mirror's bound, with units in series beyond the longest unit
-            width = math.sqrt(style.mirror_wl * device_area)
+            # Keep W/L at the mirror's bound as one stack, one finger wide, of an even count of units of at
+            # most the longest unit, so that the group splits into halves over its rows
+            width = max(0.3, grid(math.sqrt(style.mirror_wl * device_area), 0.005))
             total_length = device_area / width
-            series = max(1, math.ceil(total_length / UNIT_LENGTH_MAX_UM - 1e-9))
+            series = 2 * max(1, math.ceil(total_length / (2 * UNIT_LENGTH_MAX_UM) - 1e-9))
             length = grid(total_length / series, 0.01)
+            sizes[name] = (round(width, 4), round(length, 2), 1, series)
+            continue
         fingers = even_fingers(width, style.finger_um)
         finger = max(0.3, grid(width / fingers, 0.005))
         sizes[name] = (round(finger * fingers, 4), round(length, 2), fingers, series)
@@ -349,7 +356,8 @@ def settle_us(sizes):
 
 def style_trial(style, weights, total, folder, limit_um2):
     """Record entries, box and settling of one gate area of a style, or None where a bound is broken."""
-    groups = {group: group_sizes(group, area, style) for group, area in allocate(weights, total).items()}
+    free = {group: weight for group, weight in weights.items() if group not in HELD_GROUPS}
+    groups = {group: group_sizes(group, area, style) for group, area in allocate(free, total).items()}
     entries = study_record(groups)
     box = _box(entries, folder)
     if box is None or box[0] * box[1] > limit_um2:
@@ -381,6 +389,7 @@ def optimise(kit, limit_um2=None, temp_c=-20.0, tried=None, steps=AREA_STEPS, re
     first = effective(study_record({}))
     first_areas = {group: sum(first[name][0] * first[name][1] for name in shares)
                    for group, (_, shares) in STUDY_GROUPS.items()}
+    held = sum(area for group, area in first_areas.items() if group in HELD_GROUPS)
     best = None
     with tempfile.TemporaryDirectory() as folder:
         # Start from the first rule, which a style must beat to replace it
@@ -418,11 +427,11 @@ def optimise(kit, limit_um2=None, temp_c=-20.0, tried=None, steps=AREA_STEPS, re
                 report(f"sizing: {style}: nothing fits {limit_um2:g} um2")
                 continue
             entries, box, settle, snr, low = found
-            report(f"sizing: {style}: {low:.0f} um2 of group gate in a {box[0]:.1f} um x {box[1]:.1f} um box, "
+            report(f"sizing: {style}: {low + held:.0f} um2 of group gate in a {box[0]:.1f} um x {box[1]:.1f} um box, "
                    f"settling {settle:.1f} us, expected kernel-1 SNR {snr:.2f} dB")
             lead = margin_db if best is not None and best.style is None else 0.0
             if best is None or snr > best.snr_db + lead:
-                best = Study(entries, low, style, box, snr, weights, settle)
+                best = Study(entries, low + held, style, box, snr, weights, settle)
     if best is None:
         raise SizingError(f"no sizing of the engine fits {limit_um2:g} um2 in any style tried")
     return best
@@ -439,8 +448,8 @@ def write_study(study, path=engine.RECORD):
     else:
         header += ["Sizing study: the matched groups' gate area in proportion to sqrt(Q_g), Q_g the group's",
                    "summed squared kernel-1 sensitivity times its Pelgrom sigma squared times its area at ff_cold;",
-                   "core widths in proportion to 1 : g1 : g2 : g3, NMOS mirrors in units of at most "
-                   f"{UNIT_LENGTH_MAX_UM:g} um in series;",
+                   "core widths in proportion to 1 : g1 : g2 : g3; the NMOS mirror groups keep the first rule's",
+                   "self-cascoded sizes, which the copy-gain bound chose;",
                    f"{study.style}; cascodes, switch, inverter and NB keep the first rule;"]
     header += [f"{gate:.1f} um2 of gate in a predicted box of {study.box_um[0]:.1f} um x {study.box_um[1]:.1f} um;",
                f"expected kernel-1 SNR at ff_cold {study.snr_db:.2f} dB from the linear model;",

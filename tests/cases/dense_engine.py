@@ -1,52 +1,123 @@
 """Dense test sizing of gabor_engine."""
 
+import itertools
+import math
 import sys
+import tempfile
 from pathlib import Path
 
-from topkern.cells import engine
+from topkern import mismatch, sizing
 from topkern.design import write_sizes
-from topkern.sizing import first_sizes
+from topkern.process import load_kit
+from topkern.views.area import engine_box
 
 HERE = Path(__file__).parent
 
-# Gate area by group in the proportions of the plan's first allocation (sqrt of error x area):
-# core 26%, PMOS mirrors 36%, NMOS mirrors 38%, at the lengths and finger counts that gave the
-# smallest box of those tried (a search by hand over L, fingers and the core's finger split)
-CORE_SHARE = {"MR": 1.0, "M1": 1.875, "M2": 0.667, "M3": 0.458}
-CORE = {"area": 205.0, "l": 2.0, "fingers": {"MR": 4, "M1": 8, "M2": 4, "M3": 2}}
-PMOS_MIRROR = {"area": 32.0, "l": 3.0, "fingers": 4}
-NMOS_MIRROR = {"area": 44.0, "l": 4.0, "fingers": 4}
+# The study's shapes: NMOS mirrors as one-finger stacks at W/L 0.015, PMOS mirrors and core at L = 4 um
+MIRROR_WL = 0.015
+LENGTH_UM = 4.0
+TEMP_C = -20.0
+
+# Gate of the study groups; with the top devices, cascodes, NB, switch and inverter of the record the
+# engine holds about 750 um2 of gate
+GROUP_GATE_UM2 = 670.0
+
+# Shapes the generator tries, keeping the one with the smallest drawn box: one finger width for the whole
+# core, so that its units abut, one for the PMOS mirrors, and the units in series of N1 and N3
+CORE_FINGERS_UM = (3.0, 4.0, 5.0)
+PMOS_FINGERS_UM = (3.0, 4.0)
+SERIES = {"n1": (6, 8, 12), "n3": (6, 8, 12)}
 
 
-def finger_grid(width, fingers):
-    """A width whose finger width lies on the 5 nm grid."""
-    return round(width / fingers / 0.005) * 0.005 * fingers
+def allocation(total=GROUP_GATE_UM2):
+    """Gate area of each study group in the model's proportions at ff_cold, for the study's shapes."""
+    kit = load_kit()
+    net = mismatch.kernel1_network()
+    style = sizing.Style(2.0, MIRROR_WL, LENGTH_UM, LENGTH_UM)
+    first = sizing.effective(sizing.study_record({}))
+    areas = {group: sum(first[name][0] * first[name][1] for name in shares)
+             for group, (_, shares) in sizing.STUDY_GROUPS.items()}
+    probe = sizing.study_record({group: sizing.group_sizes(group, area, style) for group, area in areas.items()})
+    weights = sizing.group_weights(net, sizing.effective(probe), kit, TEMP_C)
+    return sizing.allocate(weights, total), style
 
 
-def dense_sizes():
-    """The first rule's record with the core and the mirrors scaled up to about 800 um2 of gate."""
-    sizes = dict(first_sizes())
-    total = sum(CORE_SHARE.values())
-    for name, kind, _, _, _, role in engine.TOPOLOGY:
-        if role == "core":
-            fingers = CORE["fingers"][name]
-            width = CORE["area"] * CORE_SHARE[name] / total / CORE["l"]
-            sizes[name] = (finger_grid(width, fingers), CORE["l"], fingers, "dense layout test case")
-        elif role in ("pmos_mirror", "nmos_mirror"):
-            rule = PMOS_MIRROR if role == "pmos_mirror" else NMOS_MIRROR
-            width = rule["area"] / rule["l"]
-            sizes[name] = (finger_grid(width, rule["fingers"]), rule["l"], rule["fingers"],
-                           "dense layout test case")
-    return sizes
+def fingered(width, finger, step):
+    """A finger count near width / finger in steps of step, at least one step, and the width it gives at that
+    finger width, so that the units of a group, and of groups alike, abut."""
+    fingers = max(step, step * round(width / (step * finger)))
+    return round(finger * fingers, 4), fingers
+
+
+def group_sizes(group, area, style, core_finger, pmos_finger, series):
+    """W, L, fingers and series of a group's devices in one of the tried shapes; series gives the units in
+    series of the NMOS mirror groups."""
+    kind, shares = sizing.STUDY_GROUPS[group]
+    total = sum(shares.values())
+    found = {}
+    for name, share in shares.items():
+        device_area = area * share / total
+        if group == "n1" or group == "n3":
+            width = max(0.3, round(math.sqrt(MIRROR_WL * device_area) / 0.005) * 0.005)
+            length = device_area / width
+            count = max(series[group], 2 * math.ceil(length / 20.0 - 1e-9))
+            found[name] = (round(width, 4), round(round(length / count / 0.01) * 0.01, 2), 1, count)
+        else:
+            # Give the core's two rows two-finger units, which share their drain, so that neighbours share s
+            if group == "core":
+                w, fingers = fingered(device_area / LENGTH_UM, core_finger, 4)
+            else:
+                w, fingers = fingered(device_area / LENGTH_UM, pmos_finger, 2)
+            found[name] = (w, LENGTH_UM, fingers, 1)
+    return found
+
+
+def candidates():
+    areas, style = allocation()
+    for core_finger, pmos_finger, n1, n3 in itertools.product(CORE_FINGERS_UM, PMOS_FINGERS_UM, SERIES["n1"],
+                                                             SERIES["n3"]):
+        series = {"n1": n1, "n3": n3}
+        groups = {group: group_sizes(group, area, style, core_finger, pmos_finger, series)
+                  for group, area in areas.items()}
+        entries = sizing.study_record(groups)
+        yield (core_finger, pmos_finger, n1, n3), {
+            name: (w, l, fingers, "dense layout test case", *more) for name, (w, l, fingers, _, *more) in entries.items()}
+
+
+def gate_um2(entries):
+    return sum(w * l * (more[0] if more else 1) for w, l, _, _, *more in entries.values())
+
+
+def dense_sizes(report=print):
+    """The tried shape with the smallest drawn box."""
+    best = None
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "engine.toml"
+        for shape, entries in candidates():
+            write_sizes(path, entries, ["trial"], {"rule": "trial"})
+            try:
+                width, height = engine_box(path)
+            except ValueError as error:
+                report(f"shape {shape}: not drawn ({error})")
+                continue
+            if best is None or width * height < best[0]:
+                best = (width * height, shape, entries, (width, height))
+    if best is None:
+        raise SystemExit("dense_engine.py: no tried shape could be drawn")
+    return best
 
 
 def main(path=HERE / "dense_engine.toml"):
+    area, shape, entries, (width, height) = dense_sizes()
+    gate = gate_um2(entries)
     header = ["Dense test sizing of gabor_engine, for the layout generator's tests",
-              "Generated by tests/cases/dense_engine.py; never edit it, change the generator and regenerate."]
-    sizes = dense_sizes()
-    write_sizes(path, sizes, header, {"rule": "dense test case"})
-    gate = sum(w * l for w, l, _, _ in sizes.values())
-    print(f"wrote {path}: {gate:.1f} um2 of gate")
+              "Generated by tests/cases/dense_engine.py; never edit it, change the generator and regenerate.",
+              f"The study groups hold {GROUP_GATE_UM2:g} um2 of gate in the mismatch model's proportions at ff_cold;",
+              f"NMOS mirrors as one-finger stacks at W/L {MIRROR_WL:g}, PMOS mirrors and core at L = {LENGTH_UM:g} um;",
+              f"core fingers {shape[0]:g} um, PMOS fingers {shape[1]:g} um, N1 and N3 of {shape[2]} and {shape[3]} units;",
+              f"{gate:.1f} um2 of gate in a predicted box of {width:.1f} um x {height:.1f} um = {area:.0f} um2."]
+    write_sizes(path, entries, header, {"rule": "dense test case"})
+    print(f"wrote {path}: {gate:.1f} um2 of gate, box {width:.1f} um x {height:.1f} um = {area:.0f} um2")
     return 0
 
 

@@ -12,6 +12,7 @@ class Array:
     name: str
     kind: str
     rows: list
+    paired: bool = False    # rows in pairs, the upper one of each flipped onto the lower one's gate bar
 
 
 def unit_size(counts, rows):
@@ -74,9 +75,11 @@ def single_array(name, kind, devices):
     return Array(name, kind, [[Unit(device.name, device.fingers) for device in devices]])
 
 
-def with_dummies(units):
-    """A row of units with a one-finger dummy of the end device at each end."""
-    return [Unit(units[0].device, 1, dummy=True)] + list(units) + [Unit(units[-1].device, 1, dummy=True)]
+def with_dummies(units, short=False):
+    """A row of units with a one-finger dummy of the end device at each end; a short one on its own active
+    for a row of stacks."""
+    return [Unit(units[0].device, 1, dummy=True, short=short)] + list(units) + [
+        Unit(units[-1].device, 1, dummy=True, short=short)]
 
 
 def join(row, segment, alike):
@@ -93,17 +96,39 @@ def pack(arrays, width, columns_of, alike=lambda first, second: False):
     columns. An array of several rows takes the lowest run of as many consecutive rows of its kind that
     are equally wide and all have room, so that its rows stay aligned in the left-aligned rows of the
     placer, or new rows on top; NMOS and PMOS never share a row. alike(first, second) tells whether two
-    devices' fingers have one length and width, so that one dummy between their arrays serves both.
+    devices' fingers have one length and width, so that one dummy between their arrays serves both. A
+    paired array takes rows of its own, every second one flipped onto the gate bar of the one below.
     """
     rows = []
     kinds = []
+    flips = []
+    locked = []
     for array in arrays:
-        segments = [with_dummies(units) for units in array.rows]
+        segments = [with_dummies(units, short=array.paired) for units in array.rows]
         count = len(segments)
+
+        # Give a paired array rows of its own, or those of an earlier paired array of as many rows where it
+        # fits beside them, so that its flipped rows share a gate bar with the rows below them
+        if array.paired:
+            starts = [i for i in range(len(rows)) if locked[i] == (i, count)]
+            for start in starts:
+                run = range(start, start + count)
+                if kinds[start] == array.kind and all(
+                        columns_of(rows[i] + segments[i - start]) + 2 <= width for i in run):
+                    for i in run:
+                        rows[i] = rows[i] + segments[i - start]
+                    break
+            else:
+                first = len(rows)
+                rows += segments
+                kinds += [array.kind] * count
+                flips += [index % 2 == 1 for index in range(count)]
+                locked += [(first, count)] * count
+            continue
         for start in range(len(rows) - count + 1):
             run = range(start, start + count)
             # Keep the rows of one array aligned: they go beside rows that are equally wide
-            if all(kinds[i] == array.kind for i in run) and all(
+            if all(locked[i] is None for i in run) and all(kinds[i] == array.kind for i in run) and all(
                     columns_of(join(rows[i], segments[i - start], alike)) <= width for i in run) and len(
                     {columns_of(rows[i]) for i in run}) == 1:
                 for i in run:
@@ -112,4 +137,6 @@ def pack(arrays, width, columns_of, alike=lambda first, second: False):
         else:
             rows += segments
             kinds += [array.kind] * count
-    return [Row(kind, units) for kind, units in zip(kinds, rows)]
+            flips += [False] * count
+            locked += [None] * count
+    return [Row(kind, units, flip=flip) for kind, units, flip in zip(kinds, rows, flips)]

@@ -80,13 +80,18 @@ class Unit:
     device: str
     fingers: int = 1
     dummy: bool = False
+    short: bool = False     # a dummy of a stack row, drawn short on its own active
 
 
 @dataclass
 class Row:
+    """A row of units; a flipped row is drawn upside down on the gate bar of the row below it, which is its
+    partner in a pair of one gate net."""
+
     kind: str
     units: list
     name: str = ""
+    flip: bool = False
 
 
 @dataclass
@@ -107,6 +112,7 @@ class Cell:
     groups: list = field(default_factory=list)
     supplies: tuple = ("vdd", "vss")
     arrays: list = field(default_factory=list)
+    arrangements: list = field(default_factory=list)   # other sets of arrays the placer may choose from
 
     def __post_init__(self):
         names = [device.name for device in self.devices]

@@ -139,53 +139,93 @@ ARRAYS = [
 ]
 
 
-def stacked(units, series):
-    """Units of the series devices in place of each of their units.
+# Longest part of a stack in one row: a longer run of units is split over more rows, so that no part of a
+# stack is longer than the latch-up rule LU.b's 20 um from a tie; the placer also tries shorter parts, in
+# more rows, and keeps the arrangement that gives the smallest box
+STACK_PART_MAX_UM = 20.0
+STACK_PART_LIMITS_UM = (20.0, 15.0, 10.0, 7.5, 5.0)
 
-    A one-finger unit becomes its stack from the source up. A two-finger unit becomes the stack up and
-    back down, so that it starts and ends on the source, as a two-finger unit of one device does.
-    """
+
+def stacked(units, series):
+    """Units of the series devices in place of each of their units: a one-finger unit becomes its stack
+    from the source up."""
     found = []
     for unit in units:
         count = series.get(unit.device, 1)
         if count == 1:
             found.append(unit)
             continue
-        names = series_names(unit.device, count)
-        for _ in range(unit.fingers // 2):
-            found += [Unit(name, 1) for name in names + names[::-1]]
-        if unit.fingers % 2:
-            found += [Unit(name, 1) for name in names]
+        found += [Unit(name, 1) for name in series_names(unit.device, count)]
     return found
 
 
-def split_stacks(name, kind, names, series):
-    """Two rows of one-finger stacks: each device's lower half-stack in the first row, its upper half in the
-    second in the mirrored order, so every device's centroid falls on the array's centre; None where the
-    devices are not all one-finger stacks of one even count of units."""
+def stack_parts(count, length_um, part_max_um=STACK_PART_MAX_UM):
+    """Rows a stack of count units of length_um is split over: the least even number that divides count and
+    keeps each part, gates and the gate spaces between them, within part_max_um; None where none does."""
+    from topkern.views.layout import GATE_SPACE
+
+    for parts in range(2, count + 1, 2):
+        if count % parts:
+            continue
+        units = count // parts
+        if units * length_um + (units - 1) * GATE_SPACE / 1000 <= part_max_um + 1e-9:
+            return parts
+    return None
+
+
+def split_stacks(name, kind, names, series, lengths=None, part_max_um=STACK_PART_MAX_UM):
+    """Rows of one-finger stacks in parts: part r of every device in row r, every other row in the mirrored
+    order, so every device's centroid falls on the array's centre; None where the devices are not all
+    one-finger stacks of one count of units that splits into an even number of short parts.
+
+    lengths gives each device's unit length in um; without it the stacks are split in two halves.
+    """
     counts = {series.get(device, 1) for device in names}
     if len(counts) != 1:
         return None
     count = counts.pop()
     if count < 2 or count % 2:
         return None
-    half = count // 2
-    lower = [Unit(unit) for device in names for unit in series_names(device, count)[:half]]
-    upper = [Unit(unit) for device in names[::-1] for unit in series_names(device, count)[half:]]
-    return Array(name, kind, [lower, upper])
+    parts = 2 if lengths is None else stack_parts(count, max(lengths[device] for device in names), part_max_um)
+    if parts is None:
+        return None
+    size = count // parts
+    rows = []
+    for part in range(parts):
+        order = names if part % 2 == 0 else names[::-1]
+        rows.append([Unit(unit) for device in order
+                     for unit in series_names(device, count)[part * size:(part + 1) * size]])
+    return Array(name, kind, rows, paired=True)
 
 
-def arrays_for(cell, series=None):
-    """The engine's arrays for the sizes of its devices; series gives the units in series of a device."""
+def arrangements(cell, series):
+    """The engine's arrays for each distinct split of its stacks over the part lengths tried."""
+    found = {}
+    for part_max in STACK_PART_LIMITS_UM:
+        try:
+            arrays = arrays_for(cell, series, part_max)
+        except DescriptionError:
+            if part_max == STACK_PART_MAX_UM:
+                raise
+            continue
+        found.setdefault(tuple(len(array.rows) for array in arrays), arrays)
+    return list(found.values())
+
+
+def arrays_for(cell, series=None, part_max_um=STACK_PART_MAX_UM):
+    """The engine's arrays for the sizes of its devices; series gives the units in series of a device, and
+    part_max_um the longest part of a stack in one row."""
     series = series or {}
     found = []
     for name, kind, names, rows in ARRAYS:
         devices = [cell.device(device) for device in names]
         if rows == 2 and all(device.fingers == 1 for device in devices):
-            array = split_stacks(name, kind, names, series)
+            lengths = {device: cell.device(device).l for device in names}
+            array = split_stacks(name, kind, names, series, lengths, part_max_um)
             if array is None:
                 raise DescriptionError(f"array {name}: one-finger devices {', '.join(names)} must be stacks of one "
-                                       "even count of units, split over the array's two rows")
+                                       "even count of units that splits into an even number of parts of at most "
+                                       f"{part_max_um:g} um, over the array's rows")
             found.append(array)
             continue
         if rows:
@@ -207,6 +247,9 @@ def describe(record=RECORD):
         w, l, fingers = sizes[name]
         bulk = "vss" if kind == "nmos" else "vdd"
         count = series_of(loaded, name)
+        if count > 1 and fingers > 1:
+            raise DescriptionError(f"device {name}: a device of {count} units in series is drawn as one stack, one "
+                                   f"finger wide, but the record gives it {fingers} fingers")
 
         # Chain the units of a series device through inner nets from its source up
         units = series_names(name, count)
@@ -216,7 +259,8 @@ def describe(record=RECORD):
         if count > 1:
             series[name] = count
     cell = Cell(NAME, PORTS, devices, groups=GROUPS)
-    cell.arrays = arrays_for(cell, series)
+    cell.arrangements = arrangements(cell, series)
+    cell.arrays = cell.arrangements[0]
     return cell.check()
 
 def describe_dense(record=DENSE_RECORD):

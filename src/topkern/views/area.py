@@ -65,10 +65,12 @@ def gate_area_um2(gds, cell_name):
 
 def dummy_gate_um2(cell):
     """Gate area in um2 of the dummies in the cell's rows."""
+    from topkern.views.layout import dummy_device
+
     total = 0.0
     for row in cell.rows:
         for unit in row.units:
             if unit.dummy:
-                device = cell.device(unit.device)
+                device = dummy_device(cell.device(unit.device), unit)
                 total += unit.fingers * device.finger_w * device.l
     return total

@@ -1,5 +1,6 @@
 """Cell layout from a description."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
@@ -58,6 +59,7 @@ CONT_ACTIV = kit_rule_nm(RULES, "Cnt_c")
 CONT_POLY = kit_rule_nm(RULES, "Cnt_d")           # gate poly enclosure of a contact
 CONT_GATE = kit_rule_nm(RULES, "Cnt_f")
 GATE_ENDCAP = kit_rule_nm(RULES, "Gat_c")
+GATE_SPACE = kit_rule_nm(RULES, "Gat_b")          # gate to gate over the uncontacted diffusion of a stack
 METAL1_SPACE = kit_rule_nm(RULES, "M1_b")
 MIN_METAL_AREA = kit_rule_nm(RULES, "Mn_d", 2)    # nm2
 MIN_METAL1_AREA = kit_rule_nm(RULES, "M1_d", 2)   # nm2
@@ -125,6 +127,7 @@ class Drawing:
     height: int = 0
     fingers: dict = field(default_factory=dict)
     units: dict = field(default_factory=dict)
+    gates: dict = field(default_factory=dict)      # each real gate's centre x, y on its active and area
 
     def add(self, layer, x1, y1, x2, y2, net=""):
         self.boxes.append(Box(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
@@ -148,6 +151,52 @@ def unit_columns(device, fingers):
     return fingers * finger_pitch(round(device.l * 1000)) // PITCH
 
 
+# Length of a stack row's end dummy, which sits on its own active: it gives the end unit a gate at the same
+# spacing as the next part's gate gives the inner units, within the poly's optical reach; a full-length
+# dummy would cost a unit of row length at each end (drawing choice, Layout report)
+STACK_DUMMY_L_UM = 1.0
+
+
+def dummy_device(device, unit):
+    """The device a dummy is drawn as: its end device, or a short copy of it for a stack row."""
+    if unit.short:
+        return dataclasses.replace(device, l=STACK_DUMMY_L_UM)
+    return device
+
+
+def entry_columns(entry):
+    if "stack" in entry:
+        return stack_columns(entry["stack"])
+    return unit_columns(entry["device"], entry["unit"].fingers)
+
+
+def aligned(lower, upper):
+    """Plans of a pair of rows on one gate bar, each entry at one column in both: an entry shares its left
+    strip only where it does so in both rows, so that the two rows' gate bars meet only their own net."""
+    shapes = [[(entry_columns(entry), entry["dummy"], entry["nets"]["g"]) for entry in plan] for plan in (lower, upper)]
+    if shapes[0] != shapes[1]:
+        raise RuntimeError("a pair of rows on one gate bar must hold entries of equal widths and gate nets in the "
+                           "same order")
+    found = []
+    for plan in (lower, upper):
+        columns = 0
+        entries = [dict(entry) for entry in plan]
+        for k, entry in enumerate(entries):
+            entry["shares"] = lower[k]["shares"] and upper[k]["shares"]
+            if k > 0 and not entry["shares"]:
+                columns += 2
+            entry["column"] = columns
+            columns += entry_columns(entry)
+        found.append((entries, columns))
+    return found
+
+
+def stack_columns(devices):
+    """Routing columns between the two end strips of units in series drawn as one stack."""
+    span = sum(round(device.l * 1000) for device in devices) + (len(devices) - 1) * GATE_SPACE
+    return int(math.ceil((span + SD_MIN) / PITCH))
+
+
 class Placer:
     """Draws the rows of a cell and wires them on the routing grid."""
 
@@ -159,6 +208,7 @@ class Placer:
         self.drawing = Drawing(cell.name)
         self.pins = {}
         self.blocked = set()
+        self.flipped = False
 
     def add_pin(self, net, nodes):
         if nodes:
@@ -173,33 +223,83 @@ class Placer:
         strip with the unit before draws neither that strip nor its pins. A dummy has every terminal on
         its rail, its strips joined to its gate bar.
         """
-        d = self.drawing
         length = round(device.l * 1000)
-        width = round(device.finger_w * 1000)
         pitch = finger_pitch(length)
         x0 = column * PITCH
+        strips = [x0 + k * pitch for k in range(fingers + 1)]
+        gates = [(device.name, x0 + k * pitch + pitch // 2, length) for k in range(fingers)]
+        return self.draw_gates(device, gates, strips, bar_row, nets, shares_left, dummy)
+
+    def draw_stack(self, devices, column, bar_row, nets, shares_left=False):
+        """Draw units in series as one stack: one active, contacted only at its two ends.
+
+        Neighbouring units share an uncontacted diffusion at the kit's gate spacing, and their gates join
+        in one poly bar above the active, so no gate bar crosses it.
+        """
+        lengths = [round(device.l * 1000) for device in devices]
+        x0 = column * PITCH
+        x1 = x0 + stack_columns(devices) * PITCH
+        span = sum(lengths) + (len(devices) - 1) * GATE_SPACE
+        left = x0 + (x1 - x0 - span) // 2
+        left = snap(left, 5)
+        gates = []
+        for device, length in zip(devices, lengths):
+            gates.append((device.name, left + length // 2, length))
+            left += length + GATE_SPACE
+        return self.draw_gates(devices[0], gates, [x0, x1], bar_row, nets, shares_left, False)
+
+    def draw_gates(self, device, gates, strips, bar_row, nets, shares_left, dummy):
+        """Draw an active between its outer strips with gates (name, centre, length) across it; in a flipped
+        row, mirror the drawing and its pins about the gate bar."""
+        d = self.drawing
+        boxes = len(d.boxes)
+        pins = {net: len(found) for net, found in self.pins.items()}
+        units = {name: len(found) for name, found in d.units.items()}
+        extent = self.draw_gates_below(device, gates, strips, bar_row, nets, shares_left, dummy)
+        if not self.flipped:
+            return extent
+        bar_y = bar_row * PITCH
+        for box in d.boxes[boxes:]:
+            box.y1, box.y2 = 2 * bar_y - box.y2, 2 * bar_y - box.y1
+        for net, found in self.pins.items():
+            for index in range(pins.get(net, 0), len(found)):
+                found[index] = sorted((column, 2 * bar_row - row) for column, row in found[index])
+        for name, found in d.units.items():
+            for index in range(units.get(name, 0), len(found)):
+                x1, y1, x2, y2 = found[index]
+                found[index] = (x1, 2 * bar_y - y2, x2, 2 * bar_y - y1)
+        bottom, top, left, right = extent
+        return 2 * bar_y - top, 2 * bar_y - bottom, left, right
+
+    def draw_gates_below(self, device, gates, strips, bar_row, nets, shares_left, dummy):
+        """Draw an active below its gate bar between its outer strips, with gates (name, centre, length)."""
+        d = self.drawing
+        width = round(device.finger_w * 1000)
         bar_y = bar_row * PITCH
         top = bar_y - TOP_TO_BAR
         bottom = top - width
-        strips = [x0 + k * pitch for k in range(fingers + 1)]
         strip_nets = nets["strips"]
 
         # Diffusion and gates
         d.add("Activ", strips[0] - SD_EDGE, bottom, strips[-1] + SD_EDGE, top)
-        centres = [x0 + (k * pitch) + pitch // 2 for k in range(fingers)]
-        for centre in centres:
-            d.add("GatPoly", centre - length // 2, bottom - GATE_ENDCAP,
-                  centre + length // 2, bar_y)
-        d.add("GatPoly", min(centres[0] - length // 2, centres[0] - POLY_BAR // 2),
+        for _, centre, length in gates:
+            d.add("GatPoly", centre - length // 2, bottom - GATE_ENDCAP, centre + length // 2, bar_y)
+        first_gate, last_gate = gates[0], gates[-1]
+        d.add("GatPoly", min(first_gate[1] - first_gate[2] // 2, first_gate[1] - POLY_BAR // 2),
               bar_y - POLY_BAR // 2,
-              max(centres[-1] + length // 2, centres[-1] + POLY_BAR // 2),
+              max(last_gate[1] + last_gate[2] // 2, last_gate[1] + POLY_BAR // 2),
               bar_y + POLY_BAR // 2)
+        centres = [centre for _, centre, _ in gates]
         for centre in centres:
             d.add("Cont", centre - CONT // 2, bar_y - CONT // 2, centre + CONT // 2, bar_y + CONT // 2)
         if not dummy:
-            d.fingers.setdefault(device.name, []).extend((centre, bar_y) for centre in centres)
-        d.units.setdefault(device.name, []).append((strips[0] - SD_EDGE, bottom - GATE_ENDCAP,
-                                                    strips[-1] + SD_EDGE, bar_y + POLY_BAR // 2))
+            middle = bar_y + TOP_TO_BAR + width // 2 if self.flipped else bottom + width // 2
+            for name, centre, length in gates:
+                d.fingers.setdefault(name, []).append((centre, bar_y))
+                d.gates.setdefault(name, []).append((centre, middle, length * width))
+        for name in dict.fromkeys(name for name, _, _ in gates):
+            d.units.setdefault(name, []).append((strips[0] - SD_EDGE, bottom - GATE_ENDCAP,
+                                                 strips[-1] + SD_EDGE, bar_y + POLY_BAR // 2))
 
         # Keep a real unit's gate bar inside its outer strips, so that abutted units' bars stay apart
         inner = [x for x in range(strips[0] + PITCH, strips[-1], PITCH)]
@@ -277,28 +377,75 @@ class Placer:
             if unit.dummy:
                 rail = "vss" if device.kind == "nmos" else "vdd"
                 nets = {"strips": [rail] * (unit.fingers + 1), "g": rail}
+                if unit.short:
+                    device = dummy_device(device, unit)
                 plan.append({"unit": unit, "device": device, "nets": nets, "dummy": True})
             else:
                 plan.append({"unit": unit, "device": device,
                              "nets": {"strips": strip_nets[i], "g": device.nets["g"]}, "dummy": False})
+        plan = self.stacks(plan)
         columns = 0
         for k, entry in enumerate(plan):
             entry["shares"] = k > 0 and plan[k - 1]["nets"]["strips"][-1] == entry["nets"]["strips"][0] \
-                and plan[k - 1]["device"].finger_w == entry["device"].finger_w
+                and plan[k - 1]["device"].finger_w == entry["device"].finger_w \
+                and not entry["unit"].short and not plan[k - 1]["unit"].short
             if k > 0 and not entry["shares"]:
                 columns += 2
             entry["column"] = columns
-            columns += unit_columns(entry["device"], entry["unit"].fingers)
+            columns += entry_columns(entry)
         return plan, columns
+
+    def inner_nets(self):
+        """Nets that join one unit's drain to the next unit's source of a device in series and reach
+        nothing else, so that the two may share an uncontacted diffusion."""
+        if getattr(self, "_inner", None) is None:
+            touches = {}
+            for device in self.cell.devices:
+                for terminal, net in device.nets.items():
+                    touches.setdefault(net, []).append(terminal)
+            ports = {port.name for port in self.cell.ports}
+            self._inner = {net for net, terminals in touches.items()
+                           if sorted(terminals) == ["d", "s"] and net not in ports
+                           and net not in self.cell.supplies}
+        return self._inner
+
+    def stacks(self, plan):
+        """The plan with each run of one-finger units in series, joined by inner nets, as one stack entry."""
+        inner = self.inner_nets()
+        merged = []
+        for entry in plan:
+            last = merged[-1] if merged else None
+            if last is not None and not entry["dummy"] and not last["dummy"] and entry["unit"].fingers == 1 \
+                    and last["unit"].fingers == 1 and entry["device"].name not in [d.name for d in last.get("stack", [last["device"]])] \
+                    and last["nets"]["strips"][-1] == entry["nets"]["strips"][0] \
+                    and entry["nets"]["strips"][0] in inner and last["nets"]["g"] == entry["nets"]["g"] \
+                    and last["device"].finger_w == entry["device"].finger_w:
+                last.setdefault("stack", [last["device"]]).append(entry["device"])
+                last["nets"] = {"strips": [last["nets"]["strips"][0], entry["nets"]["strips"][-1]],
+                                "g": last["nets"]["g"]}
+                continue
+            merged.append(dict(entry))
+        return merged
 
     def row_width_columns(self, row):
         return self.row_plan(row)[1]
+
+    def row_plans(self):
+        """The plan of every row of the cell; a flipped row and its partner below share their columns."""
+        plans = [self.row_plan(row) for row in self.cell.rows]
+        for index, row in enumerate(self.cell.rows):
+            if row.flip:
+                if index == 0 or self.cell.rows[index - 1].flip:
+                    raise RuntimeError(f"cell {self.cell.name}: a flipped row has no partner below it")
+                plans[index - 1], plans[index] = aligned(plans[index - 1][0], plans[index][0])
+        return plans
 
     def place(self):
         cell = self.cell
         self.drawing = d = Drawing(cell.name)
         self.pins = {}
-        widest = max(self.row_width_columns(row) for row in cell.rows)
+        self.plans = self.row_plans()
+        widest = max(columns for _, columns in self.plans)
         columns = widest + 2 * self.margin + 1
         x_left, x_right = 0, (columns - 1) * PITCH
         self.rails = {"vss": [], "vdd": []}
@@ -316,19 +463,34 @@ class Placer:
         implants = []
         new_run = True
 
-        for row in cell.rows:
+        for index, row in enumerate(cell.rows):
+            # Draw a flipped row upside down on its partner's gate bar
+            if row.flip:
+                if row.kind != "nmos":
+                    raise RuntimeError(f"cell {cell.name}: only NMOS rows are drawn in pairs")
+                self.flipped = True
+                self.draw_row(self.plans[index][0], bar_row)
+                self.flipped = False
+                extent = bar_row * PITCH + TOP_TO_BAR + self.tallest(row) + GATE_ENDCAP
+                continue
+
             gap = self.row_gap if row.kind == previous_kind else 700
             if after_rail:
                 gap = max(gap, 400)
             bar_row, top, bottom = self.row_position(row, extent, gap)
 
+            # Reach up to the flipped partner's active, which needs the same substrate tie
+            partner = index + 1 < len(cell.rows) and cell.rows[index + 1].flip
+            reach = (lambda: bar_row * PITCH + TOP_TO_BAR + self.tallest(cell.rows[index + 1])) if partner \
+                else (lambda: top)
+
             # Add a substrate tie rail under an NMOS row out of reach of the last one
-            if row.kind == "nmos" and top - substrate_tie > LATCHUP:
+            if row.kind == "nmos" and reach() - substrate_tie > LATCHUP:
                 tie_row = self.rail_after(extent)
                 extent = self.draw_rail("vss", tie_row, x_left, x_right, tie="ptap")
                 substrate_tie = tie_row * PITCH + TIE
                 bar_row, top, bottom = self.row_position(row, extent, max(gap, 400))
-                if top - substrate_tie > LATCHUP:
+                if reach() - substrate_tie > LATCHUP:
                     raise RuntimeError(f"cell {cell.name}: an NMOS row is too tall to reach a substrate tie")
 
             # Add a well tie rail under a PMOS row when the next rail over it would come too late
@@ -348,7 +510,7 @@ class Placer:
                         raise RuntimeError(f"cell {cell.name}: a PMOS row is too tall to reach a well tie")
                 waiting = lowest
 
-            self.draw_row(row, bar_row, widest)
+            self.draw_row(self.plans[index][0], bar_row)
 
             # Extend the implant of the current run of PMOS rows
             if row.kind == "pmos":
@@ -378,9 +540,13 @@ class Placer:
         self.rows = vdd_row + 2
         return d
 
+    def tallest(self, row):
+        """Widest finger of a row in nm."""
+        return max(round(self.cell.device(unit.device).finger_w * 1000) for unit in row.units)
+
     def row_position(self, row, extent, gap):
         """Gate bar row, active top and lowest active bottom of a row placed above extent."""
-        tallest = max(round(self.cell.device(unit.device).finger_w * 1000) for unit in row.units)
+        tallest = self.tallest(row)
         lowest = extent + gap + GATE_ENDCAP + tallest + TOP_TO_BAR
         bar_row = int(math.ceil(lowest / PITCH))
         top = bar_row * PITCH - TOP_TO_BAR
@@ -390,11 +556,14 @@ class Placer:
         """Grid row of a rail placed above extent."""
         return int(math.ceil((extent + 900 + self.rail // 2) / PITCH))
 
-    def draw_row(self, row, bar_row, widest):
+    def draw_row(self, plan, bar_row):
         # Align rows on the left, so that the rows of one array stay above each other
-        plan, _ = self.row_plan(row)
         column = self.margin
         for entry in plan:
+            if "stack" in entry:
+                self.draw_stack(entry["stack"], column + entry["column"], bar_row, entry["nets"],
+                                shares_left=entry["shares"])
+                continue
             self.draw_unit(entry["device"], entry["unit"].fingers, column + entry["column"], bar_row,
                            entry["nets"], shares_left=entry["shares"], dummy=entry["dummy"])
 
@@ -422,17 +591,25 @@ class Placer:
     # Wiring
 
     def wire(self, passes=40, widenings=WIDENINGS):
-        """Route the placed cell; where the grid has no room, place it again two columns wider a side."""
+        """Route the placed cell; where a lone via pad finds no room to reach the minimum metal area, route it
+        again with a stub on every lone pad inside the negotiation; where the grid still has no room, place
+        it again two columns wider a side."""
         for attempt in range(widenings + 1):
-            try:
-                return self.route_nets(passes)
-            except (RouteError, RoomError):
-                if attempt == widenings:
-                    raise
-                self.margin += 2
-                self.place()
+            for stubs in (False, True):
+                try:
+                    return self.route_nets(passes, stubs)
+                except RoomError:
+                    self.place()
+                    if stubs and attempt == widenings:
+                        raise
+                except RouteError:
+                    if attempt == widenings:
+                        raise
+                    break
+            self.margin += 2
+            self.place()
 
-    def route_nets(self, passes):
+    def route_nets(self, passes, stubs=False):
         cell = self.cell
         ports = {port.name for port in cell.ports}
         nets = {}
@@ -449,7 +626,7 @@ class Placer:
                 others = [pin for pin in nets[net]
                           if not any(all(r == rail_row for _, r in pin) for rail_row in self.rails[net])]
                 nets[net] = rails + others
-        router = Router(self.columns, self.rows)
+        router = Router(self.columns, self.rows, stubs=stubs)
         needs = {net for net in ports if net not in cell.supplies}
         routes = router.route(nets, needs_m3=needs, passes=passes)
         self.routes = routes
@@ -555,16 +732,18 @@ def choose_rows(cell, steps=WIDTH_STEPS):
         a, b = cell.device(first), cell.device(second)
         return (a.kind, a.l, a.finger_w) == (b.kind, b.l, b.finger_w)
 
-    least = max(columns_of(with_dummies(units)) for array in cell.arrays for units in array.rows)
     best = None
-    for step in range(steps):
-        width = int(least * (1 + 0.25 * step))
-        cell.rows = pack(cell.arrays, width, columns_of, alike)
-        placer = Placer(cell.check())
-        placer.place()
-        area = placer.drawing.width * placer.drawing.height
-        if best is None or area < best[0]:
-            best = (area, width)
+    for arrays in cell.arrangements or [cell.arrays]:
+        least = max(columns_of(with_dummies(units, array.paired)) for array in arrays for units in array.rows)
+        for step in range(steps):
+            width = int(least * (1 + 0.25 * step))
+            cell.rows = pack(arrays, width, columns_of, alike)
+            placer = Placer(cell.check())
+            placer.place()
+            area = placer.drawing.width * placer.drawing.height
+            if best is None or area < best[0]:
+                best = (area, width, arrays)
+    cell.arrays = best[2]
     cell.rows = pack(cell.arrays, best[1], columns_of, alike)
     return cell.check()
 

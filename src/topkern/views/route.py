@@ -26,7 +26,8 @@ class Router:
     may take a Via1 down to the pin's own Metal1.
     """
 
-    def __init__(self, columns, rows, via_cost=3.0, blocked=()):
+    def __init__(self, columns, rows, via_cost=3.0, blocked=(), stubs=False):
+        self.stubs = stubs
         self.columns = columns
         self.rows = rows
         self.via_cost = via_cost
@@ -135,8 +136,34 @@ class Router:
             for a, b in zip(path, path[1:]):
                 result.edges.add((a, b) if a < b else (b, a))
             tree.update(path)
+        if self.stubs:
+            self.add_stubs(result, tree, usage, forbidden)
         result.nodes = tree
         return result
+
+    def add_stubs(self, result, tree, usage, forbidden):
+        """Give each lone via pad a one-step stub along its layer, so that its metal reaches the minimum
+        area and the negotiation sees the node it takes."""
+        for node in sorted(tree):
+            layer, column, row = node
+            linked = any(node in edge and edge[0][0] == edge[1][0] == layer for edge in result.edges)
+            if linked:
+                continue
+            steps = [(0, 1), (0, -1), (1, 0), (-1, 0)] if layer == M2 else [(1, 0), (-1, 0), (0, 1), (0, -1)]
+            options = []
+            for rank, (dx, dy) in enumerate(steps):
+                other = (layer, column + dx, row + dy)
+                if not (0 <= other[1] < self.columns and 0 <= other[2] < self.rows):
+                    continue
+                if other in self.blocked or other in forbidden:
+                    continue
+                others = sum(1 for owner in usage.get(other, ()) if owner != result.net)
+                options.append((others, rank, other))
+            if not options:
+                continue
+            _, _, other = min(options)
+            tree.add(other)
+            result.edges.add((node, other) if node < other else (other, node))
 
     def route(self, nets, needs_m3=(), passes=40):
         """Wire every net; nets maps a name to its list of pins."""

@@ -20,10 +20,10 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 
 | Cell | State |
 |---|---|
-| gabor_engine | drawn from the sizing study's record (which holds the first rule's sizes) as matched arrays, 57.5 um x 32.5 um, clean in DRC and LVS |
-| gabor_bias | servo-driven replicas of the core paths, 147.0 um x 72.5 um, clean in DRC and LVS |
-| gabor_row16 | 16 engines and one gabor_bias laid out as one 1071.0 um x 72.5 um block, wired in Metal4 and Metal5, clean in DRC and LVS, extracted |
-| gabor_engine_dense | the engine drawn from the dense test sizing (`tests/cases/dense_engine.toml`), 38.5 um x 69.5 um, clean in DRC and LVS; it misses the 1900 um2 it aims for |
+| gabor_engine | drawn from the sizing study's record (which holds the first rule's sizes) as matched arrays, N3's stacks in two rows on one gate bar, 57.5 um x 32.5 um, clean in DRC and LVS |
+| gabor_bias | servo-driven replicas of the core paths, 138.0 um x 76.5 um, clean in DRC and LVS |
+| gabor_row16 | 16 engines and one gabor_bias laid out as one 1062.0 um x 76.5 um block, wired in Metal4 and Metal5, clean in DRC and LVS, extracted |
+| gabor_engine_dense | the engine drawn from the dense test sizing (`tests/cases/dense_engine.toml`: the study's shapes, NMOS mirrors as stacks at W/L 0.015, 754.4 um2 of gate), 58.0 um x 48.5 um, clean in DRC and LVS; it misses the 1900 um2 it aims for |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
 
@@ -42,6 +42,8 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 ## Engine operating point
 
 `make engine-op` runs the operating-point testbench of gabor_engine, biased by gabor_bias, at tt, ss_hot and ff_cold on the extracted netlist and on the schematic, for kernel 1 of the architecture's table and for the calibrated kernels 1 to 4, and fails when a run breaks. `topkern margins` then gives each NMOS mirror's headroom margin at the kernel of its smallest current, and each NMOS copy's small-signal gain spread over the corners against its tt value, kernel by kernel; it fails when a corner it was given has no run. The Engine operating point report (`doc/engine_op.rst`) explains the testbench and lists its results and the bounds it misses.
+
+`make engine-op-dense` runs the same testbench on gabor_engine_dense's schematic at tt, ss_hot, ff_cold and ff, 85 C, 1.08 V, with its core references scaled so that it carries the record's engine's currents (`build/benches/engine_op_dense.sp` and `build/design/engine_op_dense.inc`, written by `topkern views`); the Layout report compares its stacked mirrors with the record's.
 
 `make gate-step` steps the input of one gabor_engine, biased by gabor_bias, by 10% and reports the overshoot and 1% settling of each NMOS mirror's gate line, without and with 1.5 pF added to each line, at ss_hot and at ff, 85 C, 1.08 V on the extracted netlist (`benches/gate_step.sh`, about a minute). `make test` runs it before sign-off.
 
