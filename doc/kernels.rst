@@ -636,6 +636,11 @@ Two faults of the specification are planted by sign-off in a copy of the project
 
 Both also leave the intended state (state_factor_max 4.6 to 5.2 and 9.1 to 9.5). Under m1_missized the plus-sign case found no DC state near the model at tt and ff_cold and was settled first, by the third settling run at both (Kernels testbench, step 3); its SNR is 7.7, 8.5 and 8.0 dB.
 
+The row with N3 redrawn as stacks
+---------------------------------
+
+The stacks change (Layout report) redraws the engine's N3 group as a pair of rows on one gate bar with short end dummies; the record's sizes and netlist are unchanged. On the .ci/run on 4fe65d0 (extracted row) kernel 1 gave 39.14 dB, 39.60 dB and 33.87 dB at tt, ss_hot and ff_cold, the same to 0.01 dB as on 8dd2513, the current per pixel 405.1 nA, 409.1 nA and 402.3 nA, and kernel 1 settled in 15.22 us at ss_hot (15.39 us before). The new extraction deals the fixed mismatch seeds afresh: 9, 11 and 5 of 30 samples reached 20 dB (medians 17.79 dB, 18.70 dB and 17.07 dB), against 5, 7 and 3 on 3822b29, and 9, 9 and 10 samples drew more than 450 nA per pixel, at most 547.1 nA at ff_cold. Those moves come from the draw, not the design, which is the spread between draws that the Sizing study describes. The figures of the sections above were not run again on this change.
+
 Missed and open
 ---------------
 

@@ -29,7 +29,7 @@ The optimiser
 
 The optimiser (``topkern.sizing``) allocates gate area to the matched groups in proportion to sqrt(Q_g), where Q_g is the group's summed squared sensitivity times its sigma squared times its area at ff_cold. That gives the least expected error for a given total area. The groups are the core (MR, M1, M2 and M3, widths in proportion to 1 : g1 : g2 : g3 so that the four run at one current density), PR/PO, P1/P1C, P2/P2L/P2R, P3/P3C, N1D/N1L/N1R and N3D/N3SA/N3SB. The cascodes, the sign switch, the inverter and NB keep the first rule, because they move the kernel by less than 0.1% of the error or not at all.
 
-For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirrors hold their W/L, and a mirror longer than 10 um is drawn as units in series (``series`` in the record). The first rule is the starting candidate, and a style replaces it only when its expected SNR is at least 1 dB better (``sizing.REPLACE_MARGIN_DB``). A smaller lead lies within the model's error between sizings and within the spread of a 30-sample median (section The median row on the extracted row), so it would swap a laid-out and signed-off record for a tie.
+For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 2 um or 4 um, a core length of 2 um or 4 um, and the NMOS mirrors' W/L) the optimiser scans the total gate area geometrically from 40 um2 to the box limit and then in finer steps above the best, and keeps the sizing with the best expected SNR that meets every bound below. The NMOS mirror groups N1 and N3 keep the first rule's self-cascoded sizes (``sizing.HELD_GROUPS``): the copy-gain, sink-headroom and input-ceiling bounds of the Engine operating point report chose them, and the optimiser does not carry those bounds yet, so it allocates the other groups' gate around them. ``group_sizes`` still gives an NMOS mirror group its style's W/L as one-finger stacks of an even count of units of at most 10 um (``series`` in the record), as the Layout report draws them, for the area table and the dense test case. The first rule is the starting candidate, and a style replaces it only when its expected SNR is at least 1 dB better (``sizing.REPLACE_MARGIN_DB``). A smaller lead lies within the model's error between sizings and within the spread of a 30-sample median (section The median row on the extracted row), so it would swap a laid-out and signed-off record for a tie.
 
 .. list-table:: Bounds of the optimiser
    :header-rows: 1
@@ -42,8 +42,8 @@ For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 
      - the drawn-area model (Layout report) of every candidate
    * - core inversion coefficient at most 0.1
      - a least W/L of each core device from the largest IPE of every paper kernel with the calibration's Ib floor, plus 10% for the calibration's change of the ratios, and the kernel step run on every candidate
-   * - NMOS mirrors in moderate inversion with both cascodes saturated
-     - W/L of 0.06, the first rule's since the hot corners were mended; 0.1, 0.2 and 0.3 were tried before (below)
+   * - NMOS mirrors
+     - N1 and N3 held at the first rule's self-cascoded sizes; the styles' W/L of 0.015 serves the area table and the dense test case; 0.06, 0.1, 0.2 and 0.3 were tried before (below)
    * - model range
      - L from 0.13 um to 10 um a unit and a finger width of 0.15 um to 10 um, refused by the cell description
    * - matched groups
@@ -60,7 +60,7 @@ The settling model is the small-signal row at the background: a capacitance on e
 The chosen sizing
 -----------------
 
-The record holds the first rule's sizes. With the NMOS mirrors at W/L 0.06, which the hot and crossing corners need (section Mending the hot and crossing corners), the best style of the optimiser (fingers near 1.5 um, PMOS and core L = 4 um) reached 14.90 dB expected at ff_cold in a 61.0 um x 31.0 um box, 0.007 dB above the first rule's 14.90 dB in its 57.5 um x 32.5 um box, so ``topkern size`` keeps the first rule (``topkern size`` on the commit of this report). Before the model carried the width and length terms the same style stood 0.03 dB below the first rule (15.03 dB against 15.06 dB). The engine holds 266.7 um2 of gate (184.8 um2 in the devices that move the kernel) in 1868.8 um2. The model's kernel-1 settling at 85 C is 7.6 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient stays under 0.1.
+The record holds the first rule's sizes. With the series stacks of the Layout report, the NMOS mirror groups held at the first rule and the styles' NMOS W/L at 0.015, the best style (fingers near 1.5 um, PMOS and core L = 4 um) reached 15.75 dB expected at ff_cold in a 57.5 um x 32.5 um box against the first rule's 15.10 dB, a lead of 0.65 dB, under the 1 dB a style needs, so ``topkern size`` keeps the first rule (``topkern size`` on 4fe65d0). Before the NMOS groups were held, the same study with the stacks chose fingers near 1.5 um, NMOS mirrors at W/L 0.06 as stacks, PMOS L = 2 um and core L = 4 um at 16.41 dB (a lead of 1.31 dB), and at W/L 0.015 a style at 16.21 dB: both would have replaced the self-cascoded N3 at W/L 0.016 that the hot crossing needs with mirrors the copy-gain bound never judged (the same command on the work tree of that change, before ``HELD_GROUPS``). The paragraphs below give the state before the stacks. With the NMOS mirrors at W/L 0.06, which the hot and crossing corners need (section Mending the hot and crossing corners), the best style of the optimiser (fingers near 1.5 um, PMOS and core L = 4 um) reached 14.90 dB expected at ff_cold in a 61.0 um x 31.0 um box, 0.007 dB above the first rule's 14.90 dB in its 57.5 um x 32.5 um box, so ``topkern size`` keeps the first rule (``topkern size`` on the commit of this report). Before the model carried the width and length terms the same style stood 0.03 dB below the first rule (15.03 dB against 15.06 dB). The engine holds 266.7 um2 of gate (184.8 um2 in the devices that move the kernel) in 1868.8 um2. The model's kernel-1 settling at 85 C is 7.6 us. With every paper kernel and the calibration's Ib floor, the core's largest inversion coefficient stays under 0.1.
 
 .. list-table:: Devices of the record (``design/engine.toml``)
    :header-rows: 1

@@ -209,6 +209,7 @@ class Placer:
         self.pins = {}
         self.blocked = set()
         self.flipped = False
+        self._inner = None
 
     def add_pin(self, net, nodes):
         if nodes:
@@ -398,7 +399,7 @@ class Placer:
     def inner_nets(self):
         """Nets that join one unit's drain to the next unit's source of a device in series and reach
         nothing else, so that the two may share an uncontacted diffusion."""
-        if getattr(self, "_inner", None) is None:
+        if self._inner is None:
             touches = {}
             for device in self.cell.devices:
                 for terminal, net in device.nets.items():
@@ -415,8 +416,9 @@ class Placer:
         merged = []
         for entry in plan:
             last = merged[-1] if merged else None
+            joined = [device.name for device in last.get("stack", [last["device"]])] if last else []
             if last is not None and not entry["dummy"] and not last["dummy"] and entry["unit"].fingers == 1 \
-                    and last["unit"].fingers == 1 and entry["device"].name not in [d.name for d in last.get("stack", [last["device"]])] \
+                    and last["unit"].fingers == 1 and entry["device"].name not in joined \
                     and last["nets"]["strips"][-1] == entry["nets"]["strips"][0] \
                     and entry["nets"]["strips"][0] in inner and last["nets"]["g"] == entry["nets"]["g"] \
                     and last["device"].finger_w == entry["device"].finger_w:
