@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc
+.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc loop
 
 all: views figures
 
@@ -46,3 +46,7 @@ gate-step: views
 mirror-mc: venv
 	rm -rf build/mirror_mc
 	$(PYTHON) -m topkern.mirror_mc --out build/mirror_mc --jobs 2
+
+# Each core line's servo loop at the corners and both crossings, every calibrated kernel, extracted row
+loop: views
+	$(PYTHON) -m topkern.loop_run corners
