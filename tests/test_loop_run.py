@@ -165,12 +165,17 @@ def test_a_row_off_its_state_is_refused(tmp_path, background, entry, factor, fai
         loop_run.figures_of(tmp_path, "k1", entry)
 
 
-def test_the_kernel_of_a_run():
-    print("sign-off's kernel parameter", flush=True)
-    assert loop_run.kernel_tag(None) == "k1"
-    assert loop_run.kernel_tag("k1p") == "k1p"
-    with pytest.raises(BenchInputError, match="k9"):
-        loop_run.kernel_tag("k9")
+@pytest.mark.parametrize("text,tag", [(None, "k1"), ("1", "k1"), ("4.0", "k4"), ("5", "k1p")])
+def test_the_kernel_of_a_run(text, tag):
+    print(f"sign-off's kernel parameter {text!r}", flush=True)
+    assert loop_run.kernel_tag(text) == tag
+
+
+@pytest.mark.parametrize("text", ["0", "6", "1.5", "k1", "nan"])
+def test_a_kernel_outside_the_calibration_is_refused(text):
+    print(f"sign-off's kernel parameter {text!r}", flush=True)
+    with pytest.raises(BenchInputError, match="not one of the calibrated kernels"):
+        loop_run.kernel_tag(text)
 
 
 def test_the_deck_drives_one_pin_at_a_time():
@@ -196,22 +201,46 @@ def test_an_extracted_row_without_a_line_is_refused(tmp_path):
         loop_run.line_nets(netlist)
 
 
+def write_log(path, tag, corner, figures_lines):
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join([f"loop: {tag} at {corner}", "kernels: ngspice pilot_k1.sp"] + figures_lines) + "\n")
+
+
+def log_lines(tag, peaks):
+    lines = []
+    for index, (line, peak) in enumerate(zip(loop_run.LINES, peaks)):
+        lines += [f"peaking_{tag}_{line}_db = {peak:g}", f"f3db_{tag}_{line}_khz = {100 + index:g}"]
+    return lines + [f"peaking_db_max = {max(peaks):g}", f"loop: worst line v3, {max(peaks):.3f} dB"]
+
+
 def test_the_corner_table_reads_each_run(tmp_path):
-    print("command logs of two runs, one cut short", flush=True)
-    good = tmp_path / "tt_kernel_k1" / "command.log"
-    good.parent.mkdir()
-    lines = ["loop: k1 at tt", "loop: worst line v2, 1.100 dB"]
-    for index, line in enumerate(loop_run.LINES):
-        lines += [f"peaking_k1_{line}_db = {0.1 * index:g}", f"f3db_k1_{line}_khz = {100 + index:g}"]
-    good.write_text("\n".join(lines + ["peaking_db_max = 0.3"]) + "\n")
-    figures = loop_run.read_log(good, "k1")
-    rows = loop_run.table({("tt", "k1"): figures}, ["k1"])
-    assert rows[1].split()[:4] == ["tt", "k1", "0.00", "100.0"]
+    print("command logs of one run at ss_hot, kernel 4", flush=True)
+    path = tmp_path / "ss_hot_kernel_4" / "command.log"
+    write_log(path, "k4", "ss_hot", log_lines("k4", (0.0, 0.1, 0.2, 0.3)))
+    tag, corner, figures = loop_run.read_log(path)
+    assert (tag, corner) == ("k4", "ss_hot")
+    rows = loop_run.table({(corner, tag): figures})
+    assert rows[1].split()[:4] == ["ss_hot", "k4", "0.00", "100.0"]
     assert rows[1].endswith("v3 0.30")
-    cut = tmp_path / "ss_hot_kernel_k1" / "command.log"
-    cut.parent.mkdir()
-    cut.write_text("\n".join(lines[:4]) + "\n")
-    with pytest.raises(PostError, match="lacks peaking_k1_v1_db, f3db_k1_v1_khz"):
-        loop_run.read_log(cut, "k1")
+
+
+@pytest.mark.parametrize("lines,message", [
+    (log_lines("k1", (0.1, 0.2, 0.3, 0.4))[:2], "lacks peaking_k1_v1_db, f3db_k1_v1_khz"),
+    (["peaking_k1_vr_db = abc"], "cannot read"),
+])
+def test_a_cut_or_garbled_log_is_refused(tmp_path, lines, message):
+    print(f"a command log that {message}", flush=True)
+    path = tmp_path / "tt_kernel_1" / "command.log"
+    write_log(path, "k1", "tt", lines)
+    with pytest.raises(PostError, match=message):
+        loop_run.read_log(path)
+
+
+def test_a_log_without_its_run_line_is_refused(tmp_path):
+    print("a command log that does not say which kernel and corner it ran", flush=True)
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(log_lines("k1", (0.1, 0.2, 0.3, 0.4))) + "\n")
+    with pytest.raises(PostError, match="names 0 runs"):
+        loop_run.read_log(path)
     with pytest.raises(PostError, match="is missing"):
-        loop_run.read_log(tmp_path / "ff_cold_kernel_k1" / "command.log", "k1")
+        loop_run.read_log(tmp_path / "ff_cold_kernel_1" / "command.log")

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from topkern import kernel
-from topkern.kernel_bench import CALIBRATION, OFF_NA, calibrated_tags, model_outputs, network, read_calibration
+from topkern.kernel_bench import (CALIBRATION, OFF_NA, TAGS, calibrated_tags, model_outputs, network,
+                                  read_calibration)
 from topkern.kernels_run import (NO_OPTRAN, BenchInputError, SimulationError, parse_nodes, row_deck, row_nets, run,
                                  run_bench, settled, spiceinit, start_for)
 from topkern.post import PostError
@@ -40,16 +41,23 @@ OUT = Path("build/loop")
 
 OP_VECTORS = " ".join(f"i(vo{n})" for n in range(kernel.PIXELS)) + " " + " ".join(f"v(xdut.{line})" for line in LINES)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+RUN = re.compile(r"^loop: (\w+) at (\w+)$")
 
 
 def kernel_tag(text, calibration=CALIBRATION):
-    """The kernel of a run, from sign-off's kernel parameter; kernel 1 when none is set."""
+    """The kernel of a run from sign-off's numeric kernel parameter: 1 to 4 are k1 to k4, 5 the plus-sign
+    case k1p; kernel 1 when none is set."""
     if not text:
         return "k1"
     tags = calibrated_tags(calibration)
-    if text not in tags:
-        raise BenchInputError(f"kernel {text!r} is not one of the calibrated kernels {', '.join(tags)}")
-    return text
+    try:
+        number = float(text)
+    except ValueError:
+        number = math.nan
+    if not number.is_integer() or not 1 <= number <= len(TAGS) or TAGS[int(number) - 1] not in tags:
+        raise BenchInputError(f"kernel {text!r} is not one of the calibrated kernels 1 to {len(tags)} "
+                              f"({', '.join(tags)})")
+    return TAGS[int(number) - 1]
 
 
 def line_nets(netlist):
@@ -211,12 +219,12 @@ def loop_bench(folder, header, netlist, report):
 # Corner table of make loop
 
 
-def read_log(path, tag):
-    """The figures of one run from the command log that sign-off keeps in its folder."""
+def read_log(path):
+    """Kernel, corner and figures of one run, from the command log that sign-off keeps in its folder."""
     path = Path(path)
     if not path.is_file():
-        raise PostError(f"{path} is missing, so the run of {tag} left no figures")
-    figures = {}
+        raise PostError(f"{path} is missing, so its run left no figures")
+    figures, runs = {}, []
     for line in path.read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match:
@@ -224,14 +232,20 @@ def read_log(path, tag):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise PostError(f"{path}: cannot read {line.strip()!r}") from None
+        match = RUN.match(line.strip())
+        if match:
+            runs.append(match.groups())
+    if len(runs) != 1:
+        raise PostError(f"{path} names {len(runs)} runs where one line 'loop: KERNEL at CORNER' was expected")
+    tag, corner = runs[0]
     wanted = [f"{kind}_{tag}_{line}_{unit}" for line in LINES for kind, unit in (("peaking", "db"), ("f3db", "khz"))]
     missing = [name for name in wanted + ["peaking_db_max"] if name not in figures]
     if missing:
-        raise PostError(f"{path} lacks {', '.join(missing)}")
-    return figures
+        raise PostError(f"{path} ({tag} at {corner}) lacks {', '.join(missing)}")
+    return tag, corner, figures
 
 
-def table(results, tags):
+def table(results):
     """Rows of the corner table: corner, kernel, each line's peaking and -3 dB frequency, the worst line."""
     heading = f"{'corner':12s} {'kernel':6s} " + " ".join(f"{line + ' dB':>7s} {line + ' kHz':>8s}" for line in LINES)
     rows = [heading + "  worst"]
@@ -250,35 +264,43 @@ def corners(schematic=False, out=OUT, corner_names=CORNERS, jobs=2):
     netlist = "schematic" if schematic else "extracted"
     folder = Path(out) / netlist
     command = ["signoff", "sim", str(CONFIG), "loop", "-j", str(jobs), "--corner", ",".join(corner_names),
-               "--at", "kernel=" + ",".join(tags), "--out", str(folder)] + (["--schematic"] if schematic else [])
-    print(f"loop: {netlist} row, {len(corner_names)} corners, kernels {', '.join(tags)}: {' '.join(command)}",
-          flush=True)
+               "--at", "kernel=" + ",".join(str(TAGS.index(tag) + 1) for tag in tags), "--out", str(folder)]
+    command += ["--schematic"] if schematic else []
+    print(f"loop: {netlist} row, corners {', '.join(corner_names)}, kernels {', '.join(tags)}", flush=True)
+    print(f"loop: {' '.join(command)}", flush=True)
     try:
-        done = subprocess.run(command, capture_output=True, text=True)
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
-        print("loop: signoff is not on PATH", file=sys.stderr)
+        print("loop: signoff is not on PATH")
         return 1
-    for line in (done.stdout + done.stderr).splitlines():
-        print(f"  {line}", flush=True)
-    status = 0 if done.returncode == 0 else 1
-    if status:
-        print(f"loop: signoff sim exited with {done.returncode}")
+    for line in process.stdout:
+        print(f"  {line.rstrip()}", flush=True)
+    status = 0
+    if process.wait() != 0:
+        print(f"loop: signoff sim exited with {process.returncode}")
+        status = 1
 
     # Read every run's figures
     results = {}
-    for corner in corner_names:
-        for tag in tags:
-            try:
-                results[corner, tag] = read_log(folder / "spec" / "loop" / f"{corner}_kernel_{tag}" / "command.log",
-                                                tag)
-            except PostError as error:
-                print(f"loop: {corner}, {tag}: {error}")
-                status = 1
-    print("\n".join(table(results, tags)))
-    if results:
-        (corner, tag), worst = max(results.items(), key=lambda item: item[1]["peaking_db_max"])
-        print(f"loop: largest peaking {worst['peaking_db_max']:.2f} dB, {corner}, {tag}, line "
-              f"{worst_line(worst, tag)[0]}; {len(results)} of {len(corner_names) * len(tags)} runs read")
+    for path in sorted((folder / "spec" / "loop").glob("*/command.log")):
+        try:
+            tag, corner, figures = read_log(path)
+        except PostError as error:
+            print(f"loop: {error}")
+            status = 1
+            continue
+        results[corner, tag] = figures
+    missing = [f"{tag} at {corner}" for corner in corner_names for tag in tags if (corner, tag) not in results]
+    if missing:
+        print(f"loop: no figures for {', '.join(missing)}")
+        status = 1
+    ordered = {(corner, tag): results[corner, tag] for corner in corner_names for tag in tags
+               if (corner, tag) in results}
+    print("\n".join(table(ordered)))
+    if ordered:
+        (corner, tag), worst = max(ordered.items(), key=lambda item: item[1]["peaking_db_max"])
+        print(f"loop: largest peaking {worst['peaking_db_max']:.2f} dB at {corner}, {tag}, line "
+              f"{worst_line(worst, tag)[0]}; {len(ordered)} of {len(corner_names) * len(tags)} runs read")
     return status
 
 
