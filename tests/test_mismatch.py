@@ -1,5 +1,6 @@
 """Mismatch model and sizing study."""
 
+import json
 import math
 
 import numpy as np
@@ -121,9 +122,185 @@ def test_network_sigmas_take_each_stack_as_its_units(net, kit, first):
     # Take M1's chain with its L term over four 1 um units, which outweighs the W term of a 9 um device
     w, l, *_ = first["M1"]
     core = mismatch.relative_sigma(kit, "nmos", w, l, mismatch.device_currents(net)["M1"], -20.0, series=4)
-    diode = mismatch.relative_sigma(kit, "pmos", *first["P1"][:2], mismatch.device_currents(net)["M1"], -20.0)
-    assert chains["I1"] == pytest.approx(math.hypot(core, math.sqrt(2.0) * diode) / kernel.REPLICA_K)
+    unit = mismatch.relative_sigma(kit, "pmos", *first["PR"][:2], mismatch.device_currents(net)["M1"], -20.0)
+    assert chains["I1"] == pytest.approx(math.hypot(core, math.sqrt(2.0) * unit) / kernel.REPLICA_K)
     assert chains["I1"] > plain_chains["I1"] and chains["I2"] == plain_chains["I2"]
+
+
+def test_replica_chains_take_the_pmos_unit_that_gabor_bias_repeats(net, kit, first):
+    print("P1 made twice as long: the chains keep the PR unit's sigma", flush=True)
+    longer = dict(first)
+    w, l, fingers, series = first["P1"]
+    longer["P1"] = (w, 2 * l, fingers, series)
+    _, chains = mismatch.sigmas(net, longer, kit, -20.0)
+    _, plain = mismatch.sigmas(net, first, kit, -20.0)
+    assert chains == pytest.approx(plain)
+
+
+def test_replica_chains_fall_with_k(net, kit, first):
+    print("the replica chains at K = 2 and K = 4", flush=True)
+    _, two = mismatch.sigmas(net, first, kit, 27.0, replica_k=2)
+    _, four = mismatch.sigmas(net, first, kit, 27.0, replica_k=4)
+    assert all(four[reference] == pytest.approx(two[reference] / 2) for reference in two)
+
+
+# gabor_bias's own devices of the landed servo, and of a servo without standing current
+LANDED = {device: size for prefix in ("R", "G1", "G2", "G3") for device, size in (
+    (f"{prefix}I", (1.0, 4.0, 1)), (f"{prefix}J", (1.0, 4.0, 1)), (f"{prefix}N", (0.3, 5.0, 1)),
+    (f"{prefix}M", (0.3, 5.0, 1)))}
+WITHOUT_STANDING = {f"{prefix}G": (10.0, 0.5, 2) for prefix in ("R", "G1", "G2", "G3")}
+
+
+def test_servo_shift_against_a_hand_calculation():
+    print("a servo of 6 nA standing current on a 15 nA reference: 1% errors of its mirror and copies", flush=True)
+    servo = mismatch.Servo(15.0, 6.0, 0.1, (("G3I", 6.0, 0.03, -1.0), ("G3J", 6.0, 0.03, 1.0)))
+    assert servo.shift(mirror_error=0.01) == pytest.approx(-0.004)
+    assert servo.shift(mirror_error=-0.01) == pytest.approx(0.004)
+    assert servo.shift(copy_errors={"G3J": 0.01}) == pytest.approx(0.004)
+    assert servo.shift(copy_errors={"G3I": 0.01}) == pytest.approx(-0.004)
+    assert servo.sigma == pytest.approx(math.sqrt(0.6 ** 2 + 2 * 0.18 ** 2) / 15.0)
+
+
+def test_landed_servo_at_kernel1(monkeypatch, kit):
+    print("kernel 1's I3 servo of the landed form at tt: half IB_REF standing, a 1% high mirror", flush=True)
+    monkeypatch.setattr(mismatch, "bias_sizes", lambda record=None: LANDED)
+    net = mismatch.kernel1_network()
+    sizes = kernel.engine_sizes()
+    servo = mismatch.servos(net, sizes, kit, 27.0)["I3"]
+
+    # Take the copies' 1/4 um against the 2/4 um IB_REF diode, so half of IB_REF stands in the mirror
+    assert servo.standing_na == pytest.approx(net.ib_na / 2)
+    assert servo.reference_na == net.references_na["I3"]
+    assert servo.shift(mirror_error=0.01) == pytest.approx(-0.01 * servo.standing_na / servo.reference_na)
+    mirror = mismatch.relative_sigma(kit, "nmos", 0.3, 5.0, net.ib_na / 2, 27.0)
+    copy = mismatch.relative_sigma(kit, "pmos", 1.0, 4.0, net.ib_na / 2, 27.0)
+    by_hand = math.sqrt(2 * mirror ** 2 + 2 * copy ** 2) * net.ib_na / 2 / servo.reference_na
+    assert servo.sigma == pytest.approx(by_hand)
+
+
+def test_servo_without_standing_current_adds_nothing(monkeypatch, kit):
+    print("kernel 1's servos with no copies of IB_REF and no mirror", flush=True)
+    monkeypatch.setattr(mismatch, "bias_sizes", lambda record=None: WITHOUT_STANDING)
+    net = mismatch.kernel1_network()
+    found = mismatch.budget(net, kernel.engine_sizes(), kit, 27.0)
+    assert all(servo.sigma == 0.0 for servo in mismatch.servos(net, kernel.engine_sizes(), kit, 27.0).values())
+    assert found.servos == {reference: 0.0 for reference, _, _ in mismatch.CHAINS}
+
+
+@pytest.mark.parametrize("own", [LANDED, WITHOUT_STANDING], ids=["landed", "no standing"])
+def test_bias_terms_add_replica_and_servo_by_line(monkeypatch, kit, own):
+    print("gabor_bias's terms by quantity at tt against the budget's chains and servos", flush=True)
+    monkeypatch.setattr(mismatch, "bias_sizes", lambda record=None: own)
+    net = mismatch.kernel1_network()
+    sizes = kernel.engine_sizes()
+    terms = mismatch.bias_terms(net, sizes, kit, "tt")
+    found = mismatch.budget(net, sizes, kit, 27.0)
+    assert list(terms) == list(mismatch.QUANTITIES)
+    assert terms["v3"] == pytest.approx((found.chains["I3"] + found.servos["I3"]) / found.signal)
+    assert terms["vr"] == pytest.approx((found.chains["IR"] + found.servos["IR"]) / found.signal)
+    assert all(terms[quantity] == 0.0 for quantity in ("vb", "vc", "vcp", "vs"))
+    with pytest.raises(ValueError, match="corner 'hot' is not one of"):
+        mismatch.bias_terms(net, sizes, kit, "hot")
+
+
+def test_monte_carlo_carries_the_servo(monkeypatch, kit):
+    print("kernel 1 with the landed servo: expected SNR against 400 seeded samples of the linear model", flush=True)
+    monkeypatch.setattr(mismatch, "bias_sizes", lambda record=None: LANDED)
+    net = mismatch.kernel1_network()
+    sizes = kernel.engine_sizes()
+    found = mismatch.budget(net, sizes, kit, 27.0)
+    assert sum(found.servos.values()) > 0.2 * found.noise
+    snr = mismatch.monte_carlo(net, sizes, kit, samples=400, seed=3, temp_c=27.0, linear=True)
+    mean_energy = np.mean(found.signal / 10 ** (snr / 10))
+    assert 10 * math.log10(found.signal / mean_energy) == pytest.approx(found.snr_db, abs=0.5)
+
+
+def share_file(path, shares, table=True):
+    entries = {quantity: {"share": value, "variance": 1.0, "sensitivity": 1.0} for quantity, value in shares.items()}
+    path.write_text(json.dumps({"quantities": entries, "total": sum(shares.values())} if table else entries))
+    return path
+
+
+def terms_with(**values):
+    terms = {quantity: 0.0 for quantity in mismatch.QUANTITIES}
+    terms.update(values)
+    return terms
+
+
+@pytest.mark.parametrize("ratio,passed", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
+def test_share_comparison_at_its_tolerance(tmp_path, ratio, passed):
+    print(f"one judged term at a ratio of {ratio}", flush=True)
+    path = share_file(tmp_path / "share.json", terms_with(v3=1e-3))
+    assert mismatch.compare_share(terms_with(v3=ratio * 1e-3), path, report=lambda text: None) is passed
+
+
+@pytest.mark.parametrize("first,second", [(1.1, 1.31), (1.31, 1.1)])
+def test_share_comparison_names_the_worst_term(tmp_path, first, second):
+    print(f"v1 at a ratio of {first} and v2 at {second}", flush=True)
+    path = share_file(tmp_path / "share.json", terms_with(v1=1e-3, v2=2e-3))
+    checks, worst = mismatch.compare_terms(terms_with(v1=first * 1e-3, v2=second * 2e-3), mismatch.read_share(path))
+    assert worst.quantity == ("v2" if second > first else "v1")
+    assert worst.ratio == pytest.approx(1.31)
+    assert [check.passed for check in checks if check.quantity in ("v1", "v2")] == [first < 1.3, second < 1.3]
+
+
+def test_share_comparison_reports_terms_below_its_floor(tmp_path):
+    print("a term at five times its share under the floor, and a model zero over it", flush=True)
+    floor = mismatch.SHARE_FLOOR
+    path = share_file(tmp_path / "share.json", terms_with(vr=0.19 * floor, v1=1e-3, vs=1.01 * floor), table=False)
+    lines = []
+    terms = terms_with(vr=0.95 * floor, v1=1e-3)
+    checks, worst = mismatch.compare_terms(terms, mismatch.read_share(path))
+    by_name = {check.quantity: check for check in checks}
+    assert not by_name["vr"].judged and by_name["vr"].passed and by_name["vr"].ratio == pytest.approx(5.0)
+    assert by_name["vs"].judged and not by_name["vs"].passed and worst.quantity == "vs"
+    assert mismatch.compare_share(terms, path, report=lines.append) is False
+    assert any(line.startswith("vr") and "below floor" in line for line in lines)
+    assert any(line.startswith("vs") and "outside" in line for line in lines)
+
+
+def test_share_comparison_refuses_a_missing_file(tmp_path):
+    print("a share.json that does not exist", flush=True)
+    with pytest.raises(mismatch.ShareError, match=r"nothing.json does not exist"):
+        mismatch.compare_share(terms_with(), tmp_path / "nothing.json", report=lambda text: None)
+
+
+@pytest.mark.parametrize("text,message", [
+    ('{"quantities": {"vr": {"share": 0.001}', "is not valid JSON"),
+    ("[1, 2]", "is not a JSON object"),
+    ('{"quantities": [1]}', "quantities is not a JSON object"),
+    ('{"quantities": {"vr": {"share": "high"}}}', "share of vr is 'high', not a number"),
+])
+def test_share_comparison_refuses_a_garbled_file(tmp_path, text, message):
+    print(f"a share.json that {message}", flush=True)
+    path = tmp_path / "share.json"
+    path.write_text(text)
+    with pytest.raises(mismatch.ShareError, match=message):
+        mismatch.read_share(path)
+
+
+def test_model_terms_command_against_a_share_file(tmp_path, capsys):
+    print("python -m topkern.mismatch --compare at tt with a missing, a matching and a far share file", flush=True)
+    pattern = str(tmp_path / "{corner}.json")
+    assert mismatch.main(["--corner", "tt", "--compare", "--share", pattern]) == 2
+    assert "tt.json does not exist" in capsys.readouterr().err
+
+    net = mismatch.kernel1_network()
+    terms = mismatch.bias_terms(net, kernel.engine_sizes(), load_kit(), "tt")
+    share_file(tmp_path / "tt.json", terms)
+    assert mismatch.main(["--corner", "tt", "--compare", "--share", pattern]) == 0
+    share_file(tmp_path / "tt.json", {quantity: 2 * value for quantity, value in terms.items()})
+    assert mismatch.main(["--corner", "tt", "--compare", "--share", pattern]) == 1
+    assert "outside" in capsys.readouterr().out
+
+
+def test_share_comparison_refuses_a_missing_quantity(tmp_path):
+    print("a share.json without vcp", flush=True)
+    shares = terms_with(v1=1e-3)
+    del shares["vcp"]
+    path = share_file(tmp_path / "share.json", shares)
+    with pytest.raises(mismatch.ShareError, match="share.json has no share for vcp"):
+        mismatch.compare_share(terms_with(), path, report=lambda text: None)
 
 
 @pytest.mark.parametrize("kind,w,l,current", [("nmos", 0.8, 8.0, 60.0), ("pmos", 2.0, 4.0, 33.0)])

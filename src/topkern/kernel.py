@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from topkern.cells import engine
+from topkern.cells import bias, engine
 from topkern.design import load_sizes, series_of
 from topkern.devices import CORE_IC_MAX, NMOS_SPECIFIC_NA as SPECIFIC_NA, relative_sigma, thermal_voltage_mv
 from topkern.process import load_kit
@@ -294,11 +294,12 @@ def output_sigma(coef, inverse, ib_na, sizes, kit):
             variance += (sigma * change) ** 2
 
     # Add each replica chain as one error common to the row
-    for replica, core, diode in (("IR", "MR", "PR"), ("I1", "M1", "P1"),
-                                 ("I2", "M2", "P2"), ("I3", "M3", "P3")):
+    unit = bias.UNITS["pmos_mirror"]
+    for prefix, _, _, pin in bias.LINES:
+        replica, core = pin.upper(), bias.CORES[prefix]
         sigma = math.hypot(device_sigma(kit, "nmos", *sizes[core][:2], series=sizes[core][3], name=core),
-                           math.sqrt(2.0) * device_sigma(kit, "pmos", *sizes[diode][:2], series=sizes[diode][3],
-                                                         name=diode)) / REPLICA_K
+                           math.sqrt(2.0) * device_sigma(kit, "pmos", *sizes[unit][:2], series=sizes[unit][3],
+                                                         name=unit)) / REPLICA_K
         change = sum(_spread(inverse, ipe, pixel, paths[core]) for pixel in range(pixels))
         if replica == "IR":
             change = change + ipe
