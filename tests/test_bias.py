@@ -19,10 +19,11 @@ def repeats():
     """Engine device that each replica unit repeats."""
     found = {}
     for prefix, core in (("R", "MR"), ("G1", "M1"), ("G2", "M2"), ("G3", "M3")):
-        found.update({f"{prefix}A{index}": core for index in range(1, 5)})
-        found[f"{prefix}K"] = "MRK"
+        for part in ("A1", "A2", "A3", "D"):
+            found.update({name: core for name in engine.series_names(f"{prefix}{part}", 4)})
         for part in "PC":
-            found.update({f"{prefix}{part}{index}": "PR" for index in range(1, 5)})
+            for index in range(1, 5):
+                found.update({name: "PR" for name in engine.series_names(f"{prefix}{part}{index}", 4)})
             found[f"{prefix}{part}K"] = "PRK"
     found.update({name: "NB" for name in ("BA1", "BA2", "BA3", "BA4")})
     found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6", "S7")})
@@ -41,9 +42,7 @@ def on_net(cell, net):
 
 
 def strings(cell, line, bottom):
-    """Walk the replica units under a gate line: their top net and the two strings down to bottom."""
-    # Leave out the line's capacitor, whose drain and source share a rail, and the top device of a
-    # self-cascoded replica
+    """Walk the NB replica's units under vb: their top net and the two strings of two down to bottom."""
     tops = {name for name, *_, role in bias.replica_topology() if role == "nmos_top"}
     units = [device for device in cell.devices if device.g == line and device.d != line and device.kind == "nmos"
              and device.d != device.s and device.name not in tops]
@@ -62,6 +61,18 @@ def strings(cell, line, bottom):
         assert len(below) == 1, f"{line}: {device.name} does not reach {bottom} through one unit"
         assert on_net(cell, device.s) == {(device.name, "s"), (below[0].name, "d")}
     return tops.pop(), upper, lower
+
+
+def walk_down(cell, head, bottom, gate):
+    """Follow one string from its top unit down to bottom through nets that join only two units."""
+    found = [head]
+    while found[-1].s != bottom:
+        net = found[-1].s
+        below = [device for device in cell.devices if device.d == net and device.g == gate]
+        assert len(below) == 1, f"{net}: {len(below)} units on {gate} below it"
+        assert on_net(cell, net) == {(found[-1].name, "s"), (below[0].name, "d")}
+        found.append(below[0])
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -112,28 +123,55 @@ def test_new_engine_sizing_moves_the_replicas(tmp_path, cell):
     # Check the netlist text as well
     lines = {line.split()[0]: line for line in netlist(moved).splitlines() if line.startswith("X")}
     assert lines["XRA1"].endswith("w=8u l=4u ng=2")
+    assert lines["XRDS1"].endswith("w=8u l=4u ng=2")
     assert lines["XBA4"].endswith("w=0.8u l=10u ng=2")
     print("MR and NB replicas follow the record", flush=True)
 
 
 @pytest.mark.parametrize("line", CORE_LINES)
-def test_core_replica_is_two_strings_under_its_cascode(line, cell):
-    print(f"walk the replica of {line}", flush=True)
-    top, upper, lower = strings(cell, line, "vs")
-    assert all(device.kind == "nmos" for device in upper + lower)
+def test_core_replica_is_four_strings_and_a_diode(line, cell):
+    print(f"walk the replica and servo of {line}", flush=True)
+    pin = {"vr": "ir", "v1": "i1", "v2": "i2", "v3": "i3"}[line]
 
-    # Find the cascode whose source is the strings' top net
-    cascodes = [device for device in cell.devices if device.s == top]
-    assert len(cascodes) == 1, f"{line}: {len(cascodes)} devices have their source on {top}"
-    cascode = cascodes[0]
-    assert (cascode.kind, cascode.g) == ("nmos", "vc")
-    assert on_net(cell, top) == {(device.name, "d") for device in upper} | {(cascode.name, "s")}
+    # Find the common-gate stage that feeds the line and the cascode under its source
+    stages = [device for device in cell.devices if device.d == line and device.kind == "pmos"]
+    assert len(stages) == 1 and stages[0].g == "vcp"
+    node = stages[0].s
+    cascodes = [device for device in cell.devices if device.d == node and device.kind == "nmos"]
+    assert len(cascodes) == 1 and cascodes[0].g == "vc"
+    top = cascodes[0].s
 
-    # Check the PMOS diode at the cascode's drain, closed through its own cascode
-    gated = [device for device in cell.devices if device.g == cascode.d]
-    assert len(gated) == 8 and all(device.kind == "pmos" for device in gated)
-    closing = [device for device in cell.devices if device.d == cascode.d and device.kind == "pmos"]
+    # Walk three strings of four units from the cascode and one from the line itself down to vs
+    heads = [device for device in cell.devices if device.d == top and device.g == line]
+    assert len(heads) == 3, f"{line}: {len(heads)} strings under the cascode"
+    diode = [device for device in cell.devices if device.d == line and device.g == line]
+    assert len(diode) == 1, f"{line}: {len(diode)} diode strings"
+    for head in heads + diode:
+        assert len(walk_down(cell, head, "vs", line)) == 4, f"{line}: {head.name}'s string"
+
+    # Check the PMOS diode at the pin and its copy into the cascode's drain, each closed by a cascode on vcp
+    gated = [device for device in cell.devices if device.g == pin]
+    assert len(gated) == 32 and all(device.kind == "pmos" for device in gated)
+    closing = [device for device in cell.devices if device.d == pin and device.kind == "pmos"]
     assert len(closing) == 1 and closing[0].g == "vcp"
+    copies = [device for device in cell.devices if device.d == node and device.kind == "pmos"]
+    assert len(copies) == 1 and copies[0].g == "vcp"
+    for cascode in (closing[0], copies[0]):
+        heads = [device for device in cell.devices if device.d == cascode.s and device.g == pin]
+        assert len(heads) == 4, f"{cascode.name} closes {len(heads)} strings"
+        assert all(len(walk_down(cell, head, "vdd", pin)) == 4 for head in heads)
+
+    # Keep every standing current out of the pin: only the reference, the diode's cascode and gates reach it
+    assert {terminal for _, terminal in on_net(cell, pin)} == {"g", "d"}
+    assert [name for name, terminal in on_net(cell, pin) if terminal == "d"] == [closing[0].name]
+
+
+def test_replica_cascode_is_three_quarters_of_the_engine_one(cell, engine_cell):
+    print("replica cascodes against the engine's core cascode", flush=True)
+    unit = engine_cell.device("MRK")
+    for prefix in ("R", "G1", "G2", "G3"):
+        device = cell.device(f"{prefix}K")
+        assert (device.w, device.l, device.fingers) == (0.75 * unit.w, unit.l, unit.fingers)
 
 
 def test_nb_replica_sources_reach_vss(cell):

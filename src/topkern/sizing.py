@@ -80,11 +80,12 @@ def write_first(path=engine.RECORD):
 
 BIAS_RULE = [
     "First sizing rule of the bias block's own devices; replica units repeat the engine's record:",
-    "core line servos: half IB_REF copies (1/4 um, the line's one cascoded with 2/0.5 um), a 10/0.5 um",
-    "  PMOS common-gate stage on vcp, a cascoded 0.3/5 um NMOS mirror (diode stacked on diode, so that the",
-    "  mirror's drain follows its diode's at every temperature; W/L 0.06 keeps the diode above its",
-    "  zero-V_GS current with the ff models at 85 C) and a 10/10 um NMOS capacitor from the gate",
-    "  line to vs, where only about 0.17 V lies across its gate, so its leakage stays at picoamperes;",
+    "core line servos: the replica's cascode at 1.5/0.5 um, three quarters of the engine's 2/0.5 um core",
+    "  cascode, because it carries three of the replica's four strings, and a PMOS common-gate stage on vcp",
+    "  that passes the fourth string's current into the line; each stage is sized so that the cascode's",
+    "  drain sits near the engine's PMOS diode node at kernel 1's reference current (W/L 4 for the",
+    "  60.9 nA of I1_REF, and in proportion to the square of the current for the others, because the pin",
+    "  falls as the stage's own V_SG rises), and no line carries a capacitor of its own;",
     "NB servo: an 8/1 um input in two fingers with its source on vs, so that the comparison node (the",
     "  drain of the NB replica's top device) sits a small V_GS above V(S) at every corner, vb driven by a",
     "  16/4 um PMOS copy into a 6.4/8 um diode (eight NB units' width, so vb's pole is fast), and two",
@@ -99,21 +100,19 @@ BIAS_RULE = [
 ]
 
 
+# Common-gate stage of each core line's servo, W and L in um
+SERVO_STAGES = {"R": (1.2, 1.0), "G1": (2.0, 0.5), "G2": (0.5, 1.0), "G3": (0.3, 1.2)}
+
+
 def first_bias_sizes():
     """Apply the first rule to the bias block's own devices."""
     from topkern.cells import bias
 
     sizes = {}
     for prefix, _, _, _ in bias.LINES:
-        sizes[f"{prefix}I"] = (1.0, 4.0, 1, "half IB_REF copy into the pin")
-        sizes[f"{prefix}G"] = (10.0, 0.5, 2, "common-gate stage on the pin, wide to keep the copy's cascode saturated")
-        sizes[f"{prefix}N"] = (0.3, 5.0, 1, "servo mirror diode")
-        sizes[f"{prefix}NK"] = (0.3, 5.0, 1, "servo mirror diode, cascode side")
-        sizes[f"{prefix}M"] = (0.3, 5.0, 1, "servo mirror onto the gate line")
-        sizes[f"{prefix}MK"] = (0.3, 5.0, 1, "cascode of the servo mirror")
-        sizes[f"{prefix}J"] = (1.0, 4.0, 1, "half IB_REF copy into the gate line")
-        sizes[f"{prefix}JK"] = (2.0, 0.5, 1, "cascode of that copy")
-        sizes[f"{prefix}Z"] = (10.0, 10.0, 1, "gate line capacitor to vs")
+        sizes[f"{prefix}K"] = (1.5, 0.5, 1, "replica cascode, three quarters of the engine's core cascode")
+    for prefix, (w, l) in SERVO_STAGES.items():
+        sizes[f"{prefix}G"] = (w, l, 1, "common-gate stage from the replica's cascode into the line")
     sizes["BQ"] = (8.0, 1.0, 2, "NB servo input on vs, comparison node a small V_GS above V(S)")
     sizes["BV"] = (16.0, 4.0, 4, "NB servo output, eight times BU")
     sizes["BD"] = (6.4, 8.0, 4, "vb diode, eight NB units' width")

@@ -38,22 +38,20 @@ CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 # Nets that the copies of IB_REF feed, S1 onwards
 COPY_DRAINS = ("vc", "pa", "pc", "gt", "fv", "pe", "nb")
 
+# Units in series of a replica string and strings of a replica; of a core line's four strings, three run under
+# the cascode and one is the line's own diode
+REPLICA_K = 4
+CASCODED = ("A1", "A2", "A3")
+DIODE = "D"
+
 # Bias devices of their own size: name, kind, drain, gate, source
 OWN = [
-    # Servo of each core line: a common-gate stage holds the pin, and its current, less a cascoded
-    # copy of IB_REF, is mirrored onto the gate line, whose capacitor carries the loop's only slow pole.
-    # The capacitor sits between the line and vs, because gate leakage into the line moves the balance.
-    # The servo mirror is cascoded, so that M's drain follows N's; an uncascoded N sits at a few U_T
-    # and the mirror's gain then rises with temperature.
-    *[(f"{p}I", "pmos", pin, "ib", "vdd") for p, t, line, pin in LINES],
-    *[(f"{p}G", "pmos", f"h{t}", "vcp", pin) for p, t, line, pin in LINES],
-    *[(f"{p}N", "nmos", f"k{t}", f"k{t}", "vss") for p, t, line, pin in LINES],
-    *[(f"{p}NK", "nmos", f"h{t}", f"h{t}", f"k{t}") for p, t, line, pin in LINES],
-    *[(f"{p}M", "nmos", f"q{t}", f"k{t}", "vss") for p, t, line, pin in LINES],
-    *[(f"{p}MK", "nmos", line, f"h{t}", f"q{t}") for p, t, line, pin in LINES],
-    *[(f"{p}J", "pmos", f"j{t}", "ib", "vdd") for p, t, line, pin in LINES],
-    *[(f"{p}JK", "pmos", line, "vcp", f"j{t}") for p, t, line, pin in LINES],
-    *[(f"{p}Z", "nmos", "vs", line, "vs") for p, t, line, pin in LINES],
+    # Servo of each core line: the replica's cascode carries three of its four strings, so it is three
+    # quarters of the engine's, and a common-gate stage on vcp passes the fourth string's current from the
+    # cascode's drain into the line, which holds that drain near the engine's own and closes the replica
+    # as a diode without any standing current in the pin
+    *[(f"{p}K", "nmos", f"g{t}", "vc", f"d{t}") for p, t, line, pin in LINES],
+    *[(f"{p}G", "pmos", line, "vcp", f"g{t}") for p, t, line, pin in LINES],
 
     # NB line servo, with vb driven hard and the comparison node slowed by capacitors; the input device's
     # source sits on vs, so that the comparison node, the replica's top drain, stays above V(S) as NB's does,
@@ -91,29 +89,30 @@ OWN = [
 ]
 
 
+def string(name, kind, top, bottom, gate, role):
+    """Units of one series string from its bottom net up, joined through inner nets."""
+    names = engine.series_names(name, REPLICA_K)
+    nets = [bottom] + [f"{name.lower()}_x{index}" for index in range(1, REPLICA_K)] + [top]
+    return [(unit, kind, nets[index + 1], gate, nets[index], role) for index, unit in enumerate(names)]
+
+
 def replica_topology():
     """Devices that repeat an engine unit: name, kind, drain, gate, source, and the unit's role or core device."""
     found = []
     for prefix, tag, line, pin in LINES:
-        # Core replica, two strings of two units
-        found += [
-            (f"{prefix}A1", "nmos", f"d{tag}", line, f"m{tag}a", CORES[prefix]),
-            (f"{prefix}A2", "nmos", f"m{tag}a", line, "vs", CORES[prefix]),
-            (f"{prefix}A3", "nmos", f"d{tag}", line, f"m{tag}b", CORES[prefix]),
-            (f"{prefix}A4", "nmos", f"m{tag}b", line, "vs", CORES[prefix]),
-            (f"{prefix}K", "nmos", f"g{tag}", "vc", f"d{tag}", "core_cascode"),
-        ]
+        # Core replica, three strings under the cascode and the line's own diode string
+        for part in CASCODED:
+            found += string(f"{prefix}{part}", "nmos", f"d{tag}", "vs", line, CORES[prefix])
+        found += string(f"{prefix}{DIODE}", "nmos", line, "vs", line, CORES[prefix])
 
-        # PMOS diode and its comparison copy, each two strings of two units
-        for part, bottom, drain in (("P", f"y{tag}", f"g{tag}"), ("C", f"y{tag}c", pin)):
-            middle = f"{part.lower()}{tag}"
-            found += [
-                (f"{prefix}{part}1", "pmos", f"{middle}a", f"g{tag}", "vdd", "pmos_mirror"),
-                (f"{prefix}{part}2", "pmos", bottom, f"g{tag}", f"{middle}a", "pmos_mirror"),
-                (f"{prefix}{part}3", "pmos", f"{middle}b", f"g{tag}", "vdd", "pmos_mirror"),
-                (f"{prefix}{part}4", "pmos", bottom, f"g{tag}", f"{middle}b", "pmos_mirror"),
-                (f"{prefix}{part}K", "pmos", drain, "vcp", bottom, "pmos_cascode"),
-            ]
+        # PMOS diode at the pin and its copy into the replica's cascode, each four strings
+        for index in range(1, REPLICA_K + 1):
+            found += string(f"{prefix}P{index}", "pmos", f"y{tag}", "vdd", pin, "pmos_mirror")
+            found += string(f"{prefix}C{index}", "pmos", f"y{tag}c", "vdd", pin, "pmos_mirror")
+        found += [
+            (f"{prefix}PK", "pmos", pin, "vcp", f"y{tag}", "pmos_cascode"),
+            (f"{prefix}CK", "pmos", f"g{tag}", "vcp", f"y{tag}c", "pmos_cascode"),
+        ]
 
     # NB replica with its source on vss, self-cascoded as NB is: its top device's gate on vb
     found += [
@@ -145,12 +144,18 @@ def replica_topology():
 
 OWN_NAMES = [entry[0] for entry in OWN]
 
+def string_units(prefix, part):
+    return engine.series_names(f"{prefix}{part}", REPLICA_K)
+
+
 GROUPS = [
-    Group(f"replica_{tag}", [f"{prefix}A{index}" for index in range(1, 5)], "two strings side by side")
+    Group(f"replica_{tag}", [unit for part in (*CASCODED, DIODE) for unit in string_units(prefix, part)],
+          "four strings in two rows, each row's second string mirrored")
     for prefix, tag, _, _ in LINES
 ] + [
-    Group(f"pmos_{tag}", [f"{prefix}{part}{index}" for part in "PC" for index in range(1, 5)],
-          "diode and copy interleaved")
+    Group(f"pmos_{tag}", [unit for part in "PC" for index in range(1, REPLICA_K + 1)
+                          for unit in string_units(prefix, f"{part}{index}")],
+          "diode and copy strings interleaved, A B B A over two rows")
     for prefix, tag, _, _ in LINES
 ] + [Group("nb_replica", ["BA1", "BA2", "BA3", "BA4"], "one row")]
 
@@ -159,25 +164,28 @@ def _rows(devices):
     """Rows of whole devices with a dummy at both ends, from the bottom rail up."""
     lines = [prefix for prefix, _, _, _ in LINES]
 
+    def pair(prefix, first, second):
+        # Walk the first string down and the second one up, so that their ends meet in the middle
+        return list(reversed(string_units(prefix, first))) + string_units(prefix, second)
+
     # Sinks on vss at the bottom, then the V(S) reference, the core replicas and their cascodes
     nmos_rows = [
         ["BA1", "BA2", "BA3", "BA4", "BQ"],
         ["SB1", "SD1", "SF1", "NS", "NE", "SF2", "SD2", "SB2"],
         ["BD", "X1", "X2", "MS"],
         ["Y1", "MU", "MT", "Y2", "X3", "Y3"],
-        *[[f"{prefix}A{index}" for index in range(1, 5)] for prefix in lines],
-        [name for prefix in lines for name in (f"{prefix}N", f"{prefix}NK", f"{prefix}MK", f"{prefix}M")] + ["CA"],
-        [f"{prefix}K" for prefix in lines] + ["CF", "BK"],
-        ["BY1", "BY2"] + [f"{prefix}Z" for prefix in lines],
+        *[row for prefix in lines for row in (pair(prefix, "A1", "A2"), pair(prefix, DIODE, "A3"))],
+        [f"{prefix}K" for prefix in lines] + ["CA", "CF", "BK"],
+        ["BY1", "BY2"],
     ]
 
-    # PMOS cascodes face the NMOS ones, then the line mirrors, the IB_REF copies and the servos
+    # PMOS cascodes face the NMOS ones, then the line mirrors, the IB_REF copies and the common-gate stages
     pmos_rows = [
         [f"{prefix}{part}K" for prefix in lines for part in "PC"] + ["BPK", "BCK", "PH"],
-        *[[f"{prefix}P1", f"{prefix}C1", f"{prefix}P2", f"{prefix}C2",
-           f"{prefix}C3", f"{prefix}P3", f"{prefix}C4", f"{prefix}P4"] for prefix in lines],
+        *[row for prefix in lines for row in (pair(prefix, "P1", "C1") + pair(prefix, "C2", "P2"),
+                                              pair(prefix, "C3", "P3") + pair(prefix, "P4", "C4"))],
         ["BP", "BC", *[f"S{index}" for index in range(1, len(COPY_DRAINS) + 1)], "BU", "BV"],
-        [name for prefix in lines for name in (f"{prefix}I", f"{prefix}G", f"{prefix}J", f"{prefix}JK")] + ["PG"],
+        [f"{prefix}G" for prefix in lines] + ["PG"],
     ]
 
     by_name = devices_by_name(devices)
