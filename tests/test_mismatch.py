@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from topkern import kernel, mismatch, sizing
+from topkern.cells import bias
 from topkern.design import RecordError, load_sizes
 from topkern.process import load_kit, sigma_beta_pct, sigma_length_pct, sigma_width_pct
 
@@ -123,7 +124,7 @@ def test_network_sigmas_take_each_stack_as_its_units(net, kit, first):
     w, l, *_ = first["M1"]
     core = mismatch.relative_sigma(kit, "nmos", w, l, mismatch.device_currents(net)["M1"], -20.0, series=4)
     unit = mismatch.relative_sigma(kit, "pmos", *first["PR"][:2], mismatch.device_currents(net)["M1"], -20.0)
-    assert chains["I1"] == pytest.approx(math.hypot(core, math.sqrt(2.0) * unit) / kernel.REPLICA_K)
+    assert chains["I1"] == pytest.approx(math.hypot(core, math.sqrt(2.0) * unit) / bias.REPLICA_K)
     assert chains["I1"] > plain_chains["I1"] and chains["I2"] == plain_chains["I2"]
 
 

@@ -39,7 +39,6 @@ CLIP_Z = float(norm.isf(CLIP_CHANCE / JUDGED))
 # Mismatch at ff_cold
 COLD_C = -20.0
 THERMAL_VOLTAGE_MV = thermal_voltage_mv(COLD_C)
-REPLICA_K = 2
 NMOS_MIRRORS = ("N1D", "N1L", "N1R", "N3D", "N3SA", "N3SB", "NB")
 
 PAPER = {
@@ -299,12 +298,15 @@ def output_sigma(coef, inverse, ib_na, sizes, kit):
         replica, core = pin.upper(), bias.CORES[prefix]
         sigma = math.hypot(device_sigma(kit, "nmos", *sizes[core][:2], series=sizes[core][3], name=core),
                            math.sqrt(2.0) * device_sigma(kit, "pmos", *sizes[unit][:2], series=sizes[unit][3],
-                                                         name=unit)) / REPLICA_K
+                                                         name=unit)) / bias.REPLICA_K
         change = sum(_spread(inverse, ipe, pixel, paths[core]) for pixel in range(pixels))
         if replica == "IR":
             change = change + ipe
         variance += (sigma * change) ** 2
-    sigma = device_sigma(kit, "nmos", *sizes["NB"][:2], ib_na, sizes["NB"][3], "NB") / REPLICA_K
+
+    # Take NB's replica as its own array, which is smaller than the core lines'
+    units = sum(1 for _, _, _, gate, _, role in bias.replica_topology() if gate == "vb" and role == "nmos_mirror")
+    sigma = device_sigma(kit, "nmos", *sizes["NB"][:2], ib_na, sizes["NB"][3], "NB") / math.sqrt(units)
     variance += (sigma * inverse.sum(axis=1) * ib_na) ** 2
     return np.sqrt(variance)
 

@@ -125,7 +125,7 @@ def device_currents(net):
     return {name: ratio[share] * centre for name, share in CURRENT_SHARE.items()}
 
 
-def sigmas(net, sizes, kit, temp_c, replica_k=kernel.REPLICA_K):
+def sigmas(net, sizes, kit, temp_c, replica_k=bias.REPLICA_K):
     """Relative sigma of every pixel device and every replica chain at a temperature.
 
     A pixel device moves the taps through its small-signal gain, so it takes the incremental sigma.
@@ -258,7 +258,7 @@ class Budget:
         return terms
 
 
-def budget(net, sizes, kit, temp_c=CORNER_TEMP_C["ff_cold"], replica_k=kernel.REPLICA_K, record=bias.RECORD):
+def budget(net, sizes, kit, temp_c=CORNER_TEMP_C["ff_cold"], replica_k=bias.REPLICA_K, record=bias.RECORD):
     device_sigma, chain_sigma = sigmas(net, sizes, kit, temp_c, replica_k)
     servo = servos(net, sizes, kit, temp_c, record)
     devices = {name: sensitivity(net, name) * device_sigma[name] ** 2 for name in net.devices}
@@ -310,7 +310,7 @@ def linear_kernel(net, errors, chain_errors):
 
 
 def monte_carlo(net, sizes, kit, samples=SAMPLES, seed=SEED, temp_c=CORNER_TEMP_C["ff_cold"],
-                replica_k=kernel.REPLICA_K, linear=False, record=bias.RECORD):
+                replica_k=bias.REPLICA_K, linear=False, record=bias.RECORD):
     """Kernel SNR of seeded mismatch samples of the network equations, or of the linear model."""
     device_sigma, chain_sigma = sigmas(net, sizes, kit, temp_c, replica_k)
 
@@ -354,7 +354,7 @@ def study_tables(sizes, kit, first=None, samples=SAMPLES, seed=SEED, report=prin
             f"{name}={100 * value:.1f}" for name, value in sorted(shares.items(), key=lambda item: -item[1])))
 
 
-def bias_terms(net, sizes, kit, corner="tt", replica_k=kernel.REPLICA_K, record=bias.RECORD):
+def bias_terms(net, sizes, kit, corner="tt", replica_k=bias.REPLICA_K, record=bias.RECORD):
     """gabor_bias's model terms at a corner, as energy over sum h^2 for each row-wide quantity."""
     if corner not in CORNER_TEMP_C:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNER_TEMP_C)}")
@@ -470,7 +470,7 @@ def main(argv=None):
         terms = found.bias_terms()
 
         # Print the replica and servo parts of each line, then the quantities
-        print(f"== {args.kernel} {corner}: model terms (energy over sum h^2), replica K {kernel.REPLICA_K}")
+        print(f"== {args.kernel} {corner}: model terms (energy over sum h^2), replica K {bias.REPLICA_K}")
         for reference, _, line in CHAINS:
             print(f"{line}: replica {found.chains[reference] / found.signal:.6f} "
                   f"servo {found.servos[reference] / found.signal:.6f}")
