@@ -47,6 +47,8 @@ mirror-mc: venv
 	rm -rf build/mirror_mc
 	$(PYTHON) -m topkern.mirror_mc --out build/mirror_mc --jobs 2
 
-# Each core line's servo loop at the corners and both crossings, every calibrated kernel, extracted row
+# Each core line's servo loop at the corners and both crossings, every calibrated kernel; the extracted
+# row unless LOOP_ROW=--schematic
+LOOP_ROW ?=
 loop: views
-	$(PYTHON) -m topkern.loop_run corners
+	$(PYTHON) -m topkern.loop_run corners $(LOOP_ROW)

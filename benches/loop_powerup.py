@@ -72,6 +72,8 @@ def main(argv=None):
     parser.add_argument("--stop-us", type=float, default=800.0)
     parser.add_argument("--steps", type=int, default=4000)
     parser.add_argument("--ramp-us", type=float, default=10.0)
+    parser.add_argument("--method", choices=("trap", "gear"), default="trap",
+                        help="integration method; gear where trap cuts its step below ngspice's least")
     arguments = parser.parse_args(argv)
     study = load_corner_study()
     folder = arguments.folder
@@ -89,10 +91,11 @@ def main(argv=None):
     # Write and run the deck as the corner study does
     deck = folder / "powerup.sp"
     setup = study.powerup_setup(header, entry, arguments.stop_us, arguments.steps, arguments.ramp_us)
+    setup.insert(setup.index(".control"), f".options method={arguments.method}")
     deck.write_text(study.POWERUP.read_text().replace("{setup}", "\n".join(setup)))
     points = study.powerup_points(arguments.steps)
     print(f"loop_powerup: {arguments.stop_us:g} us, step at most {arguments.stop_us / arguments.steps:g} us, "
-          f"at most {points} time points", flush=True)
+          f"at most {points} time points, {arguments.method}", flush=True)
     started = time.monotonic()
     study.ngspice(deck, points=points)
     print(f"loop_powerup: done in {time.monotonic() - started:.0f} s", flush=True)

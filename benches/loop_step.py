@@ -134,7 +134,7 @@ def main(argv=None):
     parser.add_argument("--stop-us", type=float, default=60.0)
     parser.add_argument("--max-step-us", type=float, default=0.02)
     arguments = parser.parse_args(argv)
-    folder, tag, line = arguments.run, arguments.kernel, arguments.line
+    folder, tag, line = arguments.run.resolve(), arguments.kernel, arguments.line
     try:
         entry = read_calibration(CALIBRATION, [tag])[tag]
         header, netlist = folder / "header.spice", folder / "cells.spice"

@@ -244,3 +244,56 @@ def test_a_log_without_its_run_line_is_refused(tmp_path):
         loop_run.read_log(path)
     with pytest.raises(PostError, match="is missing"):
         loop_run.read_log(tmp_path / "ff_cold_kernel_1" / "command.log")
+
+
+@pytest.mark.parametrize("peaks", [(0.0, 0.9, 0.2, 1.1), (0.0, 1.1, 0.2, 0.9)])
+def test_the_row_takes_the_worse_of_two_lines_either_way(tmp_path, background, entry, peaks):
+    limit = spec_limit()
+    print(f"v1 at {peaks[1]} dB and v3 at {peaks[3]} dB against the spec's {limit} dB", flush=True)
+    write_run(tmp_path, "k1", peaks, background)
+    figures = loop_run.figures_of(tmp_path, "k1", entry)
+    assert figures["peaking_k1_v1_db"] == pytest.approx(peaks[1], abs=0.01)
+    assert figures["peaking_k1_v3_db"] == pytest.approx(peaks[3], abs=0.01)
+    assert figures["peaking_db_max"] == pytest.approx(1.1, abs=0.01)
+    assert figures["peaking_db_max"] > limit
+
+
+def fake_run(tmp_path, monkeypatch, spoil):
+    """Point the bench at a folder and let its simulation write a run that spoil then damages."""
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_KERNEL", raising=False)
+    (tmp_path / "cells.spice").write_text(".subckt gabor_row16 ir vdd vss\nXE0 a b gabor_engine\n.ends\n")
+    entry = read_calibration(ROOT / "design" / "calibration.toml", ["k1"])["k1"]
+    _, inverse = network(entry)
+    outputs = model_outputs(inverse, entry["ib_ref_na"])[1.0]
+
+    def simulated(tag, entry, folder, header, netlist, report):
+        write_run(Path(folder), tag, (0.0, 0.3, 0.5, 0.1), outputs)
+        spoil(Path(folder))
+
+    monkeypatch.setattr(loop_run, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(loop_run, "one_kernel", simulated)
+
+
+def test_the_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
+    print("a whole run of the bench on a written response", flush=True)
+    fake_run(tmp_path, monkeypatch, lambda folder: None)
+    assert loop_run.main([], report=print) == 0
+    assert "peaking_db_max = 0.5" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spoil,message", [
+    (lambda folder: (folder / "loop_k1_v2.txt").unlink(), "loop_k1_v2.txt was not written"),
+    (lambda folder: (folder / "loop_k1_v2.txt").write_text("1.0e2 0.5\n" * 30), "2 numbers where 3"),
+    (lambda folder: (folder / "loop_k1_op.txt").unlink(), "loop_k1_op.txt"),
+])
+def test_the_bench_fails_on_a_missing_or_garbled_output(tmp_path, monkeypatch, capsys, spoil, message):
+    print(f"a run whose output is spoiled: {message}", flush=True)
+    fake_run(tmp_path, monkeypatch, spoil)
+    assert loop_run.main([], report=print) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "peaking_db_max" not in captured.out
