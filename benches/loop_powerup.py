@@ -65,6 +65,13 @@ def settling_us(times_us, trace, final, band=BAND):
     return float(times_us[last] + share * (times_us[last + 1] - times_us[last]))
 
 
+def powerup_deck(study, header, entry, stop_us, steps, ramp_us, method):
+    """The corner study's power-up deck with the given integration method."""
+    setup = study.powerup_setup(header, entry, stop_us, steps, ramp_us)
+    setup.insert(setup.index(".control"), f".options method={method}")
+    return study.POWERUP.read_text().replace("{setup}", "\n".join(setup))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of one loop bench run on the schematic row at the corner")
@@ -90,9 +97,8 @@ def main(argv=None):
 
     # Write and run the deck as the corner study does
     deck = folder / "powerup.sp"
-    setup = study.powerup_setup(header, entry, arguments.stop_us, arguments.steps, arguments.ramp_us)
-    setup.insert(setup.index(".control"), f".options method={arguments.method}")
-    deck.write_text(study.POWERUP.read_text().replace("{setup}", "\n".join(setup)))
+    deck.write_text(powerup_deck(study, header, entry, arguments.stop_us, arguments.steps, arguments.ramp_us,
+                                 arguments.method))
     points = study.powerup_points(arguments.steps)
     print(f"loop_powerup: {arguments.stop_us:g} us, step at most {arguments.stop_us / arguments.steps:g} us, "
           f"at most {points} time points, {arguments.method}", flush=True)

@@ -122,3 +122,16 @@ def test_power_up_needs_a_schematic_run(tmp_path):
     (tmp_path / "cells.spice").write_text(".subckt gabor_row16 ir vdd vss\nXE0 a b gabor_engine\n.ends\n")
     with pytest.raises(PostError, match="loop_k1_op.txt was not written"):
         loop_powerup.final_values(tmp_path)
+
+
+@pytest.mark.parametrize("method", ["trap", "gear"])
+def test_the_power_up_deck_takes_its_method(method):
+    print(f"the power-up deck integrated by {method}", flush=True)
+    entry = {"ir_ref_na": 32.74, "i1_ref_na": 61.22, "i2_ref_na": 21.3617, "i3_ref_na": 15.3517,
+             "ib_ref_na": 12.1, "neg3": 1.0}
+    study = loop_powerup.load_corner_study()
+    text = loop_powerup.powerup_deck(study, "header.spice", entry, 800.0, 16000, 10.0, method)
+    lines = text.splitlines()
+    assert lines.index(f".options method={method}") < lines.index(".control")
+    assert "tran 0.05u 800u 0 0.05u uic" in lines
+    assert "{setup}" not in text
