@@ -112,7 +112,11 @@ def ratios(folder):
     lines = []
     for core, prefix, drain, line, key in PATHS:
         p = prefix.lower()
-        stack = current[f"id_b_{p}a1"] + current[f"id_b_{p}a3"]
+        if core == "NB":
+            stack = current[f"id_b_{p}a1"] + current[f"id_b_{p}a3"]
+        else:
+            # Sum the bottom units of the replica's four strings
+            stack = sum(current[f"id_b_{p}{part.lower()}s1"] for part in (*bias.CASCODED, bias.DIODE))
         own = current[f"id_e_{core.lower()}"]
         unit = current[f"id_u_{core.lower()}"]
         source = 0.0 if core == "NB" else nodes["vs"]
@@ -127,13 +131,11 @@ def ratios(folder):
             "gate_pa": 1e12 * (current[f"ig_e_{core.lower()}"]),
         }
         if core != "NB":
-            # Servo: the common-gate stage passes the pin's excess into the cascoded diode N, mirrored by M
-            row["servo_i_na"] = -1e9 * current[f"id_b_{p}i"]
-            row["servo_j_na"] = -1e9 * current[f"id_b_{p}j"]
-            row["servo_n_na"] = 1e9 * current[f"id_b_{p}n"]
-            row["servo_m_na"] = 1e9 * current[f"id_b_{p}m"]
-            row["servo_mirror_gain"] = current[f"id_b_{p}m"] / current[f"id_b_{p}n"]
-            row["servo_diode_mv"] = 1e3 * in_bias(f"k{prefix[-1].lower()}")
+            # Servo: the common-gate stage passes the copy's excess over three strings into the diode string
+            row["servo_cg_na"] = -1e9 * current[f"id_b_{p}g"]
+            row["servo_diode_na"] = 1e9 * current[f"id_b_{p}{bias.DIODE.lower()}s1"]
+            row["servo_diode_share"] = current[f"id_b_{p}{bias.DIODE.lower()}s1"] / stack
+            row["line_above_vs_mv"] = 1e3 * (nodes[line] - nodes["vs"])
         lines.append(row)
 
     # Core ratios against MR, as the engine_op figures give them

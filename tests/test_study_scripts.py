@@ -228,3 +228,43 @@ def test_composite_grid_judges_spread_and_margin_by_hand():
     vsat = ut * (2 * math.sqrt(107 / (800 * 4.8 / 2) + 0.25) + 3.6)
     assert judged["n1"]["margin_mv"] == pytest.approx(round((0.264 - 0.12 - vsat) * 1000, 1))
     assert 41.0 < judged["n1"]["margin_mv"] < 42.0
+
+
+def test_core_ratios_sum_the_four_replica_strings(tmp_path, monkeypatch):
+    print("core ratios: each line's replica as its four strings, the diode string's share", flush=True)
+    nodes = {"vs": 0.30, "vr": 0.45, "v1": 0.46, "v2": 0.44, "v3": 0.43, "vb": 0.35, "vdde": 1.2}
+
+    # Put every other node at 0.5 V
+    class Nodes(dict):
+        def __missing__(self, key):
+            return 0.5
+
+    monkeypatch.setattr(corner_study, "read_values", lambda path: Nodes(nodes))
+    monkeypatch.setattr(corner_study, "read_references",
+                        lambda path: {"ir_ref": 32e-9, "i1_ref": 64e-9, "i2_ref": 21e-9, "i3_ref": 15e-9,
+                                      "ib_ref": 12e-9})
+    monkeypatch.setattr(corner_study, "ROOT", tmp_path)
+
+    # Give each line's strings unequal currents, so a missed string moves the replica's total
+    def currents(folder, rows):
+        values = {}
+        for name, _, _ in rows:
+            values[f"id_{name}"] = 1e-9
+            values[f"ig_{name}"] = 0.0
+        for prefix, reference in (("r", 32e-9), ("g1", 64e-9), ("g2", 21e-9), ("g3", 15e-9)):
+            for part, share in (("a1", 0.24), ("a2", 0.25), ("a3", 0.26), ("d", 0.25)):
+                values[f"id_b_{prefix}{part}s1"] = share * reference
+            values[f"id_b_{prefix}g"] = -0.25 * reference
+        values["id_b_ba1"], values["id_b_ba3"] = 6e-9, 6e-9
+        for core, reference in (("mr", 32e-9), ("m1", 64e-9), ("m2", 21e-9), ("m3", 15e-9), ("nb", 12e-9)):
+            values[f"id_e_{core}"] = reference
+            values[f"id_u_{core}"] = reference
+        return values
+
+    monkeypatch.setattr(corner_study, "lone_currents", currents)
+    rows = {row["device"]: row for row in corner_study.ratios(tmp_path)}
+    for device in ("MR", "M1", "M2", "M3", "NB"):
+        assert rows[device]["replica_vs_ref_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["M3"]["servo_diode_share"] == pytest.approx(0.25)
+    assert rows["M3"]["servo_cg_na"] == pytest.approx(3.75)
+    assert rows["M3"]["line_above_vs_mv"] == pytest.approx(130.0)
