@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,6 +30,11 @@ OUT = Path("build/bias_share")
 
 # Row-wide quantities: the nets of gabor_row16 that gabor_bias drives, in the order of its ports
 QUANTITIES = ("vr", "v1", "v2", "v3", "vb", "vc", "vcp", "vs")
+CORE_LINES = ("vr", "v1", "v2", "v3")
+
+# Every core replica sits on vs, so the core lines follow it almost exactly (correlation 0.999 at tt); each
+# line's share is taken after the part that follows vs is removed, and vs's share carries that part
+REFERENCE = "vs"
 ALONE_PORTS = ("ir", "i1", "i2", "i3", "ib", *QUANTITIES, "vdd", "vss")
 
 BOUND = 0.0010
@@ -37,9 +43,19 @@ PLAN = (("tt", "k1"), ("ss_hot", "k1"), ("ff_cold", "k1"), ("tt", "k2"), ("tt", 
 SEEDS = 200
 JOBS = 2
 
-# Line step of the central difference; the sweeps at twice the step show how linear the row is there
-STEP_V = 0.2e-3
+# Tolerances of every run, as the step testbench's; at ngspice's defaults the solver's scatter between sweeps
+# gives vs, which reaches no engine, a sensitivity as large as the common-mode term
+TOLERANCES = ".options reltol=1e-5 vntol=1e-9 abstol=1e-15"
+
+# Line step of the central difference; the sweeps at twice the step show how linear the row is there.
+# The lines move by 11 mV together and by 0.3 mV on their own, so 1 mV keeps the solver's scatter small
+STEP_V = 1e-3
 STEPS = (1, 2)
+
+# The core lines moved together, measured in a sweep of its own at this step: the separate columns cancel
+# to about a hundredth of their size in that direction, so their 1% bends would swamp it
+COMMON = "common"
+COMMON_STEP_V = 5e-3
 
 # Fixed loads must give the row's nominal lines within this
 LOAD_AGREEMENT_V = 0.1e-3
@@ -219,8 +235,9 @@ def sweep_name(quantity, multiple):
 # Jacobian of the taps
 
 
-def jacobian_run(folder, corner, tag, entry, texts, step=STEP_V, models=None, note=report):
-    """Nominal sweeps of the cut row: at rest, and each line moved by plus and minus each multiple of the step."""
+def jacobian_run(folder, corner, tag, entry, texts, step=STEP_V, models=None, note=report, common_step=COMMON_STEP_V):
+    """Nominal sweeps of the cut row: at rest, each line moved by plus and minus each multiple of the step, and
+    the core lines moved together by each multiple of the common step."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text, loads = cut_row(texts["gabor_row16"])
@@ -233,13 +250,19 @@ def jacobian_run(folder, corner, tag, entry, texts, step=STEP_V, models=None, no
         path.unlink()
 
     # List the sweeps, every source back at 0 V after its own
-    control = [".control", NO_OPTRAN, SWEEP, f"wrdata nominal.txt {SWEEP_VECTORS}", f"wrdata lines.txt {LINE_VECTORS}"]
+    control = [TOLERANCES, ".control", NO_OPTRAN, SWEEP, f"wrdata nominal.txt {SWEEP_VECTORS}",
+               f"wrdata lines.txt {LINE_VECTORS}"]
     for quantity in QUANTITIES:
         for multiple in STEPS:
             for sign in (1, -1):
                 control += [f"alter v.xdut.vcut_{quantity} dc = {sign * multiple * step:.6g}", SWEEP,
                             f"wrdata {sweep_name(quantity, sign * multiple)} {SWEEP_VECTORS}"]
         control.append(f"alter v.xdut.vcut_{quantity} dc = 0")
+    for multiple in STEPS:
+        for sign in (1, -1):
+            control += [f"alter v.xdut.vcut_{q} dc = {sign * multiple * common_step:.6g}" for q in CORE_LINES]
+            control += [SWEEP, f"wrdata {sweep_name(COMMON, sign * multiple)} {SWEEP_VECTORS}"]
+    control += [f"alter v.xdut.vcut_{q} dc = 0" for q in CORE_LINES]
     control.append(".endc")
 
     # Start from the lone engine's values; settle the row in time where Newton finds no state there
@@ -254,7 +277,7 @@ def jacobian_run(folder, corner, tag, entry, texts, step=STEP_V, models=None, no
         starts = settled(tag, entry, folder, head, netlist, starts, note, DECK)
         deck.write_text(row_deck(head, netlist, entry, starts + control, DECK))
         run(deck, folder, note, label=label)
-    (folder / "jacobian.json").write_text(json.dumps({"step_v": step, "engines": loads}))
+    (folder / "jacobian.json").write_text(json.dumps({"step_v": step, "common_step_v": common_step, "engines": loads}))
     return folder
 
 
@@ -276,9 +299,10 @@ def read_jacobian(folder, tag, entry):
     """Taps at rest, the Jacobian at each multiple of the step, and the lines and their loads at rest."""
     folder = Path(folder)
     record = read_json(folder / "jacobian.json")
-    step, engines = record.get("step_v"), record.get("engines")
-    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0.0 or not isinstance(engines, dict):
-        raise ShareError(f"{folder / 'jacobian.json'} holds no step and engine counts")
+    step, common_step, engines = record.get("step_v"), record.get("common_step_v"), record.get("engines")
+    if not all(not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0.0
+               for value in (step, common_step)) or not isinstance(engines, dict):
+        raise ShareError(f"{folder / 'jacobian.json'} holds no steps and engine counts")
     missing = [q for q in QUANTITIES if q not in engines]
     if missing:
         raise ShareError(f"{folder / 'jacobian.json'} lacks {', '.join(missing)}")
@@ -286,21 +310,40 @@ def read_jacobian(folder, tag, entry):
     if state > STATE_FACTOR_MAX:
         raise ShareError(f"{folder / 'nominal.txt'}: the nominal row is {state:.2f} times off the model, beyond "
                          f"{STATE_FACTOR_MAX:g}, so it has left the intended state")
-    jacobians = {}
+    jacobians, commons = {}, {}
     for multiple in STEPS:
         columns = []
-        for quantity in QUANTITIES:
+        for quantity, size in [(q, step) for q in QUANTITIES] + [(COMMON, common_step)]:
             plus, _ = taps_of(folder / sweep_name(quantity, multiple), tag, entry)
             minus, _ = taps_of(folder / sweep_name(quantity, -multiple), tag, entry)
-            columns.append((plus - minus) / (2.0 * multiple * step))
-        jacobians[multiple] = np.column_stack(columns)
+            columns.append((plus - minus) / (2.0 * multiple * size))
+        separate = np.column_stack(columns[:-1])
+        if multiple == STEPS[0]:
+            summed = separate[:, [QUANTITIES.index(q) for q in CORE_LINES]].sum(axis=1)
+        jacobians[multiple] = common_corrected(separate, columns[-1])
+        commons[multiple] = columns[-1]
     values = background(folder / "lines.txt", LINE_VECTORS.split())
     lines = {q: values[f"v(xdut.{q})"] for q in QUANTITIES}
 
     # The cut source's current flows from the engines into gabor_bias, so the load is its negative
     loads = {q: -values[f"i(v.xdut.vcut_{q})"] for q in QUANTITIES}
-    return {"step": step, "nominal": nominal, "state": state, "jacobian": jacobians[STEPS[0]], "check": jacobians[STEPS[-1]],
-            "lines": lines, "loads": loads, "engines": engines}
+    first, last = STEPS[0], STEPS[-1]
+    return {"step": step, "common_step": common_step, "nominal": nominal, "state": state,
+            "jacobian": jacobians[first], "check": jacobians[last], "common": commons[first],
+            "common_check": commons[last], "summed": summed, "lines": lines, "loads": loads, "engines": engines,
+            "common_bend": float(np.linalg.norm(commons[last] - commons[first]) / np.linalg.norm(commons[first]))}
+
+
+def common_corrected(jacobian, common):
+    """The Jacobian with the core lines' columns moved equally so that their sum is the measured common column.
+
+    Moves of the lines against each other keep the separate columns' figures.
+    """
+    jacobian = np.array(jacobian, dtype=float)
+    indices = [QUANTITIES.index(q) for q in CORE_LINES]
+    correction = (np.asarray(common, dtype=float) - jacobian[:, indices].sum(axis=1)) / len(indices)
+    jacobian[:, indices] += correction[:, None]
+    return jacobian
 
 
 def linearity(jacobian, check):
@@ -319,7 +362,7 @@ def linearity(jacobian, check):
 def alone_deck(folder, name, head, cell, entry, loads, extra=(), control=()):
     """One operating point of gabor_bias with fixed loads; writes NAME.sp, and NAME.txt with the lines."""
     folder = Path(folder)
-    fills = [".param " + " ".join(f"load_{q}={loads[q]:.6e}" for q in QUANTITIES), *extra,
+    fills = [".param " + " ".join(f"load_{q}={loads[q]:.6e}" for q in QUANTITIES), TOLERANCES, *extra,
              ".control", *control, "op", f"print {LINE_PRINT} > {name}.txt", f"print all > {name}_nodes.txt", ".endc"]
     deck = folder / f"{name}.sp"
     deck.write_text(row_deck(head, cell, entry, fills, ALONE_DECK))
@@ -376,6 +419,21 @@ def alone_seed(folder, corner, seed, entry, loads, starts, models=None, note=Non
     return read_lines(folder / f"seed_{seed}.txt")
 
 
+def load_check(alone, row, limit=LOAD_AGREEMENT_V):
+    """Line of gabor_bias alone that differs most from the row's, refused beyond the limit."""
+    far = {q: alone[q] - row[q] for q in QUANTITIES}
+    line = max(far, key=lambda q: abs(far[q]))
+    if abs(far[line]) > limit:
+        raise ShareError(f"gabor_bias alone with fixed loads sets {line} {far[line] * 1e3:+.4f} mV from the row's, "
+                         f"beyond {limit * 1e3:g} mV")
+    return line, far[line]
+
+
+def far_lines(lines, nominal, window=STATE_WINDOW_V):
+    """Lines of a seed beyond the state window from the nominal ones."""
+    return [q for q in QUANTITIES if abs(lines[q] - nominal[q]) > window]
+
+
 def seed_lines(folder, corner, entry, loads, starts, nominal, seeds, jobs, models=None, note=report):
     """Lines of every seed, jobs at once; a seed that fails or leaves the intended state fails the set."""
     found, failures = {}, []
@@ -389,7 +447,7 @@ def seed_lines(folder, corner, entry, loads, starts, nominal, seeds, jobs, model
     with ThreadPoolExecutor(jobs) as pool:
         for done, (seed, lines, error) in enumerate(pool.map(task, seeds), 1):
             if error is None:
-                far = [q for q in QUANTITIES if abs(lines[q] - nominal[q]) > STATE_WINDOW_V]
+                far = far_lines(lines, nominal)
                 if far:
                     error = (f"{', '.join(far)} more than {STATE_WINDOW_V * 1e3:g} mV from nominal, so gabor_bias "
                              f"has left the intended state")
@@ -420,6 +478,35 @@ def share(jacobian, covariance, ideal_taps):
         raise ShareError("the ideal kernel has no energy")
     gram = jacobian.T @ jacobian
     return float(np.trace(gram @ covariance)) / signal, np.diag(gram) * np.diag(covariance) / signal
+
+
+def split_shares(jacobian, covariance, ideal_taps, reference=QUANTITIES.index(REFERENCE)):
+    """Each quantity's share once the part of every line that follows the reference is taken out.
+
+    Every line is split into its regression on the reference and a remainder of its own. Each quantity gets
+    its remainder's variance times its sensitivity, and the reference gets the energy of the common move of
+    all lines. Returns those shares, the part the remainders' correlations add (so that the shares and it sum
+    to the total) and each line's regression on the reference.
+    """
+    jacobian = np.asarray(jacobian, dtype=float)
+    covariance = np.asarray(covariance, dtype=float)
+    total, _ = share(jacobian, covariance, ideal_taps)
+    spread = covariance[reference, reference]
+    if not spread > 0.0:
+        raise ShareError(f"{QUANTITIES[reference]} does not vary over the seeds, so no line can be split on it")
+    follows = covariance[:, reference] / spread
+    own = covariance - np.outer(follows, follows) * spread
+    gram = jacobian.T @ jacobian / float(np.sum(np.asarray(ideal_taps, dtype=float) ** 2))
+    shares = np.diag(gram) * np.diag(own)
+    shares[reference] = float(follows @ gram @ follows) * spread
+    return shares, total - float(np.sum(shares)), follows
+
+
+def dominant(shares):
+    """Quantity of the largest share."""
+    if not shares:
+        raise ShareError("no quantity to rank")
+    return max(shares, key=lambda q: shares[q])
 
 
 def sample_energies(jacobian, samples, ideal_taps):
@@ -458,18 +545,17 @@ def read_json(path):
         raise ShareError(f"{path} cannot be read: {error}") from None
 
 
-def judge(path, tag=JUDGED, bound=BOUND):
-    """The share of one kernel in a share.json, refused unless every quantity is there; and whether it passes."""
+def judge(path, bound=BOUND):
+    """The share in one kernel's share.json, refused unless every quantity is there; and whether it passes."""
     data = read_json(path)
     try:
-        found = data["kernels"][tag]
-        quantities = found["quantities"]
-        total = found["total"]
-    except (KeyError, TypeError):
-        raise ShareError(f"{path} holds no total and quantities of {tag}") from None
-    missing = [q for q in QUANTITIES if not isinstance(quantities.get(q), dict) or "share" not in quantities[q]]
+        quantities = data["quantities"]
+        total = data["total"]
+        missing = [q for q in QUANTITIES if not isinstance(quantities.get(q), dict) or "share" not in quantities[q]]
+    except (KeyError, TypeError, AttributeError):
+        raise ShareError(f"{path} holds no total and quantities") from None
     if missing:
-        raise ShareError(f"{path}: {tag} lacks the quantit{'ies' if len(missing) > 1 else 'y'} {', '.join(missing)}")
+        raise ShareError(f"{path} lacks the quantit{'ies' if len(missing) > 1 else 'y'} {', '.join(missing)}")
     try:
         return total, passes(total, bound)
     except ShareError as error:
@@ -484,6 +570,8 @@ def figures(runs, seeds, entry):
     samples = np.array([[seeds[seed][q] for q in QUANTITIES] for seed in order])
     covariance = np.cov(samples, rowvar=False, ddof=1)
     total, own = share(jacobian, covariance, target)
+    split, remainder, follows = split_shares(jacobian, covariance, target)
+    own_spread = np.diag(covariance) - follows ** 2 * covariance[QUANTITIES.index(REFERENCE), QUANTITIES.index(REFERENCE)]
     energies = sample_energies(jacobian, samples, target)
     signal = float(np.sum(target ** 2))
     offset = samples.mean(axis=0) - np.array([runs["alone"][q] for q in QUANTITIES])
@@ -499,19 +587,30 @@ def figures(runs, seeds, entry):
             "sigma_mv": float(math.sqrt(covariance[index, index]) * 1e3),
             "mean_offset_mv": float(offset[index] * 1e3),
             "sensitivity_per_v2": float(np.sum(jacobian[:, index] ** 2) / signal),
-            "share": float(own[index]),
+            f"follows_{REFERENCE}": float(follows[index]),
+            "own_sigma_mv": float(math.sqrt(max(own_spread[index], 0.0)) * 1e3),
+            "share": float(split[index]),
+            "uncorrelated_share": float(own[index]),
             "step_change": bends[q],
             "jacobian_per_v": [float(value) for value in jacobian[:, index]],
         }
     return {
         "total": total,
         "standard_error": float(np.std(energies, ddof=1) / math.sqrt(len(energies))),
+        "correlation_share": remainder,
         "diagonal_sum": float(np.sum(own)),
+        "dominant": dominant({q: float(split[index]) for index, q in enumerate(QUANTITIES)}),
+        "floor_per_v2": max((float(np.sum(jacobian[:, index] ** 2) / signal) for index, q in enumerate(QUANTITIES)
+                             if runs["engines"][q] == 0), default=None),
         "mean_share": float(np.sum((jacobian @ offset) ** 2) / signal),
         "samples": len(order),
         "first_seed": order[0],
         "last_seed": order[-1],
         "step_v": runs["step"],
+        "common_step_v": runs["common_step"],
+        "common_sensitivity_per_v2": float(np.sum(runs["common"] ** 2) / signal),
+        "common_step_change": runs["common_bend"],
+        "summed_sensitivity_per_v2": float(np.sum(runs["summed"] ** 2) / signal),
         "nominal_snr_db": kernel.snr_db(runs["nominal"], target),
         "state_factor": runs["state"],
         "quantities": quantities,
@@ -531,9 +630,11 @@ def measure(plan, corners, tables, texts, out, seeds, jobs, step=STEP_V, models=
     def jacobian_item(item):
         name, tag = item
         folder = Path(out) / name / tag / "jacobian"
+        started = time.monotonic()
         try:
             jacobian_run(folder, corners[name], tag, tables[tag], texts, step, models, note)
             runs = read_jacobian(folder, tag, tables[tag])
+            runs["wall_s"] = time.monotonic() - started
         except (PostError, OSError) as error:
             return item, None, str(error)
         note(f"bias_share: {name} {tag}: Jacobian done, nominal kernel "
@@ -552,19 +653,19 @@ def measure(plan, corners, tables, texts, out, seeds, jobs, step=STEP_V, models=
             continue
         try:
             folder = Path(out) / name / tag / "alone"
+            started = time.monotonic()
             alone, starts = alone_nominal(folder, corners[name], tables[tag], texts, runs["loads"], models, note)
-            far = {q: alone[q] - runs["lines"][q] for q in QUANTITIES}
-            worst_line = max(far, key=lambda q: abs(far[q]))
-            note(f"bias_share: {name} {tag}: fixed loads against the row: {worst_line} differs most, by "
-                 f"{far[worst_line] * 1e3:+.4f} mV")
-            if abs(far[worst_line]) > LOAD_AGREEMENT_V:
-                raise ShareError(f"gabor_bias alone with fixed loads sets {worst_line} {far[worst_line] * 1e3:+.4f} mV "
-                                 f"from the row's, beyond {LOAD_AGREEMENT_V * 1e3:g} mV")
+            line, difference = load_check(alone, runs["lines"])
+            note(f"bias_share: {name} {tag}: fixed loads against the row: {line} differs most, by "
+                 f"{difference * 1e3:+.4f} mV")
             runs["alone"] = alone
             found = seed_lines(folder, corners[name], tables[tag], runs["loads"], starts, alone, seeds, jobs, models,
                                note)
             (folder / "seeds.json").write_text(json.dumps({str(seed): lines for seed, lines in found.items()}))
             results[item] = figures(runs, found, tables[tag])
+            results[item]["wall_s"] = {"jacobian": runs["wall_s"], "seeds": time.monotonic() - started}
+            note(f"bias_share: {name} {tag}: Jacobian {runs['wall_s']:.0f} s, gabor_bias alone and "
+                 f"{len(seeds)} seeds {results[item]['wall_s']['seeds']:.0f} s")
         except (PostError, OSError) as error:
             failures[item] = str(error)
             note(f"bias_share: {name} {tag} failed: {error}")
@@ -572,39 +673,35 @@ def measure(plan, corners, tables, texts, out, seeds, jobs, step=STEP_V, models=
 
 
 def write_results(results, out, bound=BOUND, run_commit=None):
-    """One share.json for each corner; returns their paths."""
+    """One share.json for each corner and kernel, CORNER/KERNEL/share.json; returns their paths by item."""
     paths = {}
-    for name in dict.fromkeys(corner for corner, _ in results):
-        kernels = {}
-        for (corner, tag), found in results.items():
-            if corner != name:
-                continue
-            found = dict(found)
-            found["judged"] = tag == JUDGED
-            found["passes"] = passes(found["total"], bound) if tag == JUDGED else None
-            kernels[tag] = found
-        path = Path(out) / name / "share.json"
+    for (name, tag), found in results.items():
+        path = Path(out) / name / tag / "share.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"corner": name, "commit": run_commit or commit(), "bound": bound,
-                                    "kernels": kernels}, indent=1))
-        paths[name] = path
+        record = {"corner": name, "kernel": tag, "commit": run_commit or commit(), "bound": bound,
+                  "judged": tag == JUDGED, "passes": passes(found["total"], bound) if tag == JUDGED else None, **found}
+        path.write_text(json.dumps(record, indent=1))
+        paths[(name, tag)] = path
     return paths
 
 
 def table(results, bound=BOUND):
     """Lines of the printed table."""
-    lines = [f"{'corner':8s} {'kernel':6s} {'quantity':8s} {'engines':>7s} {'sigma mV':>9s} {'offset mV':>9s} "
-             f"{'1/V2':>10s} {'share':>10s} {'2x step':>8s}"]
+    lines = [f"{'corner':8s} {'kernel':6s} {'quantity':8s} {'engines':>7s} {'sigma mV':>9s} {'own mV':>8s} "
+             f"{'follows':>7s} {'1/V2':>10s} {'share':>10s} {'alone':>10s} {'2x step':>8s}"]
     for (name, tag), found in results.items():
         for q, row in found["quantities"].items():
             lines.append(f"{name:8s} {tag:6s} {q:8s} {row['engines']:7d} {row['sigma_mv']:9.4f} "
-                         f"{row['mean_offset_mv']:+9.4f} {row['sensitivity_per_v2']:10.4g} {row['share']:10.3e} "
+                         f"{row['own_sigma_mv']:8.4f} {row[f'follows_{REFERENCE}']:7.3f} "
+                         f"{row['sensitivity_per_v2']:10.4g} {row['share']:10.3e} {row['uncorrelated_share']:10.3e} "
                          f"{100 * row['step_change']:7.2f}%")
+        lines.append(f"{name:8s} {tag:6s} {'corr.':8s} {'':7s} {'':9s} {'':8s} {'':7s} {'':10s} "
+                     f"{found['correlation_share']:10.3e}")
         verdict = ("reported" if tag != JUDGED else
                    f"{'PASS' if passes(found['total'], bound) else 'FAIL'} against {bound:g}")
-        lines.append(f"{name:8s} {tag:6s} {'total':8s} {'':7s} {'':9s} {'':9s} {'':10s} {found['total']:10.3e} "
-                     f"standard error {found['standard_error']:.2e}, diagonal {found['diagonal_sum']:.3e}, "
-                     f"{found['samples']} seeds, {verdict}")
+        lines.append(f"{name:8s} {tag:6s} {'total':8s} {'':7s} {'':9s} {'':8s} {'':7s} {'':10s} {found['total']:10.3e} "
+                     f"standard error {found['standard_error']:.2e}, {found['samples']} seeds, largest "
+                     f"{found['dominant']}, {verdict}")
     return lines
 
 
@@ -636,6 +733,7 @@ def run_command(args):
         return 2
 
     run_commit = commit()
+    started = time.monotonic()
     seeds = list(range(1, args.seeds + 1))
     report(f"bias_share: commit {run_commit}, {len(plan)} items, seeds 1 to {args.seeds}, step "
            f"{args.step * 1e3:g} mV, {args.jobs} ngspice runs at once, into {args.out}")
@@ -643,18 +741,23 @@ def run_command(args):
     paths = write_results(results, args.out, BOUND, run_commit)
     for line in table(results):
         print(line)
-    for name, path in paths.items():
+    for path in paths.values():
         report(f"bias_share: wrote {path}")
+    for (name, tag), found in results.items():
+        print(f"wall time {name} {tag}: Jacobian {found['wall_s']['jacobian']:.0f} s, seeds "
+              f"{found['wall_s']['seeds']:.0f} s")
+    print(f"wall time of the run: {time.monotonic() - started:.0f} s")
 
     # Judge kernel 1 at every planned corner from the files just written
     totals, failed = {}, dict(failures)
     for name, tag in plan:
         if tag != JUDGED or (name, tag) in failures:
             continue
-        total, ok = judge(paths[name], tag)
+        total, ok = judge(paths[(name, tag)])
         totals[name] = total
         if not ok:
-            failed[(name, tag)] = f"share {total:.3e} above {BOUND:g}"
+            failed[(name, tag)] = (f"share {total:.3e} above {BOUND:g}, largest quantity "
+                                   f"{results[(name, tag)]['dominant']}")
     if totals:
         name, value = worst(totals)
         print(f"largest {JUDGED} share: {value:.3e} at {name} (bound {BOUND:g})")

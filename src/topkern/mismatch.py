@@ -34,7 +34,7 @@ IB_DIODE = "BP"
 # share; it is a twentieth of gabor_bias's bound, where a 30% miss moves the total by 1.5% of the bound
 SHARE_FLOOR = 5e-5
 SHARE_TOLERANCE = 0.30
-SHARE_PATH = "build/bias_share/{corner}/share.json"
+SHARE_PATH = "build/bias_share/{corner}/{kernel}/share.json"
 
 # Background current of each pixel device as a share of its own pixel's IPE
 CURRENT_SHARE = {"MR": "1", "PR": "1", "PO": "1", "M1": "g1", "P1": "g1", "P1C": "g1", "N1D": "g1",
@@ -456,7 +456,8 @@ def main(argv=None):
                         help="corner to report, again for more (all three where none is given)")
     parser.add_argument("--record", default=engine.RECORD, help="engine sizing record")
     parser.add_argument("--compare", action="store_true", help="compare with the computed share of each corner")
-    parser.add_argument("--share", default=SHARE_PATH, help="computed share file, {corner} standing for the corner")
+    parser.add_argument("--share", default=SHARE_PATH,
+                        help="computed share file, {corner} and {kernel} standing for the corner and kernel")
     args = parser.parse_args(argv)
 
     from topkern.process import load_kit
@@ -480,7 +481,7 @@ def main(argv=None):
         print(f"N1 (N1D, N1L, N1R) {n1:.6f}; all devices, chains and servos {found.noise / found.signal:.6f}")
         if args.compare:
             try:
-                passed &= compare_share(terms, args.share.format(corner=corner))
+                passed &= compare_share(terms, args.share.format(corner=corner, kernel=args.kernel))
             except ShareError as error:
                 print(f"topkern.mismatch: {error}", file=sys.stderr)
                 return 2
