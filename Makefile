@@ -3,7 +3,8 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc
+.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc bias-share \
+	bias-share-cross
 
 all: views figures
 
@@ -46,3 +47,11 @@ gate-step: views
 mirror-mc: venv
 	rm -rf build/mirror_mc
 	$(PYTHON) -m topkern.mirror_mc --out build/mirror_mc --jobs 2
+
+# Compute gabor_bias's share at the three corners for kernel 1 and at tt for kernels 2 to 4, outside CI
+bias-share: views
+	$(PYTHON) -m topkern.bias_share run --jobs 2
+
+# Shift the most telling servo device of the largest line at tt and compare with the share's prediction
+bias-share-cross: venv
+	$(PYTHON) -m topkern.bias_share crosscheck

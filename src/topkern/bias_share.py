@@ -18,7 +18,8 @@ from topkern import kernel
 from topkern.kernel_bench import read_calibration, read_columns, read_sweep, tag_figures
 from topkern.kernels_run import (DECK, NO_OPTRAN, SWEEP, SimulationError, parse_nodes, row_deck, run, settled,
                                  spiceinit, start_for)
-from topkern.process import KitError, load_kit
+from topkern.cells import bias
+from topkern.process import KitError, load_kit, sigma_vt_mv
 from topkern.records import PostError
 
 KIT = "ihp-sg13g2"
@@ -66,9 +67,11 @@ STATE_WINDOW_V = 0.1
 # The nominal row is held to the kernels testbench's state factor
 STATE_FACTOR_MAX = 2.0
 
-# Cross-check: shifted and predicted figures agree within this share of the prediction
+# Cross-check: shifted and predicted figures agree within this share of the prediction. The devices are
+# screened at one shift and the chosen one is shifted by three of its own threshold sigmas
 CROSS_AGREEMENT = 0.2
-CROSS_SHIFT_V = 3e-3
+CROSS_SCREEN_V = 3e-3
+CROSS_SIGMAS = 3.0
 
 # Kit sections of each corner: library, section prefix and the corner key that names it
 LIBRARIES = (("MOSlv", "mos", "process"), ("MOShv", "mos", "process"), ("RES", "res", "res"),
@@ -204,15 +207,6 @@ def bias_ports(text, source):
                          f"are expected by {ALONE_DECK}")
 
 
-def device_model(text, instance, source):
-    """Kit device of one gabor_bias instance, named without its leading X."""
-    body = subcircuit(text, "gabor_bias", source).group(0)
-    match = re.search(rf"^X{re.escape(instance)}\s.*\b(sg13_lv_[np]mos)\b", body, re.I | re.M)
-    if not match:
-        raise ShareError(f"{source}: gabor_bias has no kit device X{instance}")
-    return match.group(1).lower()
-
-
 def commit():
     """The worktree's commit, marked when files differ from it."""
     try:
@@ -331,7 +325,7 @@ def read_jacobian(folder, tag, entry):
     return {"step": step, "common_step": common_step, "nominal": nominal, "state": state,
             "jacobian": jacobians[first], "check": jacobians[last], "common": commons[first],
             "common_check": commons[last], "summed": summed, "lines": lines, "loads": loads, "engines": engines,
-            "common_bend": float(np.linalg.norm(commons[last] - commons[first]) / np.linalg.norm(commons[first]))}
+            "common_bend": bend(commons[first], commons[last])}
 
 
 def common_corrected(jacobian, common):
@@ -346,14 +340,14 @@ def common_corrected(jacobian, common):
     return jacobian
 
 
+def bend(first, second):
+    """Change of a column between the two steps, against the column at the first."""
+    size = float(np.linalg.norm(first))
+    return float(np.linalg.norm(np.asarray(second) - first)) / size if size > 0.0 else math.inf
+
+
 def linearity(jacobian, check):
-    """Change of each quantity's column between the two steps, against the column at the first."""
-    found = {}
-    for index, quantity in enumerate(QUANTITIES):
-        size = float(np.linalg.norm(jacobian[:, index]))
-        change = float(np.linalg.norm(check[:, index] - jacobian[:, index]))
-        found[quantity] = change / size if size > 0.0 else math.inf
-    return found
+    return {quantity: bend(jacobian[:, index], check[:, index]) for index, quantity in enumerate(QUANTITIES)}
 
 
 # gabor_bias alone
@@ -769,33 +763,64 @@ def run_command(args):
 # Cross-check
 
 
-def cross_figures(measured, predicted, moved_row, moved_alone, ideal_taps, nominal):
-    """The shifted row against the prediction of J and the measured line shifts.
+def servo_devices(text, line, source):
+    """Kit device, W and L in um of every device of one core line's servo and replica in gabor_bias."""
+    prefixes = {gate: prefix for prefix, _, gate, _ in bias.LINES}
+    if line not in prefixes:
+        raise ShareError(f"{line} is not a core line, one of {', '.join(prefixes)}")
+    prefix = prefixes[line]
+    names = [name for name, *_ in bias.replica_topology() if name.startswith(prefix)] + [f"{prefix}K", f"{prefix}G"]
+    body = subcircuit(text, "gabor_bias", source).group(0)
+    found = {}
+    for name in names:
+        match = re.search(rf"^X{name}\s.*\b(sg13_lv_[np]mos)\s+w=([0-9.e+-]+)u\s+l=([0-9.e+-]+)u", body, re.I | re.M)
+        if not match:
+            raise ShareError(f"{source}: gabor_bias has no kit device X{name} with its W and L, which the {line} "
+                             f"servo should hold")
+        found[name] = (match.group(1).lower(), float(match.group(2)), float(match.group(3)))
+    return found
 
-    measured is the change of the taps and predicted J times the row's line shifts moved_row; the
-    instance's own line is the one that moves most in gabor_bias alone (moved_alone, by quantity).
+
+def delvto_path(name, model, within="xdut"):
+    return f"@n.{within}.x{name.lower()}.n{model}[delvto]"
+
+
+def largest(effects):
+    """Name of the largest effect."""
+    if not effects:
+        raise ShareError("no effect to rank")
+    return max(effects, key=lambda name: effects[name])
+
+
+def shifted_lines(folder, name, nominal):
+    return {q: value - nominal[q] for q, value in read_lines(Path(folder) / f"{name}.txt").items()}
+
+
+def cross_figures(measured, predicted, moved_row, moved_alone, line, ideal_taps, nominal):
+    """The shifted row against the prediction of J and gabor_bias alone's line shifts.
+
+    measured is the change of the taps, predicted J times moved_alone; line is the shifted servo's own line.
+    Every figure is a ratio of measured to predicted, so one of the wrong sign lies far outside the agreement.
     """
     measured, predicted = np.asarray(measured, dtype=float), np.asarray(predicted, dtype=float)
     target, nominal = np.asarray(ideal_taps, dtype=float), np.asarray(nominal, dtype=float)
-    moved_row = np.asarray(moved_row, dtype=float)
-    missing = [q for q in QUANTITIES if q not in moved_alone]
-    if missing or len(moved_row) != len(QUANTITIES):
-        raise ShareError(f"the shifts lack {', '.join(missing) or 'quantities of the row'}")
-    line = max(QUANTITIES, key=lambda q: abs(moved_alone[q]))
+    missing = [q for q in QUANTITIES if q not in moved_row or q not in moved_alone]
+    if missing:
+        raise ShareError(f"the shifts lack {', '.join(missing)}")
     signal = float(np.sum(target ** 2))
     size = float(predicted @ predicted)
     if size == 0.0 or moved_alone[line] == 0.0:
-        raise ShareError("the shift moved neither the prediction nor a line, so there is nothing to compare")
+        raise ShareError("the shift moved neither the prediction nor the line, so there is nothing to compare")
 
     def error_change(change):
         return float(np.sum((nominal + change - target) ** 2) - np.sum((nominal - target) ** 2)) / signal
 
     found = {
         "line": line,
-        "line_shift_row_mv": float(moved_row[QUANTITIES.index(line)] * 1e3),
+        "line_shift_row_mv": float(moved_row[line] * 1e3),
         "line_shift_alone_mv": float(moved_alone[line] * 1e3),
-        "line_ratio": float(moved_row[QUANTITIES.index(line)] / moved_alone[line]),
-        "shifts_row_mv": {q: float(moved_row[index] * 1e3) for index, q in enumerate(QUANTITIES)},
+        "line_ratio": float(moved_row[line] / moved_alone[line]),
+        "shifts_row_mv": {q: float(moved_row[q] * 1e3) for q in QUANTITIES},
         "shifts_alone_mv": {q: float(moved_alone[q] * 1e3) for q in QUANTITIES},
         "energy_measured": float(measured @ measured) / signal,
         "energy_predicted": size / signal,
@@ -804,13 +829,16 @@ def cross_figures(measured, predicted, moved_row, moved_alone, ideal_taps, nomin
         "error_change_predicted": error_change(predicted),
     }
     found["energy_ratio"] = found["energy_measured"] / found["energy_predicted"]
-    found["passes"] = all(abs(found[key] - 1.0) <= CROSS_AGREEMENT
-                          for key in ("line_ratio", "energy_ratio", "projection_ratio"))
+    found["error_change_ratio"] = (found["error_change_measured"] / found["error_change_predicted"]
+                                   if found["error_change_predicted"] != 0.0 else math.inf)
+    found["passes"] = all(abs(found[key] - 1.0) <= CROSS_AGREEMENT for key in CROSS_RATIOS)
     return found
 
 
+CROSS_RATIOS = ("line_ratio", "energy_ratio", "projection_ratio", "error_change_ratio")
+
+
 def cross_command(args):
-    instance = args.instance.upper().removeprefix("X")
     try:
         corners = read_corners(args.limits)
         if args.corner not in corners:
@@ -818,43 +846,77 @@ def cross_command(args):
         corner = corners[args.corner]
         entry = read_calibration(args.calibration, (args.kernel,))[args.kernel]
         base = Path(args.out).resolve() / args.corner / args.kernel
-        cell, netlist = base / "alone" / "gabor_bias.spice", base / "jacobian" / "cells.spice"
-        for path in (cell, netlist):
+        sources = {"cell": base / "alone" / "gabor_bias.spice", "netlist": base / "jacobian" / "cells.spice",
+                   "share": base / "share.json"}
+        for path in sources.values():
             if not path.is_file():
                 raise ShareError(f"{path} is missing; run the share at {args.corner} {args.kernel} first")
-        model = device_model(cell.read_text(), instance, str(cell))
-        placed = bias_instance(netlist.read_text(), str(netlist))
+        computed = read_json(sources["share"])
+        judge(sources["share"])
+        line = args.line or largest({q: computed["quantities"][q]["share"] for q in CORE_LINES})
+        devices = servo_devices(sources["cell"].read_text(), line, str(sources["cell"]))
+        placed = bias_instance(sources["netlist"].read_text(), str(sources["netlist"]))
         runs = read_jacobian(base / "jacobian", args.kernel, entry)
         seeds = read_json(base / "alone" / "seeds.json")
         alone = read_lines(base / "alone" / "nominal.txt")
-        models = load_kit(KIT).models
+        kit = load_kit(KIT)
     except (PostError, KitError, OSError) as error:
         print(f"bias_share: {error}", file=sys.stderr)
         return 2
 
-    label = f"bias_share: {args.corner} {args.kernel} X{instance} delvto {args.shift * 1e3:+g} mV"
-    device = f"x{instance.lower()}.n{model}[delvto]"
-    folder = base / f"cross_{instance.lower()}"
+    jacobian, target = runs["jacobian"], ideal(entry)
+    signal = float(np.sum(target ** 2))
+    folder = base / f"cross_{line}"
     folder.mkdir(parents=True, exist_ok=True)
-    replays = sorted(int(seed) for seed in seeds)[:args.replay]
+    label = f"bias_share: {args.corner} {args.kernel} {line} servo"
     try:
-        # Shift the instance in gabor_bias alone
-        spiceinit(folder)
+        # Copy the cells and the cut row, so that the shifted runs leave the share's own netlists alone
         for path in folder.glob("*.txt"):
             path.unlink()
+        cell, netlist = folder / "gabor_bias.spice", folder / "cells.spice"
+        cell.write_text(sources["cell"].read_text())
+        netlist.write_text(sources["netlist"].read_text())
+        spiceinit(folder)
         head = folder / "header.spice"
-        head.write_text(header(corner, models=models))
-        deck = alone_deck(folder, "alone_shifted", head, cell, entry, runs["loads"],
-                          control=[f"alter @n.xdut.{device} = {args.shift:.6g}"])
-        run(deck, folder, report, label=label)
-        moved_alone = {q: value - alone[q] for q, value in read_lines(folder / "alone_shifted.txt").items()}
+        head.write_text(header(corner, models=kit.models))
+
+        # Screen every device of the servo in gabor_bias alone at the screening shift
+        report(f"{label}: screening {len(devices)} devices with delvto {args.screen * 1e3:g} mV")
+        control = []
+        for name, (model, _, _) in devices.items():
+            control += [f"alter {delvto_path(name, model)} = {args.screen:.6g}", "op",
+                        f"print {LINE_PRINT} > screen_{name.lower()}.txt", f"alter {delvto_path(name, model)} = 0"]
+        run(alone_deck(folder, "screen", head, cell, entry, runs["loads"], control=control), folder, report, label=label)
+        rest = read_lines(folder / "screen.txt")
+        effects, sigmas = {}, {}
+        for name, (model, w, l) in devices.items():
+            moved = shifted_lines(folder, f"screen_{name.lower()}", rest)
+            sigmas[name] = sigma_vt_mv(kit, model, w, l, name) * 1e-3
+            change = jacobian @ np.array([moved[q] for q in QUANTITIES]) / args.screen
+            effects[name] = float(change @ change) / signal * sigmas[name] ** 2
+        chosen = args.instance.upper().removeprefix("X") if args.instance else largest(effects)
+        if chosen not in devices:
+            raise ShareError(f"X{chosen} is not a device of the {line} servo")
+        model = devices[chosen][0]
+        shift = args.shift if args.shift is not None else CROSS_SIGMAS * sigmas[chosen]
+        ranked = sorted(effects, key=lambda name: -effects[name])
+        report(f"{label}: largest energy per sigma_vt: " + ", ".join(f"X{name} {effects[name]:.2e}"
+                                                                      for name in ranked[:5]))
+
+        # Shift the chosen device in gabor_bias alone
+        label = f"{label} X{chosen} delvto {shift * 1e3:+.3f} mV"
+        run(alone_deck(folder, "alone_shifted", head, cell, entry, runs["loads"],
+                       control=[f"alter {delvto_path(chosen, model)} = {shift:.6g}"]), folder, report, label=label)
+        moved_alone = shifted_lines(folder, "alone_shifted", alone)
 
         # Shift it in the row, then drive the cuts with the first seeds' line deviations
+        row_path = delvto_path(chosen, model, f"xdut.{placed}")
+        replays = sorted(int(seed) for seed in seeds)[:args.replay]
         starts = start_for(args.kernel, entry, folder, head, netlist, report)
-        control = [".control", NO_OPTRAN, SWEEP, f"wrdata nominal.txt {SWEEP_VECTORS}", f"wrdata lines.txt {LINE_VECTORS}",
-                   f"alter @n.xdut.{placed}.{device} = {args.shift:.6g}", SWEEP,
+        control = [TOLERANCES, ".control", NO_OPTRAN, SWEEP, f"wrdata nominal.txt {SWEEP_VECTORS}",
+                   f"wrdata lines.txt {LINE_VECTORS}", f"alter {row_path} = {shift:.6g}", SWEEP,
                    f"wrdata shifted.txt {SWEEP_VECTORS}", f"wrdata shifted_lines.txt {LINE_VECTORS}",
-                   f"alter @n.xdut.{placed}.{device} = 0"]
+                   f"alter {row_path} = 0"]
         for seed in replays:
             control += [f"alter v.xdut.vcut_{q} dc = {seeds[str(seed)][q] - alone[q]:.6g}" for q in QUANTITIES]
             control += [SWEEP, f"wrdata replay_{seed}.txt {SWEEP_VECTORS}"]
@@ -866,37 +928,33 @@ def cross_command(args):
         taps, _ = taps_of(folder / "shifted.txt", args.kernel, entry)
         before = background(folder / "lines.txt", LINE_VECTORS.split())
         after = background(folder / "shifted_lines.txt", LINE_VECTORS.split())
-        moved_row = np.array([after[f"v(xdut.{q})"] - before[f"v(xdut.{q})"] for q in QUANTITIES])
+        moved_row = {q: after[f"v(xdut.{q})"] - before[f"v(xdut.{q})"] for q in QUANTITIES}
         replayed = {seed: taps_of(folder / f"replay_{seed}.txt", args.kernel, entry)[0] for seed in replays}
-        found = cross_figures(taps - nominal, runs["jacobian"] @ moved_row, moved_row, moved_alone, ideal(entry),
-                              nominal)
+        predicted = jacobian @ np.array([moved_alone[q] for q in QUANTITIES])
+        found = cross_figures(taps - nominal, predicted, moved_row, moved_alone, line, target, nominal)
     except (PostError, OSError) as error:
         print(f"bias_share: {error}", file=sys.stderr)
         return 1
 
     # Replay the first seeds against J
-    target = ideal(entry)
-    signal = float(np.sum(target ** 2))
-    from_alone = runs["jacobian"] @ np.array([moved_alone[q] for q in QUANTITIES])
-    found.update({"instance": f"X{instance}", "delvto_v": args.shift, "corner": args.corner, "kernel": args.kernel,
-                  "energy_predicted_alone": float(from_alone @ from_alone) / signal, "commit": commit(),
-                  "replays": {}})
+    found.update({"instance": f"X{chosen}", "delvto_v": shift, "sigma_vt_v": sigmas[chosen], "corner": args.corner,
+                  "kernel": args.kernel, "commit": commit(), "share_commit": computed.get("commit"),
+                  "screen_v": args.screen, "screen": {f"X{name}": effects[name] for name in ranked}, "replays": {}})
     for seed, replay in replayed.items():
-        predicted = runs["jacobian"] @ np.array([seeds[str(seed)][q] - alone[q] for q in QUANTITIES])
+        expected = jacobian @ np.array([seeds[str(seed)][q] - alone[q] for q in QUANTITIES])
         measured = replay - nominal
         found["replays"][seed] = {"energy_measured": float(measured @ measured) / signal,
-                                  "energy_predicted": float(predicted @ predicted) / signal}
+                                  "energy_predicted": float(expected @ expected) / signal}
     (folder / "cross.json").write_text(json.dumps(found, indent=1))
 
     # Print the comparison
-    line = found["line"]
     print(f"{label}: {line} moves {found['line_shift_row_mv']:+.4f} mV in the row and "
           f"{found['line_shift_alone_mv']:+.4f} mV alone (ratio {found['line_ratio']:.3f})")
     print(f"{label}: energy of the kernel's change {found['energy_measured']:.4e} measured, "
-          f"{found['energy_predicted']:.4e} from J and the row's line shifts (ratio {found['energy_ratio']:.3f}, "
-          f"projection {found['projection_ratio']:.3f}), {found['energy_predicted_alone']:.4e} from J and the shifts alone")
+          f"{found['energy_predicted']:.4e} from J and the shifts alone (ratio {found['energy_ratio']:.3f}, "
+          f"projection {found['projection_ratio']:.3f})")
     print(f"{label}: error energy against the ideal kernel moves {found['error_change_measured']:+.4e} measured, "
-          f"{found['error_change_predicted']:+.4e} predicted")
+          f"{found['error_change_predicted']:+.4e} predicted (ratio {found['error_change_ratio']:.3f})")
     for seed, row in found["replays"].items():
         print(f"{label}: seed {seed}'s lines driven into the row: energy {row['energy_measured']:.4e} measured, "
               f"{row['energy_predicted']:.4e} from J")
@@ -924,14 +982,18 @@ def main(argv=None):
     cross_parser = commands.choices["crosscheck"]
     cross_parser.add_argument("--corner", default="tt")
     cross_parser.add_argument("--kernel", default=JUDGED)
-    cross_parser.add_argument("--instance", required=True, help="gabor_bias instance, for example G3M")
-    cross_parser.add_argument("--shift", type=float, default=CROSS_SHIFT_V, help="delvto in V")
+    cross_parser.add_argument("--line", choices=CORE_LINES, help="core line whose servo is shifted; the one of the "
+                              "largest share by default")
+    cross_parser.add_argument("--instance", help="gabor_bias instance of that servo, for example G2DS1; the one "
+                              "whose sigma_vt moves the kernel most by default")
+    cross_parser.add_argument("--screen", type=float, default=CROSS_SCREEN_V, help="delvto of the screen in V")
+    cross_parser.add_argument("--shift", type=float, help="delvto in V; three of the device's sigma_vt by default")
     cross_parser.add_argument("--replay", type=int, default=5, help="seeds of the share run replayed into the row")
     args = parser.parse_args(argv)
     if args.command == "run" and (not args.step > 0.0 or args.seeds < 2 or args.jobs < 1):
         parser.error("--step must be positive, --seeds 2 or more and --jobs 1 or more")
-    if args.command == "crosscheck" and (args.shift == 0.0 or args.replay < 0):
-        parser.error("--shift must not be zero and --replay not negative")
+    if args.command == "crosscheck" and (args.shift == 0.0 or args.screen == 0.0 or args.replay < 0):
+        parser.error("--shift and --screen must not be zero and --replay not negative")
     os.environ.setdefault("PDK", KIT)
     return run_command(args) if args.command == "run" else cross_command(args)
 
