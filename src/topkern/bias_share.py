@@ -15,10 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from topkern import kernel
+from topkern.cells import bias
 from topkern.kernel_bench import read_calibration, read_columns, read_sweep, tag_figures
 from topkern.kernels_run import (DECK, NO_OPTRAN, SWEEP, SimulationError, parse_nodes, row_deck, run, settled,
                                  spiceinit, start_for)
-from topkern.cells import bias
 from topkern.process import KitError, load_kit, sigma_vt_mv
 from topkern.records import PostError
 
@@ -33,8 +33,8 @@ OUT = Path("build/bias_share")
 QUANTITIES = ("vr", "v1", "v2", "v3", "vb", "vc", "vcp", "vs")
 CORE_LINES = ("vr", "v1", "v2", "v3")
 
-# Every core replica sits on vs, so the core lines follow it almost exactly (correlation 0.999 at tt); each
-# line's share is taken after the part that follows vs is removed, and vs's share carries that part
+# Every core replica sits on vs, so the core lines follow it almost exactly over the seeds. Each line's share
+# is taken after the part that follows vs is removed, and vs's share carries that part
 REFERENCE = "vs"
 ALONE_PORTS = ("ir", "i1", "i2", "i3", "ib", *QUANTITIES, "vdd", "vss")
 

@@ -47,6 +47,12 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 
 `make gate-step` steps the input of one gabor_engine, biased by gabor_bias, by 10% and reports the overshoot and 1% settling of each NMOS mirror's gate line, without and with 1.5 pF added to each line, at ss_hot and at ff, 85 C, 1.08 V on the extracted netlist (`benches/gate_step.sh`, about a minute). `make test` runs it before sign-off.
 
+## gabor_bias's share
+
+`make bias-share` computes gabor_bias's row-common share of the kernel's energy at tt, ss_hot and ff_cold for kernel 1 and at tt for kernels 2 to 4 (`python -m topkern.bias_share run`, about 15 minutes on 2 cores). The row is cut between gabor_bias and its engines, and nominal sweeps of the cut row give the taps' sensitivity to each line, with the four core lines moved together in a sweep of their own. gabor_bias alone, with the currents the row draws from its lines as fixed loads (`benches/bias_alone.sp`), then runs seeds 1 to 200 of the corner's mismatch library. The share is the lines' covariance over the seeds weighted by the sensitivities. Because the core replicas sit on vs, the core lines follow vs almost exactly, so each line's share in `build/bias_share/CORNER/KERNEL/share.json` is that of its own part after the part that follows vs is removed, and vs carries the common move. The command fails when kernel 1's share exceeds 0.0010 at a corner, and names the largest quantity. `python -m topkern.mismatch --compare` reads the same files.
+
+`make bias-share-cross` checks the share at tt for kernel 1 against a second simulation. It shifts the threshold of every device of the servo and replica of the line with the largest share in gabor_bias alone, picks the one whose threshold sigma moves the kernel most, and shifts it by three sigmas in copies of the netlists. The line's move in the row and the kernel's change must agree with gabor_bias alone's line shifts through the sensitivities within 20%, with the sign. It also drives the first five seeds' line shifts into the row and prints their energies against the sensitivities.
+
 ## Open items
 
 `signoff/pending` lists every binding row that is not met yet, every cell, bench, fault, study and document that is not built, and, under `own:`, every figure of the project's own that is measured and not met, with its best figure and the run that made it. `make test` prints it at the end. `signoff/crossings.toml` adds the two crossings of the specification's ranges (ff, 85 C, 1.08 V and ss, -20 C, 1.08 V) for runs outside CI, for example `signoff sim signoff/crossings.toml kernels --corner ff_hot_low`.
