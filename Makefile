@@ -3,7 +3,8 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc loop
+.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc loop \
+	bias-share bias-share-cross
 
 all: views figures
 
@@ -52,3 +53,11 @@ mirror-mc: venv
 LOOP_ROW ?=
 loop: views
 	$(PYTHON) -m topkern.loop_run corners $(LOOP_ROW)
+
+# Compute gabor_bias's share at the three corners for kernel 1 and at tt for kernels 2 to 4, outside CI
+bias-share: views
+	$(PYTHON) -m topkern.bias_share run --jobs 2
+
+# Shift the most telling servo device of the largest line at tt and compare with the share's prediction
+bias-share-cross: venv
+	$(PYTHON) -m topkern.bias_share crosscheck
