@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
-.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc
+.PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc mismatch-groups
 
 all: views figures
 
@@ -46,3 +46,12 @@ gate-step: views
 mirror-mc: venv
 	rm -rf build/mirror_mc
 	$(PYTHON) -m topkern.mirror_mc --out build/mirror_mc --jobs 2
+
+# Kernel 1's mismatch by device group on the schematic row, seeds 1 to 30; the engine's groups at tt only.
+# Run every corner even when one has failed runs, then fail.
+mismatch-groups: venv
+	status=0; \
+	$(PYTHON) benches/mismatch_groups.py --corner tt --seeds 30 --jobs 2 all bias bias-groups engine-groups || status=1; \
+	$(PYTHON) benches/mismatch_groups.py --corner ss_hot --seeds 30 --jobs 2 all bias bias-groups || status=1; \
+	$(PYTHON) benches/mismatch_groups.py --corner ff_cold --seeds 30 --jobs 2 all bias bias-groups || status=1; \
+	exit $$status
