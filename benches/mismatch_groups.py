@@ -347,7 +347,11 @@ def model_energy(record, calibration, temp_c):
     terms = {**found.devices, **found.chains}
     energy = {group: sum(terms[name] for name in (names if names is not None else terms)) / found.signal
               for group, names in MODEL.items()}
-    energy["all"] += found.systematic / found.signal
+
+    # Add the servos to gabor_bias and the row; their terms share the chains' names, so they are summed apart
+    servos = sum(found.servos.values()) / found.signal
+    energy["bias"] += servos
+    energy["all"] += servos + found.systematic / found.signal
     return energy
 
 

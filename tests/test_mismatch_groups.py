@@ -263,6 +263,30 @@ def test_summary_without_the_mismatch_free_run_fails():
         groups.summary({"none": {}, "bias": {1: groups.ideal(KERNEL1)}}, KERNEL1)
 
 
+@pytest.mark.parametrize("servos", [{"IR": 0.0, "I1": 0.0, "I2": 0.0, "I3": 0.0},
+                                    {"IR": 0.01, "I1": 0.0, "I2": 0.0, "I3": 0.03},
+                                    {"IR": 0.03, "I1": 0.0, "I2": 0.0, "I3": 0.01}])
+def test_model_takes_the_servos_into_gabor_bias_and_the_row(monkeypatch, servos):
+    print(f"mismatch_groups: the model's servo terms {servos} go into bias and all, not the engine's groups",
+          flush=True)
+    from topkern import mismatch, process
+
+    devices = {name: 0.001 * number for number, name in enumerate(
+        ["MR", "M1", "M2", "M3", "PR", "PO", "P1", "P1C", "N1D", "N1L", "N1R", "P2", "P2L", "P2R", "P3", "P3C",
+         "N3D", "N3SA", "N3SB"], 1)}
+    chains = {"IR": 0.002, "I1": 0.004, "I2": 0.006, "I3": 0.008}
+    found = mismatch.Budget(2.0, 0.02, devices, chains, servos)
+    monkeypatch.setattr(groups.kernel, "engine_sizes", lambda path: {})
+    monkeypatch.setattr(mismatch, "kernel1_network", lambda calibration: None)
+    monkeypatch.setattr(mismatch, "budget", lambda *args: found)
+    monkeypatch.setattr(process, "load_kit", lambda: None)
+    energy = groups.model_energy("design/engine.toml", "design/calibration.toml", 27.0)
+    servo = sum(servos.values())
+    assert energy["bias"] == pytest.approx((sum(chains.values()) + servo) / 2.0)
+    assert energy["all"] == pytest.approx((sum(devices.values()) + sum(chains.values()) + servo + 0.02) / 2.0)
+    assert energy["core"] == pytest.approx((0.001 + 0.002 + 0.003 + 0.004) / 2.0)
+
+
 @pytest.mark.parametrize("argv,message", [(["--seeds", "0"], "--seeds and --jobs must be 1 or more"),
                                           (["--jobs", "0"], "--seeds and --jobs must be 1 or more"),
                                           (["nogroup"], "unknown groups nogroup")])
