@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 TOPKERN = $(PYTHON) -m topkern.cli
 
 .PHONY: all venv views refresh figures test unit signoff engine-op engine-op-dense gate-step mirror-mc loop \
-	bias-share bias-share-cross
+	bias-share bias-share-cross mismatch-groups
 
 all: views figures
 
@@ -61,3 +61,12 @@ bias-share: views
 # Shift the most telling servo device of the largest line at tt and compare with the share's prediction
 bias-share-cross: venv
 	$(PYTHON) -m topkern.bias_share crosscheck
+
+# Kernel 1's mismatch by device group on the schematic row, seeds 1 to 30; the engine's groups at tt only.
+# Run every corner even when one has failed runs, then fail.
+mismatch-groups: venv
+	status=0; \
+	$(PYTHON) benches/mismatch_groups.py --corner tt --seeds 30 --jobs 2 all bias bias-groups engine-groups || status=1; \
+	$(PYTHON) benches/mismatch_groups.py --corner ss_hot --seeds 30 --jobs 2 all bias bias-groups || status=1; \
+	$(PYTHON) benches/mismatch_groups.py --corner ff_cold --seeds 30 --jobs 2 all bias bias-groups || status=1; \
+	exit $$status
