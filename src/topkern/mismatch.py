@@ -140,12 +140,13 @@ def sigmas(net, sizes, kit, temp_c, replica_k=bias.REPLICA_K):
         found[name] = relative_sigma(kit, kinds[name], w, l, currents[name], temp_c, incremental=True,
                                      series=series, name=name)
     chains = {}
-    unit = bias.UNITS["pmos_mirror"]
+    unit = bias.UNITS["pmos_array"]
     for reference, core, _ in CHAINS:
         current = currents[core]
         core_sigma = relative_sigma(kit, "nmos", *sizes[core][:2], current, temp_c, series=sizes[core][3],
                                     name=core)
-        pmos_sigma = relative_sigma(kit, "pmos", *sizes[unit][:2], current, temp_c, series=sizes[unit][3],
+        pmos_w, pmos_l = (size * bias.ARRAY_SCALE for size in sizes[unit][:2])
+        pmos_sigma = relative_sigma(kit, "pmos", pmos_w, pmos_l, current, temp_c, series=sizes[unit][3],
                                     name=unit)
         chains[reference] = math.hypot(core_sigma, math.sqrt(2.0) * pmos_sigma) / replica_k
     return found, chains

@@ -31,8 +31,12 @@ PORTS = [
 LINES = [("R", "r", "vr", "ir"), ("G1", "1", "v1", "i1"), ("G2", "2", "v2", "i2"), ("G3", "3", "v3", "i3")]
 
 # Engine devices whose units the replicas repeat; each core line repeats its own core device
-UNITS = {"core_cascode": "MRK", "pmos_mirror": "PR", "pmos_cascode": "PRK",
+UNITS = {"core_cascode": "MRK", "pmos_mirror": "PR", "pmos_array": "PR", "pmos_cascode": "PRK",
          "nmos_mirror": "NB", "nmos_top": "NBK"}
+
+# The core lines' PMOS diode and copy arrays take PR's unit at this many times its width and length, so its
+# W/L and the pin's voltage stay the engine's while the arrays' mismatch falls with their area
+ARRAY_SCALE = 2
 CORES = {"R": "MR", "G1": "M1", "G2": "M2", "G3": "M3"}
 
 # Nets that the copies of IB_REF feed, S1 onwards
@@ -107,8 +111,8 @@ def replica_topology():
 
         # PMOS diode at the pin and its copy into the replica's cascode, each four strings
         for index in range(1, REPLICA_K + 1):
-            found += string(f"{prefix}P{index}", "pmos", f"y{tag}", "vdd", pin, "pmos_mirror")
-            found += string(f"{prefix}C{index}", "pmos", f"y{tag}c", "vdd", pin, "pmos_mirror")
+            found += string(f"{prefix}P{index}", "pmos", f"y{tag}", "vdd", pin, "pmos_array")
+            found += string(f"{prefix}C{index}", "pmos", f"y{tag}c", "vdd", pin, "pmos_array")
         found += [
             (f"{prefix}PK", "pmos", pin, "vcp", f"y{tag}", "pmos_cascode"),
             (f"{prefix}CK", "pmos", f"g{tag}", "vcp", f"y{tag}c", "pmos_cascode"),
@@ -212,6 +216,8 @@ def describe(record=RECORD, engine_record=engine.RECORD):
     devices = []
     for name, kind, drain, gate, source, role in replicas:
         w, l, fingers = unit_sizes[UNITS.get(role, role)]
+        if role == "pmos_array":
+            w, l = w * ARRAY_SCALE, l * ARRAY_SCALE
         bulk = "vss" if kind == "nmos" else "vdd"
         devices.append(Device(name, kind, w, l, fingers, drain, gate, source, bulk))
     for name, kind, drain, gate, source in OWN:
