@@ -15,6 +15,10 @@ BIAS_RECORD = ROOT / "design" / "bias.toml"
 CORE_LINES = ["vr", "v1", "v2", "v3"]
 
 
+# Line arrays at twice PR's width and length
+ARRAY_SCALE = 2
+
+
 def repeats():
     """Engine device that each replica unit repeats."""
     found = {}
@@ -23,7 +27,7 @@ def repeats():
             found.update({name: core for name in engine.series_names(f"{prefix}{part}", 4)})
         for part in "PC":
             for index in range(1, 5):
-                found.update({name: "PR" for name in engine.series_names(f"{prefix}{part}{index}", 4)})
+                found.update({name: ("PR", ARRAY_SCALE) for name in engine.series_names(f"{prefix}{part}{index}", 4)})
             found[f"{prefix}{part}K"] = "PRK"
     found.update({name: "NB" for name in ("BA1", "BA2", "BA3", "BA4")})
     found.update({name: "PR" for name in ("BP", "BC", "BU", "S1", "S2", "S3", "S4", "S5", "S6", "S7")})
@@ -90,7 +94,9 @@ def test_replica_units_repeat_the_engine_devices(cell, engine_cell):
     expected = repeats()
     assert {entry[0] for entry in bias.replica_topology()} == set(expected)
     for name, unit in expected.items():
-        assert size(cell.device(name)) == size(engine_cell.device(unit)), f"{name} against {unit}"
+        unit, scale = unit if isinstance(unit, tuple) else (unit, 1)
+        w, l, fingers = size(engine_cell.device(unit))
+        assert size(cell.device(name)) == (w * scale, l * scale, fingers), f"{name} against {unit}"
         assert cell.device(name).kind == engine_cell.device(unit).kind
 
 

@@ -123,7 +123,9 @@ def test_network_sigmas_take_each_stack_as_its_units(net, kit, first):
     # Take M1's chain with its L term over four 1 um units, which outweighs the W term of a 9 um device
     w, l, *_ = first["M1"]
     core = mismatch.relative_sigma(kit, "nmos", w, l, mismatch.device_currents(net)["M1"], -20.0, series=4)
-    unit = mismatch.relative_sigma(kit, "pmos", *first["PR"][:2], mismatch.device_currents(net)["M1"], -20.0)
+    # Take the line arrays' PMOS unit at twice PR's width and length
+    pmos_w, pmos_l = (2 * size for size in first["PR"][:2])
+    unit = mismatch.relative_sigma(kit, "pmos", pmos_w, pmos_l, mismatch.device_currents(net)["M1"], -20.0)
     assert chains["I1"] == pytest.approx(math.hypot(core, math.sqrt(2.0) * unit) / bias.REPLICA_K)
     assert chains["I1"] > plain_chains["I1"] and chains["I2"] == plain_chains["I2"]
 
