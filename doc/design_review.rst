@@ -546,3 +546,76 @@ One reviewer with no part in the change read it with the same decks.
        study's 35 us at ss_hot.
      - not built yet (the median-row issue: the settling model against the
        step testbench)
+
+Review of the bias cell's row-common errors
+-------------------------------------------
+
+A review of main at 94ccfd9 split the mismatch testbench's error by device
+group on the schematic row at tt and found half of it in gabor_bias, whose
+devices set all 16 pixels at once. The plan was changed to bound gabor_bias's
+share of kernel 1's energy and each servo loop's peaking, and the reviewer ran
+ac and step decks of the row with the landed servo and with a trial servo of
+larger devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - #
+     - Finding (severity)
+     - Why it fails
+     - What the project does
+     - State
+   * - 43
+     - Half of the row's mismatch error sits in gabor_bias's servo mirrors,
+       which the model leaves out (serious).
+     - Each servo added IB_REF / 2 into its pin and balanced it through a
+       0.3/5 um NMOS mirror, so the mirror's gain error became an absolute
+       error of the reference. gabor_bias carried 0.0097 of kernel 1's
+       energy at tt, the servo mirrors 0.0109 of it on their own.
+     - Each core line's servo puts no standing current into its pin (a
+       cascoded PMOS diode array at the pin, its copy into the replica's
+       cascode, a common-gate stage into the replica's fourth string), and
+       the replicas and their PMOS arrays are 16 units each, the PMOS units
+       at twice PR's width and length. The model carries a servo term,
+       which is zero for this form.
+     - the computed share (``make bias-share``), 5.27e-4, 3.77e-4 and 7.08e-4 of kernel 1's energy at tt, ss_hot and ff_cold on d864217 against 0.0010; the model's servo
+       term against a hand calculation (``tests/test_mismatch.py``)
+   * - 44
+     - A larger servo mirror puts its pole into the line loop's crossover
+       (serious).
+     - With 1.8/30 um mirror devices the lines peaked by 18 dB to 22 dB and
+       a 2% step of I3_REF left v3 ringing 200 us later.
+     - Each line's closed-loop peaking is held to 1 dB. The new servo's
+       inner node is the replica cascode's drain, a small node at the
+       common-gate stage's 1/gm, and every loop current scales with the
+       reference.
+     - the loop testbench (``topkern.loop_run``): the servo_peaking row in
+       sign-off at the three corners for kernel 1, and ``make loop`` at the
+       corners, both crossings and every kernel: 0.00 dB on every line at the three corners and at ss, -20 C, 1.08 V, and at ff, 85 C, 1.08 V v3 misses for kernel 4 (3.65 dB extracted, 0.14 dB schematic) and the plus-sign case (6.89 dB and 1.96 dB), where that line stops at vs (open list); the step
+       cross-check (``benches/loop_step.py``) on the landed servo
+   * - 45
+     - A 30-seed split cannot resolve a share of 0.0010 or a model within 30%
+       (serious).
+     - A group's standard error was 22% to 42% of its share on 30 seeds.
+     - The share is computed from the row's sensitivities to the eight
+       row-wide quantities and 200 seeds of gabor_bias alone, and the split
+       stays as a cross-check within two standard errors.
+     - ``make bias-share`` and its delvto cross-check
+       (``make bias-share-cross``); ``make mismatch-groups`` at the three
+       corners (Sizing study, gabor_bias's row-common errors)
+   * - 46
+     - A median lift quoted from one trial is within the draw spread (minor).
+     - The whole row fell from 0.0221 to 0.0146 of the kernel's energy, 1.7
+       standard errors.
+     - Mean energies are quoted with their standard errors, and a sizing is
+       judged on more than one seed set.
+     - the split's means with their standard errors, the fixed seeds in CI
+       and seed 7 outside CI (Sizing study); a third seed set is left to the
+       median-row issue
+   * - 47
+     - The servo's error grows at kernel 4 (minor).
+     - IB_REF / 2 was 6.4 times I1_REF and 34.7 times I3_REF at kernel 4.
+     - The new servo carries no current of IB_REF, and the share is
+       evaluated at every kernel.
+     - ``make bias-share`` at tt for kernels 2 to 4, 1.18e-4, 7.31e-5 and 6.26e-5 for kernels 2 to 4 on d864217

@@ -309,19 +309,21 @@ gabor_bias sets the seven gate and cascode lines of the row from the five refere
      - supply
      - 1.2 V and ground
 
-Each core line repeats the engine's path. A replica of the line's own core device (two strings of two units of MR's, M1's, M2's or M3's size, so the same W/L and current density as that core device and half its sigma) sits on vs under a cascode of MRK's size, and its cascode drains into a PMOS diode built the same way from PR's units, with PRK as its cascode. The replica's cascode drain is therefore a PMOS diode gate, as in the pixel. A copy of the diode (again 2 x 2 units, cascoded) sources the replica's current into the reference pin.
+Each core line repeats the engine's path. The reference is drawn out of the drain of a PMOS diode array at the pin: four strings of four units in series under a cascode of PRK's size on vcp. Each unit is PR's unit at twice its width and length (4/8 um), so the array has PR's W/L and the pin sits where the engine's PMOS diode node sits at the same current, while its mismatch is a quarter of what PR's own unit would give. An identical cascoded array copies the reference into the drain of the replica's NMOS cascode on vc. The replica is 16 units of the line's own core device (MR's, M1's, M2's or M3's size) in four strings of four, on vs, so its W/L and current density are the core device's and its sigma is a quarter of one unit's. Three strings drain under the cascode, which is three quarters of MRK's width because it carries three quarters of the current. The fourth string drains into the gate line itself, as a diode.
 
-The servo holds the pin at low impedance with a wide PMOS common-gate stage on vcp. A quarter copy of IB_REF also enters the pin, so the common-gate stage carries that bias plus the replica's excess over the reference. An NMOS mirror returns this current onto the gate line against a second, cascoded quarter copy of IB_REF, so the line falls when the replica carries more than the reference and stops only where the two are equal. The gate line, with its 16 engine gates and a 10/10 um NMOS capacitor to vs, is the loop's only slow node. The remaining offset is the mismatch of the two quarter copies and of the NMOS mirror, a few tenths of a nanoampere.
+A PMOS common-gate stage on vcp closes the loop. Its source is the cascode's drain, where the copy of the reference meets the three strings, and its drain is the gate line, so it passes the copy's excess over the three strings into the fourth string. In equilibrium the 16 units together carry exactly the copy of the reference, and no standing current enters the pin or the line. The loop has two poles: the gate line, with its 16 engine gates and the replica's own, at the low impedance of the diode string, and the cascode's drain, a small node at the common-gate stage's 1/gm. Every current in the loop scales with the reference, so the ratio of the two poles and the damping are the same at every kernel. The common-gate stage's size sets where the cascode's drain sits (the pin voltage, near the engine's PMOS diode node), and the four stages are scaled with the square of kernel 1's reference currents, because the pin falls as the stage's own V_SG rises. The remaining errors are the mismatch of the 16 replica units and of the two PMOS arrays. The servo of the landed design (a common-gate stage on the pin carrying a quarter copy of IB_REF, returned onto the line by a 0.3/5 um NMOS mirror) turned that mirror's gain error into an absolute error of the reference, which carried half of the row's mismatch error (Design review, finding 43).
+
+The fourth string cannot take the line below vs. Where a reference is so small that the replica carries more than it at a V_GS of zero, the line stops a fraction of a millivolt above vs and the core carries too much. That happens only at ff, 85 C, 1.08 V, for I1_REF and I3_REF of kernel 4 and I3_REF of the plus-sign case (0.8 nA to 4.6 nA), where the engine's N3 diode is already out of reach (Engine operating point). At kernel 1 the lines sit 75 mV to 77 mV above vs there, and at the three corners at least 66 mV at every kernel.
 
 NB's replica (2 x 2 units of NB's size under a top device of NBK's size with its gate on vb, as NB is self-cascoded) has its sources on vss. IB_REF is taken by a cascoded PMOS diode, whose copy sources IB_REF into the replica's top drain. An 8/1 um NMOS with its gate on that node and its source on vs turns the difference into a current, so the node sits a small V_GS above V(S), as NB's own drain does, and a PMOS mirror with a gain of eight returns it into a diode of eight NB units' width that drives vb, so vb's own pole is fast. Two 10/10 um NMOS capacitors on the comparison node make it the slow node of that loop. The same PMOS diode of IB_REF feeds six copies that bias the cascode line stacks and the V(S) reference, so every bias current exists as soon as IB_REF does.
 
 vs is held by a flipped follower at the output of a reference made of three weak-inversion steps, each the difference of the gate-source voltages of a diode and a 10/1 um follower at the same current (0.6/8 um diodes in the first two steps, a 2.6/1 um diode in the third). The third step was added to lift V(S) by about 40 mV into its window at the cold corners, where the first two alone gave 0.21 V. The follower sinks the replicas' currents, whatever the kernel, without moving vs. Each cascode line is a diode stack fed by a copy of IB_REF: vc is a 0.3/10 um NMOS under a cascode of MRK's size on vs, and vcp a 0.5/4 um PMOS diode under a cascode of PRK's size. The vcn line of the NMOS mirrors was removed when they were self-cascoded (Engine operating point, The self-cascoded mirrors).
 
-Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. Every capacitor of the block therefore has only about 0.2 V across its gate (the gate line to vs, the NB comparison node to vss), where a 10/10 um device leaks 6 pA to 18 pA at ff_cold.
+Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. A 10/10 um NMOS at tt leaks 0.7 pA with 0.1 V across its gate, 49 pA with 0.3 V and 427 pA with 0.5 V (a lone-device operating point at tt). The core lines therefore carry no capacitor of their own, and the NB comparison node's capacitors have only BQ's V_GS across them.
 
-The loops were run as transients, the lone engine with gabor_bias of the kernels testbench (kernel 1, a 1 nA step at its input) at tt, ss_hot, ff_cold and both crossings, and the 16-pixel row (a 5 nA step into pixel 8) at tt and ss_hot. Every run settled with an overshoot of at most 3% of the step and without ringing, and no line moved by more than 2 uV after 30 us. These were trial decks run by hand and not kept, and the step and startup testbenches must repeat them. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in the same run.
+Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. The start-up issue takes these for the soft start's length. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
 
-The block has 132 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie, and sign-off finds it clean in DRC, LVS, PEX and LEF (138.0 um x 72.5 um, since units that share a source or drain net are drawn abutted; see the Layout report).
+The block has 251 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie. Sign-off finds it clean in DRC, LVS, PEX and LEF at 323.00 um x 100.50 um (Layout report).
 
 Row
 ---
@@ -331,9 +333,9 @@ gabor_row16 places 16 gabor_engine instances and one gabor_bias. Pixel n's l1, r
 Row layout
 ----------
 
-``topkern.views.row_layout`` draws the row from the description and the drawings of the two cells it places. You get a 902.0 um x 72.5 um block:
+``topkern.views.row_layout`` draws the row from the description and the drawings of the two cells it places. You get a 1247.00 um x 100.50 um block:
 
-- gabor_bias (138.0 um wide) sits at the left, then a 2 um gap, the 16 engines abutted on a 47.5 um pitch, and a second 2 um gap. The engines' Metal1 rails, wells and tie rows run on through the abutments, and both sit on one vss rail at the bottom.
+- gabor_bias (323.00 um wide) sits at the left, then a 2 um gap, the 16 engines abutted on a 57.5 um pitch, and a second 2 um gap. The engines' Metal1 rails, wells and tie rows run on through the abutments, and both sit on one vss rail at the bottom.
 - The engines and the bias block use Metal1 to Metal3 only, so the row is wired in Metal5 tracks, 1 um apart, over the cells, with a Metal4 drop and a Via3 onto each pin. Every net that reaches more than one instance gets a track: the eight bias lines, neg3, vdd and vss run the whole row, and each S(n) gets a span of its own.
 - Every S(n) span has the same drawn length, the span that an inner pixel needs from r2 of pixel n-2 to l2 of pixel n+2 (188 um). S(0) and S(1) reach over the bias block, and S(14) and S(15), which would pass the row's right end, turn back at a Metal4 jog inside the last engine onto a second track. So every summing node carries the same length of link wire, whatever its place in the row.
 - Each port pin of the engine and of gabor_bias lies in a Metal3 column of its own (the cells' router picks it so), so no two drops share a column. The tracks are found in order (supplies, bus lines by the number of pins, then S(0) to S(15)) on the lowest Metal5 row where no drop of another net meets the drop's column within the spacing rule, and where no pin lies level with the track (a drop of no length would leave a pad under the minimum metal area).
@@ -347,47 +349,47 @@ Calibration
 
 ``topkern calibrate`` runs the kernels testbench on the schematic row at tt, fits a0, a1 and a2 to each measured impulse response by least squares over pixels 2 to 13, and corrects the programmed ratios: g1 and g2 are scaled by the ratio of the target to the fitted a1 and a2, and s3 g3 moves by the difference of the target and fitted a0 (the sign follows s3 g3). It repeats until every fitted coefficient is within 0.05% of its target, or for ten runs, and writes ``design/calibration.toml``. The s3 g3 step is damped to 0.6 of the a0 error, because a0 also moves with g1 and g2, and the undamped step oscillated on kernel 4. That one set of reference currents and one sign per kernel serves every figure at every corner. The Ib of each kernel comes from the kernel step with a floor of 0.5 nA plus 4.64 times 1.5 nA (7.46 nA), the output sigma of the plan's budget, because the static sigma of the first sizing gives no Ib at all (above).
 
-.. list-table:: Calibrated ratios (``topkern calibrate`` on 45741de)
+.. list-table:: Calibrated ratios (``topkern calibrate`` on d864217, the servos without standing current and the PMOS arrays at 4/8 um)
    :header-rows: 1
 
    * - Kernel
      - g1
      - g2
-     - g3, sign
+     - s3 g3
      - Ib (nA)
      - Fit off target (%)
    * - 1
-     - 1.858 (ideal 1.843)
-     - 0.654 (0.658)
-     - 0.462, minus (0.464)
+     - 1.869 (ideal 1.843)
+     - 0.653 (0.658)
+     - 0.468, minus (0.464)
      - 12.10
-     - 0.037
+     - 0.041
    * - 2
-     - 2.045 (2.005)
-     - 1.021 (1.002)
-     - 0.313, minus (0.314)
+     - 2.044 (2.005)
+     - 1.022 (1.002)
+     - 0.305, minus (0.314)
      - 31.01
-     - 0.033
+     - 0.048
    * - 3
-     - 0.672 (0.692)
-     - 0.566 (0.574)
+     - 0.665 (0.692)
+     - 0.565 (0.574)
      - 0.327, minus (0.340)
      - 35.68
-     - 0.040
+     - 0.048
    * - 4
-     - 0.173 (0.191)
-     - 0.609 (0.613)
-     - 0.023, minus (0.037)
+     - 0.176 (0.191)
+     - 0.607 (0.613)
+     - 0.032, minus (0.037)
      - 60.22
-     - 0.032
+     - 0.045
    * - plus sign
-     - 3.880 (3.685)
-     - 1.366 (1.317)
-     - 0.067, plus (0.072)
+     - 3.939 (3.685)
+     - 1.374 (1.317)
+     - 0.049, plus (0.072)
      - 19.89
-     - 0.041
+     - 0.023
 
-Every kernel ended inside the 0.05% target after 7 calibration runs.
+Every kernel ended inside the 0.05% target after 8 calibration runs.
 
 Static error and the core's current density
 -------------------------------------------
@@ -641,11 +643,61 @@ The row with N3 redrawn as stacks
 
 The stacks change (Layout report) redraws the engine's N3 group as a pair of rows on one gate bar with short end dummies; the record's sizes and netlist are unchanged. On the .ci/run on 4fe65d0 (extracted row) kernel 1 gave 39.14 dB, 39.60 dB and 33.87 dB at tt, ss_hot and ff_cold, the same to 0.01 dB as on 8dd2513, the current per pixel 405.1 nA, 409.1 nA and 402.3 nA, and kernel 1 settled in 15.22 us at ss_hot (15.39 us before). The new extraction deals the fixed mismatch seeds afresh: 9, 11 and 5 of 30 samples reached 20 dB (medians 17.79 dB, 18.70 dB and 17.07 dB), against 5, 7 and 3 on 3822b29, and 9, 9 and 10 samples drew more than 450 nA per pixel, at most 547.1 nA at ff_cold. Those moves come from the draw, not the design, which is the spread between draws that the Sizing study describes. The figures of the sections above were not run again on this change.
 
+The row with the new servos
+---------------------------
+
+The servos without standing current, the replicas at K = 4 and the PMOS arrays at 4/8 um (Bias block) change gabor_bias only. The row was calibrated again at tt (table above) and run through ``signoff run signoff/gabor_row.toml`` on d864217, on the extracted row. The crossings were run with ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low,ss_cold_low`` on the extracted row of d864217.
+
+.. list-table:: Kernel SNR (dB) with the new servos, limit 24 dB
+   :header-rows: 1
+
+   * - Kernel
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -20 C, 1.08 V
+     - ff, 85 C, 1.08 V
+   * - 1
+     - 38.96
+     - 39.40
+     - 34.08
+     - 27.52
+     - 28.43
+   * - 2
+     - 39.38
+     - 39.49
+     - 36.00
+     - 30.88
+     - 35.93
+   * - 3
+     - 43.13
+     - 41.90
+     - 41.80
+     - 35.47
+     - 29.13
+   * - 4
+     - 39.68
+     - 35.67
+     - 39.73
+     - 39.42
+     - 20.06
+   * - plus sign
+     - 39.22
+     - 37.38
+     - 37.25
+     - 31.62
+     - 26.18
+
+The kernels testbench at ss_hot ran out of the command's 30 minutes in that run, on a machine loaded with other runs, and was run again alone with ``signoff sim signoff/gabor_row.toml kernels --corner ss_hot`` on d864217 (its column above). The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). Kernel 1 settles in 13.48 us, 15.51 us and 11.51 us, and every kernel within 16.06 us. The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
+
+Kernel 4 at ff, 85 C, 1.08 V falls from 28.48 dB (on 45741de) to 20.06 dB, below the 24 dB of the stretch row kernel4_snr. There I1_REF and I3_REF of kernel 4 are below what their replicas carry at a V_GS of zero: the v1 and v3 diode strings carry 0.012 nA and 0.002 nA with the lines 0.22 mV and 0.14 mV above vs (``benches/corner_study.py ratios`` on the schematic engine operating point at kernel 4 there, d864217), so M1 and M3 carry more than their references (Bias block). The landed servo's NMOS mirror could pull a line below vs. The miss stands on the open list.
+
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 33.87 dB (ff_cold) and 409.1 nA (ss_hot), with 9.87 dB and 40.9 nA of margin, and kernel 1 settles in 15.39 us at ss_hot (a ``signoff run`` on 8dd2513, the self-cascoded NMOS mirrors). The median row is not: 5, 7 and 3 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 15.75 dB, 16.85 dB and 15.09 dB), and 4, 4 and 5 samples draw more than 450 nA per pixel, at most 530.9 nA at ff_cold (the same run; 5, 6 and 6 of 30 with medians of 17.33 dB, 18.02 dB and 16.38 dB, and at most 616.0 nA, on the record before, in the .ci/run on f7f6ea1). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, The median row on the extracted row).
-- At the crossings (``signoff sim signoff/crossings.toml kernels --corner ff_hot_low`` and ``--corner ss_cold_low`` on 8dd2513, extracted row) every kernel row is met. At ff, 85 C, 1.08 V the row draws 447.8 nA per pixel, within the 450 nA of pixel_current (488.6 nA before the NMOS mirrors were self-cascoded, on 45741de), with kernel 1 at 30.31 dB, but kernel 1's static outputs still sit 22.5% above the model against the 10% that the mirrors issue asks (36.8% before). There each NMOS diode's own top device leaves saturation and the N1 and N3 copies carry about 3.8% too much (Engine operating point, The self-cascoded mirrors). At ss, -20 C, 1.08 V the row draws 388.7 nA per pixel with kernel 1 at 27.47 dB and its static outputs 1.2% from the model. The static miss stands on the open list.
-- M3 against its reference (0.74% to 0.94% off at the three corners, ``make engine-op`` on 8dd2513) misses the 0.5% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). NB is now within 1% of IB_REF at the three corners (Engine operating point, The self-cascoded mirrors). The calibration removes the part that does not move between corners.
-- The plus-sign case draws 427.6 nA to 434.3 nA per pixel at the three corners and 468.8 nA at ff, 85 C, 1.08 V (on 8dd2513; 424.5 nA to 431.5 nA and 474.9 nA on 45741de). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 34.08 dB (ff_cold) and 403.0 nA (ss_hot), with 10.08 dB and 47.0 nA of margin, and kernel 1 settles in 15.51 us at ss_hot (the ``signoff run`` on d864217, with the ss_hot kernels run again alone; The row with the new servos). The median row is not: 9, 13 and 9 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 18.07 dB, 19.30 dB and 17.53 dB), and 1, 0 and 2 samples draw more than 450 nA per pixel, at most 461.2 nA at ff_cold (the same run; 9, 11 and 5 of 30 and at most 547.1 nA with the landed servo, in the .ci/run on 4fe65d0). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, gabor_bias's row-common errors).
+- At the crossings (``signoff sim signoff/crossings.toml kernels --corner ff_hot_low,ss_cold_low`` on d864217, extracted row) every kernel row is met except kernel 4 at ff, 85 C, 1.08 V, 20.06 dB against 24 dB, where the v1 and v3 lines stop at vs (The row with the new servos). There the row draws 433.7 nA per pixel with kernel 1 at 28.43 dB, but kernel 1's static outputs sit 18.7% from the model against the 10% that the mirrors issue asks (22.5% on 8dd2513, 36.8% before the NMOS mirrors were self-cascoded): each NMOS diode's own top device leaves saturation there and the N1 and N3 copies carry about 3.8% too much (Engine operating point, The self-cascoded mirrors). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel with kernel 1 at 27.52 dB and its static outputs 0.9% from the model. Both misses stand on the open list.
+- Each core line's servo holds 1 dB of peaking on the extracted row at every kernel at the three corners and at ss, -20 C, 1.08 V, but not at ff, 85 C, 1.08 V, where v3 peaks by 3.65 dB for kernel 4 and 6.89 dB for the plus-sign case, the lines that stop at vs (``make loop`` on d864217; 0.14 dB and 1.96 dB on the schematic row). The miss stands on the open list.
+- The core devices against their references (1.13% to 1.63% off at the three corners, M1 low and M3 high, ``make engine-op`` on d864217; 0.74% to 0.94% with the landed servo on 8dd2513) miss the 0.5% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners; with the ff models M1's ratio moves by 0.78 percentage points between 27 C and 85 C (Sizing study, Core ratios and temperature).
+- The plus-sign case draws 423.6 nA to 425.3 nA per pixel at the three corners and 443.0 nA at ff, 85 C, 1.08 V (on d864217; 427.6 nA to 434.3 nA and 468.8 nA on 8dd2513). The pixel_current row judges kernels 1 to 4 only, so this is printed but not judged.
 - The settling fallback of the testbench is fragile on a row that latches (Kernels testbench, step 3). It lost the planted fault m1_missized at tt and ff_cold when the sign switch was resized, and a third run with Gear's rule and node shunts brought it back. A row whose three settling runs all collapse gives no value, and sign-off then counts a crash, not a catch.

@@ -86,7 +86,7 @@ The model and the drawing agree exactly, because they run the same placement. Th
 Densities
 ---------
 
-.. list-table:: Boxes and gate fractions (``make views`` on 4fe65d0; gate areas are the records' sums of W L)
+.. list-table:: Boxes and gate fractions (``make views`` on 4fe65d0, gabor_bias on d864217; gate areas are the records' sums of W L)
    :header-rows: 1
 
    * - Cell
@@ -97,9 +97,9 @@ Densities
      - 57.5 x 32.5
      - 1868.8
      - 256.9 um2 (13.7%)
-   * - gabor_bias
-     - 138.0 x 76.5
-     - 10557.0
+   * - gabor_bias, with the servos and PMOS arrays of c147d26 (unchanged on d864217)
+     - 323.0 x 100.5
+     - 32461.5
      -
    * - gabor_engine_dense, dense test sizing of the study's shapes
      - 58.0 x 48.5
@@ -107,6 +107,33 @@ Densities
      - 754.4 um2 (26.8%)
 
 All three cells, and the row built of the first two, are clean in DRC, LVS, PEX and LEF in sign-off (``signoff run signoff/gabor_row.toml --only drc,lvs,pex,lef`` on the work tree of 4fe65d0, and the .ci/run on it).
+
+gabor_bias with its new servos
+------------------------------
+
+The servos without standing current and the replicas at K = 4 (Kernels report, Bias block) take gabor_bias from 132 to 251 devices. Each core line's replica is 16 units in four strings of four, drawn as two rows per line in which one string runs down and the next up, so their ends meet in the middle and the diode string lies between the cascoded ones. The PMOS diode array at the pin and its copy are drawn interleaved, A B B A over two rows, so the two arrays share one centroid. Every row carries a dummy of its end device at each end.
+
+.. list-table:: gabor_bias and the row (``make views``; sign-off as below)
+   :header-rows: 1
+
+   * - Drawing
+     - gabor_bias (um)
+     - gabor_bias (um2)
+     - Row (um)
+   * - landed servo, replicas of 2 x 2 units (4fe65d0)
+     - 138.0 x 76.5
+     - 10557.0
+     - 1062.0 x 76.5
+   * - new servos, replicas and PMOS arrays of 16 units (9c274d3)
+     - 190.0 x 92.5
+     - 17575.0
+     - 1114.0 x 92.5
+   * - the same with the PMOS arrays' units at 4/8 um (c147d26)
+     - 323.0 x 100.5
+     - 32461.5
+     - 1247.0 x 100.5
+
+The PMOS arrays' larger units were needed to bring gabor_bias's share of kernel 1's error energy under 0.0010 at ff_cold (Sizing study, gabor_bias's row-common errors). They double every PMOS row of the block in length, which sets its width. Sign-off (``signoff run signoff/gabor_row.toml --only drc,lvs,pex,lef``) finds gabor_bias clean in DRC, with 251 devices and 15 ports matched in LVS and a true LEF, on 5109402 (1694 fF of extracted wiring) and on c147d26, and the row clean with 1003 devices and 40 ports matched (7121 fF of wiring on 5109402). The whole ``signoff run signoff/gabor_row.toml`` on d864217, the design of the Sizing study's gabor_bias's row-common errors, passed DRC, LVS, PEX and LEF again; netgen matched gabor_bias uniquely with 262 devices and 193 nets in its count, and the row with 1039 devices and 722 nets.
 
 The record's engine redrawn
 ---------------------------

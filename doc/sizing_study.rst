@@ -174,6 +174,10 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
      - 15.75 / 16.85 / 15.09
      - 0.17 (5 of 30) / 0.23 (7) / 0.10 (3)
      - 17.65 / 18.97 / 16.19
+   * - gabor_bias's servos without standing current, replicas and PMOS arrays of 16 units (``signoff run`` on d864217)
+     - 18.07 / 19.30 / 17.53
+     - 0.30 (9 of 30) / 0.43 (13) / 0.30 (9)
+     - 16.73 / 18.16 / 15.36
 
 The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. The sign switch's resizing (45741de) changed the netlist and so dealt the fixed seeds afresh: the same sizing then gave 5, 6 and 6 of 30 samples at 20 dB or more, and the model with the width and length terms lies within 0.84 dB of the testbench at every corner (the last row). No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
 
@@ -204,6 +208,228 @@ The mismatch testbench also prints each sample's supply current per pixel at the
      - 315.8, 421.7, 379.3, 287.7, 324.2, 364.7, 378.9, 373.8, 458.6, 511.0
 
 The current model's 400 nA bound at ss_hot leaves no room for this spread.
+
+gabor_bias's row-common errors
+------------------------------
+
+Every device of gabor_bias sets all 16 pixels at once, so its errors do not average over the row. The plan bounds its share of kernel 1's error energy at 0.0010 at tt, ss_hot and ff_cold (Topkern architecture, section Sizing study, the row-common errors row of the constraint table). This section gives the share before and after the new servos, how it is computed, the group split that cross-checks it, and the model's terms for it.
+
+Before
+~~~~~~
+
+The fifth review split the mismatch testbench's error by device group on the schematic row at tt (kernel 1, seeds 1 to 30, mismatch on one group at a time, ``benches/mismatch_groups.py`` with finer gabor_bias groups, on 94ccfd9). The whole row carried 0.0221 of the kernel's energy (standard error 0.0037, median 18.80 dB) and gabor_bias 0.0097. Its servo NMOS mirrors alone gave 0.0109 (standard error 0.0024), the core replicas 0.0017, the replicas' PMOS mirrors 0.0010, and the servo copies into the pins and the servo pull-up copies 0.0007 each. The model gave gabor_bias 0.0033 and had no servo term (Design review, finding 43). The computed share below was not run on that design: its tool came with the new servos.
+
+The new servos
+~~~~~~~~~~~~~~
+
+Each core line's servo now puts no standing current into its pin (Kernels report, Bias block): the pin is the drain of a cascoded PMOS diode array, a copy of that array feeds the replica's cascode, and a common-gate stage closes the replica's fourth string as the line's diode. What is left of gabor_bias's error on a line is the mismatch of the 16 replica units and of the two PMOS arrays. Three designs were run through ``make bias-share``, each a recorded attempt at the bound:
+
+.. list-table:: gabor_bias's computed share of kernel 1's energy (``make bias-share``, 200 seeds of gabor_bias alone), bound 0.0010
+   :header-rows: 1
+
+   * - Design (commit of the run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - new servos, replicas and PMOS arrays of 16 units of the engine's units (5109402, which draws and netlists what 9c274d3 does)
+     - 7.99e-4
+     - 5.71e-4
+     - 1.050e-3, missed
+   * - the PMOS arrays' units at 4/8 um, twice PR's width and length, on 9c274d3's calibration (c147d26)
+     - 5.84e-4
+     - 3.79e-4
+     - 7.03e-4
+   * - the same, calibrated again at tt (d864217, the design of this issue)
+     - 5.27e-4 (standard error 4.2e-5)
+     - 3.77e-4 (3.0e-5)
+     - 7.08e-4 (5.6e-5)
+
+On d864217 the largest term is v2's at each corner. At tt kernels 2, 3 and 4 give 1.18e-4 (standard error 8.9e-6), 7.31e-5 (5.7e-6) and 6.26e-5 (6.2e-6).
+
+The computed share
+~~~~~~~~~~~~~~~~~~
+
+``topkern.bias_share`` runs 200 seeds of gabor_bias alone (``benches/bias_alone.sp``), with each line loaded as the row loads it, and takes each row-wide quantity's variance over them: the four core lines, vb, vc, vcp and vs. It takes the kernel's energy sensitivity to each quantity from nominal DC runs of the row with each line stepped by 1 mV either way (and the four core lines together by 5 mV), and sums sensitivity times variance. The core replicas all sit on vs, so the lines follow vs over the seeds (1.12 V of line per volt of vs at tt); each line's term is taken after the part that follows vs is removed, vs's term carries that part, and the remainders' correlations are a term of their own.
+
+.. list-table:: Kernel 1's share by row-wide quantity at tt (``make bias-share`` on d864217)
+   :header-rows: 1
+
+   * - Quantity
+     - Own sigma over 200 seeds (mV)
+     - Sensitivity (1/V2)
+     - Share
+   * - vr
+     - 0.249
+     - 650
+     - 4.02e-5
+   * - v1
+     - 0.187
+     - 2964
+     - 1.031e-4
+   * - v2
+     - 0.299
+     - 2926
+     - 2.618e-4
+   * - v3
+     - 0.354
+     - 611
+     - 7.65e-5
+   * - vs, with the part of the lines that follows it
+     - 9.89
+     -
+     - 1.60e-5
+   * - vb, vc and vcp together
+     -
+     -
+     - 1.3e-6
+   * - correlations of the remainders
+     -
+     -
+     - 2.76e-5
+   * - sum
+     -
+     -
+     - 5.27e-4
+
+``make bias-share-cross`` checks the sensitivities against a second simulation at tt. It shifted the threshold of XG2A1S3, the device of v2's replica whose threshold sigma moves the kernel most, by 3.270 mV (three sigmas) in copies of the netlists: v2 moved by 0.2187 mV in the row against 0.2184 mV in gabor_bias alone (a ratio of 1.001), the kernel's error energy rose by 1.965e-4 of its energy against 2.032e-4 from the sensitivities (0.967), and the kernel's change had 0.958 of the energy the sensitivities give, all within the 20% bound and with the sign. The first five seeds' line shifts, driven into the row, gave energies within about 11% of the sensitivities' sums.
+
+The split after
+~~~~~~~~~~~~~~~
+
+``make mismatch-groups`` on d864217 ran kernel 1 on the schematic row for seeds 1 to 30 at each corner with its own mismatch library, temperature and supply, with mismatch on one group at a time. The table gives each group's mean error energy against the mismatch-free run over the kernel's energy, with its standard error in brackets.
+
+.. list-table:: Mean error energy by group, seeds 1 to 30 (``make mismatch-groups`` on d864217)
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_hot
+     - ff_cold
+   * - whole row
+     - 0.0154 (0.0018), median 18.05 dB
+     - 0.0127 (0.0016), median 19.20 dB
+     - 0.0176 (0.0021), median 17.62 dB
+   * - gabor_bias
+     - 0.00060 (0.00011)
+     - 0.00043 (0.00008)
+     - 0.00081 (0.00016)
+   * - core replicas (68 devices)
+     - 0.00034 (0.00007)
+     - 0.00024 (0.00005)
+     - 0.00044 (0.00010)
+   * - replica PMOS arrays (136 devices)
+     - 0.00010 (0.00004)
+     - 0.00007 (0.00003)
+     - 0.00012 (0.00005)
+   * - common-gate stages (4 devices)
+     - below 0.00001
+     - below 0.00001
+     - below 0.00001
+   * - NB servo and replica, V(S) reference, cascode lines (43 devices)
+     - 0.00002
+     - 0.00001
+     - 0.00004 (0.00001)
+   * - computed share (``make bias-share``)
+     - 0.00053
+     - 0.00038
+     - 0.00071
+
+Each computed share lies within one standard error of the split at every corner, inside the two that the plan allows. At tt the engine's groups give N1 0.0044 (0.0006), P1 0.0044 (0.0009), the core 0.0024 (0.0004), P3 0.0012 (0.0002), P2 and the output copy 0.0006 each, N3 0.0004 and the cascodes 0.0001.
+
+Before the servos changed, the review's split on 94ccfd9 gave gabor_bias 0.0097 and the whole row 0.0221 (standard error 0.0037, median 18.80 dB) at tt. With the new servos and the PMOS arrays still at PR's unit, ``make mismatch-groups`` on 5109402 gave gabor_bias 0.00088, 0.00064 and 0.00116 and the whole row 0.0156, 0.0128 and 0.0179 at tt, ss_hot and ff_cold. gabor_bias's own error fell sixteenfold at tt. The whole row's fall at tt, 0.0067, is 1.6 times the two runs' combined standard error, so on its own it does not show the row to have improved by that much.
+
+The model
+~~~~~~~~~
+
+``topkern.mismatch`` carries each servo's error as an absolute error of its reference current, the servo mirror's gain sigma and its copies' sigmas times their standing currents, and each replica chain on gabor_bias's 16 units (``tests/test_mismatch.py`` holds the servo term against a hand calculation at one point). The new servos put no standing current into the pins, so that term is zero for them, and gabor_bias's model share is its replica chains. ``python -m topkern.mismatch --compare`` puts each quantity's model term beside its computed share and judges it within 30% where either reaches 5e-5 (d864217):
+
+.. list-table:: The model's gabor_bias terms over the computed share (``make bias-share`` and ``--compare`` on d864217), bound 30% at tt
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vr
+     - 1.148
+     - 1.094
+     - 1.282
+   * - v1
+     - 1.184
+     - 1.150
+     - 1.274
+   * - v2
+     - 1.085
+     - 1.072
+     - 1.152
+   * - v3
+     - 1.033
+     - 1.001
+     - 1.127
+
+vr's terms lie below 5e-5 at tt and are not judged there; every judged term at tt is within 18.4% of its computed share (v1). At tt the model's total for gabor_bias is 5.31e-4 against a computed 4.99e-4 over the eight quantities (the correlations' 2.8e-5 aside). The model takes each corner's temperature but not its supply. N1's model share at tt is 0.0091 against 0.0044 (standard error 0.0006) in the split on d864217, twice the split as before (0.0045 in the review's split); the median-row issue mends it.
+
+The median row
+~~~~~~~~~~~~~~
+
+The fixed seeds of sign-off (``signoff run signoff/gabor_row.toml`` on d864217, extracted row) give 9, 13 and 9 of 30 samples at 20 dB or more at tt, ss_hot and ff_cold, with medians of 18.07 dB, 19.30 dB and 17.53 dB, against 9, 11 and 5 of 30 (17.79 dB, 18.70 dB and 17.07 dB) with the landed servo (the .ci/run on 4fe65d0). A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 2`` on d864217, samples 70001 to 70030), gives 9, 12 and 10 of 30 (medians 18.07 dB, 19.11 dB and 17.16 dB). The median row needs 16 of 30 and stays open for the median-row issue. The new extraction deals the fixed seeds afresh, so the move against 4fe65d0 is a different draw as well as a different circuit; the split above measures what the servos changed. The model (``topkern study --samples 30`` on d864217) gives medians of 16.73 dB, 18.16 dB and 15.36 dB, 1.1 dB to 2.2 dB below the testbench (table in The median row on the extracted row). gabor_bias no longer carries most of the error: at tt N1 and P1 carry 0.0044 each of the whole row's 0.0154 and the core 0.0024.
+
+The samples' current per pixel runs from 379.4 nA to 453.4 nA at tt, 384.5 nA to 446.2 nA at ss_hot and 375.1 nA to 461.2 nA at ff_cold on the fixed seeds, with 1, 0 and 2 samples above 450 nA (9, 9 and 10, at most 547.1 nA, on 4fe65d0). Seed 7 gives 329.4 nA to 496.9 nA, with 5, 3 and 5 samples above 450 nA, so the fixed seeds' narrower spread is partly their draw.
+
+Core ratios and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new servos must keep each core ratio within 0.5% of its tt value between 27 C and 85 C. The four ``signoff sim`` runs of the core-ratio part of ``benches/corner_table.sh`` (the engine operating-point testbench on the schematic at -20 C, 27 C and 85 C with the tt, ss and ff models at the supplies of tt, ss_hot and ff_cold, and ff at 85 C and 1.08 V), each split by ``benches/corner_study.py ratios``, were run on d864217 without the rest of that script. The ratio errors below are each core device's current against MR's over the reference ratio, at kernel 1's uniform input with the ideal references.
+
+.. list-table:: Core ratio errors (%) on d864217, schematic
+   :header-rows: 1
+
+   * - Condition
+     - M1
+     - M2
+     - M3
+   * - tt, -20 C, 1.2 V
+     - -1.20
+     - +0.57
+     - +0.75
+   * - tt, 27 C, 1.2 V
+     - -1.39
+     - +0.74
+     - +1.09
+   * - tt, 85 C, 1.2 V
+     - -1.36
+     - +0.73
+     - +1.18
+   * - ss, -20 C, 1.08 V
+     - -1.22
+     - +0.54
+     - +0.64
+   * - ss, 27 C, 1.08 V
+     - -1.44
+     - +0.73
+     - +1.00
+   * - ss, 85 C, 1.08 V (ss_hot)
+     - -1.63
+     - +0.90
+     - +1.39
+   * - ff, -20 C, 1.32 V (ff_cold)
+     - -1.10
+     - +0.55
+     - +0.75
+   * - ff, 27 C, 1.32 V
+     - -1.13
+     - +0.64
+     - +0.98
+   * - ff, 85 C, 1.32 V
+     - -1.91
+     - +0.71
+     - +1.09
+   * - ff, 85 C, 1.08 V
+     - -2.27
+     - +0.89
+     - +1.37
+
+Between 27 C and 85 C the ratios move by +0.03, -0.01 and +0.09 percentage points at tt and by -0.19, +0.18 and +0.39 with the ss models, within the 0.5%. With the ff models at 1.32 V, M1's moves by -0.78 and misses it (M2 +0.06, M3 +0.11): MR's own current rises against its replica's from +1.06% at 27 C to +2.09% at 85 C there, more than M1's does. The landed design's first sizing moved by +0.71, -0.62 and -1.32 at tt and +2.37, -2.83 and -6.23 with the ff models (section Core ratios against their replicas, on 581c058). Between 27 C and -20 C no ratio moves by more than 0.37. The part of each error that does not move (M1 about -1.4%, M3 about +1.1% at tt) is what the calibration at tt takes out. The ff miss stands on the open list.
 
 Systematic error and temperature
 --------------------------------

@@ -21,8 +21,8 @@ The first `make` creates a virtual environment in `.venv` with numpy, scipy, kla
 | Cell | State |
 |---|---|
 | gabor_engine | drawn from the sizing study's record (which holds the first rule's sizes) as matched arrays, N3's stacks in two rows on one gate bar, 57.5 um x 32.5 um, clean in DRC and LVS |
-| gabor_bias | servo-driven replicas of the core paths, 138.0 um x 76.5 um, clean in DRC and LVS |
-| gabor_row16 | 16 engines and one gabor_bias laid out as one 1062.0 um x 76.5 um block, wired in Metal4 and Metal5, clean in DRC and LVS, extracted |
+| gabor_bias | servo-driven replicas of the core paths (16 units each, common-gate servos with no standing current in the reference pins), 323.00 um x 100.50 um, clean in DRC and LVS |
+| gabor_row16 | 16 engines and one gabor_bias laid out as one 1247.00 um x 100.50 um block, wired in Metal4 and Metal5, clean in DRC and LVS, extracted |
 | gabor_engine_dense | the engine drawn from the dense test sizing (`tests/cases/dense_engine.toml`: the study's shapes, NMOS mirrors as stacks at W/L 0.015, 754.4 um2 of gate), 58.0 um x 48.5 um, clean in DRC and LVS; it misses the 1900 um2 it aims for |
 
 `make refresh` writes the committed netlists and LEFs after a change to a description or a sizing record. Sign-off compares them with the ones that CI builds, so a stale view fails.
@@ -52,6 +52,14 @@ The Layout report (`doc/layout.rst`) explains how matched groups become arrays t
 `make bias-share` computes gabor_bias's row-common share of the kernel's energy at tt, ss_hot and ff_cold for kernel 1 and at tt for kernels 2 to 4 (`python -m topkern.bias_share run`, about 15 minutes on 2 cores). The row is cut between gabor_bias and its engines, and nominal sweeps of the cut row give the taps' sensitivity to each line, with the four core lines moved together in a sweep of their own. gabor_bias alone, with the currents the row draws from its lines as fixed loads (`benches/bias_alone.sp`), then runs seeds 1 to 200 of the corner's mismatch library. The share is the lines' covariance over the seeds weighted by the sensitivities. Because the core replicas sit on vs, the core lines follow vs almost exactly, so each line's share in `build/bias_share/CORNER/KERNEL/share.json` is that of its own part after the part that follows vs is removed, and vs carries the common move. The command fails when kernel 1's share exceeds 0.0010 at a corner, and names the largest quantity. `python -m topkern.mismatch --compare` reads the same files.
 
 `make bias-share-cross` checks the share at tt for kernel 1 against a second simulation. It shifts the threshold of every device of the servo and replica of the line with the largest share in gabor_bias alone, picks the one whose threshold sigma moves the kernel most, and shifts it by three sigmas in copies of the netlists. The line's move in the row and the kernel's change must agree with gabor_bias alone's line shifts through the sensitivities within 20%, with the sign. It also drives the first five seeds' line shifts into the row and prints their energies against the sensitivities.
+
+## Servo loops
+
+The loop testbench (`benches/loop.sp`, run by `python -m topkern.loop_run`) drives each core line's reference pin of the row with an ac source at the kernel's background and reports each line's closed-loop peaking and -3 dB frequency. Sign-off runs it on the extracted row at tt, ss_hot and ff_cold for kernel 1, and the project's row servo_peaking holds every line at 1 dB or less. `make loop` runs it outside CI at the three corners and both crossings for every calibrated kernel and the plus-sign case (add `LOOP_ROW=--schematic` for the schematic row, about 7 minutes on 2 cores). It prints every run's figures and the largest peaking, and fails when a run breaks or gives no figures. `benches/loop_step.py RUN` steps one reference of a loop run's row by a small fraction and compares the overshoot with what the peaking gives through the second-order relation. `benches/loop_powerup.py RUN FOLDER --method gear` ramps the supply and the references of a schematic loop run and prints when each core line comes within 1% of its final value.
+
+## Mismatch by device group
+
+`make mismatch-groups` runs kernel 1 on the schematic row for seeds 1 to 30 at tt, ss_hot and ff_cold, each with its corner's mismatch library, temperature and supply, with mismatch on one device group at a time (the engine's groups, gabor_bias whole and gabor_bias's finer groups), and prints each group's mean error energy against the mismatch-free run with its standard error (`benches/mismatch_groups.py`, about 50 minutes on 2 cores). It fails when a run breaks, a tap line is missing, garbled or doubled, or a group matches no device.
 
 ## Open items
 
