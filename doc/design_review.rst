@@ -579,7 +579,7 @@ larger devices.
        the replicas and their PMOS arrays are 16 units each, the PMOS units
        at twice PR's width and length. The model carries a servo term,
        which is zero for this form.
-     - the computed share (``make bias-share``), 5.27e-4, 3.77e-4 and 7.08e-4 of kernel 1's energy at tt, ss_hot and ff_cold on d864217 against 0.0010; the model's servo
+     - the computed share (``make bias-share``), 5.27e-4, 3.77e-4 and 7.08e-4 of kernel 1's energy at tt, ss_hot and ff_cold on d864217 against 0.0010 (1.06e-2, 7.80e-3 and 1.38e-2 on the netlists of 94ccfd9, Sizing study, gabor_bias's row-common errors); the model's servo
        term against a hand calculation (``tests/test_mismatch.py``)
    * - 44
      - A larger servo mirror puts its pole into the line loop's crossover
@@ -593,7 +593,10 @@ larger devices.
      - the loop testbench (``topkern.loop_run``): the servo_peaking row in
        sign-off at the three corners for kernel 1, and ``make loop`` at the
        corners, both crossings and every kernel: 0.00 dB on every line at the three corners and at ss, -20 C, 1.08 V, and at ff, 85 C, 1.08 V v3 misses for kernel 4 (3.65 dB extracted, 0.14 dB schematic) and the plus-sign case (6.89 dB and 1.96 dB), where that line stops at vs (open list); the step
-       cross-check (``benches/loop_step.py``) on the landed servo
+       cross-check (``benches/loop_step.py``): on the landed servo (94ccfd9)
+       25.19% overshoot against 22.86% from v2's 2.27 dB of peaking, and on
+       d864217, with no peaking, v2's rise in 13.23 us against 13.06 us from
+       its -3 dB frequency
    * - 45
      - A 30-seed split cannot resolve a share of 0.0010 or a model within 30%
        (serious).

@@ -321,7 +321,7 @@ vs is held by a flipped follower at the output of a reference made of three weak
 
 Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. A 10/10 um NMOS at tt leaks 0.7 pA with 0.1 V across its gate, 49 pA with 0.3 V and 427 pA with 0.5 V (a lone-device operating point at tt). The core lines therefore carry no capacitor of their own, and the NB comparison node's capacitors have only BQ's V_GS across them.
 
-Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. The start-up issue takes these for the soft start's length. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
+Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). ``benches/loop_step.py`` steps one reference of a loop run's row by a small fraction and compares the line's overshoot, or its rise time where there is no peaking, with what the ac figures give through a second-order response. For v2 of kernel 1 at tt on the extracted row of d864217 the rise took 13.23 us against 13.06 us from its 26.3 kHz (+1.3%), with 0.02% overshoot. On the landed servo (94ccfd9) v2 peaked by 2.27 dB and overshot by 25.19% against the 22.86% that the peaking gives, and vr by 18.43% against 17.87% (1.48 dB). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. The start-up issue takes these for the soft start's length. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
 
 The block has 251 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie. Sign-off finds it clean in DRC, LVS, PEX and LEF at 323.00 um x 100.50 um (Layout report).
 
@@ -404,7 +404,7 @@ Kernels testbench
 The kernels testbench measures the row with the calibrated set. Sign-off runs it as the command ``python -m topkern.kernels_run`` at each corner, which runs two decks per kernel in the sign-off folder:
 
 1. ``benches/kernels_pilot.sp``, one engine with gabor_bias at the row's background (input 10 nA plus the neighbours' net pull, neighbour links held at the engine's own summing node). Its operating point gives the start values. The extracted row holds only gabor_row16, so the pilot then takes the schematic netlists of gabor_engine and gabor_bias; it only gives start values, and every figure comes from the row itself. The pilot always runs on the nominal models of the corner (see Mismatch testbench).
-2. ``benches/kernels.sp`` with the row of ``benches/kernels_row.inc``, the row with every engine node started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. On the extracted row a net of engine n is named xen_net (xe3_n1), and a net that extraction left unnamed gets no start value. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3). ngspice tries Newton, gmin stepping and source stepping within its own iteration and step counts, with its transient fallback turned off (``optran 1 1 1 0 1u 0``).
+2. ``benches/kernels.sp`` with the row of ``benches/kernels_row.inc``, the row with every engine node, the bias block's lines and the five reference pins started at the pilot's value and each summing node moved by n U_T ln(IPE(n)/IPE(8)) from the model. On the extracted row a net of engine n is named xen_net (xe3_n1), and a net that extraction left unnamed gets no start value. One DC sweep of a control voltage t takes the row from the 10 nA background (t = 1) to 15 nA into pixel 8 (t = 2) and then to 15 nA into every pixel (t = 3). ngspice tries Newton, gmin stepping and source stepping within its own iteration and step counts, with its transient fallback turned off (``optran 1 1 1 0 1u 0``).
 3. Only where that sweep fails: a settling run of the row at the background for 400 us from the same start values, whose end state gives new start values for the same sweep. The runs are tried in turn until one reaches 400 us: ``tran 0.5u 400u uic`` and ``tran 1u 400u uic`` with the trapezoidal rule, then ``tran 0.5u 400u uic`` with Gear's rule and ``rshunt=1e10`` (10 Gohm from every node to ground). The sweep from the settled state runs without the shunts. A row that fails every way fails the run.
 
 The third step exists for rows that have left the intended state, such as the planted fault m1_missized (below). There the sweep found no DC state near the model's start values, and ngspice's own transient fallback had run for more than 10 minutes on the plus-sign case before it failed, which is why it is off. The settling runs are fragile on a row that latches: on that fault's plus-sign case at tt the step of 1 us collapsed after 0.4 us and the step of 0.5 us reached 400 us, and at ff_cold the step of 0.5 us collapsed after 1.8 us (trial decks run by hand, not kept; 1 us was not tried at ff_cold). Once the sign switch was resized (45741de), both trapezoidal runs collapsed at tt and at ff_cold, after about 34 us, where the latching row drives the summing node s3 towards the supply, so the fault gave no figure and sign-off failed it (``.ci/run`` on feebe81). Gear's rule alone carried the tt run to 400 us but collapsed at ff_cold at the same point. With the 10 Gohm shunts added it reached 400 us at both, and m1_missized then gave kernel 1 8.88 dB at tt and 9.45 dB at ff_cold (``signoff sim signoff/gabor_row.toml kernels`` on a copy with the fault's patch applied, outside sign-off).
@@ -688,7 +688,7 @@ The servos without standing current, the replicas at K = 4 and the PMOS arrays a
      - 31.62
      - 26.18
 
-The kernels testbench at ss_hot ran out of the command's 30 minutes in that run, on a machine loaded with other runs, and was run again alone with ``signoff sim signoff/gabor_row.toml kernels --corner ss_hot`` on d864217 (its column above). The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). Kernel 1 settles in 13.48 us, 15.51 us and 11.51 us, and every kernel within 16.06 us. The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
+The kernels testbench at ss_hot ran out of the command's 30 minutes in that run, on a machine loaded with other runs, and was run again alone with ``signoff sim signoff/gabor_row.toml kernels --corner ss_hot`` on d864217 (its column above). Every run of the extracted row at ss_hot had fallen back to gmin stepping, because the five reference pins started at 0 V while the rest of the row started at the pilot's values; at tt and ff_cold Newton found the state anyway. The runners now start the pins at the pilot's values too. In a copy of the deck of mismatch sample 5 at ss_hot (the .ci/run on 52928a3) that took the run from 117 s to 15 s without gmin stepping, with every output the same to 2e-5 of its value, and starting no node at all gave the same outputs in 31 s. The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). Kernel 1 settles in 13.48 us, 15.51 us and 11.51 us, and every kernel within 16.06 us. The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
 
 Kernel 4 at ff, 85 C, 1.08 V falls from 28.48 dB (on 45741de) to 20.06 dB, below the 24 dB of the stretch row kernel4_snr. There I1_REF and I3_REF of kernel 4 are below what their replicas carry at a V_GS of zero: the v1 and v3 diode strings carry 0.012 nA and 0.002 nA with the lines 0.22 mV and 0.14 mV above vs (``benches/corner_study.py ratios`` on the schematic engine operating point at kernel 4 there, d864217), so M1 and M3 carry more than their references (Bias block). The landed servo's NMOS mirror could pull a line below vs. The miss stands on the open list.
 

@@ -217,7 +217,7 @@ Every device of gabor_bias sets all 16 pixels at once, so its errors do not aver
 Before
 ~~~~~~
 
-The fifth review split the mismatch testbench's error by device group on the schematic row at tt (kernel 1, seeds 1 to 30, mismatch on one group at a time, ``benches/mismatch_groups.py`` with finer gabor_bias groups, on 94ccfd9). The whole row carried 0.0221 of the kernel's energy (standard error 0.0037, median 18.80 dB) and gabor_bias 0.0097. Its servo NMOS mirrors alone gave 0.0109 (standard error 0.0024), the core replicas 0.0017, the replicas' PMOS mirrors 0.0010, and the servo copies into the pins and the servo pull-up copies 0.0007 each. The model gave gabor_bias 0.0033 and had no servo term (Design review, finding 43). The computed share below was not run on that design: its tool came with the new servos.
+The fifth review split the mismatch testbench's error by device group on the schematic row at tt (kernel 1, seeds 1 to 30, mismatch on one group at a time, ``benches/mismatch_groups.py`` with finer gabor_bias groups, on 94ccfd9). The whole row carried 0.0221 of the kernel's energy (standard error 0.0037, median 18.80 dB) and gabor_bias 0.0097. Its servo NMOS mirrors alone gave 0.0109 (standard error 0.0024), the core replicas 0.0017, the replicas' PMOS mirrors 0.0010, and the servo copies into the pins and the servo pull-up copies 0.0007 each. The model gave gabor_bias 0.0033 and had no servo term (Design review, finding 43). The computed share of the next section, run afterwards on that design's committed netlists and calibration (``python -m topkern.bias_share run`` on 52928a3 with ``--cells`` and ``--calibration`` of 94ccfd9, 200 seeds), gives 1.061e-2 (standard error 1.07e-3), 7.80e-3 (7.7e-4) and 1.381e-2 (1.43e-3) at tt, ss_hot and ff_cold, ten to fourteen times the bound, v2 the largest term each time. The split at the other two corners, run afterwards on the same netlists and calibration (``benches/mismatch_groups.py --corner ss_hot`` and ``--corner ff_cold`` with ``--cells`` and ``--calibration`` of 94ccfd9, on 52928a3, seeds 1 to 30), gives gabor_bias 0.0072 (standard error 0.0017) and 0.0121 (0.0032), its servo NMOS mirrors alone 0.0080 (0.0019) and 0.0138 (0.0030), and the whole row 0.0174 (0.0030, median 19.93 dB) and 0.0267 (0.0045, median 17.44 dB) at ss_hot and ff_cold. At ss_hot and ff_cold each computed share lies within one standard error of its split; at tt it lies 0.0009 above the review's 0.0097.
 
 The new servos
 ~~~~~~~~~~~~~~

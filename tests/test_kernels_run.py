@@ -17,7 +17,7 @@ from topkern.post import PostError
 KERNEL1 = {"lambda": 0.496, "omega": 0.9, "c": 1.0, "ir_ref_na": 32.74, "i1_ref_na": 63.4754,
            "i2_ref_na": 21.2657, "i3_ref_na": 15.1105, "ib_ref_na": 12.1, "neg3": 1}
 
-NODES = {"s": 0.3, "xe.dr": 0.52, "xe.n1": 0.61, "xb.qr": 0.91, "vr": 0.42, "vs": 0.29}
+NODES = {"s": 0.3, "xe.dr": 0.52, "xe.n1": 0.61, "xb.qr": 0.91, "vr": 0.42, "vs": 0.29, "ib": 0.79, "i3": 0.78}
 
 
 def test_pilot_load_of_kernel_1():
@@ -55,6 +55,10 @@ def test_start_values_of_the_row():
     assert guesses["v(xdut.xb.qr)"] == "0.91000"
     assert guesses["v(xdut.vr)"] == "0.42000"
     assert guesses["v(xdut.vs)"] == "0.29000"
+
+    # Start the reference pins the pilot holds, and only those, at the deck's top level
+    assert guesses["v(ib)"] == "0.79000" and guesses["v(i3)"] == "0.78000"
+    assert not any(pin in guesses for pin in ("v(ir)", "v(i1)", "v(i2)"))
 
     # Move each summing node by the core's slope
     assert float(guesses["v(s8)"]) == pytest.approx(0.3, abs=1e-5)
@@ -172,6 +176,7 @@ def test_start_values_of_an_extracted_row(tmp_path):
     assert guesses["v(xdut.xb_qr)"] == "0.91000"
     assert guesses["v(xdut.vr)"] == "0.42000"
     assert "v(xdut.vs)" not in guesses
+    assert guesses["v(ib)"] == "0.79000"
     assert not any(re.search(r"x(e\d+|b)\.", name) for name in guesses)
     assert float(guesses["v(s8)"]) == pytest.approx(0.3, abs=1e-5)
 

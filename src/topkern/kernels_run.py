@@ -162,6 +162,12 @@ def start_values(nodes, ipe, centre, flat=None):
     for net in ("vr", "v1", "v2", "v3", "vb", "vc", "vcp", "vs"):
         if net in nodes and (flat is None or net in flat):
             guesses.append(f"v(xdut.{net})={nodes[net]:.5f}")
+
+    # Start the reference pins where the lone bias puts them; from 0 V Newton found no state in the
+    # extracted row at ss_hot and every run fell back to gmin stepping, seven times slower
+    for net in ("ir", "i1", "i2", "i3", "ib"):
+        if net in nodes:
+            guesses.append(f"v({net})={nodes[net]:.5f}")
     if "s" not in nodes or not inner:
         raise PostError("the lone engine's operating point lacks the summing node or the engine's nets")
 
