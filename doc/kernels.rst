@@ -646,7 +646,7 @@ The stacks change (Layout report) redraws the engine's N3 group as a pair of row
 The row with the new servos
 ---------------------------
 
-The servos without standing current, the replicas at K = 4 and the PMOS arrays at 4/8 um (Bias block) change gabor_bias only. The row was calibrated again at tt (table above) and run through ``signoff run signoff/gabor_row.toml`` on d864217, on the extracted row. The crossings were run with ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low,ss_cold_low`` on the extracted row of d864217.
+The servos without standing current, the replicas at K = 4 and the PMOS arrays at 4/8 um (Bias block) change gabor_bias only. The row was calibrated again at tt (table above) and run through ``signoff run signoff/gabor_row.toml`` on a3738c7, on the extracted row; a3738c7 runs d864217's design with the row's reference pins started at the pilot's values (below). The crossings were run with ``signoff sim signoff/crossings.toml kernels --corner ff_hot_low,ss_cold_low`` on the extracted row of d864217.
 
 .. list-table:: Kernel SNR (dB) with the new servos, limit 24 dB
    :header-rows: 1
@@ -658,44 +658,44 @@ The servos without standing current, the replicas at K = 4 and the PMOS arrays a
      - ss, -20 C, 1.08 V
      - ff, 85 C, 1.08 V
    * - 1
-     - 38.96
-     - 39.40
-     - 34.08
+     - 38.94
+     - 39.52
+     - 34.09
      - 27.52
      - 28.43
    * - 2
-     - 39.38
-     - 39.49
-     - 36.00
+     - 39.37
+     - 39.56
+     - 36.06
      - 30.88
      - 35.93
    * - 3
-     - 43.13
-     - 41.90
-     - 41.80
+     - 43.15
+     - 41.88
+     - 41.78
      - 35.47
      - 29.13
    * - 4
-     - 39.68
-     - 35.67
-     - 39.73
+     - 39.71
+     - 35.79
+     - 39.76
      - 39.42
      - 20.06
    * - plus sign
      - 39.22
-     - 37.38
-     - 37.25
+     - 37.10
+     - 37.24
      - 31.62
      - 26.18
 
-The kernels testbench at ss_hot ran out of the command's 30 minutes in that run, on a machine loaded with other runs, and was run again alone with ``signoff sim signoff/gabor_row.toml kernels --corner ss_hot`` on d864217 (its column above). Every run of the extracted row at ss_hot had fallen back to gmin stepping, because the five reference pins started at 0 V while the rest of the row started at the pilot's values; at tt and ff_cold Newton found the state anyway. The runners now start the pins at the pilot's values too. In a copy of the deck of mismatch sample 5 at ss_hot (the .ci/run on 52928a3) that took the run from 117 s to 15 s without gmin stepping, with every output the same to 2e-5 of its value, and starting no node at all gave the same outputs in 31 s. The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). Kernel 1 settles in 13.48 us, 15.51 us and 11.51 us, and every kernel within 16.06 us. The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
+A first ``signoff run`` on d864217 failed when its kernels testbench at ss_hot ran out of the command's 30 minutes on a machine loaded with other runs. Every run of the extracted row at ss_hot had fallen back to gmin stepping, because the five reference pins started at 0 V while the rest of the row started at the pilot's values; at tt and ff_cold Newton found the state anyway. The runners now start the pins at the pilot's values too. In a copy of the deck of mismatch sample 5 at ss_hot (the .ci/run on 52928a3) that took the run from 117 s to 15 s without gmin stepping, with every output the same to 2e-5 of its value, and starting no node at all gave the same outputs in 31 s. The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). Kernel 1 settles in 13.42 us, 15.42 us and 11.45 us, and every kernel within 16.14 us. The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
 
 Kernel 4 at ff, 85 C, 1.08 V falls from 28.48 dB (on 45741de) to 20.06 dB, below the 24 dB of the stretch row kernel4_snr. There I1_REF and I3_REF of kernel 4 are below what their replicas carry at a V_GS of zero: the v1 and v3 diode strings carry 0.012 nA and 0.002 nA with the lines 0.22 mV and 0.14 mV above vs (``benches/corner_study.py ratios`` on the schematic engine operating point at kernel 4 there, d864217), so M1 and M3 carry more than their references (Bias block). The landed servo's NMOS mirror could pull a line below vs. The miss stands on the open list.
 
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 34.08 dB (ff_cold) and 403.0 nA (ss_hot), with 10.08 dB and 47.0 nA of margin, and kernel 1 settles in 15.51 us at ss_hot (the ``signoff run`` on d864217, with the ss_hot kernels run again alone; The row with the new servos). The median row is not: 9, 13 and 9 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 18.07 dB, 19.30 dB and 17.53 dB), and 1, 0 and 2 samples draw more than 450 nA per pixel, at most 461.2 nA at ff_cold (the same run; 9, 11 and 5 of 30 and at most 547.1 nA with the landed servo, in the .ci/run on 4fe65d0). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, gabor_bias's row-common errors).
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 34.09 dB (ff_cold) and 403.0 nA (ss_hot), with 10.09 dB and 47.0 nA of margin, and kernel 1 settles in 15.42 us at ss_hot (the ``signoff run`` on a3738c7; The row with the new servos). The median row is not: 9, 14 and 9 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 18.06 dB, 19.28 dB and 17.53 dB), and 1, 0 and 2 samples draw more than 450 nA per pixel, at most 461.2 nA at ff_cold (the same run; 9, 11 and 5 of 30 and at most 547.1 nA with the landed servo, in the .ci/run on 4fe65d0). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, gabor_bias's row-common errors).
 - At the crossings (``signoff sim signoff/crossings.toml kernels --corner ff_hot_low,ss_cold_low`` on d864217, extracted row) every kernel row is met except kernel 4 at ff, 85 C, 1.08 V, 20.06 dB against 24 dB, where the v1 and v3 lines stop at vs (The row with the new servos). There the row draws 433.7 nA per pixel with kernel 1 at 28.43 dB, but kernel 1's static outputs sit 18.7% from the model against the 10% that the mirrors issue asks (22.5% on 8dd2513, 36.8% before the NMOS mirrors were self-cascoded): each NMOS diode's own top device leaves saturation there and the N1 and N3 copies carry about 3.8% too much (Engine operating point, The self-cascoded mirrors). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel with kernel 1 at 27.52 dB and its static outputs 0.9% from the model. Both misses stand on the open list.
 - Each core line's servo holds 1 dB of peaking on the extracted row at every kernel at the three corners and at ss, -20 C, 1.08 V, but not at ff, 85 C, 1.08 V, where v3 peaks by 3.65 dB for kernel 4 and 6.89 dB for the plus-sign case, the lines that stop at vs (``make loop`` on d864217; 0.14 dB and 1.96 dB on the schematic row). The miss stands on the open list.
 - The core devices against their references (1.13% to 1.63% off at the three corners, M1 low and M3 high, ``make engine-op`` on d864217; 0.74% to 0.94% with the landed servo on 8dd2513) miss the 0.5% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners; with the ff models M1's ratio moves by 0.78 percentage points between 27 C and 85 C (Sizing study, Core ratios and temperature).

@@ -174,9 +174,9 @@ Sign-off runs the mismatch testbench (Kernels, section Mismatch testbench) on th
      - 15.75 / 16.85 / 15.09
      - 0.17 (5 of 30) / 0.23 (7) / 0.10 (3)
      - 17.65 / 18.97 / 16.19
-   * - gabor_bias's servos without standing current, replicas and PMOS arrays of 16 units (``signoff run`` on d864217)
-     - 18.07 / 19.30 / 17.53
-     - 0.30 (9 of 30) / 0.43 (13) / 0.30 (9)
+   * - gabor_bias's servos without standing current, replicas and PMOS arrays of 16 units (``signoff run`` on a3738c7, the design of d864217)
+     - 18.06 / 19.28 / 17.53
+     - 0.30 (9 of 30) / 0.47 (14) / 0.30 (9)
      - 16.73 / 18.16 / 15.36
 
 The record, with its mirrors at W/L 0.06 and the cascoded servos of gabor_bias, measures best of the four: 18.2 dB, 18.5 dB and 16.7 dB, with 9, 12 and 7 of 30 samples at 20 dB or more, against the 16 the row needs. The model lies within 0.9 dB of the testbench at every corner for it, which meets the study's 2 dB bound at tt. For the earlier sizings the gap at tt was 1.50 dB, 2.05 dB and 1.83 dB. The model ranked the two optimiser sizings at W/L 0.1 above the first rule of that time by about 1.4 dB, while the testbench ranked them below it by 1.5 dB to 2.7 dB: the difference between sizings is of the same size as the model's error and as the spread of a 30-sample median (about 1 dB), and the ranking came out wrong. Two checks by hand (decks not kept) ruled out the series units of the N1 mirrors: 200 pairs of two 1.32/6.6 um units in series and 200 pairs of one 1.32/13.2 um device, at 60 nA and tt, gave the same static copy sigma (2.92%) and incremental copy sigma (2.24% against 2.19%). What those sizings moved is area away from the core, the output copy and the P2 and P3 pairs, towards N1 and P1, and the group decomposition of the section The model against ngspice shows the model high on the core and N1 and low on P1, P3 and the bias block, and the whole row 40% to 80% above the sum of its groups. The study has not found which of these turned the ranking round. The sign switch's resizing (45741de) changed the netlist and so dealt the fixed seeds afresh: the same sizing then gave 5, 6 and 6 of 30 samples at 20 dB or more, and the model with the width and length terms lies within 0.84 dB of the testbench at every corner (the last row). No sizing meets the median row, and the model puts the gate area it needs at more than twice what the engine's box holds (section The chosen sizing).
@@ -372,7 +372,7 @@ vr's terms lie below 5e-5 at tt and are not judged there; every judged term at t
 The median row
 ~~~~~~~~~~~~~~
 
-The fixed seeds of sign-off (``signoff run signoff/gabor_row.toml`` on d864217, extracted row) give 9, 13 and 9 of 30 samples at 20 dB or more at tt, ss_hot and ff_cold, with medians of 18.07 dB, 19.30 dB and 17.53 dB, against 9, 11 and 5 of 30 (17.79 dB, 18.70 dB and 17.07 dB) with the landed servo (the .ci/run on 4fe65d0). A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 2`` on d864217, samples 70001 to 70030), gives 9, 12 and 10 of 30 (medians 18.07 dB, 19.11 dB and 17.16 dB). The median row needs 16 of 30 and stays open for the median-row issue. The new extraction deals the fixed seeds afresh, so the move against 4fe65d0 is a different draw as well as a different circuit; the split above measures what the servos changed. The model (``topkern study --samples 30`` on d864217) gives medians of 16.73 dB, 18.16 dB and 15.36 dB, 1.1 dB to 2.2 dB below the testbench (table in The median row on the extracted row). gabor_bias no longer carries most of the error: at tt N1 and P1 carry 0.0044 each of the whole row's 0.0154 and the core 0.0024.
+The fixed seeds of sign-off (``signoff run signoff/gabor_row.toml`` on a3738c7, which runs d864217's design with the row's reference pins started at the pilot's values, extracted row) give 9, 14 and 9 of 30 samples at 20 dB or more at tt, ss_hot and ff_cold, with medians of 18.06 dB, 19.28 dB and 17.53 dB (9, 13 and 9 with 18.07 dB, 19.30 dB and 17.53 dB from the pins' old start on d864217, where sample 8 at ss_hot gave 19.97 dB against 20.00 dB now, a move within the solver's tolerance), against 9, 11 and 5 of 30 (17.79 dB, 18.70 dB and 17.07 dB) with the landed servo (the .ci/run on 4fe65d0). A second draw, run once outside CI as a score and not a gate (``signoff sim signoff/gabor_row.toml mismatch --seed 7 -j 2`` on d864217, samples 70001 to 70030), gives 9, 12 and 10 of 30 (medians 18.07 dB, 19.11 dB and 17.16 dB). The median row needs 16 of 30 and stays open for the median-row issue. The new extraction deals the fixed seeds afresh, so the move against 4fe65d0 is a different draw as well as a different circuit; the split above measures what the servos changed. The model (``topkern study --samples 30`` on d864217) gives medians of 16.73 dB, 18.16 dB and 15.36 dB, 1.1 dB to 2.2 dB below the testbench (table in The median row on the extracted row). gabor_bias no longer carries most of the error: at tt N1 and P1 carry 0.0044 each of the whole row's 0.0154 and the core 0.0024.
 
 The samples' current per pixel runs from 379.4 nA to 453.4 nA at tt, 384.5 nA to 446.2 nA at ss_hot and 375.1 nA to 461.2 nA at ff_cold on the fixed seeds, with 1, 0 and 2 samples above 450 nA (9, 9 and 10, at most 547.1 nA, on 4fe65d0). Seed 7 gives 329.4 nA to 496.9 nA, with 5, 3 and 5 samples above 450 nA, so the fixed seeds' narrower spread is partly their draw.
 
