@@ -321,7 +321,7 @@ vs is held by a flipped follower at the output of a reference made of three weak
 
 Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. A 10/10 um NMOS at tt leaks 0.7 pA with 0.1 V across its gate, 49 pA with 0.3 V and 427 pA with 0.5 V (a lone-device operating point at tt). The core lines therefore carry no capacitor of their own, and the NB comparison node's capacitors have only BQ's V_GS across them.
 
-Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). ``benches/loop_step.py`` steps one reference of a loop run's row by a small fraction and compares the line's overshoot, or its rise time where there is no peaking, with what the ac figures give through a second-order response. For v2 of kernel 1 at tt on the extracted row of d864217 the rise took 13.23 us against 13.06 us from its 26.3 kHz (+1.3%), with 0.02% overshoot. On the landed servo (94ccfd9) v2 peaked by 2.27 dB and overshot by 25.19% against the 22.86% that the peaking gives, and vr by 18.43% against 17.87% (1.48 dB). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. The start-up issue takes these for the soft start's length. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
+Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). ``benches/loop_step.py`` steps one reference of a loop run's row by a small fraction and compares the line's overshoot, or its rise time where there is no peaking, with what the ac figures give through a second-order response. For v2 of kernel 1 at tt on the extracted row of d864217 the rise took 13.23 us against 13.06 us from its 26.3 kHz (+1.3%), with 0.02% overshoot. On the landed servo (94ccfd9) v2 peaked by 2.27 dB and overshot by 25.19% against the 22.86% that the peaking gives, and vr by 18.43% against 17.87% (1.48 dB). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. These times hold for kernel 1 only. Kernel 4 runs its v1 and v3 servos on I1_REF = 4.57 nA and I3_REF = 0.82 nA, and the plus-sign case its v3 servo on 1.09 nA (``design/calibration.toml``), against 61.2 nA and 15.3 nA for kernel 1, and those loops are far slower: v3 of kernel 4 is the 1.2 kHz line above, against 16.5 kHz for v3 of kernel 1 at ss_hot (The row with the new servos). Such a kernel takes far longer than kernel 1 to settle after power-up and after a change of kernel, and no power-up or change of kernel has been run for it. The start-up issue takes kernel 1's times for the soft start's length with kernel 1. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
 
 The block has 251 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie. Sign-off finds it clean in DRC, LVS, PEX and LEF at 323.00 um x 100.50 um (Layout report).
 
@@ -688,14 +688,14 @@ The servos without standing current, the replicas at K = 4 and the PMOS arrays a
      - 31.62
      - 26.18
 
-A first ``signoff run`` on d864217 failed when its kernels testbench at ss_hot ran out of the command's 30 minutes on a machine loaded with other runs. Every run of the extracted row at ss_hot had fallen back to gmin stepping, because the five reference pins started at 0 V while the rest of the row started at the pilot's values; at tt and ff_cold Newton found the state anyway. The runners now start the pins at the pilot's values too. In a copy of the deck of mismatch sample 5 at ss_hot (the .ci/run on 52928a3) that took the run from 117 s to 15 s without gmin stepping, with every output the same to 2e-5 of its value, and starting no node at all gave the same outputs in 31 s. The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). Kernel 1 settles in 13.42 us, 15.42 us and 11.45 us, and every kernel within 16.14 us. The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
+A first ``signoff run`` on d864217 failed when its kernels testbench at ss_hot ran out of the command's 30 minutes on a machine loaded with other runs. Every run of the extracted row at ss_hot had fallen back to gmin stepping, because the five reference pins started at 0 V while the rest of the row started at the pilot's values; at tt and ff_cold Newton found the state anyway. The runners now start the pins at the pilot's values too. In a copy of the deck of mismatch sample 5 at ss_hot (the .ci/run on 52928a3) that took the run from 117 s to 15 s without gmin stepping, with every output the same to 2e-5 of its value, and starting no node at all gave the same outputs in 31 s. The current per pixel is 401.7 nA, 403.0 nA and 400.7 nA at tt, ss_hot and ff_cold (425.3 nA, 423.6 nA and 425.3 nA for the plus-sign case). The settling figures of this run are in the Settling report (Results). The largest state factor is 1.064 at the corners. The servo_peaking row gives 0 dB on every line at the three corners for kernel 1, with -3 dB frequencies of 16.5 kHz (v3 at ss_hot) to 38.8 kHz (v1 at ff_cold). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel and at ff, 85 C, 1.08 V 433.7 nA (443.0 nA for the plus-sign case there). The largest state factor at the crossings is 1.209. Kernel 1's static outputs sit 18.7% from the model at ff, 85 C, 1.08 V (22.5% on 8dd2513) and 0.9% at ss, -20 C, 1.08 V.
 
 Kernel 4 at ff, 85 C, 1.08 V falls from 28.48 dB (on 45741de) to 20.06 dB, below the 24 dB of the stretch row kernel4_snr. There I1_REF and I3_REF of kernel 4 are below what their replicas carry at a V_GS of zero: the v1 and v3 diode strings carry 0.012 nA and 0.002 nA with the lines 0.22 mV and 0.14 mV above vs (``benches/corner_study.py ratios`` on the schematic engine operating point at kernel 4 there, d864217), so M1 and M3 carry more than their references (Bias block). The landed servo's NMOS mirror could pull a line below vs. The miss stands on the open list.
 
 Missed and open
 ---------------
 
-- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 34.09 dB (ff_cold) and 403.0 nA (ss_hot), with 10.09 dB and 47.0 nA of margin, and kernel 1 settles in 15.42 us at ss_hot (the ``signoff run`` on a3738c7; The row with the new servos). The median row is not: 9, 14 and 9 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 18.06 dB, 19.28 dB and 17.53 dB), and 1, 0 and 2 samples draw more than 450 nA per pixel, at most 461.2 nA at ff_cold (the same run; 9, 11 and 5 of 30 and at most 547.1 nA with the landed servo, in the .ci/run on 4fe65d0). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, gabor_bias's row-common errors).
+- kernel1_snr and pixel_current are met on the extracted row at the three corners, at worst 34.09 dB (ff_cold) and 403.0 nA (ss_hot), with 10.09 dB and 47.0 nA of margin, and so is the settling row (the ``signoff run`` on a3738c7; The row with the new servos and the Settling report). The median row is not: 9, 14 and 9 of 30 mismatch samples reach 20 dB at tt, ss_hot and ff_cold (medians 18.06 dB, 19.28 dB and 17.53 dB), and 1, 0 and 2 samples draw more than 450 nA per pixel, at most 461.2 nA at ff_cold (the same run; 9, 11 and 5 of 30 and at most 547.1 nA with the landed servo, in the .ci/run on 4fe65d0). Every netlist change deals the fixed seeds afresh, so the two sets of figures are different draws as well as different circuits (Sizing study, gabor_bias's row-common errors).
 - At the crossings (``signoff sim signoff/crossings.toml kernels --corner ff_hot_low,ss_cold_low`` on d864217, extracted row) every kernel row is met except kernel 4 at ff, 85 C, 1.08 V, 20.06 dB against 24 dB, where the v1 and v3 lines stop at vs (The row with the new servos). There the row draws 433.7 nA per pixel with kernel 1 at 28.43 dB, but kernel 1's static outputs sit 18.7% from the model against the 10% that the mirrors issue asks (22.5% on 8dd2513, 36.8% before the NMOS mirrors were self-cascoded): each NMOS diode's own top device leaves saturation there and the N1 and N3 copies carry about 3.8% too much (Engine operating point, The self-cascoded mirrors). At ss, -20 C, 1.08 V the row draws 386.6 nA per pixel with kernel 1 at 27.52 dB and its static outputs 0.9% from the model. Both misses stand on the open list.
 - Each core line's servo holds 1 dB of peaking on the extracted row at every kernel at the three corners and at ss, -20 C, 1.08 V, but not at ff, 85 C, 1.08 V, where v3 peaks by 3.65 dB for kernel 4 and 6.89 dB for the plus-sign case, the lines that stop at vs (``make loop`` on d864217; 0.14 dB and 1.96 dB on the schematic row). The miss stands on the open list.
 - The core devices against their references (1.13% to 1.63% off at the three corners, M1 low and M3 high, ``make engine-op`` on d864217; 0.74% to 0.94% with the landed servo on 8dd2513) miss the 0.5% that the engine's operating point should show with gabor_bias (Engine operating point, Missed bounds). The calibration removes the part that does not move between corners; with the ff models M1's ratio moves by 0.78 percentage points between 27 C and 85 C (Sizing study, Core ratios and temperature).

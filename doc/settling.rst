@@ -1,7 +1,7 @@
 Settling
 ========
 
-The step testbench measures how fast the extracted gabor_row16 follows a change of its input. It runs kernels 1 to 4 with their calibrated reference currents (``design/calibration.toml``) at tt, ss_hot and ff_cold, and its figures settle1_us and settle_max_us are judged by the specification's settling row (kernel 1, at most 50 us) and the stretch row settling_all (kernels 1 to 4). Every figure in this report comes from the step testbench of ``signoff run signoff/gabor_row.toml`` on commit 0557734 (the sizing study's record, with the cascoded servos of gabor_bias), unless the text names another run.
+The step testbench measures how fast the extracted gabor_row16 follows a change of its input. It runs kernels 1 to 4 with their calibrated reference currents (``design/calibration.toml``) at tt, ss_hot and ff_cold, and its figures settle1_us and settle_max_us are judged by the specification's settling row (kernel 1, at most 50 us) and the stretch row settling_all (kernels 1 to 4). The figures under Results come from the step testbench of ``signoff run signoff/gabor_row.toml`` on a3738c7, the row with gabor_bias's new servos (Kernels report, The row with the new servos). The plots and the model comparison were made on the earlier row of commit 0557734 and say so.
 
 The testbench
 -------------
@@ -22,68 +22,40 @@ The settling pick and the runner have unit tests in ``tests/test_step_run.py``: 
 Results
 -------
 
-.. list-table:: 1% settling on the extracted row (us), signoff run signoff/gabor_row.toml in the .ci/run of e5ae0d9
+.. list-table:: Kernel 1's 1% settling on the extracted row (us), ``signoff run signoff/gabor_row.toml`` on a3738c7
    :header-rows: 1
 
-   * - Kernel and step
+   * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - kernel 1, pixel 8
-     - 9.53
-     - 10.64
-     - 8.58
-   * - kernel 1, every other pixel
-     - 9.95
-     - 10.93
-     - 8.80
-   * - kernel 2, pixel 8
-     - 7.74
-     - 9.30
-     - 7.19
-   * - kernel 2, every other pixel
-     - 8.38
-     - 9.66
-     - 7.08
-   * - kernel 3, pixel 8
-     - 7.67
-     - 9.50
-     - 6.52
-   * - kernel 3, every other pixel
-     - 9.16
-     - 10.70
-     - 7.70
-   * - kernel 4, pixel 8
-     - 15.90
-     - 18.69
-     - 13.65
-   * - kernel 4, every other pixel
-     - 17.20
-     - 20.53
-     - 14.76
+   * - settle1_us
+     - 13.42
+     - 15.42
+     - 11.45
 
-settle1_us is 9.95 us, 10.93 us and 8.80 us at tt, ss_hot and ff_cold, and settle_max_us 17.20 us, 20.53 us and 14.76 us (kernel 4), so both rows are met with more than twice the margin. Before the interpolation the same row read 10.1 us, 11.1 us and 9.1 us (signoff run on 0557734), the first time point after the crossing. The review's pre-layout sketches settled in 21 us to 36 us with 10 um devices. An earlier sizing of the study (commit 7fc49c8, with the first servos) gave 12.1 us, 14.1 us and 12.1 us for kernel 1 and 13.1 us, 15.1 us and 12.1 us for the worst kernel in ``signoff sim signoff/gabor_row.toml step -j 3``. Kernel 4 is the slowest, because its small g1 (0.19) leaves the N1 diodes at the lowest current and so with the smallest transconductance.
+settle_max_us, the slowest step of kernels 1 to 4, is at most 16.14 us at the three corners in the same run. The settling row (kernel 1) and the stretch row settling_all (kernels 1 to 4) are both met, with 34.58 us and 33.86 us of margin against their 50 us.
 
 .. figure:: images/step_k1_tt.png
 
-   Kernel 1 at tt: the 16 outputs around the two steps.
+   Kernel 1 at tt: the 16 outputs around the two steps, in the signoff run on 0557734 (the row before the new servos).
 
 .. figure:: images/step_k1_ss_hot.png
 
-   Kernel 1 at ss_hot.
+   Kernel 1 at ss_hot, in the signoff run on 0557734.
 
 .. figure:: images/step_k1_ff_cold.png
 
-   Kernel 1 at ff_cold.
+   Kernel 1 at ff_cold, in the signoff run on 0557734.
 
 The plots are drawn by ``doc/settling_plots.py`` from the run's transient files (``.venv/bin/python doc/settling_plots.py build/signoff/gabor_row/spec/step``).
 
 The row model against the testbench
 -----------------------------------
 
-``topkern.settling`` is the small-signal model of the row that the sizing study holds to 35 us at 85 C (Sizing study, The optimiser). Each pixel has seven nodes (the summing node, the four PMOS diode gates and the two NMOS mirror diode gates), each with the gate capacitance of its devices and its wiring, and every device is a transconductance at the background operating point. With the wiring capacitance read from the extracted row (every capacitor on a net counted in full), ``topkern settle --netlist build/signoff/gabor_row/spec/step/tt/cells.spice`` gives at 27 C:
+``topkern.settling`` is the small-signal model of the row that the sizing study holds to 35 us at 85 C (Sizing study, The optimiser). Each pixel has seven nodes (the summing node, the four PMOS diode gates and the two NMOS mirror diode gates), each with the gate capacitance of its devices and its wiring, and every device is a transconductance at the background operating point. With the wiring capacitance read from the extracted row (every capacitor on a net counted in full), ``topkern settle --netlist build/signoff/gabor_row/spec/step/tt/cells.spice`` gives at 27 C, on the row of the signoff run on 0557734:
 
-.. list-table:: Row model against the testbench at tt (us)
+.. list-table:: Row model against the testbench at tt (us), signoff run on 0557734
    :header-rows: 1
 
    * - Kernel and step
