@@ -55,7 +55,7 @@ For each style (a finger width target of 1.5 um to 4 um, a PMOS length of 1 um, 
    * - systematic error
      - 30 dB or better from the calibrated schematic at tt, ss_hot, ff_cold and the crossings; this needs a simulation, so it is checked on the chosen sizing with ``benches/corner_table.sh`` (below), not inside the optimiser
 
-The settling model is the small-signal row at the background: a capacitance on every node (the summing node, the four PMOS diode gates and the two NMOS diode gates of each pixel) from gate area, at 1.7 fF/um2 for NMOS and 3.3 fF/um2 for PMOS in weak inversion and 3.5 fF/um2 for the moderate-inversion mirrors (ngspice operating points of lone devices at tt, run by hand and not kept), plus 50 fF of wiring on the summing node and 5 fF on the others, and a transconductance for every device. Its DC response equals the inverse matrix's column to four digits. The model reads fast against the step testbench on the extracted row, by 16% to 68% and most for a step into every pixel, and the record's 8.3 us for kernel 1 at ss_hot stands against 15.42 us in the testbench (Settling report).
+The settling model is the small-signal row at the background: a capacitance on every node (the summing node, the four PMOS diode gates and the two NMOS diode gates of each pixel) from gate area, at 1.7 fF/um2 for NMOS and 3.3 fF/um2 for PMOS in weak inversion and 3.5 fF/um2 for the moderate-inversion mirrors (ngspice operating points of lone devices at tt, run by hand and not kept), plus 50 fF of wiring on the summing node and 5 fF on the others, and a transconductance for every device. Its DC response equals the inverse matrix's column to four digits. The model reads fast against the step testbench on the extracted row, by 16% to 68% and most for a step into every pixel (signoff run on 0557734), and the record's 8.3 us for kernel 1 at ss_hot stands against 15.42 us in the testbench (signoff run on a3738c7). The Settling report gives the testbench's figures and the model's comparison with them.
 
 The chosen sizing
 -----------------
