@@ -321,7 +321,7 @@ vs is held by a flipped follower at the output of a reference made of three weak
 
 Thin-oxide gate leakage must be kept off every node where currents are compared. Two trial netlists (not kept) showed it. 10/10 um NMOS capacitors on the pins of the first servo took about 8 nA from the IR pin at tt, so the replica ran 22% above IR_REF, and a 10/10 um PMOS capacitor from a gate line to vdd leaked 6 nA into the line at ff_cold, which moved the replica 4.8 nA off its reference. A 10/10 um NMOS at tt leaks 0.7 pA with 0.1 V across its gate, 49 pA with 0.3 V and 427 pA with 0.5 V (a lone-device operating point at tt). The core lines therefore carry no capacitor of their own, and the NB comparison node's capacitors have only BQ's V_GS across them.
 
-Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). ``benches/loop_step.py`` steps one reference of a loop run's row by a small fraction and compares the line's overshoot, or its rise time where there is no peaking, with what the ac figures give through a second-order response. For v2 of kernel 1 at tt on the extracted row of d864217 the rise took 13.23 us against 13.06 us from its 26.3 kHz (+1.3%), with 0.02% overshoot. On the landed servo (94ccfd9) v2 peaked by 2.27 dB and overshot by 25.19% against the 22.86% that the peaking gives, and vr by 18.43% against 17.87% (1.48 dB). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. These times hold for kernel 1 only. Kernel 4 runs its v1 and v3 servos on I1_REF = 4.57 nA and I3_REF = 0.82 nA, and the plus-sign case its v3 servo on 1.09 nA (``design/calibration.toml``), against 61.2 nA and 15.3 nA for kernel 1, and those loops are far slower: v3 of kernel 4 is the 1.2 kHz line above, against 16.5 kHz for v3 of kernel 1 at ss_hot (The row with the new servos). Such a kernel takes far longer than kernel 1 to settle after power-up and after a change of kernel, and no power-up or change of kernel of the project's benches gives a time for it yet. The start-up issue takes kernel 1's times for the soft start's length with kernel 1. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
+Each core line's loop is run in the loop testbench (``benches/loop.sp``; README, Servo loops): an ac source on the line's reference pin of the row at the kernel's background gives the line's closed-loop response, its peaking and its -3 dB frequency. On the schematic row (``make loop LOOP_ROW=--schematic`` on d864217: every kernel and the plus-sign case at the three corners and both crossings, 25 runs) every line holds 0.00 dB of peaking except v3 at ff, 85 C, 1.08 V: 0.14 dB for kernel 4 and 1.96 dB for the plus-sign case, which misses the 1 dB bound. Both are lines that stop at vs there (below). The -3 dB frequencies run from 1.4 kHz (v3 of kernel 4 at ss_hot) to 54.6 kHz, and at tt for kernel 1 they are 34.7 kHz, 37.7 kHz, 28.6 kHz and 21.0 kHz for vr, v1, v2 and v3. On the extracted row (``make loop`` on d864217, the same 25 runs) the same two lines miss by more, 3.65 dB and 6.89 dB, and every other line holds at most 0.002 dB, with -3 dB frequencies from 1.2 kHz (v3 of kernel 4 at ss_hot) to 51.0 kHz; at tt for kernel 1 they are 32.5 kHz, 34.6 kHz, 26.3 kHz and 19.1 kHz. Sign-off runs kernel 1 at the three corners on the extracted row (the project's row servo_peaking; figures under The row with the new servos). ``benches/loop_step.py`` steps one reference of a loop run's row by a small fraction and compares the line's overshoot, or its rise time where there is no peaking, with what the ac figures give through a second-order response. For v2 of kernel 1 at tt on the extracted row of d864217 the rise took 13.23 us against 13.06 us from its 26.3 kHz (+1.3%), with 0.02% overshoot. On the landed servo (94ccfd9) v2 peaked by 2.27 dB and overshot by 25.19% against the 22.86% that the peaking gives, and vr by 18.43% against 17.87% (1.48 dB). After power-up at ss, -20 C, 1.08 V, with the supply and the references ramping together and kernel 1's currents (``benches/loop_powerup.py`` with Gear's rule on the schematic row, 800 us in 16014 time points), the lines come within 1% of their final values at 65.3 us, 65.4 us, 63.3 us and 77.4 us for vr, v1, v2 and v3 on d864217. The landed servo took 69.6 us, 108.8 us, 68.4 us and 54.3 us (on 94ccfd9), and the new servos with the PMOS arrays at PR's unit 33.8 us, 34.2 us, 31.6 us and 34.9 us (on 6ae84d7): the change between the two is the 4/8 um units, with four times the gate area on each pin, and the time about doubles with it. These times hold for kernel 1 only. Kernel 4 runs its v1 and v3 servos on I1_REF = 4.57 nA and I3_REF = 0.82 nA, and the plus-sign case its v3 servo on 1.09 nA (``design/calibration.toml``), against 61.2 nA and 15.3 nA for kernel 1, and those loops are far slower: v3 of kernel 4 is the 1.2 kHz line above, against 16.5 kHz for v3 of kernel 1 at ss_hot (The row with the new servos). Such a kernel takes far longer than kernel 1 to settle after power-up and after a change of kernel, and no power-up or change of kernel of the project's benches gives a time for it yet. The start-up issue takes these times for the soft start's length with kernel 1 only. A first servo, in which the pin drove a PMOS into a diode on the gate line, had two slow nodes and broke into a limit cycle of about 2.7 us in a transient of the 16-pixel row, a trial deck that was not kept.
 
 The block has 251 transistors. Its layout is drawn by the same placer as the engine, with substrate-tie rails between NMOS rows so that every active lies within 20 um of a tie. Sign-off finds it clean in DRC, LVS, PEX and LEF at 323.00 um x 100.50 um (Layout report).
 

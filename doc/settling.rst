@@ -53,7 +53,7 @@ The plots are drawn by ``doc/settling_plots.py`` from the run's transient files 
 The row model against the testbench
 -----------------------------------
 
-``topkern.settling`` is the small-signal model of the row that the sizing study holds to 35 us at 85 C (Sizing study, The optimiser). Each pixel has seven nodes (the summing node, the four PMOS diode gates and the two NMOS mirror diode gates), each with the gate capacitance of its devices and its wiring, and every device is a transconductance at the background operating point. With the wiring capacitance read from the extracted row (every capacitor on a net counted in full), ``topkern settle --netlist build/signoff/gabor_row/spec/step/tt/cells.spice`` gives at 27 C, on the row of the signoff run on 0557734:
+``topkern.settling`` is the small-signal model of the row that the sizing study holds to 35 us at 85 C (Sizing study, The optimiser). Each pixel has seven nodes (the summing node, the four PMOS diode gates and the two NMOS mirror diode gates), each with the gate capacitance of its devices and its wiring, and every device is a transconductance at the background operating point. With the wiring capacitance read from the extracted row (every capacitor on a net counted in full), ``topkern settle --netlist build/signoff/gabor_row/spec/step/tt/cells.spice`` gives at 27 C:
 
 .. list-table:: Row model against the testbench at tt (us), signoff run on 0557734
    :header-rows: 1
